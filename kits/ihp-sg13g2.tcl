@@ -1,0 +1,32 @@
+# IHP SG13G2 (ihp-sg13g2 under $PDK_ROOT): the kit description of architecture section 3.3.
+# Plain data: sourcing this file sets the dict `kit`. Each deck needs the kit's
+# libs.tech/ngspice/.spiceinit copied beside it and PDK=ihp-sg13g2 in the environment.
+set kit [dict create \
+    name ihp-sg13g2 \
+    vdd 1.2 \
+    corners {tt ss ff} \
+    header {
+        tt {.lib cornerMOSlv.lib mos_tt}
+        ss {.lib cornerMOSlv.lib mos_ss}
+        ff {.lib cornerMOSlv.lib mos_ff}
+    } \
+    spiceinit {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit} \
+    env {PDK ihp-sg13g2} \
+    xschemrc {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc} \
+    magicrc {} \
+    capacitor cap_cmim \
+    devices {
+        sg13_lv_nmos {
+            polarity n flavour regular lmin 0.13 wmin 0.15 finger_w 5
+            instance {X{name} {d} {g} {s} {b} sg13_lv_nmos w={w}u l={l}u ng={nf}}
+            probe {@n.x{inst}.nsg13_lv_nmos[{param}]}
+            symbol sg13g2_pr/sg13_lv_nmos.sym
+        }
+        sg13_lv_pmos {
+            polarity p flavour regular lmin 0.13 wmin 0.15 finger_w 5
+            instance {X{name} {d} {g} {s} {b} sg13_lv_pmos w={w}u l={l}u ng={nf}}
+            probe {@n.x{inst}.nsg13_lv_pmos[{param}]}
+            symbol sg13g2_pr/sg13_lv_pmos.sym
+        }
+    } \
+]

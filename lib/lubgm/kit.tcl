@@ -1,0 +1,60 @@
+# lubgm::kit -- the kit descriptions of kits/*.tcl (architecture section 3.3).
+# An unknown kit, corner or device is an error naming the known ones, with error code
+# {LUBGM USAGE}, which bin/lubgm turns into exit status 2.
+
+namespace eval lubgm::kit {}
+
+proc lubgm::kit::dir {} {
+    return [file join $::lubgm::root kits]
+}
+
+# Names of the known kits, from the files in kits/.
+proc lubgm::kit::known {} {
+    set names {}
+    foreach f [lsort [glob -nocomplain -directory [dir] *.tcl]] {
+        lappend names [file rootname [file tail $f]]
+    }
+    return $names
+}
+
+proc lubgm::kit::usage_error {msg} {
+    return -code error -errorcode {LUBGM USAGE} $msg
+}
+
+# The dict of kit NAME.
+proc lubgm::kit::load {name} {
+    if {$name ni [known]} {
+        usage_error "unknown kit '$name'; known kits: [join [known] {, }]"
+    }
+    set kit {}
+    source [file join [dir] $name.tcl]
+    return $kit
+}
+
+# $PDK_ROOT in a kit's text, expanded.
+proc lubgm::kit::expand {text} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        return -code error -errorcode {LUBGM ENV} "PDK_ROOT is not set"
+    }
+    return [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $text]
+}
+
+# The model lines for a corner.
+proc lubgm::kit::header {name corner} {
+    set kit [load $name]
+    set corners [dict get $kit corners]
+    if {$corner ni $corners} {
+        usage_error "unknown corner '$corner' of kit $name; known corners: [join $corners {, }]"
+    }
+    return [expand [dict get $kit header $corner]]
+}
+
+# The dict of one device of a kit.
+proc lubgm::kit::device {name dev} {
+    set kit [load $name]
+    set devices [dict keys [dict get $kit devices]]
+    if {$dev ni $devices} {
+        usage_error "unknown device '$dev' of kit $name; known devices: [join $devices {, }]"
+    }
+    return [dict get $kit devices $dev]
+}

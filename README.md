@@ -1,0 +1,48 @@
+# lubgm
+
+lubgm sizes op-amps by the gm/ID method on two open kits, SKY130 and IHP SG13G2, from one
+specification. It is written in Tcl (tclsh 8.6, the interpreter xschem and Magic load) and
+drives ngspice, xschem, Magic and netgen. It characterises the kits' transistors into lookup
+tables, sizes a folded cascode and a two-stage Miller op-amp with design equations, writes
+xschem schematics and symbols with the same pins on both kits, lays out the SKY130 block in
+Magic, and proves every figure in ngspice before and after extraction.
+
+The proof block is the gain-enhanced fully differential folded cascode with
+switched-capacitor common-mode feedback of the first integrator of the fifth-order modulator
+in S. Wong, *The Analysis and Design of Integrated Capacitive Displacement Sensors* (MIT,
+1998), Figures 4-7, 4-10, 4-11 and 5-3.
+
+## What is built now
+
+This is the first cut (see signoff/pending for everything that is not built yet):
+
+- `fc_ota` on SKY130 at 1.8 V: schematic and symbol in design/sky130/fc/, written by
+  `bin/lubgm emit` from the hand-sized design description design/sky130/fc/sizes.tcl;
+  the sizing is in docs/fc_ota_sky130.md.
+- The `ac` bench (benches/ac.sp): differential loop gain by a probe, supply current.
+- The first laid-out cell, the input pair `fc_inpair` (layout/fc_inpair.tcl, Magic).
+- Kit descriptions kits/sky130.tcl and kits/ihp-sg13g2.tcl; an unknown kit is an error.
+
+## Commands
+
+    make            # main job: netlists from the schematics, then the ac bench at tt, ss, ff
+    make test       # the tests (tests/all.tcl, tcltest); last line "N passed, N failed"
+    make layout     # Magic layout of the cells drawn so far, into build/sky130/
+    make signoff    # netlists, layout, then `signoff run signoff/fc_ota_sky130.toml`
+    bin/lubgm kits  # the known kits
+
+Everything built goes under build/KIT/ (git ignores build/).
+
+## Tools the project needs
+
+- **signoff**, the machine's sign-off command. It judges what the project builds: DRC,
+  LVS, extraction and the specification rows over corners and mismatch. Only its last line
+  `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means every failing item stands in
+  signoff/pending, and is not a sign-off.
+- ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, tclsh 8.6 with tcltest, GNU make.
+- The kits under $PDK_ROOT: sky130A and ihp-sg13g2.
+
+## What is not done
+
+signoff/pending lists, one row each with its reason, every specification row not met and
+every part of the brief not built yet. CI (.ci/run) prints it at the end of each run.

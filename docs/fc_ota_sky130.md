@@ -1,0 +1,127 @@
+# fc_ota on SKY130: design note (first cut)
+
+The amplifier of the first integrator of the fifth-order modulator of the reference thesis
+(S. Wong, *The Analysis and Design of Integrated Capacitive Displacement Sensors*, Figure
+5-3): a fully differential folded cascode (section 4.2, Figure 4-1) with single-transistor
+gain enhancement (section 4.3, Figures 4-6 and 4-7) and switched-capacitor output
+common-mode feedback (section 4.4, Figures 4-10 and 4-11), on SKY130 at 1.8 V with 1 pF on
+each output. Pins, in order: `VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS`.
+
+This cut is sized by hand from one-off ngspice operating points (`.op` with `show m`,
+tt, 27 C), not yet from the characterisation tables or `lubgm size` (both in
+signoff/pending). The sizes are design/sky130/fc/sizes.tcl; the schematic and symbol are
+written from them by `bin/lubgm emit` (`make schematic`).
+
+## Circuit
+
+| role | devices | type, W/L (um) | current |
+|---|---|---|---|
+| input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 80/0.5 (4 x 4 fingers of 5 um) | 118 uA each |
+| tail source, cascode | MT1, MT2 | pfet_01v8 360/2, 240/0.5 | 237 uA |
+| top current sources | M7, M8 | pfet_01v8 120/2 | 79 uA |
+| PMOS cascodes (unboosted) | M9, M10 | pfet_01v8 40/0.5 | 79 uA |
+| folding sinks (CMFB-controlled) | M3, M4 | nfet_01v8 20/1 | 197 uA |
+| NMOS cascodes (boosted) | M5, M6 | nfet_01v8 20/0.5 | 79 uA |
+| boosters | MG5, MG6 | nfet_01v8_lvt 4/1 | 10 uA |
+| booster loads | MGL5, MGL6 | pfet_01v8 15/2 | 10 uA |
+| bias: IBIAS diode, feeds, NMOS diode, cascode-bias diode and sink | MB0-MB2, MN0, MPC, MNC | pfet_01v8 30/2, nfet_01v8 4/1, pfet_01v8 1.5/1, nfet_01v8 8/1 | 20 uA per branch |
+| CMFB pair, tail, loads, mirror, sink diode (Figure 4-11) | MC1, MC2, MC0, MC3, MC4, MC6, MC5 | nfet_01v8_lvt 4/1, nfet_01v8 8/1, pfet_01v8_lvt 4/1, nfet_01v8 2/1 | 40 uA tail |
+| sense and switched capacitors (Figure 4-10) | C1A, C1B, C2A, C2B | cap_mim_m3_1 7 x 7 (about 0.1 pF) | |
+| CMFB switches: transmission gates, clock inverters | MS1-MS8 (N and P), MI1, MI2 | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 1/0.35; inverters nfet_01v8 1/0.15, pfet_01v8 2/0.15 | |
+
+IBIAS is a 20 uA reference sunk from the IBIAS pin by the bench; every other bias is
+mirrored from the diode MB0 on that pin.
+
+Common-mode feedback: C1A and C1B sense the outputs onto VCMS; on PHI1 both plates of C2A
+and C2B go to VCM, on PHI2 they sit across C1A and C1B, so VCMS is held at the mean of the
+outputs (section 4.4). The pair MC1 (gate VCM) and MC2 (gate VCMC) steers the current
+mirrored by MC4, MC6 into the diode MC5, which sets the gates of the folding sinks M3, M4
+(Figure 4-11). VCMS and VCMC are separate pins so a bench can probe the loop (design
+review O4); every bench but `cmfb` wires them together. The switches are transmission
+gates of lvt devices, because at VCM = 1.0 V an nfet_01v8 switch with its gate at 1.8 V has
+about 0.8 V of gate drive against a threshold of about 0.75 V with body effect (second
+review of the plan, case 1): a dead refresh would not be seen by the ac bench, whose 1 G-ohm
+ties set VCMS; the `step` bench (pending) is where the refresh must be shown to work.
+
+## Booster arrangement, and why
+
+A common-source booster holds the cascode's source at its own VGS (architecture 2.1). Read
+off the operating point at tt:
+
+- NMOS side, nfet_01v8_lvt booster at 10 uA: VGS = 0.60 V, so the folding nodes X1, X2
+  sit at 0.60 V and the lowest output is 0.60 + VDSAT(M5) = 0.60 + 0.12 = 0.72 V.
+- PMOS side, a pfet_01v8 booster would hold the cascode sources at 1.8 - 1.2 = 0.6 V, below
+  the output; a pfet_01v8_lvt booster at 1.8 - 0.6 = 1.2 V would leave the highest output at
+  about 1.2 - 0.17 = 1.03 V, only 0.3 V above the lowest.
+
+So only the NMOS cascodes are boosted. The PMOS side is made of high-resistance devices
+instead: sources M7, M8 of L = 2 um (gm/gds = 164) under cascodes of L = 0.5 um
+(gm/gds = 74), which gives about 85 dB with the boosted NMOS side. The highest output is
+V(Y1) - VDSAT(M9) = 1.44 - 0.17 = 1.27 V.
+
+## Sizing calculation
+
+Operating-point figures (tt, 27 C; from `show m` in a one-off `.op` of the ac bench's
+circuit on the netlist build/sky130/netlist/fc_ota.spice):
+
+| device | ID | gm/ID (1/V) | gm/gds |
+|---|---|---|---|
+| M1 | 118.2 uA | 10.2 | 19.3 |
+| M3 | 196.9 uA | 6.8 | 86.7 |
+| M5 | 78.7 uA | 14.0 | 61.8 |
+| MG5 | 10.0 uA | 12.9 | 99.6 |
+| MGL5 | 10.0 uA | 9.3 | 155.9 |
+| M7 | 78.7 uA | 9.4 | 163.8 |
+| M9 | 78.7 uA | 10.6 | 73.8 |
+
+1. **Input transconductance (section 4.1 budget, 4.2).** gm1 = 10.2 x 118.2 uA = 1.21 mS.
+2. **Booster gain (section 4.3).** A_G = gmG (roG || roIbg) = 129 uS x (772 k || 1.68 M)
+   = 68.
+3. **Output resistance down (section 4.2, Ron with the booster factor of 4.3).**
+   Ron = (1 + A_G gm5 ro5)(ro1 || ro3) + ro5 = (1 + 68 x 61.8) x (16.0 k || 64.8 k)
+   = 54 M-ohm.
+4. **Output resistance up (section 4.2, Figure 4-4).** Rop = (1 + gm9 ro9) ro7 + ro9
+   = 74.8 x 221 k + 88 k = 16.6 M-ohm.
+5. **DC gain (section 4.2).** A = gm1 (Ron || Rop) = 1.21 mS x 12.7 M-ohm = 15 300, **83.7 dB**.
+6. **Unity-gain frequency (section 4.2, p1).** f_u = gm1 / (2 pi C_out) with C_out = 1 pF
+   load + C1 (0.1 pF) + drain capacitance of M5, M9 and the switches (about 0.05 pF, estimated)
+   = 1.15 pF: **167 MHz**.
+7. **Phase margin (section 4.2, p2).** p2 = gm5 / (2 pi C_X) with C_X, the folding node,
+   estimated at 0.25 pF (drain of the 80 um input device, drain of M3, source of M5, gate of
+   MG5): 700 MHz, so PM = 90 - atan(167/700) = **77 deg**, before the booster's doublet.
+   C_X is an estimate here; it will come from the tables' Cdd/W and Cgg/W (design review O5).
+8. **Supply current.** 20 (IBIAS) + 3 x 20 (MB1, MB2, MPC) + 237 (tail) + 2 x 79 (M7, M8)
+   + 2 x 10 (boosters) + 40 (CMFB pair) + 18 (MC6) = 0.55 mA.
+
+## Levels (specification dict specs/integrator.tcl)
+
+VCM = 1.0 V (output common mode), VCM_IN = 0.5 V (input common mode), per the second review
+of the plan, case 2. Output range at tt from the operating point: 0.72 V to 1.27 V, so
+VCM = 1.0 V leaves -0.28 / +0.27 V per output (about 1.1 V peak-to-peak differential by
+this VDSAT estimate; the `swing` bench, pending, measures it against the 66 dB gain). Input
+range: the pair's source may rise to V(TS) - VDSAT(MT2) = 1.39 - 0.13 = 1.26 V, so
+VIN <= 1.26 - VSG(M1) = 1.26 - 0.57 = 0.69 V; M1 stays saturated while VIN >= V(X1) - |VTH1|
+= 0.60 - 0.43 = 0.17 V. VCM_IN = 0.5 V sits inside 0.17 to 0.69 V. At the operating point
+the output common mode is 0.983 V, 17 mV below VCM (the CMFB loop's finite gain and the
+mirror ratio of MC5 to M3); the cmfb_error stretch row (10 mV) is measured by the `step`
+bench, pending. Ranges at ss and ff are not computed yet (they come with `lubgm size`).
+
+## Predicted against simulated
+
+Simulated: `signoff sim signoff/fc_ota_sky130.toml ac --corner C --schematic` on the
+schematic netlist, run 2026-12-22 (signoff 1.6c), benches/ac.sp, 27 C, 1.8 V, 1 pF per output.
+
+| figure | row | predicted (tt, above) | tt | ss | ff |
+|---|---|---|---|---|---|
+| dc_gain_db | >= 66 dB | 83.7 | 84.65 | 84.56 | 84.32 |
+| ugb_mhz | >= 100 MHz | 167 | 164.8 | 167.7 | 160.2 |
+| pm_deg | >= 55 deg | 77 | 81.95 | 81.95 | 81.87 |
+| idd_ma | <= 1.2 mA | 0.55 | 0.5525 | 0.5518 | 0.5529 |
+
+Gain is within 1 dB and UGB within 2 % of the hand figures at tt. The phase margin is 5 deg
+above the estimate: C_X was guessed, not extracted. Over temperature and supply (the
+stretch PVT rows, from the same `signoff run`): gain 68.7 to 89.4 dB (lowest at ss, -40 C,
+1.62 V), UGB 138 to 202 MHz, PM 81.0 to 82.3 deg, current at most 0.556 mA.
+
+Not run yet: the `step`, `offset`, `noise`, `cmfb` and `swing` benches, mismatch, and
+anything after extraction (the whole layout is not drawn). See signoff/pending.
