@@ -1,5 +1,5 @@
 # fc_ota on SKY130 at 1.8 V: the design description (architecture section 3.1).
-# First cut, sized by hand with the equations of the reference thesis (Operational
+# First cut, sized without the sizing proc, with the equations of the reference thesis (Operational
 # Amplifier Design, sections 4.2 to 4.4) from one-off ngspice operating points;
 # docs/fc_ota_sky130.md gives the calculation. Read by lib/lubgm/emit.tcl (schematic and
 # symbol) and by the Magic scripts under layout/ (layout), so both views come from these

@@ -7,7 +7,7 @@ gain enhancement (section 4.3, Figures 4-6 and 4-7) and switched-capacitor outpu
 common-mode feedback (section 4.4, Figures 4-10 and 4-11), on SKY130 at 1.8 V with 1 pF on
 each output. Pins, in order: `VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS`.
 
-This cut is sized by hand from one-off ngspice operating points (`.op` with `show m`,
+This cut is sized without the sizing proc, from one-off ngspice operating points (`.op` with `show m`,
 tt, 27 C), not yet from the characterisation tables or `lubgm size` (both in
 signoff/pending). The sizes are design/sky130/fc/sizes.tcl; the schematic and symbol are
 written from them by `bin/lubgm emit` (`make schematic`).
@@ -108,8 +108,9 @@ bench, pending. Ranges at ss and ff are not computed yet (they come with `lubgm 
 
 ## Predicted against simulated
 
-Simulated: `signoff sim signoff/fc_ota_sky130.toml ac --corner C --schematic` on the
-schematic netlist, run 2026-12-22 (signoff 1.6c), benches/ac.sp, 27 C, 1.8 V, 1 pF per output.
+Simulated: `signoff sim signoff/fc_ota_sky130.toml ac --corner C --schematic` for C = tt,
+ss, ff on the schematic netlist of commit "fc_inpair: common-centroid input pair ...",
+run 2026-12-22 with signoff 1.6c; benches/ac.sp, 27 C, 1.8 V, 1 pF per output.
 
 | figure | row | predicted (tt, above) | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -120,8 +121,19 @@ schematic netlist, run 2026-12-22 (signoff 1.6c), benches/ac.sp, 27 C, 1.8 V, 1 
 
 Gain is within 1 dB and UGB within 2 % of the hand figures at tt. The phase margin is 5 deg
 above the estimate: C_X was guessed, not extracted. Over temperature and supply (the
-stretch PVT rows, from the same `signoff run`): gain 68.7 to 89.4 dB (lowest at ss, -40 C,
+stretch PVT rows, from `signoff run signoff/fc_ota_sky130.toml` in `.ci/run` on a clean
+clone of the same commit, 2026-12-22): gain 68.7 to 89.4 dB (lowest at ss, -40 C,
 1.62 V), UGB 138 to 202 MHz, PM 81.0 to 82.3 deg, current at most 0.556 mA.
+
+## The input-pair cell
+
+`make layout` (layout/fc_inpair.tcl, Magic with the kit's device generators) draws M1 and M2
+as four units each of four 5 um fingers, rows D A B B A D over D B A A B D (D a dummy, all its
+terminals on TAIL), inside a closed n-tap guard ring on TAIL. In the same `signoff run` as
+above: drc (KLayout deck and Magic full rules) no violation; lvs 2 devices and 5 ports match,
+port order as configured; area 318.23 um2; 107.7 fF of extracted wiring. The script also
+prints Magic's own full-rule DRC count of the lone cell (8 at that commit); signoff's drc,
+which judges the cell, found none. The 8 were not looked into.
 
 Not run yet: the `step`, `offset`, `noise`, `cmfb` and `swing` benches, mismatch, and
 anything after extraction (the whole layout is not drawn). See signoff/pending.
