@@ -1,13 +1,9 @@
-# fc_ota on SKY130 at 1.8 V: the design description (architecture section 3.1).
-# First cut, sized without the sizing proc, with the equations of the reference thesis (Operational
-# Amplifier Design, sections 4.2 to 4.4) from one-off ngspice operating points;
-# docs/fc_ota_sky130.md gives the calculation. Read by lib/lubgm/emit.tcl (schematic and
-# symbol) and by the Magic scripts under layout/ (layout), so both views come from these
-# numbers. `lubgm size` will write this file once it exists (signoff/pending).
-#
-# Units: w and l in um; w is the total width of one device over all its fingers and units;
-# nf is fingers per unit; units is how many equal units the device is split into
-# (w = units * nf * finger width). A device with no units entry is one unit.
+# ----------------------------------------------------------------------------
+# sizes.tcl     fc_ota on SKY130 at 1.8 V, first cut before lubgm size
+# ----------------------------------------------------------------------------
+
+# w and l in um; w is the total width over all fingers and units of one device,
+# and w = units * nf * finger width
 
 set sizes [dict create kit sky130 topology fc vdd 1.8]
 

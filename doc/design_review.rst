@@ -1,0 +1,158 @@
+====================
+Design review table
+====================
+
+The table below holds one row for each finding of the plan's design review (*lubgm: design
+review of the plan*, one round) and for each case of the issue *Cases from a second review of
+the plan*, with the test or run of this project that covers it, or the step that will.
+
+Severity is high where the failing case would let a wrong figure or a dead circuit pass
+sign-off, medium where it gives a wrong prediction or a failure that is seen, and low where it
+concerns budgets or the order of work. A test is a tcltest case under tests/ run by
+``make test``. A run is a command whose output shows the point. A step not built yet is marked
+pending, with the row of signoff/pending in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - O1
+     - Both kits wrote the same netlist path, so a parallel run could simulate one design
+       with the other kit's devices.
+     - high
+     - The kit is part of every built path (build/KIT/...).
+     - Test ``sky130-devices-only`` (tests/netlist.test) for SKY130. The SG13G2 half is
+       pending (fc_ota_sg13g2).
+   * - O2
+     - xschem wrote the top level as a comment and took the port order from pin placement,
+       so a bench could wire the wrong pins.
+     - high
+     - ``make netlist`` runs xschem with ``top_is_subckt`` and the symbol beside the
+       schematic.
+     - Tests ``subckt-fc_ota`` and ``subckt-fc_inpair`` compare the .subckt line with the pin
+       table. SG13G2 is pending (fc_ota_sg13g2).
+   * - O3
+     - The sense node VCMS has no DC path, so a transient started from a fallback operating
+       point that made up its voltage.
+     - high
+     - 1 G-ohm ties from each output to VCMS in every bench, warm-up clock cycles before any
+       measure, and vcm_err_mv printed at the step.
+     - Tests ``ac-bench-ties`` and ``ac-fc-ota-no-singular`` (the ac bench at tt gives no
+       singular-matrix warning). The step bench's log and warm-up are pending (step).
+   * - O4
+     - The whole common-mode loop lay inside the cell, with no pin pair for a loop probe.
+     - medium
+     - Separate pins VCMS and VCMC. Every bench but ``cmfb`` wires them together.
+     - Tests ``subckt-*`` (pin table) and ``ac-bench-ties``. The ``cmfb`` bench that probes
+       between them is pending (cmfb).
+   * - O5
+     - The models' own drain capacitance is near zero, so the predicted second pole and
+       phase margin come out optimistic.
+     - medium
+     - Cdd in the tables is the intrinsic cdd plus the drain overlap and the drain
+       junction at the layout's AD and PD, and check-lut compares it with a fresh operating
+       point.
+     - Test ``cdd-hand`` (tests/lut_hand.test): the table's Cdd of nfet_01v8 at one row
+       against cgdo plus the junction from the kit's parameters, 2.7 % apart. Test
+       ``cdd-not-intrinsic``. ``make check-lut`` compares Cdd at 24 points per corner.
+   * - O6
+     - Swing was read as the range within 6 dB of the peak gain, not where the gain still
+       meets its row.
+     - high
+     - Swing is the output range over which the DC gain stays at or above 66 dB.
+     - pending (swing bench)
+   * - O7
+     - fc_ota_sg13g2 and both Miller designs have no layout in this release, so their rows
+       stay open.
+     - low
+     - None in the circuits. Their layouts follow the brief's list and no release is made
+       before them.
+     - Rows of signoff/pending for each of these designs and layouts.
+   * - O8
+     - ``lubgm prove`` ran the benches with its own model header beside ``signoff sim``, so
+       two runners could disagree.
+     - medium
+     - ``lubgm prove`` is to call ``signoff sim`` and read its values.csv. ``make ac`` already
+       runs ``signoff sim ... --schematic``.
+     - ``make ac`` for the ac bench. ``lubgm prove`` is pending (prove).
+   * - L1
+     - Settling read against the output at the end of a short phi2 hides a slow doublet of
+       the boosters.
+     - high
+     - The final value is taken at the end of a phi2 of at least 1 us, and err_30ns_mv is
+       printed as well.
+     - pending (step bench)
+   * - L2
+     - Interpolation between grid lengths puts ID/W and gm/gds 10 to 15 % off.
+     - medium
+     - The lookup takes only lengths on the grid and names the neighbours of any other.
+     - Test ``off-grid-l`` (tests/lut.test): L = 0.6 um exits 2 naming 0.5 and 0.75 um.
+       check-lut uses grid lengths with gm/ID, VDS and VSB between grid values.
+   * - L3
+     - The halved input-pair width was aimed at gain and UGB rows that it cannot fail.
+     - medium
+     - ``lubgm size`` predicts each fault, and each fault aims at the rows predicted to
+       fall. An uncaught fault is a listed miss.
+     - pending (sizing, faults)
+   * - L4
+     - SG13G2 thresholds rise 75 to 86 mV at ss and -40 C, which tables at 27 C do not hold.
+     - low
+     - Binding corners are at 27 C. Temperature tables come with the PVT stretch work.
+     - pending (temperature tables)
+   * - B1
+     - Full tables would take hundreds of MB and hours of noise runs.
+     - low
+     - A dense sweep kept in build/, resampled tables committed, noise from a small separate
+       table, and the whole set rebuilt in CI.
+     - ``make lut`` in .ci/run rebuilds all 18 tables and their noise tables, and two
+       ``[[rebuilt]]`` entries of signoff/fc_ota_sky130.toml hold them equal to the
+       committed ones (2.2 MB for the 36 files).
+   * - B2
+     - trnoise does not repeat under any seed, and a fit on the transistor-level amplifier
+       costs minutes a run.
+     - medium
+     - ktc runs on the switched network with an E-source amplifier, N of at least 800, and a
+       tolerance from sqrt(2/N) at six sigma or more.
+     - pending (ktc bench)
+   * - B3
+     - The simulation count came near the CI hour.
+     - low
+     - The count is in the plan, and .ci/run prints the time of each step.
+     - The CI log of .ci/run (step times and total).
+   * - B4
+     - Work units bundled the whole layout, or five benches and five faults, into one.
+     - low
+     - Units of about three hours, each ending in one whole ``signoff run``.
+     - Order of work (no test).
+   * - B5
+     - An unboosted NMOS side on SG13G2 caps the gain near 48 dB.
+     - medium
+     - The NMOS cascodes are boosted on SG13G2, and the SG13G2 study comes early with its
+       attempts recorded.
+     - pending (fc_ota_sg13g2)
+   * - Case 1
+     - The 1 G-ohm ties set VCMS in every bench, so a refresh that never connects C2 to VCMS
+       passes every row and fails only on silicon.
+     - high
+     - The CMFB switches are lvt transmission gates with clock inverters in the block. The
+       step bench is to lift the ties after the operating point, move VCMS by 0.2 V and
+       fail unless the warm-up clocks bring the output common mode within 50 mV of VCM.
+     - Run tests/cases/review/cmfb_refresh.sp (tt, 2026-12-22, design note section
+       "Common-mode refresh without the ties"). The refresh brings the output common mode
+       within 50 mV of VCM in three periods, and with the clocks held it stays about 0.2 V
+       off. The rule in the step bench is pending (lubgm:bench:step).
+   * - Case 2
+     - No common-mode levels were set, so sizing, benches and the integrators could each
+       assume their own.
+     - high
+     - VCM and VCM_IN per kit in specs/integrator.tcl, written for the benches by
+       ``bin/lubgm levels``.
+     - Run tests/cases/review/levels_op.sp at tt, ss and ff (2026-12-22, design note section
+       "Levels"). Both ranges hold VCM and VCM_IN at each corner. The check inside
+       ``lubgm size`` is pending (lubgm:size:fc), and the SG13G2 levels come with
+       fc_ota_sg13g2.

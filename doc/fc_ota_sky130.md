@@ -41,7 +41,8 @@ review O4); every bench but `cmfb` wires them together. The switches are transmi
 gates of lvt devices, because at VCM = 1.0 V an nfet_01v8 switch with its gate at 1.8 V has
 about 0.8 V of gate drive against a threshold of about 0.75 V with body effect (second
 review of the plan, case 1): a dead refresh would not be seen by the ac bench, whose 1 G-ohm
-ties set VCMS; the `step` bench (pending) is where the refresh must be shown to work.
+ties set VCMS; the `step` bench (pending) is where the refresh must be shown to work. A one-off
+transient at tt shows it working now (section "Common-mode refresh without the ties").
 
 ## Booster arrangement, and why
 
@@ -95,16 +96,106 @@ circuit on the netlist build/sky130/netlist/fc_ota.spice):
 
 ## Levels (specification dict specs/integrator.tcl)
 
-VCM = 1.0 V (output common mode), VCM_IN = 0.5 V (input common mode), per the second review
-of the plan, case 2. Output range at tt from the operating point: 0.72 V to 1.27 V, so
-VCM = 1.0 V leaves -0.28 / +0.27 V per output (about 1.1 V peak-to-peak differential by
-this VDSAT estimate; the `swing` bench, pending, measures it against the 66 dB gain). Input
-range: the pair's source may rise to V(TS) - VDSAT(MT2) = 1.39 - 0.13 = 1.26 V, so
-VIN <= 1.26 - VSG(M1) = 1.26 - 0.57 = 0.69 V; M1 stays saturated while VIN >= V(X1) - |VTH1|
-= 0.60 - 0.43 = 0.17 V. VCM_IN = 0.5 V sits inside 0.17 to 0.69 V. At the operating point
-the output common mode is 0.983 V, 17 mV below VCM (the CMFB loop's finite gain and the
-mirror ratio of MC5 to M3); the cmfb_error stretch row (10 mV) is measured by the `step`
-bench, pending. Ranges at ss and ff are not computed yet (they come with `lubgm size`).
+VCM = 1.0 V (output common mode) and VCM_IN = 0.5 V (input common mode) are set for SKY130 in
+the specification dict, per the second review of the plan, case 2. An output may fall to
+V(X1) + VDSAT(M5) and rise to V(Y1) - |VDSAT(M9)|. The input pair works while the input lies
+above V(X1) - |VTH(M1)|, where M1 leaves saturation, and below V(TS) - |VDSAT(MT2)| - VSG(M1),
+where the tail cascode MT2 does.
+
+Every figure in the two tables below comes from one run of tests/cases/review/levels_op.sp per
+corner on 2026-12-22: an `.op` of the ac bench's circuit (27 C, 1.8 V, 1 pF per output, IBIAS
+20 uA sunk, VCM 1.0 V, VCM_IN 0.5 V) on the schematic netlist of commit a8c373b, ngspice 45 with
+one thread, the kit's ngspice start file (libs.tech/ngspice/spinit, compatibility mode hsa) as
+.spiceinit, and the corner set in the deck's `.lib` line (`sed 's/spice tt$/spice ss/'` for
+ss). The first table gives node voltages and the saturation margin |VDS| - |VDSAT| of each
+device on the signal path (M1 inside XP).
+
+| figure (V) | tt | ss | ff |
+|---|---|---|---|
+| V(X1) | 0.597 | 0.619 | 0.574 |
+| V(Y1) | 1.437 | 1.435 | 1.441 |
+| V(TS) | 1.393 | 1.392 | 1.397 |
+| V(TAIL) | 1.060 | 1.147 | 0.974 |
+| output common mode | 0.994 | 0.989 | 0.999 |
+| margin M1 | 0.301 | 0.374 | 0.228 |
+| margin MT2 | 0.203 | 0.113 | 0.294 |
+| margin M3 | 0.360 | 0.381 | 0.340 |
+| margin M5 | 0.275 | 0.245 | 0.305 |
+| margin M7 | 0.183 | 0.184 | 0.179 |
+| margin M9 | 0.271 | 0.273 | 0.272 |
+| margin MG5 | 1.322 | 1.366 | 1.277 |
+
+The second table gives the output range about VCM and the input range about VCM_IN, from the
+same runs.
+
+| figure (V) | tt | ss | ff |
+|---|---|---|---|
+| VDSAT(M5) | 0.121 | 0.123 | 0.119 |
+| \|VDSAT(M9)\| | 0.170 | 0.172 | 0.168 |
+| lowest output, V(X1) + VDSAT(M5) | 0.718 | 0.742 | 0.693 |
+| highest output, V(Y1) - \|VDSAT(M9)\| | 1.267 | 1.263 | 1.273 |
+| room below VCM | 0.282 | 0.258 | 0.307 |
+| room above VCM | 0.267 | 0.263 | 0.273 |
+| \|VDSAT(MT2)\| | 0.129 | 0.131 | 0.127 |
+| VSG(M1) | 0.559 | 0.646 | 0.474 |
+| \|VTH(M1)\| | 0.409 | 0.507 | 0.310 |
+| highest input, V(TS) - \|VDSAT(MT2)\| - VSG(M1) | 0.705 | 0.615 | 0.796 |
+| lowest input, V(X1) - \|VTH(M1)\| | 0.188 | 0.112 | 0.264 |
+| VCM_IN = 0.5 V inside the input range | yes | yes | yes |
+
+Every listed device is saturated at every corner, the tightest being MT2 at ss with 0.11 V.
+VCM leaves at least 0.258 V each way on each output at every corner (below VCM at ss). Four
+times the smaller room gives about 1.07 V (tt), 1.03 V (ss) and 1.09 V (ff) peak-to-peak
+differential by this VDSAT estimate, short of the 1.2 V of the swing stretch row. The `swing`
+bench (pending) measures the range where the gain stays at 66 dB. VCM_IN lies inside the input
+range at every corner, 0.11 V below its upper edge at ss and 0.24 V above its lower edge at ff.
+
+At the operating point the output common mode is 6.4 mV (tt), 11.4 mV (ss) and 1.1 mV (ff)
+below VCM, from the finite gain of the common-mode loop and the mirror ratio of MC5 to M3. The
+cmfb_error stretch row (10 mV) is measured at the step by the `step` bench (pending), and the
+ss operating point alone is already 11.4 mV off.
+
+The tt figures in the sections above (0.983 V of output common mode, 0.57 V of VSG(M1),
+0.43 V of |VTH(M1)|) are those of a run without the kit's start file. Run that way at tt,
+levels_op.sp gives 0.983 V, 0.565 V and 0.428 V, and a supply current of 0.5514 mA. With the
+start file the supply current is 0.5525 mA, the idd_ma of the signoff run at tt, so the tables
+here follow the same model set-up as the `ac` figures.
+
+## Common-mode refresh without the ties
+
+The clocked refresh alone sets the output common mode once the bench ties are lifted. This was
+run once at tt on 2026-12-22 with tests/cases/review/cmfb_refresh.sp, the shortest form of the
+rule the `step` bench is to carry (second review of the plan, case 1). The deck holds the
+amplifier in the ac bench's unity-gain configuration with 1 pF per output, IBIAS 20 uA sunk,
+VCM 1.0 V and VCM_IN 0.5 V, and clocks PHI1 and PHI2 of 1 MHz and 1.8 V with 1 ns edges and
+5 ns between the phases. The 1 G-ohm ties from each output to VCMS are in series with bench
+switches that are closed for the operating point and open 10 ps after t = 0. At 100 ns, in the
+first PHI1, another bench switch of 1 ohm connects VCMS for 0.1 ns to a source at its operating
+value (0.993 V) plus or minus 0.2 V. The connection is kept this short so that the
+common-mode loop has no time to move the outputs while VCMS is held (they move 18 mV through
+C1). Afterwards the loop brings VCMS back and the outputs move by about 0.2 V the other way.
+The run used the same netlist, start file and ngspice set-up as the "Levels" runs and took
+16 s.
+
+The table gives the output common mode less VCM (mV), read late in PHI1 (at N us + 0.48 us),
+N clock periods after the step of VCMS. At the operating point, with the ties, it is -6.4 mV.
+"Held" means PHI1 high and PHI2 low throughout, the dead refresh.
+
+| clocks, step of VCMS | N = 0 | N = 5 | N = 10 | N = 20 | within 50 mV of VCM after the step |
+|---|---|---|---|---|---|
+| running, +0.2 V | -203.2 | -11.2 | -5.4 | -5.2 | 2.40 us (third PHI2) |
+| running, -0.2 V | +193.7 | +0.8 | -5.0 | -5.2 | 1.43 us (second PHI2) |
+| held, +0.2 V | -203.2 | -203.2 | -203.2 | -203.2 | not within 20 us |
+| held, -0.2 V | +193.7 | +193.7 | +193.7 | +193.7 | not within 20 us |
+
+With the clocks running, the error about halves on each PHI2, as C2 equals C1 and takes half of
+the sense capacitor's charge error each time. The outputs come within 50 mV of VCM on the
+second or third PHI2 and both signs settle at -5.2 mV, 1.2 mV from the operating point with the
+ties. With the clocks held, nothing restores the charge on VCMS and the outputs stay about
+0.2 V from VCM. They do not run to a rail in the simulation, where the common mode moved by
+0.04 mV in 20 us, as the models let almost no current leak from VCMS. Junction leakage on
+silicon at temperature was not simulated. A dead refresh is therefore caught by the 50 mV rule
+within 20 periods without waiting for a rail.
 
 ## Predicted against simulated
 
