@@ -10,7 +10,9 @@ NETDIR    := build/sky130/netlist
 CELLS     := fc_inpair fc_ota
 CORNERS   := tt ss ff
 
-.PHONY: all schematic netlist layout ac test signoff pending clean
+KITS      := sky130 ihp-sg13g2
+
+.PHONY: all schematic netlist layout ac lut check-lut chart test signoff pending clean
 
 # Main job: the proof block's schematic and netlist from its sizes, then the ac bench at
 # each corner on the schematic (signoff sim prints each figure against its row).
@@ -36,6 +38,28 @@ netlist: schematic
 	  test -s $(NETDIR)/$$c.spice || { echo "xschem wrote no netlist for $$c"; exit 1; }; \
 	done
 	bin/lubgm levels --kit sky130 > $(NETDIR)/levels.spice
+
+# gm/ID tables of every kit, corner and device into build/lut/KIT/CORNER/ (dense sweeps
+# in build/char/); `make lut COMMIT=1` also replaces the committed tables in tests/cases/lut.
+lut:
+	bin/lubgm char --kit all --out build/lut --work build/char
+ifdef COMMIT
+	rm -rf tests/cases/lut && cp -r build/lut tests/cases/lut
+endif
+
+# Stored lookups against a fresh .op at every kit and corner.
+check-lut:
+	for k in $(KITS); do for c in $(CORNERS); do \
+	  bin/lubgm check-lut --kit $$k --corner $$c --work build/check_lut || exit 1; \
+	done; done
+
+# gm/ID charts of every committed table at its middle VDS and VSB = 0.
+chart:
+	for t in tests/cases/lut/*/*/*.tsv; do \
+	  case $$t in *.noise.tsv) continue;; esac; \
+	  set -- $$(echo $$t | tr '/' ' '); d=$${6%.tsv}; \
+	  bin/lubgm chart --kit $$4 --corner $$5 --device $$d || exit 1; \
+	done
 
 # Layout of the cells drawn so far (Magic, the kit's device generators).
 layout:

@@ -15,18 +15,30 @@ set kit [dict create \
     xschemrc {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc} \
     magicrc {} \
     capacitor cap_cmim \
+    char {
+        vds      {0.15 0.3 0.7}
+        vsb      {0 0.4}
+        vgs_step 0.01
+        nf       4
+        geometry {}
+        op       {id ids gm gm gds gds gmb gmb vth vth vdsat vdss cgg cgg cdd cdd cj cjd}
+        overlap  {cgsol cgdol}
+        drain_overlap cgdol
+    } \
     devices {
         sg13_lv_nmos {
             polarity n flavour regular lmin 0.13 wmin 0.15 finger_w 5
             instance {X{name} {d} {g} {s} {b} sg13_lv_nmos w={w}u l={l}u ng={nf}}
             probe {@n.x{inst}.nsg13_lv_nmos[{param}]}
             symbol sg13g2_pr/sg13_lv_nmos.sym
+            lgrid {0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4}
         }
         sg13_lv_pmos {
             polarity p flavour regular lmin 0.13 wmin 0.15 finger_w 5
             instance {X{name} {d} {g} {s} {b} sg13_lv_pmos w={w}u l={l}u ng={nf}}
             probe {@n.x{inst}.nsg13_lv_pmos[{param}]}
             symbol sg13g2_pr/sg13_lv_pmos.sym
+            lgrid {0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4}
         }
     } \
 ]

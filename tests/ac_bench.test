@@ -1,5 +1,7 @@
-# The ac bench's measurement against a hand calculation (a figure signoff simulates, but
-# whose method the project writes): an amplifier of known gain, poles and current.
+# ----------------------------------------------------------------------------
+# ac_bench.test  ac bench against an amplifier of known figures
+# ----------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 
@@ -8,23 +10,26 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require lubgm
 
-# Runs benches/ac.sp on the amplifier of the SPICE file INCLUDE (which defines fc_ota) under
-# the model lines HEADER, in its own folder NAME; returns {figures log}.
-proc run_ac {name header include} {
+# Runs benches/ac.sp on the amplifier of the SPICE file INCLUDE (which defines fc_ota), with
+# the kit's models and start file when KIT is given, in its own folder NAME; returns
+# {figures log}.
+proc run_ac {name kit include} {
     global root
     set dir [file join $root build tests $name]
     file delete -force $dir
-    file mkdir $dir
     set bench [open [file join $root benches ac.sp]]
     set lines [split [read $bench] \n]
     close $bench
+    set header [expr {$kit eq "" ? {} : [list [lubgm::kit::header $kit tt]]}]
     set deck [list [lindex $lines 0] {*}$header ".param vdd=1.8 vcm=1.0 vcm_in=0.5" \
         ".include $include"]
-    set deck [concat $deck [lrange $lines 1 end]]
-    set f [open [file join $dir deck.sp] w]
-    puts $f [join $deck \n]
-    close $f
-    set log [exec ngspice -b [file join $dir deck.sp] 2>@1]
+    set deck [join [concat $deck [lrange $lines 1 end]] \n]
+    if {$kit eq ""} {
+        set kitdict [dict create spiceinit {} env {}]
+    } else {
+        set kitdict [lubgm::kit::load $kit]
+    }
+    set log [lubgm::char::ngspice $kitdict $dir deck $deck]
     set figures [dict create]
     foreach line [split $log \n] {
         if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} {
@@ -69,7 +74,7 @@ test ac-bench-ties {the ac bench ties both outputs to VCMS and wires VCMS to VCM
 test ac-fc-ota-no-singular {the ac bench on fc_ota (sky130, tt) runs with no singular matrix} -body {
     set net [file join $root build sky130 netlist fc_ota.spice]
     if {![file readable $net]} { error "no netlist $net (run make netlist)" }
-    lassign [run_ac ac_fc_ota_tt [list [lubgm::kit::header sky130 tt]] $net] figures log
+    lassign [run_ac ac_fc_ota_tt sky130 $net] figures log
     list [regexp -nocase {singular} $log] [dict exists $figures dc_gain_db] [dict exists $figures pm_deg]
 } -result {0 1 1}
 

@@ -1,6 +1,7 @@
-# Kits: an unknown kit (the made-up name nokit) is refused by every command with exit 2, a
-# message naming the known kits, and no file written; unknown corners and devices name the
-# known ones; each kit's header names only its own kit.
+# ----------------------------------------------------------------------------
+# kit.test      kit descriptions and the refusal of unknown kits
+# ----------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 
@@ -32,6 +33,9 @@ foreach cmd {
     {emit --kit nokit --sizes x.tcl --out out}
     {levels --kit nokit}
     {char --kit nokit}
+    {lookup --kit nokit --corner tt --device nfet_01v8 --l 1 --gmid 10}
+    {check-lut --kit nokit --corner tt}
+    {chart --kit nokit --corner tt --device nfet_01v8}
     {size --kit nokit --topology fc}
 } {
     test nokit-[lindex $cmd 0] "lubgm $cmd exits 2, names the known kits, writes nothing" -body {

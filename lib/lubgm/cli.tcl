@@ -3,7 +3,7 @@
 
 namespace eval lubgm::cli {
     # Subcommands of the plan not built yet: they exit 2 and point at signoff/pending.
-    variable not_built {char lookup size prove check-lut datasheet}
+    variable not_built {size prove datasheet}
 }
 
 # Options {--name value ...} as a dict, checked against the allowed names.
@@ -84,9 +84,80 @@ proc lubgm::cli::cmd_levels {argv} {
     puts ".param vcm=[dict get $lv vcm] vcm_in=[dict get $lv vcm_in]"
 }
 
+# char --kit K|all [--corner C] [--device D] [--out DIR] [--work DIR] [--jobs N]:
+# gm/ID tables into OUT/KIT/CORNER/DEVICE.tsv, dense sweeps into WORK
+proc lubgm::cli::cmd_char {argv} {
+    set opts [options $argv {kit corner device out work jobs}]
+    set kitname [need $opts kit]
+    set kits [expr {$kitname eq "all" ? [lubgm::kit::known] : [list $kitname]}]
+    set corner [expr {[dict exists $opts corner] ? [dict get $opts corner] : ""}]
+    set device [expr {[dict exists $opts device] ? [dict get $opts device] : ""}]
+    set out [expr {[dict exists $opts out] ? [dict get $opts out] : "build/lut"}]
+    set work [expr {[dict exists $opts work] ? [dict get $opts work] : "build/char"}]
+    set njobs [expr {[dict exists $opts jobs] ? [dict get $opts jobs] : [lubgm::char::cpus]}]
+    if {![string is integer -strict $njobs] || $njobs < 1} {
+        lubgm::kit::usage_error "--jobs takes a count of 1 or more, not '$njobs'"
+    }
+    set jobs [lubgm::char::selection $kits $corner $device]
+    if {[llength $jobs] == 1} {
+        lassign [lindex $jobs 0] k c d
+        set rows [lubgm::char::table $k $c $d [file normalize $out] [file normalize $work]]
+        puts "$rows rows"
+        return
+    }
+    set start [clock seconds]
+    set failed [lubgm::char::parallel $jobs [file normalize $out] [file normalize $work] $njobs]
+    puts "[llength $jobs] tables, $failed failed, [expr {[clock seconds] - $start}] s"
+    flush stdout
+    if {$failed} {
+        return -code error -errorcode {LUBGM RUN} "$failed of [llength $jobs] tables failed"
+    }
+}
+
+# lookup --kit K --corner C --device D --l L --gmid G [--vds V] [--vsb V] [--lut DIR]
+proc lubgm::cli::cmd_lookup {argv} {
+    set opts [options $argv {kit corner device l gmid vds vsb lut}]
+    set kitname [need $opts kit]
+    set kit [lubgm::kit::load $kitname]
+    set vds_grid [dict get $kit char vds]
+    set vds [expr {[dict exists $opts vds] ? [dict get $opts vds]
+        : [lindex $vds_grid [expr {[llength $vds_grid] / 2}]]}]
+    set vsb [expr {[dict exists $opts vsb] ? [dict get $opts vsb]
+        : [lindex [dict get $kit char vsb] 0]}]
+    set dir [expr {[dict exists $opts lut] ? [dict get $opts lut] : ""}]
+    set result [lubgm::lut::lookup $kitname [need $opts corner] [need $opts device] \
+        [need $opts l] [need $opts gmid] $vds $vsb $dir]
+    puts "# [need $opts device], [need $opts corner], L [need $opts l] um,\
+        gm/ID [need $opts gmid] 1/V, VDS $vds V, VSB $vsb V"
+    foreach name [dict keys $result] unit [lrange $lubgm::lut::units 4 end] {
+        puts [format "%-7s = %-10s %s" $name [lubgm::lut::num [dict get $result $name]] $unit]
+    }
+}
+
+# check-lut --kit K --corner C [--lut DIR] [--points FILE] [--work DIR]
+proc lubgm::cli::cmd_check-lut {argv} {
+    set opts [options $argv {kit corner lut points work}]
+    set root $::lubgm::root
+    set dir    [expr {[dict exists $opts lut] ? [dict get $opts lut] : ""}]
+    set points [expr {[dict exists $opts points] ? [dict get $opts points]
+        : [file join $root tests cases check_lut_points.txt]}]
+    set work   [expr {[dict exists $opts work] ? [dict get $opts work] : "build/check_lut"}]
+    lubgm::checklut::run [need $opts kit] [need $opts corner] $dir $points \
+        [file join $root signoff pending] [file normalize $work]
+}
+
 proc lubgm::cli::usage {} {
-    return "usage: lubgm kits | kit --kit K | header --kit K --corner C |\
-        emit --kit K --sizes FILE --out DIR | levels --kit K"
+    return [join {
+        "usage: lubgm kits"
+        "       lubgm kit --kit K"
+        "       lubgm header --kit K --corner C"
+        "       lubgm levels --kit K"
+        "       lubgm emit --kit K --sizes FILE --out DIR"
+        "       lubgm char --kit K|all \[--corner C\] \[--device D\] \[--out DIR\] \[--work DIR\] \[--jobs N\]"
+        "       lubgm lookup --kit K --corner C --device D --l L --gmid G \[--vds V\] \[--vsb V\] \[--lut DIR\]"
+        "       lubgm check-lut --kit K --corner C \[--lut DIR\] \[--points FILE\] \[--work DIR\]"
+        "       lubgm chart --kit K --corner C --device D \[--vds V\] \[--vsb V\] \[--lut DIR\] \[--out DIR\]"
+    } \n]
 }
 
 # Runs one command line; returns the exit status.

@@ -14,11 +14,14 @@ in S. Wong, *The Analysis and Design of Integrated Capacitive Displacement Senso
 
 ## What is built now
 
-This is the first cut (see signoff/pending for everything that is not built yet):
+signoff/pending lists everything that is not built or not met yet. Built so far:
 
+- gm/ID tables of both kits at tt, ss and ff (tests/cases/lut/), written by `bin/lubgm char`,
+  with `bin/lubgm lookup`, `bin/lubgm check-lut` (stored lookups against a fresh `.op`) and
+  `bin/lubgm chart`; see doc/characterisation.md.
 - `fc_ota` on SKY130 at 1.8 V: schematic and symbol in design/sky130/fc/, written by
-  `bin/lubgm emit` from the hand-sized design description design/sky130/fc/sizes.tcl;
-  the sizing is in docs/fc_ota_sky130.md.
+  `bin/lubgm emit` from the design description design/sky130/fc/sizes.tcl, sized before
+  the sizing proc exists; the calculation is in doc/fc_ota_sky130.md.
 - The `ac` bench (benches/ac.sp): differential loop gain by a probe, supply current.
 - The first laid-out cell, the input pair `fc_inpair` (layout/fc_inpair.tcl, Magic).
 - Kit descriptions kits/sky130.tcl and kits/ihp-sg13g2.tcl; an unknown kit is an error.
@@ -27,9 +30,12 @@ This is the first cut (see signoff/pending for everything that is not built yet)
 
     make            # main job: netlists from the schematics, then the ac bench at tt, ss, ff
     make test       # the tests (tests/all.tcl, tcltest); last line "N passed, N failed"
+    make lut        # all 18 gm/ID tables into build/lut/ (COMMIT=1 replaces tests/cases/lut)
+    make check-lut  # stored lookups against a fresh .op, every kit and corner
+    make chart      # gm/ID charts of every committed table, into build/KIT/chart/
     make layout     # Magic layout of the cells drawn so far, into build/sky130/
     make signoff    # netlists, layout, then `signoff run signoff/fc_ota_sky130.toml`
-    bin/lubgm kits  # the known kits
+    bin/lubgm kits  # the known kits; `bin/lubgm` alone prints every command
 
 Everything built goes under build/KIT/ (git ignores build/).
 
@@ -39,10 +45,14 @@ Everything built goes under build/KIT/ (git ignores build/).
   LVS, extraction and the specification rows over corners and mismatch. Only its last line
   `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means every failing item stands in
   signoff/pending, and is not a sign-off.
-- ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, tclsh 8.6 with tcltest, GNU make.
+- ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, tclsh 8.6 with tcltest, GNU make,
+  gnuplot (Debian's gnuplot-nox, for the charts).
 - The kits under $PDK_ROOT: sky130A and ihp-sg13g2.
 
 ## What is not done
 
 signoff/pending lists, one row each with its reason, every specification row not met and
 every part of the brief not built yet. CI (.ci/run) prints it at the end of each run.
+
+doc/design_review.rst holds the findings of the reviews of the plan, each with the test or
+run that covers it.
