@@ -1,6 +1,8 @@
-# IHP SG13G2 (ihp-sg13g2 under $PDK_ROOT): the kit description of architecture section 3.3.
-# Plain data: sourcing this file sets the dict `kit`. Each deck needs the kit's
-# libs.tech/ngspice/.spiceinit copied beside it and PDK=ihp-sg13g2 in the environment.
+# ----------------------------------------------------------------------------
+# ihp-sg13g2.tcl kit description of IHP SG13G2
+# ----------------------------------------------------------------------------
+
+# each deck needs the kit's .spiceinit beside it and PDK=ihp-sg13g2 in its environment
 set kit [dict create \
     name ihp-sg13g2 \
     vdd 1.2 \

@@ -1,6 +1,8 @@
-# SKY130 (sky130A under $PDK_ROOT): the kit description of architecture section 3.3.
-# Plain data: sourcing this file sets the dict `kit`. $PDK_ROOT stays literal here and is
-# expanded when a header is written.
+# ----------------------------------------------------------------------------
+# sky130.tcl    kit description of SKY130 (sky130A)
+# ----------------------------------------------------------------------------
+
+# $PDK_ROOT stays literal here and is expanded when a header is written
 set kit [dict create \
     name sky130 \
     vdd 1.8 \

@@ -1,9 +1,9 @@
-# layout/common.tcl: small procs shared by the Magic layout scripts under layout/.
-#
-# Sourced by a cell script (for example layout/fc_inpair.tcl) after Magic has loaded the
-# sky130A tech and device generators (magic -rcfile .../sky130A.magicrc). Every coordinate
-# here is in um; Magic's box is set with explicit "um" values, so the result does not depend
-# on Magic's current units. Coordinates are snapped to the 5 nm manufacturing grid.
+# ----------------------------------------------------------------------------
+# common.tcl    small procs shared by the Magic layout scripts
+# ----------------------------------------------------------------------------
+
+# every coordinate is in um and set with explicit "um" on Magic's box, snapped to the
+# 5 nm manufacturing grid, so nothing depends on Magic's current units
 
 namespace eval layout {}
 

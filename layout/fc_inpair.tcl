@@ -1,33 +1,6 @@
-# layout/fc_inpair.tcl: the PMOS input pair of the fully differential folded-cascode OTA
-# (fc_ota, SKY130), drawn in Magic from the numbers in design/sky130/fc/sizes.tcl.
-#
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fc_inpair.tcl
-# It writes build/sky130/layout/fc_inpair.mag and build/sky130/gds/fc_inpair.gds and prints
-# the cell size and Magic's DRC count. DRC (KLayout deck and Magic full rules) and LVS are
-# judged by `signoff run`, not here.
-#
-# The cell: M1 (gate VINP, drain D1) and M2 (gate VINN, drain D2), sources and n-well on
-# TAIL. Each device is split into `units` equal units of `nf` fingers, placed in two rows
-# with common centroid, a dummy at each row end:
-#
-#     row 2 (top, mirrored):   dummy  B A A B  dummy        A = a unit of M1
-#     row 1 (bottom):          dummy  A B B A  dummy        B = a unit of M2
-#
-# all inside one n-well and a closed n-tap guard ring on TAIL.
-#
-# Floor plan, bottom to top: ring; row 1 with its gate contacts on top; a gate channel with
-# the VINP and VINN tracks; row 2, mirrored, with its gate contacts at the bottom; ring.
-# Wiring:
-#   metal1  the generator's strip on each source/drain; a bar over each device's gate
-#           contacts; from each bar a stub to its gate track; the ring.
-#   metal2  three tracks along each row over the strips, D1 TAIL D2 from bottom to top, and
-#           the two gate tracks in the channel; via1 where a strip or stub meets its own
-#           track. All run the full width of the cell, so the ports reach both sides.
-#   metal3  a spine joining the two D1 tracks (over the left dummies) and one joining the
-#           two D2 tracks (over the right dummies).
-#   The TAIL tracks land on the ring's metal1 at both sides; the dummies' gate bars run to
-#   the ring in metal1, and their strips go to the TAIL tracks.
+# ----------------------------------------------------------------------------
+# fc_inpair.tcl  common-centroid PMOS input pair of fc_ota, Magic
+# ----------------------------------------------------------------------------
 
 set root [pwd]
 if {[info script] ne ""} {

@@ -1,5 +1,6 @@
-# lubgm::cli -- the subcommands of bin/lubgm (architecture section 3.2). Each is a proc
-# cmd_NAME taking the option list; usage errors carry error code {LUBGM USAGE} (exit 2).
+# ----------------------------------------------------------------------------
+# cli.tcl       the subcommands of bin/lubgm
+# ----------------------------------------------------------------------------
 
 namespace eval lubgm::cli {
     # Subcommands of the plan not built yet: they exit 2 and point at signoff/pending.

@@ -220,7 +220,21 @@ clone of the same commit, 2026-12-22): gain 68.7 to 89.4 dB (lowest at ss, -40 C
 
 `make layout` (layout/fc_inpair.tcl, Magic with the kit's device generators) draws M1 and M2
 as four units each of four 5 um fingers, rows D A B B A D over D B A A B D (D a dummy, all its
-terminals on TAIL), inside a closed n-tap guard ring on TAIL. In the same `signoff run` as
+terminals on TAIL), inside a closed n-tap guard ring on TAIL. It writes
+build/sky130/layout/fc_inpair.mag and build/sky130/gds/fc_inpair.gds.
+
+The floor plan runs, bottom to top: the ring, row 1 with its gate contacts on top, a gate
+channel with the VINP and VINN tracks, row 2 mirrored with its gate contacts at the bottom,
+and the ring. The wiring uses three layers:
+
+| layer | nets |
+|---|---|
+| metal1 | the generator's strip on each source and drain, a bar over each device's gate contacts with a stub to its gate track, the ring |
+| metal2 | three tracks along each row over the strips (D1, TAIL, D2 from bottom to top) and the two gate tracks in the channel, all the full width of the cell so that the ports reach both sides, with via1 where a strip or stub meets its own track |
+| metal3 | one spine joining the two D1 tracks over the left dummies and one joining the two D2 tracks over the right dummies |
+
+The TAIL tracks land on the ring's metal1 at both sides. The dummies' gate bars run to the
+ring in metal1 and their strips go to the TAIL tracks. In the same `signoff run` as
 above: drc (KLayout deck and Magic full rules) no violation; lvs 2 devices and 5 ports match,
 port order as configured; area 318.23 um2; 107.7 fF of extracted wiring. The script also
 prints Magic's own full-rule DRC count of the lone cell (8 at that commit); signoff's drc,
