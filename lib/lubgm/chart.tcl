@@ -215,7 +215,7 @@ proc lubgm::cli::cmd_chart {argv} {
 
     set dir   [expr {[dict exists $opts lut] ? [dict get $opts lut] : [lubgm::lut::committed_dir]}]
     set out   [expr {[dict exists $opts out] ? [dict get $opts out] : "build/$kit/chart/$corner"}]
-    set table [lubgm::lut::read [lubgm::lut::path $dir $kit $corner $device] $lubgm::lut::columns]
+    set table [lubgm::lut::load $kit $corner $device $dir]
 
     # middle VDS and first VSB unless given
     set vds_grid [lubgm::chart::grid $table grid_vds]
