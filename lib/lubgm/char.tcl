@@ -242,8 +242,7 @@ proc lubgm::char::resample {kitname device dir} {
 # read from the rows of the main table.
 proc lubgm::char::noise_points {kit rows} {
     variable noise_gmid
-    set vds_grid [dict get $kit char vds]
-    set vds [lindex $vds_grid [expr {[llength $vds_grid] / 2}]]
+    set vds [lubgm::lut::middle [dict get $kit char vds]]
     set vsb [lindex [dict get $kit char vsb] 0]
     set points {}
     foreach r $rows {

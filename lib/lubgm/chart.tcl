@@ -213,16 +213,15 @@ proc lubgm::cli::cmd_chart {argv} {
     lubgm::kit::header $kit $corner
     lubgm::kit::device $kit $device
 
-    set dir   [expr {[dict exists $opts lut] ? [dict get $opts lut] : [lubgm::lut::committed_dir]}]
-    set out   [expr {[dict exists $opts out] ? [dict get $opts out] : "build/$kit/chart/$corner"}]
+    set dir   [optional $opts lut [lubgm::lut::committed_dir]]
+    set out   [optional $opts out "build/$kit/chart/$corner"]
     set table [lubgm::lut::load $kit $corner $device $dir]
 
     # middle VDS and first VSB unless given
     set vds_grid [lubgm::chart::grid $table grid_vds]
     set vsb_grid [lubgm::chart::grid $table grid_vsb]
-    set vds [expr {[dict exists $opts vds] ? [dict get $opts vds]
-                   : [lindex $vds_grid [expr {[llength $vds_grid] / 2}]]}]
-    set vsb [expr {[dict exists $opts vsb] ? [dict get $opts vsb] : [lindex $vsb_grid 0]}]
+    set vds [optional $opts vds [lubgm::lut::middle $vds_grid]]
+    set vsb [optional $opts vsb [lindex $vsb_grid 0]]
     set vds [lubgm::chart::on_grid $table grid_vds $vds VDS]
     set vsb [lubgm::chart::on_grid $table grid_vsb $vsb VSB]
 

@@ -209,6 +209,7 @@ proc lubgm::checklut::verdict {rows keys} {
 # ----------------------------------------------------------------------------
 
 proc lubgm::checklut::run {kitname corner dir pointfile pending work} {
+    variable tolerance
     set kit [lubgm::kit::load $kitname]
     lubgm::kit::header $kitname $corner
     set points {}
@@ -225,7 +226,7 @@ proc lubgm::checklut::run {kitname corner dir pointfile pending work} {
     set k 0
     foreach row $rows {
         lassign $row key quantity want got err tol verdict
-        set p [lindex $points [expr {$k / 5}]]
+        set p [lindex $points [expr {$k / [dict size $tolerance]}]]
         incr k
         puts [format "%-4s %-14s %5s %6s %5s %5s  %-7s %10.4g %10.4g %+6.1f%% %4.0f%%  %s" \
             [dict get $p name] [dict get $p device] [dict get $p l] [dict get $p gmid] \

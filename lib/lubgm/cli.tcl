@@ -23,6 +23,11 @@ proc lubgm::cli::options {argv allowed} {
     return $opts
 }
 
+# value of an optional option, or its default
+proc lubgm::cli::optional {opts name default} {
+    return [expr {[dict exists $opts $name] ? [dict get $opts $name] : $default}]
+}
+
 proc lubgm::cli::need {opts name} {
     if {![dict exists $opts $name]} {
         lubgm::kit::usage_error "missing option --$name"
@@ -91,11 +96,11 @@ proc lubgm::cli::cmd_char {argv} {
     set opts [options $argv {kit corner device out work jobs}]
     set kitname [need $opts kit]
     set kits [expr {$kitname eq "all" ? [lubgm::kit::known] : [list $kitname]}]
-    set corner [expr {[dict exists $opts corner] ? [dict get $opts corner] : ""}]
-    set device [expr {[dict exists $opts device] ? [dict get $opts device] : ""}]
-    set out [expr {[dict exists $opts out] ? [dict get $opts out] : "build/lut"}]
-    set work [expr {[dict exists $opts work] ? [dict get $opts work] : "build/char"}]
-    set njobs [expr {[dict exists $opts jobs] ? [dict get $opts jobs] : [lubgm::char::cpus]}]
+    set corner [optional $opts corner ""]
+    set device [optional $opts device ""]
+    set out    [optional $opts out "build/lut"]
+    set work   [optional $opts work "build/char"]
+    set njobs  [optional $opts jobs [lubgm::char::cpus]]
     if {![string is integer -strict $njobs] || $njobs < 1} {
         lubgm::kit::usage_error "--jobs takes a count of 1 or more, not '$njobs'"
     }
@@ -120,12 +125,9 @@ proc lubgm::cli::cmd_lookup {argv} {
     set opts [options $argv {kit corner device l gmid vds vsb lut}]
     set kitname [need $opts kit]
     set kit [lubgm::kit::load $kitname]
-    set vds_grid [dict get $kit char vds]
-    set vds [expr {[dict exists $opts vds] ? [dict get $opts vds]
-        : [lindex $vds_grid [expr {[llength $vds_grid] / 2}]]}]
-    set vsb [expr {[dict exists $opts vsb] ? [dict get $opts vsb]
-        : [lindex [dict get $kit char vsb] 0]}]
-    set dir [expr {[dict exists $opts lut] ? [dict get $opts lut] : ""}]
+    set vds [optional $opts vds [lubgm::lut::middle [dict get $kit char vds]]]
+    set vsb [optional $opts vsb [lindex [dict get $kit char vsb] 0]]
+    set dir [optional $opts lut ""]
     set result [lubgm::lut::lookup $kitname [need $opts corner] [need $opts device] \
         [need $opts l] [need $opts gmid] $vds $vsb $dir]
     puts "# [need $opts device], [need $opts corner], L [need $opts l] um,\
@@ -139,10 +141,9 @@ proc lubgm::cli::cmd_lookup {argv} {
 proc lubgm::cli::cmd_check-lut {argv} {
     set opts [options $argv {kit corner lut points work}]
     set root $::lubgm::root
-    set dir    [expr {[dict exists $opts lut] ? [dict get $opts lut] : ""}]
-    set points [expr {[dict exists $opts points] ? [dict get $opts points]
-        : [file join $root tests cases check_lut_points.txt]}]
-    set work   [expr {[dict exists $opts work] ? [dict get $opts work] : "build/check_lut"}]
+    set dir    [optional $opts lut ""]
+    set points [optional $opts points [file join $root tests cases check_lut_points.txt]]
+    set work   [optional $opts work "build/check_lut"]
     lubgm::checklut::run [need $opts kit] [need $opts corner] $dir $points \
         [file join $root signoff pending] [file normalize $work]
 }

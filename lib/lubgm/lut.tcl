@@ -25,6 +25,11 @@ proc lubgm::lut::path {dir kit corner device {kind tsv}} {
     return [file join $dir $kit $corner $device.$kind]
 }
 
+# the middle value of a grid, the default VDS of lookups and charts
+proc lubgm::lut::middle {grid} {
+    return [lindex $grid [expr {[llength $grid] / 2}]]
+}
+
 # ----------------------------------------------------------------------------
 # number format
 # ----------------------------------------------------------------------------
