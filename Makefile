@@ -12,11 +12,19 @@ CORNERS   := tt ss ff
 
 KITS      := sky130 ihp-sg13g2
 
-.PHONY: all schematic netlist layout ac lut check-lut chart test signoff pending clean
+.PHONY: all size schematic netlist layout ac lut check-lut chart test signoff pending clean
 
 # Main job: the proof block's schematic and netlist from its sizes, then the ac bench at
 # each corner on the schematic (signoff sim prints each figure against its row).
 all: netlist ac
+
+# Sizes of the proof block from the gm/ID tables into build/, for comparison with the
+# committed ones (signoff [[rebuilt]]); `make size COMMIT=1` rewrites the committed sizes.tcl.
+size:
+	bin/lubgm size --kit sky130 --topology fc --out build/sky130/design/fc/sizes.tcl
+ifdef COMMIT
+	bin/lubgm size --kit sky130 --topology fc
+endif
 
 # Schematic and symbol from design/sky130/fc/sizes.tcl into build/, for comparison with the
 # committed ones (signoff [[rebuilt]]); `make schematic COMMIT=1` rewrites the committed ones.

@@ -77,9 +77,10 @@ pending, with the row of signoff/pending in parentheses.
      - ``lubgm prove`` ran the benches with its own model header beside ``signoff sim``, so
        two runners could disagree.
      - medium
-     - ``lubgm prove`` is to call ``signoff sim`` and read its values.csv. ``make ac`` already
-       runs ``signoff sim ... --schematic``.
-     - ``make ac`` for the ac bench. ``lubgm prove`` is pending (prove).
+     - ``lubgm prove`` calls ``signoff sim CONFIG ac --corner C --schematic`` and reads the
+       values.csv that run leaves. It has no model header or bench runner of its own.
+     - Test ``signoff-tt`` (tests/prove.test) runs it against signoff, and the cases of
+       tests/prove.test give it a missing, garbled or short values.csv, which must fail.
    * - L1
      - Settling read against the output at the end of a short phi2 hides a slow doublet of
        the boosters.
@@ -96,9 +97,14 @@ pending, with the row of signoff/pending in parentheses.
    * - L3
      - The halved input-pair width was aimed at gain and UGB rows that it cannot fail.
      - medium
-     - ``lubgm size`` predicts each fault, and each fault aims at the rows predicted to
-       fall. An uncaught fault is a listed miss.
-     - pending (sizing, faults)
+     - ``lubgm size`` prints the figures it predicts under each planted fault at tt, ss and
+       ff, and each ``[[fault]]`` entry aims at a row predicted to fall. An uncaught fault is
+       a listed miss.
+     - The fault predictions of ``lubgm size --kit sky130 --topology fc`` beside the
+       ``faults`` check of ``signoff run signoff/fc_ota_sky130.toml``. Gain enhancement
+       removed is caught by dc_gain (59.5 dB at tt). Input pair W halved leaves the ac rows
+       met (UGB 114 MHz at tt, predicted 118) and stays listed
+       (fc_ota_sky130:faults:input_pair_w_halved) until the offset and step benches exist.
    * - L4
      - SG13G2 thresholds rise 75 to 86 mV at ss and -40 C, which tables at 27 C do not hold.
      - low
@@ -153,6 +159,7 @@ pending, with the row of signoff/pending in parentheses.
      - VCM and VCM_IN per kit in specs/integrator.tcl, written for the benches by
        ``bin/lubgm levels``.
      - Run tests/cases/review/levels_op.sp at tt, ss and ff (2026-12-22, design note section
-       "Levels"). Both ranges hold VCM and VCM_IN at each corner. The check inside
-       ``lubgm size`` is pending (lubgm:size:fc), and the SG13G2 levels come with
-       fc_ota_sg13g2.
+       "Levels"). Both ranges hold VCM and VCM_IN at each corner. ``lubgm size`` prints
+       both ranges and the saturation margins at tt, ss and ff and exits 2, writing nothing,
+       when one falls short (tests ``size-room-just-inside`` and ``size-room-just-past`` in
+       tests/size.test). The SG13G2 levels come with fc_ota_sg13g2.

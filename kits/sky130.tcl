@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 # $PDK_ROOT stays literal here and is expanded when a header is written
+#
+# mimcap: camimc (fF/um2) and cpmimc (fF/um) of the kit's r+c model sets, typical at
+# tt, cap_high at ss and cap_low at ff, as the locked corners pair them
 set kit [dict create \
     name sky130 \
     vdd 1.8 \
@@ -17,6 +20,11 @@ set kit [dict create \
     xschemrc {$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc} \
     magicrc {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc} \
     capacitor sky130_fd_pr__cap_mim_m3_1 \
+    mimcap {
+        tt {area 2.000 perimeter 0.19}
+        ss {area 2.231 perimeter 0.35}
+        ff {area 1.778 perimeter 0.03}
+    } \
     char {
         vds      {0.3 0.6 1.2}
         vsb      {0 0.6}

@@ -135,7 +135,7 @@ test off-grid-l {an L off the grid fails naming its neighbours} -body {
 
 test above-plateau {gm/ID above the weak-inversion peak fails naming the range} -body {
     lassign [lubgm_in_empty lookup --kit sky130 --corner tt --device nfet_01v8 --l 1 --gmid 35] code out left
-    list $code [regexp {outside the reachable range 4 to 2\d 1/V} $out] $left
+    list $code [regexp {outside the reachable range 3 to 2\d 1/V} $out] $left
 } -result {2 1 {}}
 
 test lookup-prints {lookup prints every quantity with its unit} -body {
@@ -240,8 +240,8 @@ test verdict-orders {unlisted misses and stale rows, in either order of the rows
         {k:b ID 1 1 0.0 0.1 pass}
         {k:c ID 1 2 1.0 0.1 MISS}
     }
-    list [lubgm::checklut::verdict $rows {k:c k:b k:z}] \
-        [lubgm::checklut::verdict [lreverse $rows] {k:z k:b k:c}]
+    list [lubgm::pending::verdict $rows {k:c k:b k:z}] \
+        [lubgm::pending::verdict [lreverse $rows] {k:z k:b k:c}]
 } -result {{k:a {k:b k:z}} {k:a {k:b k:z}}}
 
 test points-garbled {a point line of the wrong width fails} -body {

@@ -4,7 +4,7 @@
 
 namespace eval lubgm::char {
     # gm/ID points of the committed tables, from strong inversion up to the peak
-    variable gmid_grid {4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36}
+    variable gmid_grid {3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36}
     # gm/ID points of the noise side table
     variable noise_gmid {6 10 14 18}
     variable kT [expr {1.380649e-23 * 300.15}]

@@ -173,37 +173,6 @@ proc lubgm::checklut::compare {kitname corner points sim} {
     return $rows
 }
 
-# Keys of signoff/pending rows that start with prefix.
-proc lubgm::checklut::listed {pending prefix} {
-    if {![file readable $pending]} { input_error "no pending list $pending" }
-    set f [open $pending]
-    set keys {}
-    foreach line [split [read $f] \n] {
-        set key [lindex [regexp -all -inline {\S+} $line] 0]
-        if {[string match $prefix* $key]} { lappend keys $key }
-    }
-    close $f
-    return $keys
-}
-
-# Verdict over compared rows: {unlisted stale}, misses not on the list and listed
-# rows that pass.
-proc lubgm::checklut::verdict {rows keys} {
-    set unlisted {}
-    set stale {}
-    set seen {}
-    foreach row $rows {
-        lassign $row key quantity want got err tol verdict
-        lappend seen $key
-        if {$verdict eq "MISS" && $key ni $keys} { lappend unlisted $key }
-        if {$verdict eq "pass" && $key in $keys} { lappend stale $key }
-    }
-    foreach key $keys {
-        if {$key ni $seen} { lappend stale $key }
-    }
-    return [list $unlisted $stale]
-}
-
 # ----------------------------------------------------------------------------
 # command
 # ----------------------------------------------------------------------------
@@ -237,7 +206,8 @@ proc lubgm::checklut::run {kitname corner dir pointfile pending work} {
     foreach row $rows {
         if {[lindex $row end] eq "MISS"} { lappend misses [lindex $row 0] }
     }
-    lassign [verdict $rows [listed $pending "lubgm:check-lut:$kitname:$corner:"]] unlisted stale
+    lassign [lubgm::pending::verdict $rows \
+        [lubgm::pending::listed $pending "lubgm:check-lut:$kitname:$corner:"]] unlisted stale
     puts "misses ([llength $misses]):"
     foreach key $misses {
         puts "  $key[expr {$key in $unlisted ? "  (not in signoff/pending)" : ""}]"

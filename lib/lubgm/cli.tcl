@@ -4,7 +4,7 @@
 
 namespace eval lubgm::cli {
     # Subcommands of the plan not built yet: they exit 2 and point at signoff/pending.
-    variable not_built {size prove datasheet}
+    variable not_built {datasheet}
 }
 
 # Options {--name value ...} as a dict, checked against the allowed names.
@@ -157,6 +157,8 @@ proc lubgm::cli::usage {} {
         "       lubgm emit --kit K --sizes FILE --out DIR"
         "       lubgm char --kit K|all \[--corner C\] \[--device D\] \[--out DIR\] \[--work DIR\] \[--jobs N\]"
         "       lubgm lookup --kit K --corner C --device D --l L --gmid G \[--vds V\] \[--vsb V\] \[--lut DIR\]"
+        "       lubgm size --kit K --topology fc \[--out FILE\] \[--spec FILE\]"
+        "       lubgm prove --config FILE \[--corner C\] \[--sizes FILE\] \[--values FILE\] \[--pending FILE\]"
         "       lubgm check-lut --kit K --corner C \[--lut DIR\] \[--points FILE\] \[--work DIR\]"
         "       lubgm chart --kit K --corner C --device D \[--vds V\] \[--vsb V\] \[--lut DIR\] \[--out DIR\]"
     } \n]

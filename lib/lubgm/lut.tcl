@@ -139,11 +139,11 @@ proc lubgm::lut::read {path {expected {}}} {
 proc lubgm::lut::load {kitname corner device {dir ""}} {
     variable columns
     variable cache
-    lubgm::kit::header $kitname $corner
-    lubgm::kit::device $kitname $device
     if {$dir eq ""} { set dir [committed_dir] }
     set path [path $dir $kitname $corner $device]
     if {[info exists cache($path)]} { return $cache($path) }
+    lubgm::kit::header $kitname $corner
+    lubgm::kit::device $kitname $device
 
     set table [read $path $columns]
     set header [dict get $table header]
@@ -255,19 +255,12 @@ proc lubgm::lut::at_gmid {rows g} {
     return {}
 }
 
-# Looks up one operating point; returns a dict of ID/W gm/gds fT VGS VTH VDSAT Cgg/W
-# Cdd/W gmb/gm (units of the table), bilinear in VDS and VSB.
-proc lubgm::lut::lookup {kitname corner device l gmid vds vsb {dir ""}} {
-    variable columns
-    set table [load $kitname $corner $device $dir]
-    foreach {name x} [list L $l gm/ID $gmid VDS $vds VSB $vsb] {
-        if {![string is double -strict $x]} { input_error "$name '$x' is not a number" }
-    }
+# The four (VSB, VDS) grid cells around a point with their weights, and the gm/ID range
+# they share: {cells lo hi}, cells as {rows weight ...}.
+proc lubgm::lut::cells {table device l vds vsb} {
     set l [grid_l $table $device $l]
     lassign [bracket VDS $vds [dict get $table header grid_vds] V] d0 d1 td
     lassign [bracket VSB $vsb [dict get $table header grid_vsb] V] b0 b1 tb
-
-    # reachable gm/ID: common to the four corners of the VDS, VSB cell
     set lo -Inf
     set hi Inf
     set cells {}
@@ -279,6 +272,24 @@ proc lubgm::lut::lookup {kitname corner device l gmid vds vsb {dir ""}} {
             lappend cells $rows [expr {$wb * $wd}]
         }
     }
+    return [list $cells $lo $hi]
+}
+
+# Reachable gm/ID range {lo hi} at one L, VDS and VSB.
+proc lubgm::lut::reach {kitname corner device l vds vsb {dir ""}} {
+    set table [load $kitname $corner $device $dir]
+    return [lrange [cells $table $device $l $vds $vsb] 1 2]
+}
+
+# Looks up one operating point; returns a dict of ID/W gm/gds fT VGS VTH VDSAT Cgg/W
+# Cdd/W gmb/gm (units of the table), bilinear in VDS and VSB.
+proc lubgm::lut::lookup {kitname corner device l gmid vds vsb {dir ""}} {
+    variable columns
+    set table [load $kitname $corner $device $dir]
+    foreach {name x} [list L $l gm/ID $gmid VDS $vds VSB $vsb] {
+        if {![string is double -strict $x]} { input_error "$name '$x' is not a number" }
+    }
+    lassign [cells $table $device $l $vds $vsb] cells lo hi
     if {$gmid < $lo || $gmid > $hi} {
         input_error "gm/ID $gmid of $device at L $l um, VDS $vds V, VSB $vsb V is outside\
             the reachable range $lo to $hi 1/V (the strong-inversion branch up to the peak)"

@@ -1,0 +1,951 @@
+# ----------------------------------------------------------------------------
+# size.tcl      folded-cascode sizing over the gm/ID tables
+# ----------------------------------------------------------------------------
+
+namespace eval lubgm::size {
+    variable pi 3.14159265358979
+
+    # roles of the folded cascode per kit
+    # role    model           L (um), in the order tried       gm/ID (1/V)
+    variable kit_roles {
+        sky130 {
+            pair    {model pfet_01v8_lvt  l {0.5}                gmid 10}
+            psrc    {model pfet_01v8      l {1 1.5 2 4}          gmid 9.5}
+            pcas    {model pfet_01v8      l {0.35 0.5 0.75 1}    gmid 11}
+            nsink   {model nfet_01v8      l {1}                  gmid 7}
+            ncas    {model nfet_01v8      l {0.5}                gmid 14}
+            boost   {model nfet_01v8_lvt  l {1}                  gmid 13}
+            nbias   {model nfet_01v8      l {1}                  gmid 10}
+            cpair   {model nfet_01v8_lvt  l {1}                  gmid 12}
+            cload   {model pfet_01v8_lvt  l {1}                  gmid 8}
+            pcbias  {model pfet_01v8      l {1 2 4}}
+        }
+    }
+    variable roles {}
+
+    # branch currents besides the input pair's
+    variable fixed {
+        ibias_branch_ua  20
+        boost_ua         10
+        cmfb_tail_ua     40
+    }
+
+    # The cascode branch carries the input device's current, so that a cascode keeps
+    # current until the whole tail current steers to its side during a step.
+    variable fold_ratio 1.0
+
+    # M7 is held this far above its VDSAT by the cascode bias PC
+    variable sat_margin 0.15
+
+    # input pair cell: units per device in two common-centroid rows
+    variable pair_units 4
+
+    # sense and switched capacitors (cap_mim_m3_1 side in um), CMFB switches
+    variable cap_side 7
+    variable switch {
+        n {model nfet_01v8_lvt w 1 l 0.15}
+        p {model pfet_01v8_lvt w 1 l 0.35}
+        inv_n {model nfet_01v8 w 1 l 0.15}
+        inv_p {model pfet_01v8 w 2 l 0.15}
+    }
+
+    variable notes {}
+}
+
+proc lubgm::size::fail {msg} {
+    return -code error -errorcode {LUBGM USAGE} $msg
+}
+
+# ----------------------------------------------------------------------------
+# device states from the tables
+# ----------------------------------------------------------------------------
+
+# VDS and VSB kept inside the table's grid; a clamp is noted once
+proc lubgm::size::clamp {kit name corner what x grid} {
+    variable notes
+    set lo [lindex $grid 0]
+    set hi [lindex $grid end]
+    set y [expr {min(max($x, $lo), $hi)}]
+    if {abs($y - $x) > 1e-3} {
+        set key "$name $what $y"
+        if {[dict exists $notes $key]} {
+            lassign [dict get $notes $key] a b
+            dict set notes $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set notes $key [list $x $x]
+        }
+    }
+    return $y
+}
+
+proc lubgm::size::bounds {kit name corner vds vsb} {
+    set char [dict get $kit char]
+    return [list [clamp $kit $name $corner VDS $vds [dict get $char vds]] \
+                 [clamp $kit $name $corner VSB $vsb [dict get $char vsb]]]
+}
+
+# gm/ID at which column col (ID/W or VGS, both falling with gm/ID) equals target
+proc lubgm::size::solve_gmid {kit corner name model l col target vds vsb} {
+    set k [dict get $kit name]
+    lassign [bounds $kit $name $corner $vds $vsb] vds vsb
+    lassign [lubgm::lut::reach $k $corner $model $l $vds $vsb] lo hi
+    set at_lo [dict get [lubgm::lut::lookup $k $corner $model $l $lo $vds $vsb] $col]
+    set at_hi [dict get [lubgm::lut::lookup $k $corner $model $l $hi $vds $vsb] $col]
+    if {$target > $at_lo || $target < $at_hi} {
+        fail [format "%s (%s, L %g um) at %s needs %s %.4g, outside the table's %.4g to %.4g\
+            (gm/ID %g to %g)" $name $model $l $corner $col $target $at_hi $at_lo $lo $hi]
+    }
+    for {set i 0} {$i < 24} {incr i} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        set y [dict get [lubgm::lut::lookup $k $corner $model $l $mid $vds $vsb] $col]
+        if {$y > $target} { set lo $mid } else { set hi $mid }
+    }
+    return [expr {($lo + $hi) / 2.0}]
+}
+
+# State of device dev carrying current id (A) at vds, vsb: gm/ID from its current density
+proc lubgm::size::state {kit corner name dev id vds vsb} {
+    set model [dict get $dev model]
+    set l [dict get $dev l]
+    set w [dict get $dev w]
+    set gmid [solve_gmid $kit $corner $name $model $l ID/W [expr {$id / $w * 1e6}] $vds $vsb]
+    return [state_at $kit $corner $name $dev $gmid $id $vds $vsb]
+}
+
+# State of device dev whose gate-source voltage is vgs; its current follows
+proc lubgm::size::mirror {kit corner name dev vgs vds vsb} {
+    set model [dict get $dev model]
+    set gmid [solve_gmid $kit $corner $name $model [dict get $dev l] VGS $vgs $vds $vsb]
+    lassign [bounds $kit $name $corner $vds $vsb] cvds cvsb
+    set q [lubgm::lut::lookup [dict get $kit name] $corner $model [dict get $dev l] $gmid $cvds $cvsb]
+    set id [expr {[dict get $q ID/W] * 1e-6 * [dict get $dev w]}]
+    return [state_at $kit $corner $name $dev $gmid $id $vds $vsb]
+}
+
+proc lubgm::size::state_at {kit corner name dev gmid id vds vsb} {
+    lassign [bounds $kit $name $corner $vds $vsb] cvds cvsb
+    set q [lubgm::lut::lookup [dict get $kit name] $corner [dict get $dev model] \
+        [dict get $dev l] $gmid $cvds $cvsb]
+    set w [dict get $dev w]
+    set gm [expr {$gmid * $id}]
+    return [dict create id $id gmid $gmid gm $gm \
+        gds   [expr {$gm / [dict get $q gm/gds]}] \
+        gmb   [expr {$gm * [dict get $q gmb/gm]}] \
+        gmgds [dict get $q gm/gds] \
+        vgs   [dict get $q VGS] \
+        vth   [dict get $q VTH] \
+        vdsat [dict get $q VDSAT] \
+        cgg   [expr {[dict get $q Cgg/W] * $w * 1e-15}] \
+        cdd   [expr {[dict get $q Cdd/W] * $w * 1e-15}] \
+        vds   $vds vsb $vsb]
+}
+
+# ----------------------------------------------------------------------------
+# widths
+# ----------------------------------------------------------------------------
+
+# W on the finger grid: an even count of fingers of at most the kit's finger width, on a
+# 0.25 um grid (any even count gives the drain area per width of the tables); under 2 um
+# one finger
+proc lubgm::size::round_w {kit model w} {
+    set finger [dict get $kit devices $model finger_w]
+    set wmin [dict get $kit devices $model wmin]
+    if {$w < 2} {
+        set w [expr {max(ceil($wmin * 4) / 4.0, round($w * 4) / 4.0)}]
+        return [list [lubgm::lut::num $w] 1]
+    }
+    set nf [expr {2 * int(ceil($w / (2.0 * $finger) - 1e-9))}]
+    set each [expr {round(double($w) / $nf * 4) / 4.0}]
+    return [list [lubgm::lut::num [expr {$nf * $each}]] $nf]
+}
+
+proc lubgm::size::role {name} {
+    variable roles
+    return [dict get $roles $name]
+}
+
+# table row of a role at its own gm/ID
+proc lubgm::size::at_role {kit c r l vds vsb} {
+    set role [role $r]
+    lassign [bounds $kit $r $c $vds $vsb] vds vsb
+    return [lubgm::lut::lookup [dict get $kit name] $c [dict get $role model] $l \
+        [dict get $role gmid] $vds $vsb]
+}
+
+# a device of a role at L, W for current id at gm/ID, or at a given VGS when the
+# device mirrors a diode
+proc lubgm::size::device {kit corner name rolename l id vds vsb {vgs ""}} {
+    set r [role $rolename]
+    set model [dict get $r model]
+    set k [dict get $kit name]
+    lassign [bounds $kit $name $corner $vds $vsb] cvds cvsb
+    if {$vgs eq ""} {
+        set gmid [dict get $r gmid]
+    } else {
+        set gmid [solve_gmid $kit $corner $name $model $l VGS $vgs $vds $vsb]
+    }
+    set idw [dict get [lubgm::lut::lookup $k $corner $model $l $gmid $cvds $cvsb] ID/W]
+    lassign [round_w $kit $model [expr {$id / ($idw * 1e-6)}]] w nf
+    return [dict create role $rolename model $model l $l w $w nf $nf]
+}
+
+# ----------------------------------------------------------------------------
+# operating point at a corner
+# ----------------------------------------------------------------------------
+
+# Node voltages and device states of design d at a corner. The bias chain starts at
+# the IBIAS diode MB0; every other current is mirrored or follows by KCL. Outputs sit
+# at VCM (the CMFB), inputs at VCM_IN. Without the booster the cascode gate G5 is held
+# at g5.
+proc lubgm::size::operate {kit spec d corner {boost 1} {g5 1.3}} {
+    set dev [dict get $d devices]
+    set lv [dict get $spec levels [dict get $kit name]]
+    set vdd [dict get $lv vdd]
+    set vcm [dict get $lv vcm]
+    set vin [dict get $lv vcm_in]
+    set iref [expr {[dict get $spec ibias_ua] * 1e-6}]
+    set v [dict create X1 0.6 Y1 1.45 TS 1.4 TAIL 1.05 G5 $g5 PC 0.4 NB 0.75 CS 0.3 \
+        CA 1.0 VP 0.7]
+    set s [dict create]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set vp [dict get $v VP]
+        dict set s MB0 [state $kit $corner MB0 [dict get $dev MB0] $iref $vp 0]
+        set vp [dict get $s MB0 vgs]
+        dict set v VP $vp
+
+        # NMOS bias and cascode bias PC
+        dict set s MB1 [mirror $kit $corner MB1 [dict get $dev MB1] $vp \
+            [expr {$vdd - [dict get $v NB]}] 0]
+        dict set s MN0 [state $kit $corner MN0 [dict get $dev MN0] [dict get $s MB1 id] \
+            [dict get $v NB] 0]
+        dict set v NB [dict get $s MN0 vgs]
+        dict set s MB2 [mirror $kit $corner MB2 [dict get $dev MB2] $vp \
+            [expr {$vdd - [dict get $v PC]}] 0]
+        dict set s MNC [mirror $kit $corner MNC [dict get $dev MNC] [dict get $v NB] \
+            [dict get $v PC] 0]
+        set impc [expr {[dict get $s MNC id] - [dict get $s MB2 id]}]
+        if {$impc <= 0} {
+            fail "MPC at $corner carries no current: MNC sinks less than MB2 feeds"
+        }
+        dict set s MPC [state $kit $corner MPC [dict get $dev MPC] $impc \
+            [expr {$vdd - [dict get $v PC]}] 0]
+        dict set v PC [expr {$vdd - [dict get $s MPC vgs]}]
+
+        # booster and the folding node
+        dict set s MGL5 [mirror $kit $corner MGL5 [dict get $dev MGL5] $vp \
+            [expr {$vdd - [dict get $v G5]}] 0]
+        if {$boost} {
+            dict set s MG5 [state $kit $corner MG5 [dict get $dev MG5] [dict get $s MGL5 id] \
+                [dict get $v G5] 0]
+            dict set v X1 [dict get $s MG5 vgs]
+        }
+
+        # top sources and PMOS cascodes
+        dict set s M7 [mirror $kit $corner M7 [dict get $dev M7] $vp \
+            [expr {$vdd - [dict get $v Y1]}] 0]
+        set ic [dict get $s M7 id]
+        dict set s M9 [state $kit $corner M9 [dict get $dev M9] $ic \
+            [expr {[dict get $v Y1] - $vcm}] [expr {$vdd - [dict get $v Y1]}]]
+        dict set v Y1 [expr {[dict get $v PC] + [dict get $s M9 vgs]}]
+
+        # NMOS cascode
+        dict set s M5 [state $kit $corner M5 [dict get $dev M5] $ic \
+            [expr {$vcm - [dict get $v X1]}] [dict get $v X1]]
+        if {$boost} {
+            dict set v G5 [expr {[dict get $v X1] + [dict get $s M5 vgs]}]
+        } else {
+            dict set v X1 [expr {[dict get $v G5] - [dict get $s M5 vgs]}]
+        }
+
+        # tail and input pair
+        dict set s MT1 [mirror $kit $corner MT1 [dict get $dev MT1] $vp \
+            [expr {$vdd - [dict get $v TS]}] 0]
+        set it [dict get $s MT1 id]
+        dict set s MT2 [state $kit $corner MT2 [dict get $dev MT2] $it \
+            [expr {[dict get $v TS] - [dict get $v TAIL]}] [expr {$vdd - [dict get $v TS]}]]
+        dict set v TS [expr {[dict get $v PC] + [dict get $s MT2 vgs]}]
+        set i1 [expr {$it / 2.0}]
+        dict set s M1 [state $kit $corner M1 [dict get $dev M1] $i1 \
+            [expr {[dict get $v TAIL] - [dict get $v X1]}] 0]
+        dict set v TAIL [expr {$vin + [dict get $s M1 vgs]}]
+
+        # folding sink: KCL at X1
+        dict set s M3 [state $kit $corner M3 [dict get $dev M3] [expr {$i1 + $ic}] \
+            [dict get $v X1] 0]
+
+        # CMFB pair at balance
+        dict set s MC0 [mirror $kit $corner MC0 [dict get $dev MC0] [dict get $v NB] \
+            [dict get $v CS] 0]
+        set ihalf [expr {[dict get $s MC0 id] / 2.0}]
+        dict set s MC3 [state $kit $corner MC3 [dict get $dev MC3] $ihalf \
+            [expr {$vdd - [dict get $v CA]}] 0]
+        dict set v CA [expr {$vdd - [dict get $s MC3 vgs]}]
+        dict set s MC1 [state $kit $corner MC1 [dict get $dev MC1] $ihalf \
+            [expr {[dict get $v CA] - [dict get $v CS]}] [dict get $v CS]]
+        dict set v CS [expr {$vcm - [dict get $s MC1 vgs]}]
+        dict set s MC6 [mirror $kit $corner MC6 [dict get $dev MC6] [dict get $s MC3 vgs] \
+            [expr {$vdd - [dict get $s M3 vgs]}] 0]
+    }
+    return [dict create v $v s $s]
+}
+
+# ----------------------------------------------------------------------------
+# figures
+# ----------------------------------------------------------------------------
+
+proc lubgm::size::par {a b} {
+    return [expr {$a * $b / ($a + $b)}]
+}
+
+# capacitance of one cap_mim_m3_1 of side a (um) at a corner, F
+proc lubgm::size::mimcap {kit corner a} {
+    set c [dict get $kit mimcap $corner]
+    return [expr {([dict get $c area] * $a * $a + [dict get $c perimeter] * 4 * $a) * 1e-15}]
+}
+
+# Drain capacitance of the CMFB switches on one output: one transmission gate, from
+# the tables at gm/ID 10 (an estimate; the switches are off in the ac bench)
+proc lubgm::size::switch_cap {kit corner} {
+    variable switch
+    set c 0
+    foreach side {n p} {
+        set sw [dict get $switch $side]
+        set q [lubgm::lut::lookup [dict get $kit name] $corner [dict get $sw model] \
+            [dict get $sw l] 10 [lubgm::lut::middle [dict get $kit char vds]] 0]
+        set c [expr {$c + [dict get $q Cdd/W] * [dict get $sw w] * 1e-15}]
+    }
+    return $c
+}
+
+# Small-signal figures of an operating point (reference thesis, sections 4.2 and 4.3):
+# gain gm1 (Ron || Rop) with the booster factor on the NMOS cascode, UGB from the output
+# capacitance, phase margin from the folding-node and PMOS-cascode poles.
+proc lubgm::size::figures {kit spec d corner op {boost 1}} {
+    variable pi
+    variable cap_side
+    set s [dict get $op s]
+    foreach n {M1 M3 M5 M7 M9 MG5 MGL5} {
+        if {[dict exists $s $n]} { set $n [dict get $s $n] }
+    }
+    set ro1 [expr {1.0 / [dict get $M1 gds]}]
+    set ro3 [expr {1.0 / [dict get $M3 gds]}]
+    set ro5 [expr {1.0 / [dict get $M5 gds]}]
+    set ro7 [expr {1.0 / [dict get $M7 gds]}]
+    set ro9 [expr {1.0 / [dict get $M9 gds]}]
+    set gm1 [dict get $M1 gm]
+    set gm5 [expr {[dict get $M5 gm] + [dict get $M5 gmb]}]
+    set gm9 [expr {[dict get $M9 gm] + [dict get $M9 gmb]}]
+
+    # booster gain at dc
+    set ag 0.0
+    set cg 0.0
+    if {$boost} {
+        set ag [expr {[dict get $MG5 gm] / ([dict get $MG5 gds] + [dict get $MGL5 gds])}]
+        set cg [expr {[dict get $M5 cgg] + [dict get $MG5 cdd] + [dict get $MGL5 cdd]}]
+    }
+
+    # output resistance down and up
+    set rs [par $ro1 $ro3]
+    set ron [expr {$ro5 + $rs * (1 + ((1 + $ag) * [dict get $M5 gm] + [dict get $M5 gmb]) * $ro5)}]
+    set rop [expr {$ro9 + $ro7 * (1 + $gm9 * $ro9)}]
+    set rout [par $ron $rop]
+    set gain [expr {$gm1 * $rout}]
+
+    # output capacitance and unity-gain frequency
+    set cl [expr {[dict get $spec load_pf] * 1e-12}]
+    set cout [expr {$cl + [mimcap $kit $corner $cap_side] + [switch_cap $kit $corner] \
+        + [dict get $M5 cdd] + [dict get $M9 cdd]}]
+    set fu [expr {$gm1 / (2 * $pi * $cout)}]
+
+    # Non-dominant poles. The booster still has gain gmG / (2 pi f CG) at the
+    # unity-gain frequency, which lowers the impedance of the folding node by 1 + that.
+    set cx [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M5 cdd] \
+        + [dict get $M5 cgg]}]
+    set agf 0.0
+    if {$boost} {
+        set cx [expr {$cx + [dict get $MG5 cgg]}]
+        set gdsg [expr {[dict get $MG5 gds] + [dict get $MGL5 gds]}]
+        set agf [expr {[dict get $MG5 gm] / hypot($gdsg, 2 * $pi * $fu * $cg)}]
+    }
+    set fx [expr {$gm5 * (1 + $agf) / (2 * $pi * $cx)}]
+    set cy [expr {[dict get $M7 cdd] + [dict get $M9 cdd] + [dict get $M9 cgg]}]
+    set fy [expr {$gm9 / (2 * $pi * $cy)}]
+    set pm [expr {90 - 180 / $pi * (atan($fu / $fx) + atan($fu / $fy))}]
+
+    # supply current: IBIAS diode, bias feeds, cascode-bias diode, tail, top sources,
+    # booster loads, CMFB loads and mirror
+    set idd [dict get $s MB0 id]
+    foreach n {MB1 MB2 MPC MT1 M7 M7 MC0 MC6} {
+        set idd [expr {$idd + [dict get $s $n id]}]
+    }
+    if {$boost} {
+        set idd [expr {$idd + 2 * [dict get $s MGL5 id]}]
+    }
+
+    return [dict create \
+        dc_gain_db [expr {20 * log10($gain)}] \
+        ugb_mhz    [expr {$fu / 1e6}] \
+        pm_deg     $pm \
+        idd_ma     [expr {$idd * 1e3}] \
+        gm1 $gm1 ron $ron rop $rop ag $ag cout $cout cx $cx cy $cy fx $fx fy $fy]
+}
+
+# Output range about VCM, input range about VCM_IN and the saturation margin of each
+# device on the signal path: {name value need device} rows, value below need fails.
+proc lubgm::size::ranges {kit spec op room {boost 1}} {
+    set lv [dict get $spec levels [dict get $kit name]]
+    set vdd [dict get $lv vdd]
+    set vcm [dict get $lv vcm]
+    set vin [dict get $lv vcm_in]
+    set v [dict get $op v]
+    set s [dict get $op s]
+    foreach n {X1 Y1 TS TAIL G5} { set $n [dict get $v $n] }
+    set vdsat {}
+    foreach n {M1 M3 M5 M7 M9 MT1 MT2 MG5 MGL5} {
+        if {[dict exists $s $n]} { dict set vdsat $n [dict get $s $n vdsat] }
+    }
+    set low  [expr {$X1 + [dict get $vdsat M5]}]
+    set high [expr {$Y1 - [dict get $vdsat M9]}]
+    set in_high [expr {$TS - [dict get $vdsat MT2] - [dict get $s M1 vgs]}]
+    set in_low  [expr {$X1 - [dict get $s M1 vth]}]
+    set rows [list \
+        [list "room below VCM"    [expr {$vcm - $low}]      $room M5] \
+        [list "room above VCM"    [expr {$high - $vcm}]     $room M9] \
+        [list "VCM_IN below top"  [expr {$in_high - $vin}]  0 MT2] \
+        [list "VCM_IN above floor" [expr {$vin - $in_low}]  0 M1] \
+        [list "saturation M3"     [expr {$X1 - [dict get $vdsat M3]}] 0 M3] \
+        [list "saturation M7"     [expr {$vdd - $Y1 - [dict get $vdsat M7]}] 0 M7] \
+        [list "saturation MT1"    [expr {$vdd - $TS - [dict get $vdsat MT1]}] 0 MT1] \
+        [list "saturation MT2"    [expr {$TS - $TAIL - [dict get $vdsat MT2]}] 0 MT2] \
+        [list "saturation M1"     [expr {$TAIL - $X1 - [dict get $vdsat M1]}] 0 M1] \
+        [list "saturation MNC"    [expr {[dict get $v PC] - [dict get $s MNC vdsat]}] 0 MNC] \
+        [list "saturation MC0"    [expr {[dict get $v CS] - [dict get $s MC0 vdsat]}] 0 MC0] \
+    ]
+    if {$boost} {
+        lappend rows [list "saturation MGL5" [expr {$vdd - $G5 - [dict get $vdsat MGL5]}] 0 MGL5]
+    }
+    return $rows
+}
+
+# ----------------------------------------------------------------------------
+# sizing at tt
+# ----------------------------------------------------------------------------
+
+# One design for PMOS source length lp and PMOS cascode length lc: widths at tt from
+# the targets, every bias mirrored from the IBIAS diode.
+proc lubgm::size::design {kit spec lp lc} {
+    variable fixed
+    variable fold_ratio
+    variable sat_margin
+    variable pair_units
+    variable cap_side
+    variable pi
+    set c tt
+    set lv [dict get $spec levels [dict get $kit name]]
+    set vdd [dict get $lv vdd]
+    set vcm [dict get $lv vcm]
+    set vin [dict get $lv vcm_in]
+    set k [dict get $kit name]
+    set t [dict get $spec targets]
+    set ib [expr {[dict get $fixed ibias_branch_ua] * 1e-6}]
+    set ig [expr {[dict get $fixed boost_ua] * 1e-6}]
+    set icm [expr {[dict get $fixed cmfb_tail_ua] * 1e-6}]
+    set lof [dict create]
+    foreach r {pair nsink ncas boost nbias cpair cload} {
+        dict set lof $r [lindex [dict get [role $r] l] 0]
+    }
+    dict set lof psrc $lp
+    dict set lof pcas $lc
+
+    # levels at tt from the role choices
+    set x1 [dict get [at_role $kit $c boost [dict get $lof boost] 1.2 0] VGS]
+    set vdsat7 [dict get [at_role $kit $c psrc $lp 0.3 0] VDSAT]
+    set y1 [expr {$vdd - $vdsat7 - $sat_margin}]
+    set vsg9 [dict get [at_role $kit $c pcas $lc [expr {$y1 - $vcm}] [expr {$vdd - $y1}]] VGS]
+    set pc [expr {$y1 - $vsg9}]
+    set mid [lubgm::lut::middle [dict get $kit char vds]]
+
+    # input transconductance from the UGB target and the output capacitance
+    set cfix [expr {[dict get $spec load_pf] * 1e-12 + [mimcap $kit $c $cap_side] \
+        + [switch_cap $kit $c]}]
+    set q5 [at_role $kit $c ncas [dict get $lof ncas] [expr {$vcm - $x1}] $x1]
+    set q9 [at_role $kit $c pcas $lc [expr {$y1 - $vcm}] [expr {$vdd - $y1}]]
+    set q1 [at_role $kit $c pair [dict get $lof pair] $mid 0]
+    set cout $cfix
+    for {set i 0} {$i < 6} {incr i} {
+        set gm1 [expr {2 * $pi * [dict get $t ugb_mhz] * 1e6 * $cout}]
+        set i1 [expr {$gm1 / [dict get [role pair] gmid]}]
+        set ic [expr {$fold_ratio * $i1}]
+        set w5 [expr {$ic / ([dict get $q5 ID/W] * 1e-6)}]
+        set w9 [expr {$ic / ([dict get $q9 ID/W] * 1e-6)}]
+        set cout [expr {$cfix + ([dict get $q5 Cdd/W] * $w5 + [dict get $q9 Cdd/W] * $w9) * 1e-15}]
+    }
+
+    # input pair: units of an even count of fingers
+    set pr [role pair]
+    set finger [dict get $kit devices [dict get $pr model] finger_w]
+    set w1 [expr {$i1 / ([dict get $q1 ID/W] * 1e-6)}]
+    set nfu [expr {2 * max(1, round($w1 / ($pair_units * 2.0 * $finger)))}]
+    set w1 [expr {$pair_units * $nfu * $finger}]
+    set d [dict create]
+    dict set d devices M1 [dict create role pair model [dict get $pr model] \
+        l [dict get $lof pair] w $w1 nf $nfu units $pair_units finger_w $finger]
+
+    # IBIAS diode and the mirrors from it
+    set ref [device $kit $c MB0 psrc $lp $ib 1.2 0]
+    dict set d devices MB0 $ref
+    set ts $y1
+    set tail [expr {$vin + [dict get $q1 VGS]}]
+    set d0 [dict create]
+    set vgsp [dict get [state $kit $c MB0 $ref $ib 1.2 0] vgs]
+    foreach {n i vds} [list \
+            MB1  $ib            [expr {$vdd - 0.75}] \
+            MB2  $ib            [expr {$vdd - $pc}] \
+            MT1  [expr {2 * $i1}] [expr {$vdd - $ts}] \
+            M7   $ic            [expr {$vdd - $y1}] \
+            MGL5 $ig            [expr {$vdd - $x1 - 0.7}]] {
+        dict set d devices $n [device $kit $c $n psrc $lp $i $vds 0 $vgsp]
+    }
+
+    # cascodes, sinks, booster
+    dict set d devices M9  [device $kit $c M9 pcas $lc $ic [expr {$y1 - $vcm}] [expr {$vdd - $y1}]]
+    dict set d devices MT2 [device $kit $c MT2 pcas $lc [expr {2 * $i1}] [expr {$ts - $tail}] \
+        [expr {$vdd - $ts}]]
+    dict set d devices M5  [device $kit $c M5 ncas [dict get $lof ncas] $ic [expr {$vcm - $x1}] $x1]
+    dict set d devices M3  [device $kit $c M3 nsink [dict get $lof nsink] [expr {$i1 + $ic}] $x1 0]
+    dict set d devices MG5 [device $kit $c MG5 boost [dict get $lof boost] $ig 1.2 0]
+
+    # NMOS bias diode and its mirrors
+    set nref [device $kit $c MN0 nbias [dict get $lof nbias] $ib 0.75 0]
+    dict set d devices MN0 $nref
+    set vgsn [dict get [state $kit $c MN0 $nref $ib 0.75 0] vgs]
+    dict set d devices MNC [device $kit $c MNC nbias [dict get $lof nbias] [expr {2 * $ib}] \
+        $pc 0 $vgsn]
+    dict set d devices MC0 [device $kit $c MC0 nbias [dict get $lof nbias] $icm 0.3 0 $vgsn]
+
+    # cascode bias diode: the VSG that puts PC where M7 keeps its margin
+    set vsgpc [expr {$vdd - $pc}]
+    set mpc {}
+    foreach l [dict get [role pcbias] l] {
+        if {![catch {device $kit $c MPC pcbias $l $ib $vsgpc 0 $vsgpc} mpc]} { break }
+        set mpc {}
+    }
+    if {$mpc eq ""} {
+        fail "MPC (pfet cascode-bias diode) at tt cannot reach VSG [format %.3f $vsgpc] V at\
+            [dict get $fixed ibias_branch_ua] uA at any L of [dict get [role pcbias] l]"
+    }
+    dict set d devices MPC $mpc
+
+    # CMFB pair, loads, mirror, and the sink diode matched to M3
+    set ql [at_role $kit $c cload [dict get $lof cload] [dict get [at_role $kit $c cload 1 0.6 0] VGS] 0]
+    dict set d devices MC1 [device $kit $c MC1 cpair [dict get $lof cpair] [expr {$icm / 2}] 0.6 0.3]
+    dict set d devices MC3 [device $kit $c MC3 cload [dict get $lof cload] [expr {$icm / 2}] \
+        [dict get $ql VGS] 0]
+    set vgs3 [dict get [state $kit $c M3 [dict get $d devices M3] [expr {$i1 + $ic}] $x1 0] vgs]
+    dict set d devices MC6 [device $kit $c MC6 cload [dict get $lof cload] [expr {$icm / 2}] \
+        [expr {$vdd - $vgs3}] 0 [dict get $ql VGS]]
+    dict set d devices MC5 [device $kit $c MC5 nsink [dict get $lof nsink] [expr {$icm / 2}] \
+        $vgs3 0 $vgs3]
+
+    # The CMFB loop has little gain, so a few per cent between the current of MC6 and
+    # what MC5 needs to give M3 its current moves the output common mode by tens of mV.
+    # MC5 is therefore matched at the operating point on a 0.01 um grid.
+    set op [operate $kit $spec $d $c]
+    set vgs3 [dict get $op s M3 vgs]
+    set mc5 [dict get $d devices MC5]
+    set gmid [solve_gmid $kit $c MC5 [dict get $mc5 model] [dict get $mc5 l] VGS $vgs3 $vgs3 0]
+    lassign [bounds $kit MC5 $c $vgs3 0] cvds cvsb
+    set idw [dict get [lubgm::lut::lookup $k $c [dict get $mc5 model] [dict get $mc5 l] $gmid \
+        $cvds $cvsb] ID/W]
+    set w [expr {[dict get $op s MC6 id] / ($idw * 1e-6)}]
+    dict set mc5 nf 2
+    dict set mc5 w [lubgm::lut::num [expr {2 * round($w / 0.02) * 0.01}]]
+    dict set d devices MC5 $mc5
+
+    dict set d lp $lp
+    dict set d lc $lc
+    return $d
+}
+
+# Corners of design d (all by default): {corner {op figures ranges}}. boost 0 removes
+# the booster and holds G5 at the corner's value in the dict g5.
+proc lubgm::size::evaluate {kit spec d {boost 1} {corners ""} {g5 {}}} {
+    set room [dict get $spec targets out_room_v]
+    set out [dict create]
+    if {$corners eq ""} { set corners [dict get $kit corners] }
+    foreach corner $corners {
+        if {$boost} {
+            set op [operate $kit $spec $d $corner]
+        } else {
+            set op [operate $kit $spec $d $corner 0 [dict get $g5 $corner]]
+        }
+        dict set out $corner [dict create op $op \
+            figures [figures $kit $spec $d $corner $op $boost] \
+            ranges [ranges $kit $spec $op $room $boost]]
+    }
+    return $out
+}
+
+# What keeps design d from its targets: a list of "device at corner: why"
+proc lubgm::size::shortfalls {kit spec ev} {
+    set t [dict get $spec targets]
+    set why {}
+    dict for {corner e} $ev {
+        set f [dict get $e figures]
+        if {[dict get $f dc_gain_db] < [dict get $t dc_gain_db]} {
+            lappend why [format "M7, M9 at %s: gain %.1f dB below the %g dB target" \
+                $corner [dict get $f dc_gain_db] [dict get $t dc_gain_db]]
+        }
+        if {[dict get $f pm_deg] < [dict get $t pm_deg]} {
+            lappend why [format "M5, M9 at %s: phase margin %.1f deg below the %g deg target" \
+                $corner [dict get $f pm_deg] [dict get $t pm_deg]]
+        }
+        if {[dict get $f idd_ma] > [dict get $t idd_ma]} {
+            lappend why [format "supply at %s: %.3f mA above %g mA" \
+                $corner [dict get $f idd_ma] [dict get $t idd_ma]]
+        }
+        foreach row [dict get $e ranges] {
+            lassign $row name value need device
+            if {$value < $need} {
+                lappend why [format "%s at %s: %s %.3f V, %.3f V needed" \
+                    $device $corner $name $value $need]
+            }
+        }
+    }
+    return $why
+}
+
+# The first design that meets every target at every corner, over pairs of PMOS source
+# and PMOS cascode lengths in rising sum, the shorter cascode first at a tie: the
+# cascode's length sets the pole at its source.
+proc lubgm::size::fc {kit spec} {
+    variable notes
+    variable kit_roles
+    variable roles
+    set notes {}
+    set k [dict get $kit name]
+    if {![dict exists $kit_roles $k]} {
+        fail "no roles of the folded cascode for kit $k yet (signoff/pending)"
+    }
+    foreach key {load_pf ibias_ua levels targets} {
+        if {![dict exists $spec $key]} { fail "the specification has no $key" }
+    }
+    foreach key {ugb_mhz dc_gain_db pm_deg idd_ma out_room_v} {
+        if {![dict exists $spec targets $key]} { fail "the specification has no target $key" }
+    }
+    if {![dict exists $spec levels $k]} {
+        fail "specs/integrator.tcl sets no levels for kit $k yet"
+    }
+    set roles [dict get $kit_roles $k]
+    set tried {}
+    set pairs {}
+    foreach lp [dict get [role psrc] l] {
+        foreach lc [dict get [role pcas] l] {
+            lappend pairs [list [expr {$lp + $lc}] $lc $lp]
+        }
+    }
+    # lsort is stable, so the second sort keeps the cascode order within a sum
+    foreach pair [lsort -real -index 0 [lsort -real -index 1 $pairs]] {
+        lassign $pair sum lc lp
+            set why {}
+            if {[catch {
+                set d [design $kit $spec $lp $lc]
+                set ev [dict create]
+                foreach corner [dict get $kit corners] {
+                    dict set ev $corner [lindex [evaluate $kit $spec $d 1 $corner] 1]
+                    set why [shortfalls $kit $spec $ev]
+                    if {$why ne ""} { break }
+                }
+            } msg opts]} {
+                if {[lindex [dict get $opts -errorcode] 0] ne "LUBGM"} {
+                    return -options $opts $msg
+                }
+                set why [list $msg]
+            }
+            if {$why eq ""} {
+                return [dict create design $d eval $ev tried $tried]
+            }
+            lappend tried "PMOS source L $lp um, cascode L $lc um: [join $why {; }]"
+    }
+    fail "no fc design meets its targets on [dict get $kit name]:\n  [join $tried "\n  "]"
+}
+
+# ----------------------------------------------------------------------------
+# faults
+# ----------------------------------------------------------------------------
+
+# The two planted sizing faults, predicted: {name eval}
+proc lubgm::size::faults {kit spec d ev} {
+    set half $d
+    set m1 [dict get $d devices M1]
+    dict set m1 w  [expr {[dict get $m1 w] / 2.0}]
+    dict set m1 nf [expr {[dict get $m1 nf] / 2}]
+    dict set half devices M1 $m1
+    set g5 [dict create]
+    dict for {corner e} $ev {
+        dict set g5 $corner [dict get $e op v G5]
+    }
+    return [list \
+        input_pair_w_halved     [evaluate $kit $spec $half] \
+        gain_enhancement_removed [evaluate $kit $spec $d 0 "" $g5]]
+}
+
+# ----------------------------------------------------------------------------
+# sizes.tcl
+# ----------------------------------------------------------------------------
+
+namespace eval lubgm::size {
+    # fc_ota devices in sizes.tcl order: name, sized like, role, d g s b
+    variable fc_devices {
+        MB0  MB0  "IBIAS reference diode"       {IBIAS IBIAS VDD VDD}
+        MB1  MB1  "NMOS bias feed"              {NB IBIAS VDD VDD}
+        MN0  MN0  "NMOS bias diode"             {NB NB VSS VSS}
+        MB2  MB2  "cascode bias feed"           {PC IBIAS VDD VDD}
+        MNC  MNC  "cascode bias sink"           {PC NB VSS VSS}
+        MPC  MPC  "PMOS cascode bias diode"     {PC PC VDD VDD}
+        MT1  MT1  "tail source"                 {TS IBIAS VDD VDD}
+        MT2  MT2  "tail cascode"                {TAIL PC TS VDD}
+        XP   XP   "input pair"                  {}
+        M7   M7   "top current source"          {Y1 IBIAS VDD VDD}
+        M8   M7   "top current source"          {Y2 IBIAS VDD VDD}
+        M9   M9   "PMOS cascode"                {VOUTN PC Y1 VDD}
+        M10  M9   "PMOS cascode"                {VOUTP PC Y2 VDD}
+        M3   M3   "folding sink"                {X1 NS VSS VSS}
+        M4   M3   "folding sink"                {X2 NS VSS VSS}
+        M5   M5   "NMOS cascode, boosted"       {VOUTN G5 X1 VSS}
+        M6   M5   "NMOS cascode, boosted"       {VOUTP G6 X2 VSS}
+        MG5  MG5  "booster"                     {G5 X1 VSS VSS}
+        MG6  MG5  "booster"                     {G6 X2 VSS VSS}
+        MGL5 MGL5 "booster load"                {G5 IBIAS VDD VDD}
+        MGL6 MGL5 "booster load"                {G6 IBIAS VDD VDD}
+        MC0  MC0  "CMFB tail"                   {CS NB VSS VSS}
+        MC1  MC1  "CMFB pair, reference side"   {CA VCM CS VSS}
+        MC2  MC1  "CMFB pair, sense side"       {CB VCMC CS VSS}
+        MC3  MC3  "CMFB load"                   {CA CA VDD VDD}
+        MC4  MC3  "CMFB load"                   {CB CB VDD VDD}
+        MC6  MC6  "CMFB mirror"                 {NS CB VDD VDD}
+        MC5  MC5  "sink reference diode"        {NS NS VSS VSS}
+    }
+
+    # sense and switched capacitors, then the clock inverters and transmission gates
+    variable fc_capacitors {
+        C1A "CMFB sense capacitor"      {VOUTP VCMS}
+        C1B "CMFB sense capacitor"      {VOUTN VCMS}
+        C2A "CMFB switched capacitor"   {T1A T2A}
+        C2B "CMFB switched capacitor"   {T1B T2B}
+    }
+    variable fc_inverters {
+        MI1N inv_n "PHI1 inverter" {PHI1B PHI1 VSS VSS}
+        MI1P inv_p "PHI1 inverter" {PHI1B PHI1 VDD VDD}
+        MI2N inv_n "PHI2 inverter" {PHI2B PHI2 VSS VSS}
+        MI2P inv_p "PHI2 inverter" {PHI2B PHI2 VDD VDD}
+    }
+    # gate name, phase, terminals
+    variable fc_gates {
+        MS1 2 "phi2: C2A to VOUTP" {T1A VOUTP}
+        MS2 2 "phi2: C2A to VCMS"  {T2A VCMS}
+        MS3 1 "phi1: C2A to VCM"   {T1A VCM}
+        MS4 1 "phi1: C2A to VCM"   {T2A VCM}
+        MS5 2 "phi2: C2B to VOUTN" {T1B VOUTN}
+        MS6 2 "phi2: C2B to VCMS"  {T2B VCMS}
+        MS7 1 "phi1: C2B to VCM"   {T1B VCM}
+        MS8 1 "phi1: C2B to VCM"   {T2B VCM}
+    }
+}
+
+proc lubgm::size::device_line {name role model d g s b w l nf} {
+    return [format "        %-5s {role %-28s model %-14s d %-5s g %-5s s %-5s b %-3s w %-5s l %-4s nf %s}" \
+        $name "\"$role\"" $model $d $g $s $b $w $l $nf]
+}
+
+# The text of sizes.tcl for a design and its predicted figures per corner
+proc lubgm::size::fc_text {kit d ev} {
+    variable fc_devices
+    variable fc_capacitors
+    variable fc_inverters
+    variable fc_gates
+    variable switch
+    variable cap_side
+    set k [dict get $kit name]
+    set dev [dict get $d devices]
+    set m1 [dict get $dev M1]
+    set unit_w [lubgm::lut::num [expr {[dict get $m1 w] / [dict get $m1 units]}]]
+    set rule "# [string repeat - 76]"
+
+    set out "$rule\n# sizes.tcl     fc_ota on $k, written by lubgm size\n$rule\n\n"
+    append out "# Generated by bin/lubgm size --kit $k --topology fc (lib/lubgm/size.tcl) from\n"
+    append out "# the gm/ID tables and specs/integrator.tcl; do not edit by hand.\n"
+    append out "# PMOS source L [dict get $d lp] um, PMOS cascode L [dict get $d lc] um.\n\n"
+    append out "# w and l in um; w is the total width over all fingers and units of one device,\n"
+    append out "# and w = units * nf * finger width\n\n"
+    append out "set sizes \[dict create kit $k topology fc vdd [dict get $kit vdd]\]\n\n"
+
+    # input pair cell
+    append out "# input-pair cell fc_inpair, common-centroid units inside a guard ring on TAIL\n"
+    append out "dict set sizes cells fc_inpair {\n"
+    append out "    ports {VINP VINN D1 D2 TAIL}\n"
+    append out "    model [dict get $m1 model]\n"
+    append out "    w [dict get $m1 w] l [dict get $m1 l] units [dict get $m1 units]\
+        nf [dict get $m1 nf] finger_w [dict get $m1 finger_w]\n"
+    append out "    dummies_per_row_end 1\n"
+    append out "    devices {\n"
+    foreach {name drain gate} {M1 D1 VINP M2 D2 VINN} {
+        append out [format "        %s {model %s d %s g %s s TAIL b TAIL w %s l %s nf %s mult %s}\n" \
+            $name [dict get $m1 model] $drain $gate $unit_w [dict get $m1 l] [dict get $m1 nf] \
+            [dict get $m1 units]]
+    }
+    append out "    }\n}\n\n"
+
+    # the amplifier
+    append out "# the amplifier: nets X1/X2 folding nodes, Y1/Y2 PMOS cascode sources, G5/G6\n"
+    append out "# boosted cascode gates, PC PMOS cascode bias, NB NMOS bias, NS sink gate driven by\n"
+    append out "# the CMFB, CS/CA/CB the CMFB pair, T1A.. switched-capacitor plates\n"
+    append out "dict set sizes cells fc_ota {\n"
+    append out "    ports {VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS}\n"
+    append out "    devices {\n"
+    foreach {name like role nets} $fc_devices {
+        if {$name eq "XP"} {
+            append out [format "        %-5s {role %-28s cell fc_inpair pins {VINP VINP VINN VINN D1 X1 D2 X2 TAIL TAIL}}\n" \
+                XP "\"$role\""]
+            continue
+        }
+        set x [dict get $dev $like]
+        append out [device_line $name $role [dict get $x model] {*}$nets \
+            [dict get $x w] [dict get $x l] [dict get $x nf]]\n
+    }
+    foreach {name role nets} $fc_capacitors {
+        append out [format "        %-5s {role %-28s model %-14s c0 %-5s c1 %-5s w %s l %s}\n" \
+            $name "\"$role\"" cap_mim_m3_1 {*}$nets $cap_side $cap_side]
+    }
+    foreach {name kind role nets} $fc_inverters {
+        set x [dict get $switch $kind]
+        append out [device_line $name $role [dict get $x model] {*}$nets \
+            [dict get $x w] [dict get $x l] 1]\n
+    }
+    foreach {name phase role nets} $fc_gates {
+        lassign $nets a b
+        foreach side {n p} {
+            set x [dict get $switch $side]
+            set gate [expr {$side eq "n" ? "PHI$phase" : "PHI${phase}B"}]
+            set bulk [expr {$side eq "n" ? "VSS" : "VDD"}]
+            append out [device_line $name[string toupper $side] $role [dict get $x model] \
+                $a $gate $b $bulk [dict get $x w] [dict get $x l] 1]\n
+        }
+    }
+    append out "    }\n}\n\n"
+
+    # predictions
+    append out "# figures predicted by lubgm size at each corner (27 C, nominal supply)\n"
+    append out "dict set sizes predicted {\n"
+    dict for {corner e} $ev {
+        set f [dict get $e figures]
+        append out [format "    %-3s {dc_gain_db %.2f ugb_mhz %.1f pm_deg %.1f idd_ma %.4f}\n" \
+            $corner [dict get $f dc_gain_db] [dict get $f ugb_mhz] [dict get $f pm_deg] \
+            [dict get $f idd_ma]]
+    }
+    append out "}\n"
+    return $out
+}
+
+# ----------------------------------------------------------------------------
+# report and command
+# ----------------------------------------------------------------------------
+
+proc lubgm::size::report {kit spec result faults} {
+    variable notes
+    set d [dict get $result design]
+    set ev [dict get $result eval]
+    set t [dict get $spec targets]
+    set corners [dict keys $ev]
+    puts [format "fc_ota on %s: targets UGB %g MHz at tt; gain %g dB, phase margin %g deg,\
+        supply %g mA and %g V each way per output at every corner" [dict get $kit name] \
+        [dict get $t ugb_mhz] [dict get $t dc_gain_db] [dict get $t pm_deg] \
+        [dict get $t idd_ma] [dict get $t out_room_v]]
+    foreach line [dict get $result tried] { puts "  not taken: $line" }
+    puts "chosen: PMOS source L [dict get $d lp] um, PMOS cascode L [dict get $d lc] um\n"
+
+    puts "devices at tt (one of each matched pair; M1 is the whole input device):"
+    puts [format "%-5s %-14s %7s %5s %3s %8s %6s %7s %6s" \
+        name model W/um L/um nf ID/uA gm/ID gm/gds VDSAT]
+    set s [dict get $ev tt op s]
+    dict for {name x} [dict get $d devices] {
+        if {[dict exists $s $name]} {
+            set q [dict get $s $name]
+            puts [format "%-5s %-14s %7s %5s %3s %8.2f %6.2f %7.1f %6.3f" $name \
+                [dict get $x model] [dict get $x w] [dict get $x l] [dict get $x nf] \
+                [expr {[dict get $q id] * 1e6}] [dict get $q gmid] [dict get $q gmgds] \
+                [dict get $q vdsat]]
+        } else {
+            puts [format "%-5s %-14s %7s %5s %3s" $name [dict get $x model] \
+                [dict get $x w] [dict get $x l] [dict get $x nf]]
+        }
+    }
+
+    puts "\npredicted figures:"
+    puts [format "%-12s %9s %9s %9s" figure {*}$corners]
+    foreach {f fmt} {dc_gain_db %9.2f ugb_mhz %9.1f pm_deg %9.1f idd_ma %9.4f} {
+        set line [format "%-12s" $f]
+        foreach c $corners { append line [format " $fmt" [dict get $ev $c figures $f]] }
+        puts $line
+    }
+
+    puts "\nranges and saturation margins (V; each must reach its need):"
+    puts [format "%-20s %7s %7s %7s %6s" range {*}$corners need]
+    set n [llength [dict get $ev tt ranges]]
+    for {set i 0} {$i < $n} {incr i} {
+        set name [lindex [dict get $ev tt ranges] $i 0]
+        set line [format "%-20s" $name]
+        foreach c $corners {
+            append line [format " %7.3f" [lindex [dict get $ev $c ranges] $i 1]]
+        }
+        puts "$line [format %6.3f [lindex [dict get $ev tt ranges] $i 2]]"
+    }
+
+    puts "\nplanted faults, predicted:"
+    puts [format "%-26s %-12s %9s %9s %9s" fault figure {*}$corners]
+    foreach {fault fev} $faults {
+        foreach {f fmt} {dc_gain_db %9.2f ugb_mhz %9.1f pm_deg %9.1f} {
+            set line [format "%-26s %-12s" $fault $f]
+            foreach c $corners { append line [format " $fmt" [dict get $fev $c figures $f]] }
+            puts $line
+        }
+    }
+    if {[dict size $notes]} {
+        puts "\nlookups held inside the tables' VDS and VSB grid:"
+        foreach key [lsort [dict keys $notes]] {
+            lassign $key name what grid
+            lassign [dict get $notes $key] a b
+            puts [format "  %-5s %s %.3f to %.3f V, looked up at %g V" $name $what $a $b $grid]
+        }
+    }
+}
+
+proc lubgm::size::write {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# size --kit K --topology fc [--out FILE] [--spec FILE]
+proc lubgm::cli::cmd_size {argv} {
+    set opts [options $argv {kit topology out spec}]
+    set kitname [need $opts kit]
+    set kit [lubgm::kit::load $kitname]
+    set topology [need $opts topology]
+    if {$topology ne "fc"} {
+        lubgm::kit::usage_error "topology '$topology' is not built yet; built: fc (miller: signoff/pending)"
+    }
+    set out [optional $opts out [file join $::lubgm::root design $kitname fc sizes.tcl]]
+    set specfile [optional $opts spec [file join $::lubgm::root specs integrator.tcl]]
+    if {![file readable $specfile]} {
+        lubgm::kit::usage_error "no specification $specfile"
+    }
+    set spec {}
+    source $specfile
+    set result [lubgm::size::fc $kit $spec]
+    set faults [lubgm::size::faults $kit $spec [dict get $result design] [dict get $result eval]]
+    lubgm::size::report $kit $spec $result $faults
+    lubgm::size::write $out [lubgm::size::fc_text $kit [dict get $result design] [dict get $result eval]]
+    puts "\nwrote $out"
+}

@@ -12,9 +12,10 @@ are 18 tables, each with a small noise side table, under tests/cases/lut/KIT/COR
 
 All tables are at 27 C. They are written by `bin/lubgm char` (lib/lubgm/char.tcl) and say so
 in their header, which also names the kit, corner, model line, device, reference geometry and
-grid. The 18 tables take 2,124,147 bytes (the largest 140,614 bytes) and the noise tables
+grid. The 18 tables take 2,249,357 bytes (the largest 145,431 bytes) and the noise tables
 43,774 bytes. A rerun writes the same bytes. `make lut` rebuilds the whole set into
-build/lut/ in 34 s on this 8-core machine (run of 2026-12-22); .ci/run prints the time it
+build/lut/ in 32 s on this 8-core machine (run of 2026-12-22, after gm/ID = 3 joined the
+grid for the cascode-bias diode of fc_ota, which runs at about 3.4); .ci/run prints the time it
 takes there, and two `[[rebuilt]]` entries in signoff/fc_ota_sky130.toml hold the committed
 set equal to the rebuilt one.
 
@@ -36,7 +37,7 @@ source of a cascode above a folding node.
 | sky130 (pfet_01v8_lvt from 0.35 um) | 0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 | 0.3 0.6 1.2 | 0 0.6 |
 | ihp-sg13g2 | 0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 | 0.15 0.3 0.7 | 0 0.4 |
 
-Each sweep is resampled at gm/ID = 4, 5, 6 ... 1/V on the strong-inversion branch: from the
+Each sweep is resampled at gm/ID = 3, 4, 5 ... 1/V on the strong-inversion branch: from the
 top of the VGS sweep down to the first maximum of gm/ID, where gm/ID falls monotonically as
 VGS rises. Quantities are interpolated linearly in VGS between the two sweep points around
 each gm/ID. Rows stop at the last whole gm/ID below that maximum.
