@@ -102,7 +102,7 @@ pending, with the row of signoff/pending in parentheses.
        a listed miss.
      - The fault predictions of ``lubgm size --kit sky130 --topology fc`` beside the
        ``faults`` check of ``signoff run signoff/fc_ota_sky130.toml``. Gain enhancement
-       removed is caught by dc_gain (59.5 dB at tt). Input pair W halved leaves the ac rows
+       removed is caught by dc_gain (59.9 dB at tt). Input pair W halved leaves the ac rows
        met (UGB 114 MHz at tt, predicted 118) and stays listed
        (fc_ota_sky130:faults:input_pair_w_halved) until the offset and step benches exist.
    * - L4

@@ -19,9 +19,14 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
 - gm/ID tables of both kits at tt, ss and ff (tests/cases/lut/), written by `bin/lubgm char`,
   with `bin/lubgm lookup`, `bin/lubgm check-lut` (stored lookups against a fresh `.op`) and
   `bin/lubgm chart`; see doc/characterisation.md.
+- `bin/lubgm size --kit sky130 --topology fc`: sizes the folded cascode from the tables,
+  prints the predicted gain, UGB, phase margin, current, output and input ranges per corner
+  and the figures under each planted fault, and writes design/sky130/fc/sizes.tcl.
 - `fc_ota` on SKY130 at 1.8 V: schematic and symbol in design/sky130/fc/, written by
-  `bin/lubgm emit` from the design description design/sky130/fc/sizes.tcl, sized before
-  the sizing proc exists; the calculation is in doc/fc_ota_sky130.md.
+  `bin/lubgm emit` from that sizes.tcl; the design note is doc/fc_ota_sky130.md.
+- `bin/lubgm prove --config signoff/fc_ota_sky130.toml`: runs `signoff sim ... ac` at tt
+  and sets the predicted figures beside the simulated ones (3 dB, 25 %); a miss not in
+  signoff/pending fails.
 - The `ac` bench (benches/ac.sp): differential loop gain by a probe, supply current.
 - The first laid-out cell, the input pair `fc_inpair` (layout/fc_inpair.tcl, Magic).
 - Kit descriptions kits/sky130.tcl and kits/ihp-sg13g2.tcl; an unknown kit is an error.
@@ -31,6 +36,7 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
     make            # main job: netlists from the schematics, then the ac bench at tt, ss, ff
     make test       # the tests (tests/all.tcl, tcltest); last line "N passed, N failed"
     make lut        # all 18 gm/ID tables into build/lut/ (COMMIT=1 replaces tests/cases/lut)
+    make size       # sizes.tcl of fc_ota into build/ (COMMIT=1 rewrites the committed one)
     make check-lut  # stored lookups against a fresh .op, every kit and corner
     make chart      # gm/ID charts of every committed table, into build/KIT/chart/
     make layout     # Magic layout of the cells drawn so far, into build/sky130/

@@ -1,4 +1,4 @@
-# fc_ota on SKY130: design note (first cut)
+# fc_ota on SKY130: design note
 
 The amplifier of the first integrator of the fifth-order modulator of the reference thesis
 (S. Wong, *The Analysis and Design of Integrated Capacitive Displacement Sensors*, Figure
@@ -7,165 +7,241 @@ gain enhancement (section 4.3, Figures 4-6 and 4-7) and switched-capacitor outpu
 common-mode feedback (section 4.4, Figures 4-10 and 4-11), on SKY130 at 1.8 V with 1 pF on
 each output. Pins, in order: `VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS`.
 
-This cut is sized without the sizing proc, from one-off ngspice operating points (`.op` with `show m`,
-tt, 27 C), not yet from the characterisation tables or `lubgm size` (both in
-signoff/pending). The sizes are design/sky130/fc/sizes.tcl; the schematic and symbol are
-written from them by `bin/lubgm emit` (`make schematic`).
+The block is sized by `bin/lubgm size --kit sky130 --topology fc` (lib/lubgm/size.tcl) from
+the gm/ID tables of doc/characterisation.md and the targets and levels of
+specs/integrator.tcl. The command writes design/sky130/fc/sizes.tcl, and `bin/lubgm emit`
+writes the schematic and symbol from it (`make size schematic`). A `[[rebuilt]]` entry of
+signoff/fc_ota_sky130.toml holds the committed sizes.tcl equal to the one CI writes. The
+first cut of the block was sized by hand from one-off operating points. Its figures are kept
+in section 5 beside the new ones.
 
-## Circuit
+## 1. Circuit
 
-| role | devices | type, W/L (um) | current |
+The table lists the devices with the sizes of commit 0452c1f and the drain currents that
+`lubgm size` predicts at tt.
+
+| role | devices | type, W/L (um), fingers | current (uA) |
 |---|---|---|---|
-| input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 80/0.5 (4 x 4 fingers of 5 um) | 118 uA each |
-| tail source, cascode | MT1, MT2 | pfet_01v8 360/2, 240/0.5 | 237 uA |
-| top current sources | M7, M8 | pfet_01v8 120/2 | 79 uA |
-| PMOS cascodes (unboosted) | M9, M10 | pfet_01v8 40/0.5 | 79 uA |
-| folding sinks (CMFB-controlled) | M3, M4 | nfet_01v8 20/1 | 197 uA |
-| NMOS cascodes (boosted) | M5, M6 | nfet_01v8 20/0.5 | 79 uA |
-| boosters | MG5, MG6 | nfet_01v8_lvt 4/1 | 10 uA |
-| booster loads | MGL5, MGL6 | pfet_01v8 15/2 | 10 uA |
-| bias: IBIAS diode, feeds, NMOS diode, cascode-bias diode and sink | MB0-MB2, MN0, MPC, MNC | pfet_01v8 30/2, nfet_01v8 4/1, pfet_01v8 1.5/1, nfet_01v8 8/1 | 20 uA per branch |
-| CMFB pair, tail, loads, mirror, sink diode (Figure 4-11) | MC1, MC2, MC0, MC3, MC4, MC6, MC5 | nfet_01v8_lvt 4/1, nfet_01v8 8/1, pfet_01v8_lvt 4/1, nfet_01v8 2/1 | 40 uA tail |
+| input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 80/0.5, 4 units of 4 fingers of 5 um | 109 each |
+| tail source, cascode | MT1, MT2 | pfet_01v8 170/1 (34), 180.5/0.75 (38) | 218 |
+| top current sources | M7, M8 | pfet_01v8 85.5/1 (18) | 110 |
+| PMOS cascodes (unboosted) | M9, M10 | pfet_01v8 90/0.75 (20) | 110 |
+| folding sinks (CMFB-controlled) | M3, M4 | nfet_01v8 24/1 (6) | 219 |
+| NMOS cascodes (boosted) | M5, M6 | nfet_01v8 28.5/0.5 (6) | 110 |
+| boosters | MG5, MG6 | nfet_01v8_lvt 4/1 (2) | 9.6 |
+| booster loads | MGL5, MGL6 | pfet_01v8 7.5/1 (2) | 9.6 |
+| IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | pfet_01v8 15/1 (4) | 20 |
+| NMOS bias diode, cascode bias sink | MN0, MNC | nfet_01v8 4.5/1, 9.5/1 (2) | 20, 40 |
+| PMOS cascode bias diode | MPC | pfet_01v8 2/1 (2) | 20 |
+| CMFB tail, pair, loads, mirror | MC0, MC1, MC2, MC3, MC4, MC6 | nfet_01v8 9.5/1, nfet_01v8_lvt 6.5/1, pfet_01v8_lvt 14/1 | 40 tail, 20 per side |
+| sink reference diode | MC5 | nfet_01v8 2.24/1 (2) | 21 |
 | sense and switched capacitors (Figure 4-10) | C1A, C1B, C2A, C2B | cap_mim_m3_1 7 x 7 (about 0.1 pF) | |
 | CMFB switches: transmission gates, clock inverters | MS1-MS8 (N and P), MI1, MI2 | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 1/0.35; inverters nfet_01v8 1/0.15, pfet_01v8 2/0.15 | |
 
-IBIAS is a 20 uA reference sunk from the IBIAS pin by the bench; every other bias is
+IBIAS is a 20 uA reference sunk from the IBIAS pin by the bench. Every other bias is
 mirrored from the diode MB0 on that pin.
 
-Common-mode feedback: C1A and C1B sense the outputs onto VCMS; on PHI1 both plates of C2A
-and C2B go to VCM, on PHI2 they sit across C1A and C1B, so VCMS is held at the mean of the
+Common-mode feedback: C1A and C1B sense the outputs onto VCMS. On PHI1 both plates of C2A
+and C2B go to VCM, and on PHI2 they sit across C1A and C1B, so VCMS is held at the mean of the
 outputs (section 4.4). The pair MC1 (gate VCM) and MC2 (gate VCMC) steers the current
-mirrored by MC4, MC6 into the diode MC5, which sets the gates of the folding sinks M3, M4
-(Figure 4-11). VCMS and VCMC are separate pins so a bench can probe the loop (design
-review O4); every bench but `cmfb` wires them together. The switches are transmission
-gates of lvt devices, because at VCM = 1.0 V an nfet_01v8 switch with its gate at 1.8 V has
-about 0.8 V of gate drive against a threshold of about 0.75 V with body effect (second
-review of the plan, case 1): a dead refresh would not be seen by the ac bench, whose 1 G-ohm
-ties set VCMS; the `step` bench (pending) is where the refresh must be shown to work. A one-off
-transient at tt shows it working now (section "Common-mode refresh without the ties").
+mirrored by MC4 and MC6 into the diode MC5, which sets the gates of the folding sinks M3 and
+M4 (Figure 4-11). VCMS and VCMC are separate pins so that a bench can probe the loop (design
+review O4). Every bench but `cmfb` wires them together. The switches are transmission gates
+of lvt devices: at VCM = 1.0 V an nfet_01v8 switch with its gate at 1.8 V has about 0.8 V of
+gate drive against a threshold of about 0.75 V with body effect (second review of the plan,
+case 1).
 
-## Booster arrangement, and why
+## 2. Booster arrangement, and why
 
-A common-source booster holds the cascode's source at its own VGS (architecture 2.1). Read
-off the operating point at tt:
+A common-source booster holds the cascode's source at its own VGS (architecture 2.1).
 
-- NMOS side, nfet_01v8_lvt booster at 10 uA: VGS = 0.60 V, so the folding nodes X1, X2
-  sit at 0.60 V and the lowest output is 0.60 + VDSAT(M5) = 0.60 + 0.12 = 0.72 V.
-- PMOS side, a pfet_01v8 booster would hold the cascode sources at 1.8 - 1.2 = 0.6 V, below
-  the output; a pfet_01v8_lvt booster at 1.8 - 0.6 = 1.2 V would leave the highest output at
+- NMOS side: an nfet_01v8_lvt booster at 10 uA holds the folding nodes X1 and X2 at about
+  0.60 V, and the lowest output is 0.60 + VDSAT(M5) = 0.60 + 0.12 = 0.72 V.
+- PMOS side: a pfet_01v8 booster would hold the cascode sources at 1.8 - 1.2 = 0.6 V, below
+  the output. A pfet_01v8_lvt booster at 1.8 - 0.6 = 1.2 V would leave the highest output at
   about 1.2 - 0.17 = 1.03 V, only 0.3 V above the lowest.
 
-So only the NMOS cascodes are boosted. The PMOS side is made of high-resistance devices
-instead: sources M7, M8 of L = 2 um (gm/gds = 164) under cascodes of L = 0.5 um
-(gm/gds = 74), which gives about 85 dB with the boosted NMOS side. The highest output is
-V(Y1) - VDSAT(M9) = 1.44 - 0.17 = 1.27 V.
+So only the NMOS cascodes are boosted, and the PMOS side gets its resistance from length:
+`lubgm size` chooses the lengths of the top sources and their cascodes from the gain target
+(section 3).
 
-## Sizing calculation
+## 3. Sizing by lubgm size
 
-Operating-point figures (tt, 27 C; from `show m` in a one-off `.op` of the ac bench's
-circuit on the netlist build/sky130/netlist/fc_ota.spice):
+### 3.1 Procedure
 
-| device | ID | gm/ID (1/V) | gm/gds |
+The procedure works on the tables at tt, then checks every figure at tt, ss and ff.
+
+1. **Roles.** Each device takes the model, the length and the gm/ID of its role, listed in
+   lib/lubgm/size.tcl: input pair pfet_01v8_lvt at L = 0.5 um and gm/ID = 10, folding sinks
+   nfet_01v8 at 1 um and 7 (little transconductance, so little noise), NMOS cascodes
+   nfet_01v8 at 0.5 um and 14, boosters nfet_01v8_lvt at 1 um and 13, PMOS sources pfet_01v8
+   at 9.5 and PMOS cascodes pfet_01v8 at 11, with their lengths chosen in step 6.
+2. **Input transconductance** (section 4.2, dominant pole). gm1 = 2 pi f_u C_out with f_u the
+   150 MHz target and C_out the 1 pF load, the sense capacitor (2.00 fF/um2 and 0.19 fF/um at
+   tt, from the kit's capacitor model), one transmission gate and the drain capacitance
+   (Cdd/W of the tables) of M5 and M9. C_out depends on the widths it sets, so the step is
+   repeated until it settles, at 1.15 pF.
+3. **Currents and widths.** I1 = gm1 / (gm/ID)1. The cascode branch carries the same current
+   as an input device, so that a cascode keeps current until the whole tail current steers to
+   its side during a step. Widths follow from ID/W. Every current source is mirrored from MB0
+   at the gate voltage of MB0, and its width is taken from the table at its own drain voltage.
+4. **Finger grid.** A width goes to an even number of fingers of at most 5 um, each on a
+   0.25 um grid (any even count gives the tables' drain area per width), or to one finger
+   under 2 um. The input pair is four units of an even number of 5 um fingers. The sink
+   reference MC5 is matched to M3 at the solved operating point on a 0.01 um grid, because a
+   few per cent between the two moves the output common mode by tens of millivolts.
+5. **Bias levels.** The cascode bias PC puts the source of M9 at VDSAT(M7) + 0.15 V below
+   VDD. The diode MPC is sized to that VSG at 20 uA; it runs at gm/ID of about 3.4, for which
+   gm/ID = 3 joined the grid of the tables.
+6. **Gain** (sections 4.2 and 4.3). A = gm1 (Ron || Rop), with
+   Ron = ro5 + (ro1 || ro3) (1 + ((1 + A_G) gm5 + gmb5) ro5), the booster gain
+   A_G = gmG / (gdsG + gdsGL), and Rop = ro9 + ro7 (1 + (gm9 + gmb9) ro9). The pairs of
+   PMOS source and cascode lengths are tried in rising sum (the shorter cascode first at a
+   tie), and the first that meets every target at every corner is kept.
+7. **Phase margin.** PM = 90 deg - atan(f_u / f_X) - atan(f_u / f_Y). The folding-node pole
+   f_X = (gm5 + gmb5) (1 + |A_G(f_u)|) / (2 pi C_X) counts the booster gain still left at f_u,
+   gmG / (2 pi f_u C_G). C_X holds the drains of M1 and M3, the source (taken as its drain) and
+   gate of M5 and the gate of MG5. The PMOS-cascode pole f_Y = (gm9 + gmb9) / (2 pi C_Y) has
+   C_Y from the drain of M7 and the source and gate of M9.
+8. **Supply current.** IBIAS, the two bias feeds, the cascode-bias diode, the tail, both top
+   sources, both booster loads, the CMFB tail and the CMFB mirror.
+9. **Ranges.** At each corner the node voltages are solved from the bias chain. The output
+   may fall to V(X1) + VDSAT(M5) and rise to V(Y1) - |VDSAT(M9)|, and must reach 0.25 V either
+   way from VCM for the 0.5 V differential step. VCM_IN must lie above V(X1) - |VTH(M1)| and
+   below V(TS) - |VDSAT(MT2)| - VSG(M1), and every device on the signal path and in the
+   cascode bias must be saturated. When no pair of lengths meets all of this, the command
+   exits 2, names the device and the corner of each shortfall, and writes nothing.
+
+The targets are the locked rows with margin: UGB 150 MHz at tt, gain 78 dB at every corner
+(12 dB above the row, for the swing row, where the gain falls near the edges of the output
+range), phase margin 60 deg, supply current 1.2 mA and 0.25 V of output room.
+
+Lookups stay inside the tables' VDS and VSB grid. The command lists each lookup held at a
+grid edge: the diodes and feeds MB2, MPC and MG5 above 1.2 V, MNC and MT2 below 0.3 V and M5
+at VSB 0.62 V.
+
+### 3.2 The run
+
+Run of `bin/lubgm size --kit sky130 --topology fc` on commit 0452c1f (2026-12-22, under a
+second). Source lengths of 1 um with cascodes of 0.35 and 0.5 um reach 70.9 and 76.2 dB at tt
+and are passed over, so the command keeps PMOS sources of L = 1 um under cascodes of
+L = 0.75 um. It predicts:
+
+| figure | tt | ss | ff |
 |---|---|---|---|
-| M1 | 118.2 uA | 10.2 | 19.3 |
-| M3 | 196.9 uA | 6.8 | 86.7 |
-| M5 | 78.7 uA | 14.0 | 61.8 |
-| MG5 | 10.0 uA | 12.9 | 99.6 |
-| MGL5 | 10.0 uA | 9.3 | 155.9 |
-| M7 | 78.7 uA | 9.4 | 163.8 |
-| M9 | 78.7 uA | 10.6 | 73.8 |
+| dc_gain_db | 79.60 | 79.88 | 79.06 |
+| ugb_mhz | 150.7 | 153.3 | 147.3 |
+| pm_deg | 72.7 | 72.0 | 73.4 |
+| idd_ma | 0.5979 | 0.5977 | 0.5986 |
 
-1. **Input transconductance (section 4.1 budget, 4.2).** gm1 = 10.2 x 118.2 uA = 1.21 mS.
-2. **Booster gain (section 4.3).** A_G = gmG (roG || roIbg) = 129 uS x (772 k || 1.68 M)
-   = 68.
-3. **Output resistance down (section 4.2, Ron with the booster factor of 4.3).**
-   Ron = (1 + A_G gm5 ro5)(ro1 || ro3) + ro5 = (1 + 68 x 61.8) x (16.0 k || 64.8 k)
-   = 54 M-ohm.
-4. **Output resistance up (section 4.2, Figure 4-4).** Rop = (1 + gm9 ro9) ro7 + ro9
-   = 74.8 x 221 k + 88 k = 16.6 M-ohm.
-5. **DC gain (section 4.2).** A = gm1 (Ron || Rop) = 1.21 mS x 12.7 M-ohm = 15 300, **83.7 dB**.
-6. **Unity-gain frequency (section 4.2, p1).** f_u = gm1 / (2 pi C_out) with C_out = 1 pF
-   load + C1 (0.1 pF) + drain capacitance of M5, M9 and the switches (about 0.05 pF, estimated)
-   = 1.15 pF: **167 MHz**.
-7. **Phase margin (section 4.2, p2).** p2 = gm5 / (2 pi C_X) with C_X, the folding node,
-   estimated at 0.25 pF (drain of the 80 um input device, drain of M3, source of M5, gate of
-   MG5): 700 MHz, so PM = 90 - atan(167/700) = **77 deg**, before the booster's doublet.
-   C_X is an estimate here; it will come from the tables' Cdd/W and Cgg/W (design review O5).
-8. **Supply current.** 20 (IBIAS) + 3 x 20 (MB1, MB2, MPC) + 237 (tail) + 2 x 79 (M7, M8)
-   + 2 x 10 (boosters) + 40 (CMFB pair) + 18 (MC6) = 0.55 mA.
+### 3.3 Hand check
 
-## Levels (specification dict specs/integrator.tcl)
+tests/size.test recomputes the gain and the UGB at tt from the table values at the chosen
+sizes and operating point, with the equations of section 3.1 written out again in the test.
+Both agree with the prediction within 0.3 dB and 2 %. The same test shows that gm1 doubled,
+or the values of M7 and M9 or of M1 and M3 swapped, move the figure past those limits.
 
-VCM = 1.0 V (output common mode) and VCM_IN = 0.5 V (input common mode) are set for SKY130 in
-the specification dict, per the second review of the plan, case 2. An output may fall to
-V(X1) + VDSAT(M5) and rise to V(Y1) - |VDSAT(M9)|. The input pair works while the input lies
-above V(X1) - |VTH(M1)|, where M1 leaves saturation, and below V(TS) - |VDSAT(MT2)| - VSG(M1),
-where the tail cascode MT2 does.
+## 4. Levels
 
-Every figure in the two tables below comes from one run of tests/cases/review/levels_op.sp per
-corner on 2026-12-22: an `.op` of the ac bench's circuit (27 C, 1.8 V, 1 pF per output, IBIAS
-20 uA sunk, VCM 1.0 V, VCM_IN 0.5 V) on the schematic netlist of commit a8c373b, ngspice 45 with
-one thread, the kit's ngspice start file (libs.tech/ngspice/spinit, compatibility mode hsa) as
-.spiceinit, and the corner set in the deck's `.lib` line (`sed 's/spice tt$/spice ss/'` for
-ss). The first table gives node voltages and the saturation margin |VDS| - |VDSAT| of each
-device on the signal path (M1 inside XP).
+The operating point was run once per corner with tests/cases/review/levels_op.sp on the
+schematic netlist of commit 0452c1f (2026-12-22; 27 C, 1.8 V, 1 pF per output, IBIAS 20 uA
+sunk, VCM 1.0 V, VCM_IN 0.5 V, the kit's start file as .spiceinit, the corner set in the
+deck's `.lib` line). The table sets the predicted ranges and margins of `lubgm size` beside
+the simulated ones (V).
 
-| figure (V) | tt | ss | ff |
-|---|---|---|---|
-| V(X1) | 0.597 | 0.619 | 0.574 |
-| V(Y1) | 1.437 | 1.435 | 1.441 |
-| V(TS) | 1.393 | 1.392 | 1.397 |
-| V(TAIL) | 1.060 | 1.147 | 0.974 |
-| output common mode | 0.994 | 0.989 | 0.999 |
-| margin M1 | 0.301 | 0.374 | 0.228 |
-| margin MT2 | 0.203 | 0.113 | 0.294 |
-| margin M3 | 0.360 | 0.381 | 0.340 |
-| margin M5 | 0.275 | 0.245 | 0.305 |
-| margin M7 | 0.183 | 0.184 | 0.179 |
-| margin M9 | 0.271 | 0.273 | 0.272 |
-| margin MG5 | 1.322 | 1.366 | 1.277 |
+| figure | tt predicted | tt | ss predicted | ss | ff predicted | ff |
+|---|---|---|---|---|---|---|
+| room below VCM | 0.286 | 0.281 | 0.262 | 0.255 | 0.310 | 0.306 |
+| room above VCM | 0.299 | 0.341 | 0.295 | 0.324 | 0.303 | 0.358 |
+| VCM_IN below the top of the input range | 0.246 | 0.296 | 0.155 | 0.192 | 0.335 | 0.400 |
+| VCM_IN above the floor of the input range | 0.315 | 0.308 | 0.391 | 0.383 | 0.238 | 0.232 |
+| saturation margin M7 | 0.149 | 0.113 | 0.150 | 0.126 | 0.149 | 0.101 |
+| saturation margin M5 | | 0.252 | | 0.219 | | 0.284 |
+| saturation margin MT2 | 0.246 | 0.295 | 0.155 | 0.190 | 0.335 | 0.398 |
+| V(X1) | 0.594 | 0.601 | 0.616 | 0.624 | 0.571 | 0.578 |
+| V(Y1) | 1.464 | 1.503 | 1.462 | 1.488 | 1.467 | 1.518 |
+| V(PC) | 0.245 | 0.296 | 0.228 | 0.262 | 0.263 | 0.329 |
 
-The second table gives the output range about VCM and the input range about VCM_IN, from the
-same runs.
+The rooms below VCM and the input floor agree within 8 mV. PC sits 34 to 66 mV above its
+prediction, since MPC runs at the bottom of the table's gm/ID range, so Y1 and the room above
+VCM are higher than predicted and M7's margin is 24 to 48 mV smaller. Every device is saturated
+at every corner, the tightest being M7 with 0.10 V at ff.
 
-| figure (V) | tt | ss | ff |
-|---|---|---|---|
-| VDSAT(M5) | 0.121 | 0.123 | 0.119 |
-| \|VDSAT(M9)\| | 0.170 | 0.172 | 0.168 |
-| lowest output, V(X1) + VDSAT(M5) | 0.718 | 0.742 | 0.693 |
-| highest output, V(Y1) - \|VDSAT(M9)\| | 1.267 | 1.263 | 1.273 |
-| room below VCM | 0.282 | 0.258 | 0.307 |
-| room above VCM | 0.267 | 0.263 | 0.273 |
-| \|VDSAT(MT2)\| | 0.129 | 0.131 | 0.127 |
-| VSG(M1) | 0.559 | 0.646 | 0.474 |
-| \|VTH(M1)\| | 0.409 | 0.507 | 0.310 |
-| highest input, V(TS) - \|VDSAT(MT2)\| - VSG(M1) | 0.705 | 0.615 | 0.796 |
-| lowest input, V(X1) - \|VTH(M1)\| | 0.188 | 0.112 | 0.264 |
-| VCM_IN = 0.5 V inside the input range | yes | yes | yes |
+At the operating point the output common mode is 28.3 mV (tt), 34.9 mV (ss) and 21.2 mV (ff)
+below VCM. The first cut sat 6.4, 11.4 and 1.1 mV below. The common-mode loop corrects a
+mismatch between the current of MC6 and the share of it that M3 needs at a cost of about
+4 mV per uA (1/gm of one side of the CMFB pair), and the simulated top and tail currents are 5 % under the tables' prediction
+(M7 104.5 uA against 109.7 uA at tt, from a second run of the deck with the currents printed).
+The cmfb_error stretch row (10 mV) is measured by the `step` bench (pending), and the cause is
+to be mended there. The room below VCM above is counted from VCM, not from the lower
+common mode.
 
-Every listed device is saturated at every corner, the tightest being MT2 at ss with 0.11 V.
-VCM leaves at least 0.258 V each way on each output at every corner (below VCM at ss). Four
-times the smaller room gives about 1.07 V (tt), 1.03 V (ss) and 1.09 V (ff) peak-to-peak
-differential by this VDSAT estimate, short of the 1.2 V of the swing stretch row. The `swing`
-bench (pending) measures the range where the gain stays at 66 dB. VCM_IN lies inside the input
-range at every corner, 0.11 V below its upper edge at ss and 0.24 V above its lower edge at ff.
+## 5. Predicted against simulated
 
-At the operating point the output common mode is 6.4 mV (tt), 11.4 mV (ss) and 1.1 mV (ff)
-below VCM, from the finite gain of the common-mode loop and the mirror ratio of MC5 to M3. The
-cmfb_error stretch row (10 mV) is measured at the step by the `step` bench (pending), and the
-ss operating point alone is already 11.4 mV off.
+`bin/lubgm prove --config signoff/fc_ota_sky130.toml` runs `signoff sim
+signoff/fc_ota_sky130.toml ac --corner tt --schematic` and sets its values beside the
+prediction of sizes.tcl. Output of the run on commit 0452c1f (2026-12-22, signoff 1.6c,
+benches/ac.sp, 27 C, 1.8 V, 1 pF per output):
 
-The tt figures in the sections above (0.983 V of output common mode, 0.57 V of VSG(M1),
-0.43 V of |VTH(M1)|) are those of a run without the kit's start file. Run that way at tt,
-levels_op.sp gives 0.983 V, 0.565 V and 0.428 V, and a supply current of 0.5514 mA. With the
-start file the supply current is 0.5525 mA, the idd_ma of the signoff run at tt, so the tables
-here follow the same model set-up as the `ac` figures.
+    figure       spec row          predicted  simulated      error tolerance  verdict
+    dc_gain_db   dc_gain                79.6    78.1712   +1.43 dB      3 dB  pass
+    ugb_mhz      ugb                   150.7    146.308     +3.0 %      25 %  pass
+    pm_deg       phase_margin           72.7    82.8639    -12.3 %      25 %  pass
+    idd_ma       supply_current       0.5979   0.574015     +4.2 %      25 %  pass
+    misses (0):
+    prove sky130 tt: 4 figures, 0 listed misses
 
-## Common-mode refresh without the ties
+The phase margin is predicted 10 deg low: the two-pole estimate leaves out the booster
+doublet and counts the whole gate capacitance of M5 and M9 at their sources. No figure is
+missed.
+
+The same bench at every corner (`signoff sim signoff/fc_ota_sky130.toml ac --corner C
+--schematic`, same run) against the hand-sized first cut (schematic of commit "fc_inpair:
+common-centroid input pair ...", same bench and signoff):
+
+| figure | row | tt | ss | ff | first cut tt | first cut ss | first cut ff |
+|---|---|---|---|---|---|---|---|
+| dc_gain_db | >= 66 dB | 78.17 | 78.94 | 76.96 | 84.65 | 84.56 | 84.32 |
+| ugb_mhz | >= 100 MHz | 146.3 | 149.3 | 141.9 | 164.8 | 167.7 | 160.2 |
+| pm_deg | >= 55 deg | 82.86 | 82.90 | 82.77 | 81.95 | 81.95 | 81.87 |
+| idd_ma | <= 1.2 mA | 0.5740 | 0.5765 | 0.5713 | 0.5525 | 0.5518 | 0.5529 |
+
+The first cut's hand figures at tt were 83.7 dB, 167 MHz, 77 deg and 0.55 mA. The tool's
+design has 6 to 7 dB less gain: its cascode branch carries the whole current of an input
+device (two thirds in the first cut), and its PMOS sources are 1 um long (2 um). Over
+temperature and supply (the stretch PVT rows, from `signoff run signoff/fc_ota_sky130.toml`
+on commit 0452c1f, 2026-12-22) the gain falls to 67.0 dB at ss, -40 C and 1.62 V, 1.0 dB
+above the row (68.7 dB in the first cut). UGB lies between 123 and 178 MHz, PM between 82.0
+and 83.2 deg, and the current is at most 0.586 mA.
+
+## 6. Planted faults
+
+Each fault is a patch under tests/faults/ that a `[[fault]]` entry of
+signoff/fc_ota_sky130.toml applies to a copy of sizes.tcl, followed by `make netlist
+COMMIT=1`, which remakes the schematic and netlist from it. `lubgm size` prints its
+prediction for both. The simulated figures come from `signoff sim ... ac --corner C
+--schematic` on a patched copy of commit 0452c1f (2026-12-22).
+
+| fault | figure | predicted tt / ss / ff | simulated tt / ss / ff | row it must fail |
+|---|---|---|---|---|
+| input pair W halved, same tail current | ugb_mhz | 118.3 / 121.1 / 114.8 | 113.9 / 116.4 / 110.3 | ugb (>= 100 MHz): not failed |
+| | dc_gain_db | 77.84 / 78.20 / 77.24 | 76.30 / 77.15 / 75.05 | |
+| gain enhancement removed (boosters made a diode stack that biases both cascode gates) | dc_gain_db | 60.20 / 61.19 / 58.77 | 59.92 / 60.19 / 58.89 | dc_gain (>= 66 dB): caught |
+
+Halving the input width at the same current raises the pair's current density, and gm1
+falls to about 0.78 of its value, not to half, so UGB stays above 100 MHz at every corner
+(design review L3). The rows this fault is predicted to fail are offset_sigma (the pair's
+area halved) and settling, whose benches are not built yet. Its entry stays a listed miss
+(signoff/pending) and the design is not weakened to catch it. Without the boosters the NMOS
+side's resistance falls by the booster gain, about 50, and the gain by 18 to 20 dB, so the
+dc_gain row catches that fault at every corner. The prediction for that fault holds the
+cascode gate at the boosted design's voltage.
+
+## 7. Common-mode refresh without the ties (first cut)
 
 The clocked refresh alone sets the output common mode once the bench ties are lifted. This was
-run once at tt on 2026-12-22 with tests/cases/review/cmfb_refresh.sp, the shortest form of the
-rule the `step` bench is to carry (second review of the plan, case 1). The deck holds the
+run once on the hand-sized first cut at tt on 2026-12-22 with
+tests/cases/review/cmfb_refresh.sp, the shortest form of the rule the `step` bench is to carry (second review of the plan, case 1). The deck holds the
 amplifier in the ac bench's unity-gain configuration with 1 pF per output, IBIAS 20 uA sunk,
 VCM 1.0 V and VCM_IN 0.5 V, and clocks PHI1 and PHI2 of 1 MHz and 1.8 V with 1 ns edges and
 5 ns between the phases. The 1 G-ohm ties from each output to VCMS are in series with bench
@@ -174,8 +250,8 @@ first PHI1, another bench switch of 1 ohm connects VCMS for 0.1 ns to a source a
 value (0.993 V) plus or minus 0.2 V. The connection is kept this short so that the
 common-mode loop has no time to move the outputs while VCMS is held (they move 18 mV through
 C1). Afterwards the loop brings VCMS back and the outputs move by about 0.2 V the other way.
-The run used the same netlist, start file and ngspice set-up as the "Levels" runs and took
-16 s.
+The run used the first cut's netlist (commit a8c373b) with the start file and ngspice set-up
+of the runs of section 4, and took 16 s. It has not been run on the design of `lubgm size`.
 
 The table gives the output common mode less VCM (mV), read late in PHI1 (at N us + 0.48 us),
 N clock periods after the step of VCMS. At the operating point, with the ties, it is -6.4 mV.
@@ -197,26 +273,7 @@ ties. With the clocks held, nothing restores the charge on VCMS and the outputs 
 silicon at temperature was not simulated. A dead refresh is therefore caught by the 50 mV rule
 within 20 periods without waiting for a rail.
 
-## Predicted against simulated
-
-Simulated: `signoff sim signoff/fc_ota_sky130.toml ac --corner C --schematic` for C = tt,
-ss, ff on the schematic netlist of commit "fc_inpair: common-centroid input pair ...",
-run 2026-12-22 with signoff 1.6c; benches/ac.sp, 27 C, 1.8 V, 1 pF per output.
-
-| figure | row | predicted (tt, above) | tt | ss | ff |
-|---|---|---|---|---|---|
-| dc_gain_db | >= 66 dB | 83.7 | 84.65 | 84.56 | 84.32 |
-| ugb_mhz | >= 100 MHz | 167 | 164.8 | 167.7 | 160.2 |
-| pm_deg | >= 55 deg | 77 | 81.95 | 81.95 | 81.87 |
-| idd_ma | <= 1.2 mA | 0.55 | 0.5525 | 0.5518 | 0.5529 |
-
-Gain is within 1 dB and UGB within 2 % of the hand figures at tt. The phase margin is 5 deg
-above the estimate: C_X was guessed, not extracted. Over temperature and supply (the
-stretch PVT rows, from `signoff run signoff/fc_ota_sky130.toml` in `.ci/run` on a clean
-clone of the same commit, 2026-12-22): gain 68.7 to 89.4 dB (lowest at ss, -40 C,
-1.62 V), UGB 138 to 202 MHz, PM 81.0 to 82.3 deg, current at most 0.556 mA.
-
-## The input-pair cell
+## 8. The input-pair cell
 
 `make layout` (layout/fc_inpair.tcl, Magic with the kit's device generators) draws M1 and M2
 as four units each of four 5 um fingers, rows D A B B A D over D B A A B D (D a dummy, all its
