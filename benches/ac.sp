@@ -8,7 +8,7 @@ ac: differential loop gain of a fully differential amplifier by a probe
 * into FBX. Two AC runs (Middlebrook's double injection):
 *   run 1, voltage injection:  Tv = -V(FB)/V(FBX)
 *   run 2, current injection:  IL = current into the driving side (through Vprobe),
-*                              Ti = -IL/(1-IL)
+*                              Ti = IL/(1-IL)
 *   loop gain T from 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
 * which is exact here because the bench's E-sources carry no signal backwards.
 * Figures:
@@ -56,7 +56,7 @@ alter Vprobe acmag=0
 alter Iprobe acmag=1
 ac dec 40 1 10g
 let il = i(vprobe)
-let t = 1/(1/(1+ac1.tv) + (1-il)/(1-2*il)) - 1
+let t = 1/(1/(1+ac1.tv) + 1 - il) - 1
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let dc_gain_db = tdb[0]

@@ -16,7 +16,7 @@ set spec [dict create \
         sky130 [dict create vdd 1.8 vcm 1.0 vcm_in 0.5] \
     ] \
     targets [dict create \
-        ugb_mhz     150 \
+        ugb_mhz     190 \
         dc_gain_db  78 \
         pm_deg      60 \
         idd_ma      1.2 \

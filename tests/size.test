@@ -39,15 +39,15 @@ test size-rewrites-committed {lubgm size writes the committed sizes.tcl byte for
 } -result {0 1}
 
 # ranges: the most room below VCM at ss that any pair of lengths tried reaches lies
-# between 0.264 and 0.265 V
-test size-room-just-inside {a room target of 0.264 V is met} -body {
+# between 0.265 and 0.266 V
+test size-room-just-inside {a room target of 0.265 V is met} -body {
     set out [file join $build inside.tcl]
     lassign [size_run --kit sky130 --topology fc --spec [file join $cases room_just_inside.tcl] \
         --out $out] code text
     list $code [file exists $out]
 } -result {0 1}
 
-test size-room-just-past {a room target of 0.265 V exits 2, names M5 at ss, writes nothing} -body {
+test size-room-just-past {a room target of 0.266 V exits 2, names M5 at ss, writes nothing} -body {
     set out [file join $build past.tcl]
     lassign [size_run --kit sky130 --topology fc --spec [file join $cases room_just_past.tcl] \
         --out $out] code text
@@ -105,13 +105,13 @@ test size-round-w {widths go to an even count of fingers of at most 5 um, on 0.2
 # gm/ID, VDS, VSB per device, and W (um) from sizes.tcl. The small-signal values come
 # from the committed tables through lubgm::lut::lookup and are combined here by hand.
 set op {
-    M1   {model pfet_01v8_lvt l 0.5  w 80   id 109.1 gmid 9.997  vds 0.459 vsb 0}
-    M3   {model nfet_01v8     l 1    w 24   id 218.8 gmid 6.956  vds 0.594 vsb 0}
-    M5   {model nfet_01v8     l 0.5  w 28.5 id 109.7 gmid 13.842 vds 0.406 vsb 0.594}
-    M7   {model pfet_01v8     l 1    w 85.5 id 109.7 gmid 9.421  vds 0.336 vsb 0}
-    M9   {model pfet_01v8     l 0.75 w 90   id 109.7 gmid 10.888 vds 0.464 vsb 0.336}
-    MG5  {model nfet_01v8_lvt l 1    w 4    id 9.644 gmid 13.109 vds 1.2   vsb 0}
-    MGL5 {model pfet_01v8     l 1    w 7.5  id 9.644 gmid 9.430  vds 0.362 vsb 0}
+    M1   {model pfet_01v8_lvt l 0.5  w 96   id 141.2 gmid 9.753  vds 0.467 vsb 0}
+    M3   {model nfet_01v8     l 1    w 30   id 282.3 gmid 6.842  vds 0.594 vsb 0}
+    M5   {model nfet_01v8     l 0.5  w 38   id 141.2 gmid 14.014 vds 0.406 vsb 0.594}
+    M7   {model pfet_01v8     l 1    w 110  id 141.2 gmid 9.422  vds 0.338 vsb 0}
+    M9   {model pfet_01v8     l 0.75 w 120  id 141.2 gmid 11.030 vds 0.462 vsb 0.338}
+    MG5  {model nfet_01v8_lvt l 1    w 4    id 9.646 gmid 13.108 vds 1.2   vsb 0}
+    MGL5 {model pfet_01v8     l 1    w 7.5  id 9.646 gmid 9.431  vds 0.364 vsb 0}
 }
 
 proc small {name} {

@@ -17,17 +17,20 @@ namespace eval lubgm::size {
             boost   {model nfet_01v8_lvt  l {1}                  gmid 13}
             nbias   {model nfet_01v8      l {1}                  gmid 10}
             cpair   {model nfet_01v8_lvt  l {1}                  gmid 12}
-            cload   {model pfet_01v8_lvt  l {1}                  gmid 8}
+            cload   {model pfet_01v8_lvt  l {0.5}                gmid 8}
             pcbias  {model pfet_01v8      l {1 2 4}}
         }
     }
     variable roles {}
 
-    # branch currents besides the input pair's
+    # Branch currents besides the input pair's. The CMFB runs at 120 uA a side so that
+    # the pole of the sink reference diode MC5 lies well above the common-mode loop's
+    # unity-gain frequency, which the current ratio of M3 to MC5 sets (40 uA in all
+    # gave -8 deg of phase margin in the cmfb bench, 120 uA 34 deg).
     variable fixed {
         ibias_branch_ua  20
         boost_ua         10
-        cmfb_tail_ua     40
+        cmfb_tail_ua     240
     }
 
     # The cascode branch carries the input device's current, so that a cascode keeps
@@ -481,12 +484,14 @@ proc lubgm::size::design {kit spec lp lc} {
         set cout [expr {$cfix + ([dict get $q5 Cdd/W] * $w5 + [dict get $q9 Cdd/W] * $w9) * 1e-15}]
     }
 
-    # input pair: units of an even count of fingers
+    # input pair: units of an even count of fingers of at most the finger width, each on
+    # a 0.25 um grid
     set pr [role pair]
-    set finger [dict get $kit devices [dict get $pr model] finger_w]
+    set fmax [dict get $kit devices [dict get $pr model] finger_w]
     set w1 [expr {$i1 / ([dict get $q1 ID/W] * 1e-6)}]
-    set nfu [expr {2 * max(1, round($w1 / ($pair_units * 2.0 * $finger)))}]
-    set w1 [expr {$pair_units * $nfu * $finger}]
+    set nfu [expr {2 * max(1, int(ceil($w1 / ($pair_units * 2.0 * $fmax) - 1e-9)))}]
+    set finger [lubgm::lut::num [expr {round($w1 / ($pair_units * $nfu) * 4) / 4.0}]]
+    set w1 [lubgm::lut::num [expr {$pair_units * $nfu * $finger}]]
     set d [dict create]
     dict set d devices M1 [dict create role pair model [dict get $pr model] \
         l [dict get $lof pair] w $w1 nf $nfu units $pair_units finger_w $finger]

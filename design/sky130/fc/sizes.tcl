@@ -15,11 +15,11 @@ set sizes [dict create kit sky130 topology fc vdd 1.8]
 dict set sizes cells fc_inpair {
     ports {VINP VINN D1 D2 TAIL}
     model pfet_01v8_lvt
-    w 80 l 0.5 units 4 nf 4 finger_w 5
+    w 96 l 0.5 units 4 nf 6 finger_w 4
     dummies_per_row_end 1
     devices {
-        M1 {model pfet_01v8_lvt d D1 g VINP s TAIL b TAIL w 20 l 0.5 nf 4 mult 4}
-        M2 {model pfet_01v8_lvt d D2 g VINN s TAIL b TAIL w 20 l 0.5 nf 4 mult 4}
+        M1 {model pfet_01v8_lvt d D1 g VINP s TAIL b TAIL w 24 l 0.5 nf 6 mult 4}
+        M2 {model pfet_01v8_lvt d D2 g VINN s TAIL b TAIL w 24 l 0.5 nf 6 mult 4}
     }
 }
 
@@ -35,28 +35,28 @@ dict set sizes cells fc_ota {
         MB2   {role "cascode bias feed"          model pfet_01v8      d PC    g IBIAS s VDD   b VDD w 15    l 1    nf 4}
         MNC   {role "cascode bias sink"          model nfet_01v8      d PC    g NB    s VSS   b VSS w 9.5   l 1    nf 2}
         MPC   {role "PMOS cascode bias diode"    model pfet_01v8      d PC    g PC    s VDD   b VDD w 2     l 1    nf 2}
-        MT1   {role "tail source"                model pfet_01v8      d TS    g IBIAS s VDD   b VDD w 170   l 1    nf 34}
-        MT2   {role "tail cascode"               model pfet_01v8      d TAIL  g PC    s TS    b VDD w 180.5 l 0.75 nf 38}
+        MT1   {role "tail source"                model pfet_01v8      d TS    g IBIAS s VDD   b VDD w 220   l 1    nf 44}
+        MT2   {role "tail cascode"               model pfet_01v8      d TAIL  g PC    s TS    b VDD w 240   l 0.75 nf 48}
         XP    {role "input pair"                 cell fc_inpair pins {VINP VINP VINN VINN D1 X1 D2 X2 TAIL TAIL}}
-        M7    {role "top current source"         model pfet_01v8      d Y1    g IBIAS s VDD   b VDD w 85.5  l 1    nf 18}
-        M8    {role "top current source"         model pfet_01v8      d Y2    g IBIAS s VDD   b VDD w 85.5  l 1    nf 18}
-        M9    {role "PMOS cascode"               model pfet_01v8      d VOUTN g PC    s Y1    b VDD w 90    l 0.75 nf 20}
-        M10   {role "PMOS cascode"               model pfet_01v8      d VOUTP g PC    s Y2    b VDD w 90    l 0.75 nf 20}
-        M3    {role "folding sink"               model nfet_01v8      d X1    g NS    s VSS   b VSS w 24    l 1    nf 6}
-        M4    {role "folding sink"               model nfet_01v8      d X2    g NS    s VSS   b VSS w 24    l 1    nf 6}
-        M5    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTN g G5    s X1    b VSS w 28.5  l 0.5  nf 6}
-        M6    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTP g G6    s X2    b VSS w 28.5  l 0.5  nf 6}
+        M7    {role "top current source"         model pfet_01v8      d Y1    g IBIAS s VDD   b VDD w 110   l 1    nf 22}
+        M8    {role "top current source"         model pfet_01v8      d Y2    g IBIAS s VDD   b VDD w 110   l 1    nf 22}
+        M9    {role "PMOS cascode"               model pfet_01v8      d VOUTN g PC    s Y1    b VDD w 120   l 0.75 nf 24}
+        M10   {role "PMOS cascode"               model pfet_01v8      d VOUTP g PC    s Y2    b VDD w 120   l 0.75 nf 24}
+        M3    {role "folding sink"               model nfet_01v8      d X1    g NS    s VSS   b VSS w 30    l 1    nf 8}
+        M4    {role "folding sink"               model nfet_01v8      d X2    g NS    s VSS   b VSS w 30    l 1    nf 8}
+        M5    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTN g G5    s X1    b VSS w 38    l 0.5  nf 8}
+        M6    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTP g G6    s X2    b VSS w 38    l 0.5  nf 8}
         MG5   {role "booster"                    model nfet_01v8_lvt  d G5    g X1    s VSS   b VSS w 4     l 1    nf 2}
         MG6   {role "booster"                    model nfet_01v8_lvt  d G6    g X2    s VSS   b VSS w 4     l 1    nf 2}
         MGL5  {role "booster load"               model pfet_01v8      d G5    g IBIAS s VDD   b VDD w 7.5   l 1    nf 2}
         MGL6  {role "booster load"               model pfet_01v8      d G6    g IBIAS s VDD   b VDD w 7.5   l 1    nf 2}
-        MC0   {role "CMFB tail"                  model nfet_01v8      d CS    g NB    s VSS   b VSS w 9.5   l 1    nf 2}
-        MC1   {role "CMFB pair, reference side"  model nfet_01v8_lvt  d CA    g VCM   s CS    b VSS w 6.5   l 1    nf 2}
-        MC2   {role "CMFB pair, sense side"      model nfet_01v8_lvt  d CB    g VCMC  s CS    b VSS w 6.5   l 1    nf 2}
-        MC3   {role "CMFB load"                  model pfet_01v8_lvt  d CA    g CA    s VDD   b VDD w 14    l 1    nf 4}
-        MC4   {role "CMFB load"                  model pfet_01v8_lvt  d CB    g CB    s VDD   b VDD w 14    l 1    nf 4}
-        MC6   {role "CMFB mirror"                model pfet_01v8_lvt  d NS    g CB    s VDD   b VDD w 14    l 1    nf 4}
-        MC5   {role "sink reference diode"       model nfet_01v8      d NS    g NS    s VSS   b VSS w 2.24  l 1    nf 2}
+        MC0   {role "CMFB tail"                  model nfet_01v8      d CS    g NB    s VSS   b VSS w 57    l 1    nf 12}
+        MC1   {role "CMFB pair, reference side"  model nfet_01v8_lvt  d CA    g VCM   s CS    b VSS w 38    l 1    nf 8}
+        MC2   {role "CMFB pair, sense side"      model nfet_01v8_lvt  d CB    g VCMC  s CS    b VSS w 38    l 1    nf 8}
+        MC3   {role "CMFB load"                  model pfet_01v8_lvt  d CA    g CA    s VDD   b VDD w 45    l 0.5  nf 10}
+        MC4   {role "CMFB load"                  model pfet_01v8_lvt  d CB    g CB    s VDD   b VDD w 45    l 0.5  nf 10}
+        MC6   {role "CMFB mirror"                model pfet_01v8_lvt  d NS    g CB    s VDD   b VDD w 40    l 0.5  nf 10}
+        MC5   {role "sink reference diode"       model nfet_01v8      d NS    g NS    s VSS   b VSS w 12.4  l 1    nf 2}
         C1A   {role "CMFB sense capacitor"       model cap_mim_m3_1   c0 VOUTP c1 VCMS  w 7 l 7}
         C1B   {role "CMFB sense capacitor"       model cap_mim_m3_1   c0 VOUTN c1 VCMS  w 7 l 7}
         C2A   {role "CMFB switched capacitor"    model cap_mim_m3_1   c0 T1A   c1 T2A   w 7 l 7}
@@ -86,7 +86,7 @@ dict set sizes cells fc_ota {
 
 # figures predicted by lubgm size at each corner (27 C, nominal supply)
 dict set sizes predicted {
-    tt  {dc_gain_db 79.60 ugb_mhz 150.7 pm_deg 72.7 idd_ma 0.5979}
-    ss  {dc_gain_db 79.88 ugb_mhz 153.3 pm_deg 72.0 idd_ma 0.5977}
-    ff  {dc_gain_db 79.06 ugb_mhz 147.3 pm_deg 73.4 idd_ma 0.5986}
+    tt  {dc_gain_db 79.70 ugb_mhz 187.7 pm_deg 67.7 idd_ma 1.0242}
+    ss  {dc_gain_db 80.01 ugb_mhz 191.0 pm_deg 66.9 idd_ma 1.0199}
+    ff  {dc_gain_db 79.13 ugb_mhz 183.4 pm_deg 68.6 idd_ma 1.0313}
 }

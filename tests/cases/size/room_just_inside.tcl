@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# room_just_inside.tcl  specification with out_room_v 0.264, for tests/size.test
+# room_just_inside.tcl  specification with out_room_v 0.265, for tests/size.test
 # ----------------------------------------------------------------------------
 
 # common-mode levels per kit: vcm is the output level the CMFB holds and vcm_in the
@@ -16,10 +16,10 @@ set spec [dict create \
         sky130 [dict create vdd 1.8 vcm 1.0 vcm_in 0.5] \
     ] \
     targets [dict create \
-        ugb_mhz     150 \
+        ugb_mhz     190 \
         dc_gain_db  78 \
         pm_deg      60 \
         idd_ma      1.2 \
-        out_room_v  0.264 \
+        out_room_v  0.265 \
     ] \
 ]

@@ -1,0 +1,69 @@
+cmfb: common-mode feedback loop gain of a fully differential amplifier by a probe
+* ----------------------------------------------------------------------------
+* cmfb.sp       common-mode loop gain, probe between VCMS and VCMC
+* ----------------------------------------------------------------------------
+* cmfb_gain_db  |T| in dB at 1 Hz, T from 1/(1+T) = 1/(1+Tv) + 1/(1+Ti) at the probe
+* cmfb_ugb_mhz  first frequency where |T| falls through 0 dB
+* pm_deg        180 deg plus the continuous phase of T at cmfb_ugb_mhz
+
+Xdut VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS fc_ota
+
+* supplies, levels, clocks held
+VDD   VDD   0 {vdd}
+VSS   VSS   0 0
+VREF  VCM   0 {vcm}
+VCMI  VCMI  0 {vcm_in}
+IBIAS IBIAS 0 20u
+VPHI1 PHI1  0 {vdd}
+VPHI2 PHI2  0 0
+
+* loads and common-mode ties
+CLP VOUTP 0    1p
+CLN VOUTN 0    1p
+RTP VOUTP VCMS 1G
+RTN VOUTN VCMS 1G
+
+* Close the differential loop at unity gain as in the ac bench, so that the outputs keep
+* their DC level. It carries no common mode, so the common-mode loop is left as it is.
+Ed FB   0    VOUTP VOUTN 1
+Ep VINP VCMI FB    0     -0.5
+En VINN VCMI FB    0      0.5
+
+* probe: VCMS is the driving side, the CMFB pair's gate at VCMC the loaded side
+Vprobe VCMC VCMS dc 0 ac 1
+Iprobe 0    VCMC dc 0 ac 0
+
+.control
+set num_threads=1
+
+* voltage injection
+alter Vprobe acmag=1
+alter Iprobe acmag=0
+ac dec 40 1 10g
+let tv = -v(vcms)/v(vcmc)
+
+* current injection
+alter Vprobe acmag=0
+alter Iprobe acmag=1
+ac dec 40 1 10g
+let il = i(vprobe)
+
+* IL is the part of the injected current that flows on into VCMS, and Ti = IL/(1 - IL),
+* so 1/(1+Ti) = 1 - IL. The gate of MC2 draws current here, unlike the ac bench's E-sources.
+let t   = 1/(1/(1+ac1.tv) + 1 - il) - 1
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let cmfb_gain_db = tdb[0]
+print cmfb_gain_db
+meas ac cmfb_ugb_hz when tdb=0 fall=1
+meas ac ph_ugb find tph at=cmfb_ugb_hz
+let cmfb_ugb_mhz = cmfb_ugb_hz/1e6
+let pm_deg = 180 + ph_ugb
+print cmfb_ugb_mhz
+
+* A loop of the wrong sign starts at 180 deg, and its margin is not printed.
+if real(t[0]) > 0
+  print pm_deg
+end
+.endc
+.end
