@@ -43,13 +43,17 @@ pending, with the row of signoff/pending in parentheses.
      - 1 G-ohm ties from each output to VCMS in every bench, warm-up clock cycles before any
        measure, and vcm_err_mv printed at the step.
      - Tests ``ac-bench-ties`` and ``ac-fc-ota-no-singular`` (the ac bench at tt gives no
-       singular-matrix warning). The step bench's log and warm-up are pending (step).
+       singular-matrix warning). The step bench (benches/step.sp) starts from an operating
+       point with the ties and the amplifier in feedback, opens both, runs five warm-up
+       periods and prints vcm_err_mv; its logs at tt, ss and ff in ``signoff run`` of
+       commit 078f79b hold no singular-matrix warning (design note, section 7.1).
    * - O4
      - The whole common-mode loop lay inside the cell, with no pin pair for a loop probe.
      - medium
      - Separate pins VCMS and VCMC. Every bench but ``cmfb`` wires them together.
-     - Tests ``subckt-*`` (pin table) and ``ac-bench-ties``. The ``cmfb`` bench that probes
-       between them is pending (cmfb).
+     - Tests ``subckt-*`` (pin table) and ``ac-bench-ties``. benches/cmfb.sp probes between
+       the two pins and prints pm_deg at every corner (53 deg at tt, design note section
+       7.4); tests/cmfb_hand.test checks it against a hand estimate and a loop of known gain.
    * - O5
      - The models' own drain capacitance is near zero, so the predicted second pole and
        phase margin come out optimistic.
@@ -65,7 +69,9 @@ pending, with the row of signoff/pending in parentheses.
        meets its row.
      - high
      - Swing is the output range over which the DC gain stays at or above 66 dB.
-     - pending (swing bench)
+     - benches/swing.sp steps the output and measures the loop gain at 1 Hz at each point;
+       tests/swing_hand.test checks its edge finding on fixture curves in both orders and
+       the edges against the VDSAT room (design note section 7.5).
    * - O7
      - fc_ota_sg13g2 and both Miller designs have no layout in this release, so their rows
        stay open.
@@ -85,9 +91,12 @@ pending, with the row of signoff/pending in parentheses.
      - Settling read against the output at the end of a short phi2 hides a slow doublet of
        the boosters.
      - high
-     - The final value is taken at the end of a phi2 of at least 1 us, and err_30ns_mv is
-       printed as well.
-     - pending (step bench)
+     - The step's phi2 lasts 1.088 us, settle_ns is counted against the value the step must
+       reach (the output held before it plus 0.5 V), not the run's end value, and
+       err_30ns_mv is printed as well.
+     - benches/step.sp at tt, ss and ff; tests/step_hand.test sets settle_ns beside a
+       single-pole estimate from the ac figures. A synthetic waveform with a slow tail is
+       not yet run through the measure.
    * - L2
      - Interpolation between grid lengths puts ID/W and gm/gds 10 to 15 % off.
      - medium
@@ -146,12 +155,15 @@ pending, with the row of signoff/pending in parentheses.
        passes every row and fails only on silicon.
      - high
      - The CMFB switches are lvt transmission gates with clock inverters in the block. The
-       step bench is to lift the ties after the operating point, move VCMS by 0.2 V and
-       fail unless the warm-up clocks bring the output common mode within 50 mV of VCM.
+       step bench lifts the ties after the operating point, moves VCMS by 0.2 V and prints
+       no settling figure unless the warm-up clocks bring the output common mode within
+       50 mV of VCM.
      - Run tests/cases/review/cmfb_refresh.sp (tt, 2026-12-22, design note section
        "Common-mode refresh without the ties"). The refresh brings the output common mode
        within 50 mV of VCM in three periods, and with the clocks held it stays about 0.2 V
-       off. The rule in the step bench is pending (lubgm:bench:step).
+       off. The step bench carries the rule in both signs at every corner, and the
+       ``[[fault]]`` entry cmfb_clocks_held, which holds the block's CMFB clocks, is caught
+       by it (design note sections 6 and 7.1).
    * - Case 2
      - No common-mode levels were set, so sizing, benches and the integrators could each
        assume their own.

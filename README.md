@@ -27,7 +27,10 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
 - `bin/lubgm prove --config signoff/fc_ota_sky130.toml`: runs `signoff sim ... ac` at tt
   and sets the predicted figures beside the simulated ones (3 dB, 25 %); a miss not in
   signoff/pending fails.
-- The `ac` bench (benches/ac.sp): differential loop gain by a probe, supply current.
+- Benches under benches/, run by signoff at tt, ss and ff: `ac` (differential loop gain by a
+  probe, supply current), `step` (the first integrator's 0.5 V step after a displaced
+  common mode), `offset` (40 mismatch samples), `noise`, `cmfb` (common-mode loop gain by a
+  probe) and `swing`; each with a hand or second-simulation check under tests/.
 - The first laid-out cell, the input pair `fc_inpair` (layout/fc_inpair.tcl, Magic).
 - Kit descriptions kits/sky130.tcl and kits/ihp-sg13g2.tcl; an unknown kit is an error.
 

@@ -17,24 +17,26 @@ in section 5 beside the new ones.
 
 ## 1. Circuit
 
-The table lists the devices with the sizes of commit 0452c1f and the drain currents that
+The table lists the devices with the sizes of commit 078f79b and the drain currents that
 `lubgm size` predicts at tt.
 
 | role | devices | type, W/L (um), fingers | current (uA) |
 |---|---|---|---|
-| input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 80/0.5, 4 units of 4 fingers of 5 um | 109 each |
-| tail source, cascode | MT1, MT2 | pfet_01v8 170/1 (34), 180.5/0.75 (38) | 218 |
-| top current sources | M7, M8 | pfet_01v8 85.5/1 (18) | 110 |
-| PMOS cascodes (unboosted) | M9, M10 | pfet_01v8 90/0.75 (20) | 110 |
-| folding sinks (CMFB-controlled) | M3, M4 | nfet_01v8 24/1 (6) | 219 |
-| NMOS cascodes (boosted) | M5, M6 | nfet_01v8 28.5/0.5 (6) | 110 |
+| input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 96/0.5, 4 units of 6 fingers of 4 um | 141 each |
+| tail source, cascode | MT1, MT2 | pfet_01v8 220/1 (44), 240/0.75 (48) | 282 |
+| top current sources | M7, M8 | pfet_01v8 110/1 (22) | 141 |
+| PMOS cascodes (unboosted) | M9, M10 | pfet_01v8 120/0.75 (24) | 141 |
+| folding sinks (CMFB-controlled) | M3, M4 | nfet_01v8 30/1 (8) | 282 |
+| NMOS cascodes (boosted) | M5, M6 | nfet_01v8 38/0.5 (8) | 141 |
 | boosters | MG5, MG6 | nfet_01v8_lvt 4/1 (2) | 9.6 |
 | booster loads | MGL5, MGL6 | pfet_01v8 7.5/1 (2) | 9.6 |
 | IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | pfet_01v8 15/1 (4) | 20 |
 | NMOS bias diode, cascode bias sink | MN0, MNC | nfet_01v8 4.5/1, 9.5/1 (2) | 20, 40 |
 | PMOS cascode bias diode | MPC | pfet_01v8 2/1 (2) | 20 |
-| CMFB tail, pair, loads, mirror | MC0, MC1, MC2, MC3, MC4, MC6 | nfet_01v8 9.5/1, nfet_01v8_lvt 6.5/1, pfet_01v8_lvt 14/1 | 40 tail, 20 per side |
-| sink reference diode | MC5 | nfet_01v8 2.24/1 (2) | 21 |
+| CMFB tail | MC0 | nfet_01v8 57/1 (12) | 242 |
+| CMFB pair | MC1, MC2 | nfet_01v8_lvt 38/1 (8) | 121 each |
+| CMFB loads, mirror | MC3, MC4, MC6 | pfet_01v8_lvt 45/0.5 (10), MC6 40/0.5 (10) | 121, 118 |
+| sink reference diode | MC5 | nfet_01v8 12.4/1 (2) | 118 |
 | sense and switched capacitors (Figure 4-10) | C1A, C1B, C2A, C2B | cap_mim_m3_1 7 x 7 (about 0.1 pF) | |
 | CMFB switches: transmission gates, clock inverters | MS1-MS8 (N and P), MI1, MI2 | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 1/0.35; inverters nfet_01v8 1/0.15, pfet_01v8 2/0.15 | |
 
@@ -50,6 +52,15 @@ review O4). Every bench but `cmfb` wires them together. The switches are transmi
 of lvt devices: at VCM = 1.0 V an nfet_01v8 switch with its gate at 1.8 V has about 0.8 V of
 gate drive against a threshold of about 0.75 V with body effect (second review of the plan,
 case 1).
+
+The CMFB runs at 120 uA a side with its mirror at L = 0.5 um. With 20 uA a side and
+L = 1 um (the design of commit 0452c1f) the common-mode loop had almost no phase margin: the
+cmfb bench read +1.4 deg at tt on commit 0452c1f and -7.2 deg on the 190 MHz re-size (one-off
+ngspice runs of the bench with signoff's tt model lines), and in the step bench the output
+common mode rang by +-0.25 V through each PHI1 once the bench ties were lifted. The loop's crossing is set by the transconductance of the CMFB
+pair times the current ratio of M3 to MC5, so more CMFB current lowers that ratio and raises
+the poles at NS and CB. 60 uA a side gave 34 deg, and 120 uA a side gives 53 deg (section
+7.4).
 
 ## 2. Booster arrangement, and why
 
@@ -77,17 +88,17 @@ The procedure works on the tables at tt, then checks every figure at tt, ss and 
    nfet_01v8 at 0.5 um and 14, boosters nfet_01v8_lvt at 1 um and 13, PMOS sources pfet_01v8
    at 9.5 and PMOS cascodes pfet_01v8 at 11, with their lengths chosen in step 6.
 2. **Input transconductance** (section 4.2, dominant pole). gm1 = 2 pi f_u C_out with f_u the
-   150 MHz target and C_out the 1 pF load, the sense capacitor (2.00 fF/um2 and 0.19 fF/um at
+   190 MHz target and C_out the 1 pF load, the sense capacitor (2.00 fF/um2 and 0.19 fF/um at
    tt, from the kit's capacitor model), one transmission gate and the drain capacitance
    (Cdd/W of the tables) of M5 and M9. C_out depends on the widths it sets, so the step is
-   repeated until it settles, at 1.15 pF.
+   repeated until it settles, at 1.17 pF.
 3. **Currents and widths.** I1 = gm1 / (gm/ID)1. The cascode branch carries the same current
    as an input device, so that a cascode keeps current until the whole tail current steers to
    its side during a step. Widths follow from ID/W. Every current source is mirrored from MB0
    at the gate voltage of MB0, and its width is taken from the table at its own drain voltage.
 4. **Finger grid.** A width goes to an even number of fingers of at most 5 um, each on a
    0.25 um grid (any even count gives the tables' drain area per width), or to one finger
-   under 2 um. The input pair is four units of an even number of 5 um fingers. The sink
+   under 2 um. The input pair is four units of an even number of fingers of at most 5 um. The sink
    reference MC5 is matched to M3 at the solved operating point on a 0.01 um grid, because a
    few per cent between the two moves the output common mode by tens of millivolts.
 5. **Bias levels.** The cascode bias PC puts the source of M9 at VDSAT(M7) + 0.15 V below
@@ -112,9 +123,12 @@ The procedure works on the tables at tt, then checks every figure at tt, ss and 
    cascode bias must be saturated. When no pair of lengths meets all of this, the command
    exits 2, names the device and the corner of each shortfall, and writes nothing.
 
-The targets are the locked rows with margin: UGB 150 MHz at tt, gain 78 dB at every corner
+The targets are the locked rows with margin: UGB 190 MHz at tt, gain 78 dB at every corner
 (12 dB above the row, for the swing row, where the gain falls near the edges of the output
-range), phase margin 60 deg, supply current 1.2 mA and 0.25 V of output room.
+range), phase margin 60 deg, supply current 1.2 mA and 0.25 V of output room. The UGB target
+was 150 MHz at first, as the plan's budget gave it. The design of commit 0452c1f (146 MHz at
+tt in the ac bench) then settled in 30.3 to 30.6 ns in the step bench, with a time constant of
+3.9 ns, so the target went up to 190 MHz.
 
 Lookups stay inside the tables' VDS and VSB grid. The command lists each lookup held at a
 grid edge: the diodes and feeds MB2, MPC and MG5 above 1.2 V, MNC and MT2 below 0.3 V and M5
@@ -122,17 +136,17 @@ at VSB 0.62 V.
 
 ### 3.2 The run
 
-Run of `bin/lubgm size --kit sky130 --topology fc` on commit 0452c1f (2026-12-22, under a
-second). Source lengths of 1 um with cascodes of 0.35 and 0.5 um reach 70.9 and 76.2 dB at tt
-and are passed over, so the command keeps PMOS sources of L = 1 um under cascodes of
-L = 0.75 um. It predicts:
+Run of `bin/lubgm size --kit sky130 --topology fc` on commit 078f79b (2026-12-22, about 2 s).
+Source lengths of 1 um with cascodes of 0.35 and 0.5 um reach 71.1 and 76.5 dB at tt and are
+passed over, so the command keeps PMOS sources of L = 1 um under cascodes of L = 0.75 um. It
+predicts:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| dc_gain_db | 79.60 | 79.88 | 79.06 |
-| ugb_mhz | 150.7 | 153.3 | 147.3 |
-| pm_deg | 72.7 | 72.0 | 73.4 |
-| idd_ma | 0.5979 | 0.5977 | 0.5986 |
+| dc_gain_db | 79.70 | 80.01 | 79.13 |
+| ugb_mhz | 187.7 | 191.0 | 183.4 |
+| pm_deg | 67.7 | 66.9 | 68.6 |
+| idd_ma | 1.0242 | 1.0199 | 1.0313 |
 
 ### 3.3 Hand check
 
@@ -144,100 +158,229 @@ or the values of M7 and M9 or of M1 and M3 swapped, move the figure past those l
 ## 4. Levels
 
 The operating point was run once per corner with tests/cases/review/levels_op.sp on the
-schematic netlist of commit 0452c1f (2026-12-22; 27 C, 1.8 V, 1 pF per output, IBIAS 20 uA
+schematic netlist of commit 078f79b (2026-12-22; 27 C, 1.8 V, 1 pF per output, IBIAS 20 uA
 sunk, VCM 1.0 V, VCM_IN 0.5 V, the kit's start file as .spiceinit, the corner set in the
 deck's `.lib` line). The table sets the predicted ranges and margins of `lubgm size` beside
 the simulated ones (V).
 
 | figure | tt predicted | tt | ss predicted | ss | ff predicted | ff |
 |---|---|---|---|---|---|---|
-| room below VCM | 0.286 | 0.281 | 0.262 | 0.255 | 0.310 | 0.306 |
-| room above VCM | 0.299 | 0.341 | 0.295 | 0.324 | 0.303 | 0.358 |
-| VCM_IN below the top of the input range | 0.246 | 0.296 | 0.155 | 0.192 | 0.335 | 0.400 |
-| VCM_IN above the floor of the input range | 0.315 | 0.308 | 0.391 | 0.383 | 0.238 | 0.232 |
-| saturation margin M7 | 0.149 | 0.113 | 0.150 | 0.126 | 0.149 | 0.101 |
-| saturation margin M5 | | 0.252 | | 0.219 | | 0.284 |
-| saturation margin MT2 | 0.246 | 0.295 | 0.155 | 0.190 | 0.335 | 0.398 |
+| room below VCM | 0.288 | 0.283 | 0.264 | 0.257 | 0.312 | 0.308 |
+| room above VCM | 0.299 | 0.344 | 0.295 | 0.326 | 0.303 | 0.360 |
+| VCM_IN below the top of the input range | 0.238 | 0.296 | 0.148 | 0.192 | 0.327 | 0.399 |
+| VCM_IN above the floor of the input range | 0.315 | 0.299 | 0.391 | 0.375 | 0.238 | 0.224 |
+| saturation margin M7 | 0.152 | 0.115 | 0.153 | 0.128 | 0.151 | 0.103 |
+| saturation margin M5 | | 0.269 | | 0.248 | | 0.290 |
+| saturation margin MT2 | 0.238 | 0.295 | 0.148 | 0.190 | 0.327 | 0.398 |
 | V(X1) | 0.594 | 0.601 | 0.616 | 0.624 | 0.571 | 0.578 |
-| V(Y1) | 1.464 | 1.503 | 1.462 | 1.488 | 1.467 | 1.518 |
+| V(Y1) | 1.462 | 1.502 | 1.460 | 1.487 | 1.464 | 1.516 |
 | V(PC) | 0.245 | 0.296 | 0.228 | 0.262 | 0.263 | 0.329 |
 
-The rooms below VCM and the input floor agree within 8 mV. PC sits 34 to 66 mV above its
-prediction, since MPC runs at the bottom of the table's gm/ID range, so Y1 and the room above
-VCM are higher than predicted and M7's margin is 24 to 48 mV smaller. Every device is saturated
-at every corner, the tightest being M7 with 0.10 V at ff.
+The rooms below VCM agree within 7 mV and the input floor within 16 mV. PC sits 34 to 66 mV
+above its prediction, since MPC runs at the bottom of the table's gm/ID range, so Y1 and the
+room above VCM are higher than predicted and M7's margin is 25 to 48 mV smaller. Every device
+is saturated at every corner, the tightest being M7 with 0.10 V at ff.
 
-At the operating point the output common mode is 28.3 mV (tt), 34.9 mV (ss) and 21.2 mV (ff)
-below VCM. The first cut sat 6.4, 11.4 and 1.1 mV below. The common-mode loop corrects a
-mismatch between the current of MC6 and the share of it that M3 needs at a cost of about
-4 mV per uA (1/gm of one side of the CMFB pair), and the simulated top and tail currents are 5 % under the tables' prediction
-(M7 104.5 uA against 109.7 uA at tt, from a second run of the deck with the currents printed).
-The cmfb_error stretch row (10 mV) is measured by the `step` bench (pending), and the cause is
-to be mended there. The room below VCM above is counted from VCM, not from the lower
-common mode.
+At the operating point the output common mode is 13 mV (tt), 8 mV (ss) and 17 mV (ff) below
+VCM (the 1 G-ohm ties set VCMS here). The common-mode loop corrects a mismatch between the
+current of MC6 and the share of it that M3 needs through the CMFB pair, and the simulated top
+and tail currents run about 5 % under the tables' prediction that sized MC5 (M7 104.5 uA
+against 109.7 uA at tt on the 150 MHz design, from a second run of the deck with the currents
+printed). The step bench measures the error after a step (section 7.1). The rooms above are
+counted from VCM, not from the lower common mode.
 
 ## 5. Predicted against simulated
 
 `bin/lubgm prove --config signoff/fc_ota_sky130.toml` runs `signoff sim
 signoff/fc_ota_sky130.toml ac --corner tt --schematic` and sets its values beside the
-prediction of sizes.tcl. Output of the run on commit 0452c1f (2026-12-22, signoff 1.6c,
+prediction of sizes.tcl. Output of the run on commit 078f79b (2026-12-22, signoff 1.6c,
 benches/ac.sp, 27 C, 1.8 V, 1 pF per output):
 
     figure       spec row          predicted  simulated      error tolerance  verdict
-    dc_gain_db   dc_gain                79.6    78.1712   +1.43 dB      3 dB  pass
-    ugb_mhz      ugb                   150.7    146.308     +3.0 %      25 %  pass
-    pm_deg       phase_margin           72.7    82.8639    -12.3 %      25 %  pass
-    idd_ma       supply_current       0.5979   0.574015     +4.2 %      25 %  pass
+    dc_gain_db   dc_gain                79.7    79.1441   +0.56 dB      3 dB  pass
+    ugb_mhz      ugb                   187.7    180.542     +4.0 %      25 %  pass
+    pm_deg       phase_margin           67.7    80.1882    -15.6 %      25 %  pass
+    idd_ma       supply_current       1.0242   0.996106     +2.8 %      25 %  pass
     misses (0):
     prove sky130 tt: 4 figures, 0 listed misses
 
-The phase margin is predicted 10 deg low: the two-pole estimate leaves out the booster
+The phase margin is predicted 12 deg low: the two-pole estimate leaves out the booster
 doublet and counts the whole gate capacitance of M5 and M9 at their sources. No figure is
 missed.
 
-The same bench at every corner (`signoff sim signoff/fc_ota_sky130.toml ac --corner C
---schematic`, same run) against the hand-sized first cut (schematic of commit "fc_inpair:
-common-centroid input pair ...", same bench and signoff):
+The same bench at every corner, from `signoff run signoff/fc_ota_sky130.toml` on the tree of
+commit 078f79b (2026-12-22), against the hand-sized first cut (`signoff sim ... ac` on the
+schematic of commit "fc_inpair: common-centroid input pair ...", same bench and signoff):
 
 | figure | row | tt | ss | ff | first cut tt | first cut ss | first cut ff |
 |---|---|---|---|---|---|---|---|
-| dc_gain_db | >= 66 dB | 78.17 | 78.94 | 76.96 | 84.65 | 84.56 | 84.32 |
-| ugb_mhz | >= 100 MHz | 146.3 | 149.3 | 141.9 | 164.8 | 167.7 | 160.2 |
-| pm_deg | >= 55 deg | 82.86 | 82.90 | 82.77 | 81.95 | 81.95 | 81.87 |
-| idd_ma | <= 1.2 mA | 0.5740 | 0.5765 | 0.5713 | 0.5525 | 0.5518 | 0.5529 |
+| dc_gain_db | >= 66 dB | 79.14 | 79.91 | 77.93 | 84.65 | 84.56 | 84.32 |
+| ugb_mhz | >= 100 MHz | 180.5 | 184.8 | 174.4 | 164.8 | 167.7 | 160.2 |
+| pm_deg | >= 55 deg | 80.19 | 80.18 | 80.11 | 81.95 | 81.95 | 81.87 |
+| idd_ma | <= 1.2 mA | 0.9961 | 1.0047 | 0.9872 | 0.5525 | 0.5518 | 0.5529 |
 
 The first cut's hand figures at tt were 83.7 dB, 167 MHz, 77 deg and 0.55 mA. The tool's
-design has 6 to 7 dB less gain: its cascode branch carries the whole current of an input
-device (two thirds in the first cut), and its PMOS sources are 1 um long (2 um). Over
-temperature and supply (the stretch PVT rows, from `signoff run signoff/fc_ota_sky130.toml`
-on commit 0452c1f, 2026-12-22) the gain falls to 67.0 dB at ss, -40 C and 1.62 V, 1.0 dB
-above the row (68.7 dB in the first cut). UGB lies between 123 and 178 MHz, PM between 82.0
-and 83.2 deg, and the current is at most 0.586 mA.
+design has 5 to 6 dB less gain: its cascode branch carries the whole current of an input
+device (two thirds in the first cut), and its PMOS sources are 1 um long (2 um). It draws
+0.44 mA more, 0.17 mA of it in the faster signal path and 0.22 mA in the CMFB (section 1).
+Over temperature and supply (the stretch PVT rows, same run) the gain falls to 67.3 dB at
+ss, 85 C and 1.62 V, 1.3 dB above the row. UGB lies between 150 and 219 MHz, PM between 79.0
+and 81.0 deg, and the current is at most 1.021 mA.
 
 ## 6. Planted faults
 
 Each fault is a patch under tests/faults/ that a `[[fault]]` entry of
-signoff/fc_ota_sky130.toml applies to a copy of sizes.tcl, followed by `make netlist
-COMMIT=1`, which remakes the schematic and netlist from it. `lubgm size` prints its
-prediction for both. The simulated figures come from `signoff sim ... ac --corner C
---schematic` on a patched copy of commit 0452c1f (2026-12-22).
+signoff/fc_ota_sky130.toml applies to a copy of the project. The two sizing faults change
+sizes.tcl and are followed by `make netlist COMMIT=1`, which remakes the schematic and
+netlist from it. `lubgm size` prints its prediction for both. The two bench faults change the
+step bench. Figures of the `faults` check of `signoff run` on the tree of commit 078f79b, and
+of `signoff sim ... ac --corner C --schematic` on a patched copy (2026-12-22):
 
-| fault | figure | predicted tt / ss / ff | simulated tt / ss / ff | row it must fail |
+| fault | figure | predicted tt / ss / ff | simulated | entry and verdict |
 |---|---|---|---|---|
-| input pair W halved, same tail current | ugb_mhz | 118.3 / 121.1 / 114.8 | 113.9 / 116.4 / 110.3 | ugb (>= 100 MHz): not failed |
-| | dc_gain_db | 77.84 / 78.20 / 77.24 | 76.30 / 77.15 / 75.05 | |
-| gain enhancement removed (boosters made a diode stack that biases both cascode gates) | dc_gain_db | 60.20 / 61.19 / 58.77 | 59.92 / 60.19 / 58.89 | dc_gain (>= 66 dB): caught |
+| input pair W halved, same tail current | ugb_mhz | 147.0 / 150.3 / 142.5 | 140.1 / 143.5 / 135.4 | input_pair_w_halved, ugb (>= 100 MHz): not failed, listed |
+| | settle_ns | | 30.3 to 31.1 (both signs, every corner) | input_pair_w_halved_settling, settling (<= 30 ns): caught |
+| | dc_gain_db | 77.92 / 78.28 / 77.29 | 77.32 / 78.16 / 76.07 | |
+| gain enhancement removed (boosters made a diode stack that biases both cascode gates) | dc_gain_db | 60.27 / 61.30 / 58.81 | 58.8 to 61.0 | gain_enhancement_removed, dc_gain (>= 66 dB): caught |
+| load doubled in the step bench (2 pF per output) | settle_ns | | 36.9 to 38.3 | load_doubled, settling: caught |
+| CMFB clock pins held (PHI1 high, PHI2 low) in the step bench | settle_ns | | not printed: the warm-up leaves the common mode more than 50 mV from VCM | cmfb_clocks_held, settling: caught |
 
 Halving the input width at the same current raises the pair's current density, and gm1
 falls to about 0.78 of its value, not to half, so UGB stays above 100 MHz at every corner
-(design review L3). The rows this fault is predicted to fail are offset_sigma (the pair's
-area halved) and settling, whose benches are not built yet. Its entry stays a listed miss
-(signoff/pending) and the design is not weakened to catch it. Without the boosters the NMOS
-side's resistance falls by the booster gain, about 50, and the gain by 18 to 20 dB, so the
-dc_gain row catches that fault at every corner. The prediction for that fault holds the
-cascode gate at the boosted design's voltage.
+(design review L3). The ugb entry stays a listed miss (signoff/pending), and the settling
+entry catches the fault with 0.3 to 1.1 ns to spare. Offset sigma with the halved pair was run
+once outside signoff over the same 40 seeds: 2.61 mV, inside the row, so no offset_sigma entry
+is kept. Without the boosters the NMOS side's resistance falls by the booster gain, about 50,
+and the gain by 18 to 20 dB. The prediction for that fault holds the cascode gate at the
+boosted design's voltage.
 
-## 7. Common-mode refresh without the ties (first cut)
+## 7. Benches
+
+Every bench is a plain ngspice deck under benches/ that signoff runs at tt, ss and ff on the
+schematic netlist (`signoff run signoff/fc_ota_sky130.toml`). The figures in this section come
+from that run on the tree of commit 078f79b (2026-12-22, signoff 1.6c, 27 C, 1.8 V, 1 pF per
+output).
+
+### 7.1 Integrator step (benches/step.sp)
+
+The bench is the first integrator of Figure 5-3: parasitic-insensitive, Cs = Ci = 1 pF per
+side, ideal switches of 100 ohm, a clock period of 2.2 us with phi2 high for 1.088 us. The
+block's own CMFB clock pins get sources of their own with the same timing. The operating
+point is found with the amplifier in the ac bench's unity-gain feedback through bench
+switches and with the 1 G-ohm ties. The ties open at 10 ps and the feedback at 50 ns. At 100 ns
+VCMS is pulled for 0.1 ns to its operating value plus 0.2 V (first run) or minus 0.2 V
+(second run). Five warm-up periods follow with no input, and the run prints no settling
+figure unless the output common mode is then within 50 mV of VCM (second review of the plan,
+case 1). The sixth phi1 samples +-0.25 V per side and the sixth phi2 gives a 0.5 V
+differential step, up in the first run and down in the second. settle_ns is counted from the
+phi2 edge against the output held before the step plus 0.5 V, not against the run's end
+value (design review L1).
+
+| figure | row | tt | ss | ff |
+|---|---|---|---|---|
+| settle_ns (both runs) | <= 30 ns | 24.91, 24.94 | 25.64, 25.58 | 25.24, 25.35 |
+| err_30ns_mv | | 0.23 | 0.25 to 0.26 | 0.24 to 0.25 |
+| vcm_err_mv (both runs) | <= 10 mV, stretch | 18.3, 8.5 | 13.0, 4.0 | 23.7, 13.0 |
+
+tests/step_hand.test sets settle_ns beside a single-pole estimate from the ac bench's UGB at
+tt: gm1 = 2 pi x 180.5 MHz x 1.25 pF, a feedback factor Ci / (Ci + Cs + Cin) = 0.45 with
+Cin = 0.21 pF of pair gate from the table, and 1.80 pF of load in the integrator give
+tau = 2.8 ns and 19.3 ns to 0.1 %. The simulated 24.9 ns is 1.29 times that: the estimate
+leaves out the clock feedthrough at the edge (on the 150 MHz design the error first grew to
+0.62 V), slewing and
+the non-dominant poles. The test accepts 0.8 to 1.6 times the estimate, which half or twice
+the simulated time would fall outside. The log shows no singular-matrix warning (design
+review O3).
+
+The output common mode after the step is 4 to 24 mV from VCM, past the 10 mV stretch row in
+four of six runs (signoff/pending). Its cause is given in section 4; MC5 is matched to M3 at
+the predicted operating point, and the error left is that of the predicted currents.
+
+### 7.2 Offset (benches/offset.sp)
+
+The amplifier sits in the ac bench's unity-gain feedback, and vos_mv is the differential
+output times (1 + T) / T, T being the loop gain at 1 Hz. signoff runs it with 40 fixed-seed
+mismatch samples at tt, with the kit's mismatch switch on, which varies only the threshold of
+each device by sw_mm_vth0 / sqrt(W L m).
+
+| figure | row | value |
+|---|---|---|
+| sigma of vos_mv, 40 samples | <= 3 mV | 2.00 mV (samples -4.51 to +3.57 mV, mean +0.11 mV) |
+| vos_mv without mismatch, tt, ss, ff | | below 1e-9 mV |
+
+Seeds 1 to 200 give 2.38 mV (one-off run with the same decks), so the 40 fixed seeds read
+about 16 % low. tests/offset_hand.test sets a Pelgrom estimate of 2.54 mV beside the 2.00 mV:
+the pair contributes 1.98 mV, the folding sinks 1.36 mV (gm3/gm1 = 1.43) and the top sources
+0.82 mV, with coefficients of 13.7 (pfet_01v8_lvt), 5.2 (nfet_01v8) and 8.9 mV um (pfet_01v8)
+from a Monte Carlo of 200 copies of each device at its own bias that the test runs.
+
+### 7.3 Noise (benches/noise.sp)
+
+`.noise` on the ac bench's unity-gain feedback, referred to a differential source in series
+with the inputs.
+
+| figure | row | tt | ss | ff |
+|---|---|---|---|---|
+| vn_1mhz_nv | <= 10 nV/sqrt(Hz), stretch | 23.23 | 22.43 | 24.27 |
+
+At tt the folding sinks M3 and M4 give 15.5 nV/sqrt(Hz), of which 14.2 is flicker noise, the
+pair 3.7 and the top sources 3.7. tests/noise_hand.test rebuilds each part from 4kT gamma/gm
+at the operating point and the noise tables' 1 MHz figure, within 1 to 4 %. The density is
+still 11.6 nV/sqrt(Hz) at 100 MHz, as gm3 (1.89 mS) exceeds gm1 (1.32 mS), so the row needs
+the sinks re-sized for noise, which `lubgm size` does not do yet (signoff/pending). These
+figures come from `signoff sim ... noise` on the netlist of the 190 MHz re-size with 120 uA of
+CMFB current, before the CMFB current reached 240 uA; the run of commit 078f79b gives the
+same three values.
+
+### 7.4 Common-mode loop (benches/cmfb.sp)
+
+The loop is broken between VCMS and VCMC and measured by Middlebrook's double injection, with
+the ties, PHI1 high and PHI2 low as in the ac bench.
+
+| figure | row | tt | ss | ff |
+|---|---|---|---|---|
+| pm_deg | >= 45 deg, stretch | 53.26 | 52.75 | 53.94 |
+
+tests/cmfb_hand.test estimates the crossing from the CMFB pair's transconductance, the mirror
+ratios and the output capacitance through the C1 divider, with the poles at NS and CB, and
+runs the bench's arithmetic on a loop of known gain. Writing that test showed that the ac
+bench combined its current injection as (1 - IL)/(1 - 2 IL) instead of 1 - IL. The ac
+bench's figures do not change, as its loaded side draws no current and IL = 1, but the cmfb
+bench, whose loaded side is the gate of MC2, read 63.6 deg with the wrong form where 34.4 deg
+was right (60 uA a side). Both benches now use 1 - IL.
+
+### 7.5 Swing (benches/swing.sp)
+
+The probe's DC value is stepped so that the differential output moves over +-1.6 V, and the
+loop gain at 1 Hz is measured at each point. vpp_diff_v is the width of the range about zero
+output where that gain stays at or above 66 dB (design review O6).
+
+| figure | row | tt | ss | ff |
+|---|---|---|---|---|
+| vpp_diff_v | >= 1.2 V, stretch | 1.128 | 1.049 | 1.189 |
+| four times the room below VCM of section 4 | | 1.080 | 0.997 | 1.163 |
+
+The edge is set by the NMOS cascode M5, 26 to 52 mV (differential) beyond the VDSAT estimate.
+tests/swing_hand.test checks the edge finding on fixture curves in both orders, and the edges
+against four times the room from a fresh `.op` within 0.15 V.
+
+## 8. Crossings
+
+The ac bench was run once at each crossing the specification's ranges allow, outside CI, with
+`signoff sim` on a configuration of the same benches with four more corners
+(build/crossings/crossings.toml, not committed) on the tree of commit 078f79b (2026-12-22).
+
+| crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma |
+|---|---|---|---|---|
+| ss, -40 C, 1.8 V, R and C high | 81.16 | 217.6 | 80.56 | 0.806 |
+| ff, 85 C, 1.62 V, R and C low | 69.37 | 150.2 | 79.28 | 0.814 |
+| ss devices, R and C low, 27 C | 79.98 | 189.5 | 79.90 | 0.821 |
+| ff devices, R and C high, 27 C | 77.96 | 170.1 | 80.37 | 0.809 |
+
+Every crossing meets the ac rows, the tightest being the gain at ff, 85 C and 1.62 V with
+3.4 dB to spare, so no crossing is kept as a corner of the configuration.
+
+## 9. Common-mode refresh without the ties (first cut)
 
 The clocked refresh alone sets the output common mode once the bench ties are lifted. This was
 run once on the hand-sized first cut at tt on 2026-12-22 with
@@ -273,10 +416,10 @@ ties. With the clocks held, nothing restores the charge on VCMS and the outputs 
 silicon at temperature was not simulated. A dead refresh is therefore caught by the 50 mV rule
 within 20 periods without waiting for a rail.
 
-## 8. The input-pair cell
+## 10. The input-pair cell
 
 `make layout` (layout/fc_inpair.tcl, Magic with the kit's device generators) draws M1 and M2
-as four units each of four 5 um fingers, rows D A B B A D over D B A A B D (D a dummy, all its
+as four units each of six 4 um fingers, rows D A B B A D over D B A A B D (D a dummy, all its
 terminals on TAIL), inside a closed n-tap guard ring on TAIL. It writes
 build/sky130/layout/fc_inpair.mag and build/sky130/gds/fc_inpair.gds.
 
@@ -291,11 +434,11 @@ and the ring. The wiring uses three layers:
 | metal3 | one spine joining the two D1 tracks over the left dummies and one joining the two D2 tracks over the right dummies |
 
 The TAIL tracks land on the ring's metal1 at both sides. The dummies' gate bars run to the
-ring in metal1 and their strips go to the TAIL tracks. In the same `signoff run` as
-above: drc (KLayout deck and Magic full rules) no violation; lvs 2 devices and 5 ports match,
-port order as configured; area 318.23 um2; 107.7 fF of extracted wiring. The script also
-prints Magic's own full-rule DRC count of the lone cell (8 at that commit); signoff's drc,
-which judges the cell, found none. The 8 were not looked into.
+ring in metal1 and their strips go to the TAIL tracks. In the `signoff run` of section 7:
+drc (KLayout deck and Magic full rules) no violation; lvs 2 devices and 5 ports match, port
+order as configured; area 360.41 um2; 125.05 fF of extracted wiring. The script also prints
+Magic's own full-rule DRC count of the lone cell (8); signoff's drc, which judges the cell,
+found none. The 8 were not looked into.
 
-Not run yet: the `step`, `offset`, `noise`, `cmfb` and `swing` benches, mismatch, and
-anything after extraction (the whole layout is not drawn). See signoff/pending.
+Not run yet: anything after extraction (the whole layout is not drawn), the ktc bench and the
+SG13G2 design. See signoff/pending.
