@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# noise_hand.test  noise bench against the devices' noise by hand
+# noise_hand.test  noise bench against 4kT gamma/gm and flicker per device
 # ----------------------------------------------------------------------------
 
 package require tcltest

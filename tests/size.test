@@ -103,7 +103,7 @@ test size-round-w {widths go to an even count of fingers of at most 5 um, on 0.2
 
 # Operating point at tt as lubgm size prints it for the committed design: ID (uA),
 # gm/ID, VDS, VSB per device, and W (um) from sizes.tcl. The small-signal values come
-# from the committed tables through lubgm::lut::lookup and are combined here by hand.
+# from the committed tables through lubgm::lut::lookup and are combined here with the equations written out again.
 set op {
     M1   {model pfet_01v8_lvt l 0.5  w 96   id 141.2 gmid 9.753  vds 0.467 vsb 0}
     M3   {model nfet_01v8     l 1    w 30   id 282.3 gmid 6.842  vds 0.594 vsb 0}

@@ -202,22 +202,7 @@ proc lubgm::checklut::run {kitname corner dir pointfile pending work} {
             [dict get $p vds] [dict get $p vsb] $quantity $want $got [expr {100 * $err}] \
             [expr {100 * $tol}] $verdict]
     }
-    set misses {}
-    foreach row $rows {
-        if {[lindex $row end] eq "MISS"} { lappend misses [lindex $row 0] }
-    }
-    lassign [lubgm::pending::verdict $rows \
-        [lubgm::pending::listed $pending "lubgm:check-lut:$kitname:$corner:"]] unlisted stale
-    puts "misses ([llength $misses]):"
-    foreach key $misses {
-        puts "  $key[expr {$key in $unlisted ? "  (not in signoff/pending)" : ""}]"
-    }
-    foreach key $stale {
-        puts "  $key is in signoff/pending but passes or is not checked: remove the row"
-    }
-    if {[llength $unlisted] || [llength $stale]} {
-        return -code error -errorcode {LUBGM CHECK} \
-            "check-lut $kitname $corner: [llength $unlisted] unlisted misses, [llength $stale] stale rows"
-    }
-    puts "check-lut $kitname $corner: [llength $points] points, [llength $misses] listed misses"
+    set keys [lubgm::pending::listed $pending "lubgm:check-lut:$kitname:$corner:"]
+    set misses [lubgm::pending::judge "check-lut $kitname $corner" $rows $keys signoff/pending]
+    puts "check-lut $kitname $corner: [llength $points] points, $misses listed misses"
 }

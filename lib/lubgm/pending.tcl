@@ -38,3 +38,25 @@ proc lubgm::pending::verdict {rows keys} {
     }
     return [list $unlisted $stale]
 }
+
+# Prints the misses of rows against the listed keys, and fails with {LUBGM CHECK} on a
+# miss not listed or a listed row that is stale; returns the count of misses.
+proc lubgm::pending::judge {what rows keys listname} {
+    set misses {}
+    foreach row $rows {
+        if {[lindex $row end] eq "MISS"} { lappend misses [lindex $row 0] }
+    }
+    lassign [verdict $rows $keys] unlisted stale
+    puts "misses ([llength $misses]):"
+    foreach key $misses {
+        puts "  $key[expr {$key in $unlisted ? "  (not in $listname)" : ""}]"
+    }
+    foreach key $stale {
+        puts "  $key is in $listname but passes or is not compared: remove the row"
+    }
+    if {[llength $unlisted] || [llength $stale]} {
+        return -code error -errorcode {LUBGM CHECK} \
+            "$what: [llength $unlisted] unlisted misses, [llength $stale] stale rows"
+    }
+    return [llength $misses]
+}

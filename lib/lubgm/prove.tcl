@@ -301,23 +301,8 @@ proc lubgm::prove::run {config corner sizes values pending} {
     puts [table $rows]
 
     # misses against the pending list
-    set misses {}
-    foreach row $rows {
-        if {[lindex $row end] eq "MISS"} { lappend misses [lindex $row 0] }
-    }
-    lassign [lubgm::pending::verdict $rows $keys] unlisted stale
-    puts "misses ([llength $misses]):"
-    foreach key $misses {
-        puts "  $key[expr {$key in $unlisted ? "  (not in $pending)" : ""}]"
-    }
-    foreach key $stale {
-        puts "  $key is in $pending but passes or is not compared: remove the row"
-    }
-    if {[llength $unlisted] || [llength $stale]} {
-        return -code error -errorcode {LUBGM CHECK} \
-            "prove $kit $corner: [llength $unlisted] unlisted misses, [llength $stale] stale rows"
-    }
-    puts "prove $kit $corner: [llength $rows] figures, [llength $misses] listed misses"
+    set misses [lubgm::pending::judge "prove $kit $corner" $rows $keys $pending]
+    puts "prove $kit $corner: [llength $rows] figures, $misses listed misses"
 }
 
 # prove --config FILE [--corner C] [--sizes FILE] [--values FILE] [--pending FILE]

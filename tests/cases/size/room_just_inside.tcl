@@ -1,25 +1,6 @@
 # ----------------------------------------------------------------------------
-# room_just_inside.tcl  specification with out_room_v 0.265, for tests/size.test
+# room_just_inside.tcl  the specification with out_room_v 0.265, for tests/size.test
 # ----------------------------------------------------------------------------
 
-# common-mode levels per kit: vcm is the output level the CMFB holds and vcm_in the
-# input level the integrator's switches set; a kit with no entry has no design yet
-#
-# design targets of lubgm size: the locked rows plus margin for the corners and for
-# the swing row, where the gain falls as an output nears the edge of its range;
-# out_room_v is the excursion each output needs either way from VCM for the 0.5 V
-# differential step
-set spec [dict create \
-    load_pf     1.0 \
-    ibias_ua    20.0 \
-    levels [dict create \
-        sky130 [dict create vdd 1.8 vcm 1.0 vcm_in 0.5] \
-    ] \
-    targets [dict create \
-        ugb_mhz     190 \
-        dc_gain_db  78 \
-        pm_deg      60 \
-        idd_ma      1.2 \
-        out_room_v  0.265 \
-    ] \
-]
+source [file join [file dirname [file normalize [info script]]] .. .. .. specs integrator.tcl]
+dict set spec targets out_room_v 0.265

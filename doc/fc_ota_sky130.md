@@ -12,7 +12,7 @@ the gm/ID tables of doc/characterisation.md and the targets and levels of
 specs/integrator.tcl. The command writes design/sky130/fc/sizes.tcl, and `bin/lubgm emit`
 writes the schematic and symbol from it (`make size schematic`). A `[[rebuilt]]` entry of
 signoff/fc_ota_sky130.toml holds the committed sizes.tcl equal to the one CI writes. The
-first cut of the block was sized by hand from one-off operating points. Its figures are kept
+first cut of the block was sized without the tool, from one-off operating points. Its figures are kept
 in section 5 beside the new ones.
 
 ## 1. Circuit
