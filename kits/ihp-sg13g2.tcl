@@ -17,6 +17,11 @@ set kit [dict create \
     xschemrc {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc} \
     magicrc {} \
     capacitor cap_cmim \
+    emit {
+        mos       {l={l}u w={w}u ng={nf} m={mult} model={model} spiceprefix=X}
+        cap       {model={model} w={w}e-6 l={l}e-6 m={mult} spiceprefix=X}
+        capacitor {cap_cmim sg13g2_pr/cap_cmim.sym}
+    } \
     char {
         vds      {0.15 0.3 0.7}
         vsb      {0 0.4}

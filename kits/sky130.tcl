@@ -20,6 +20,11 @@ set kit [dict create \
     xschemrc {$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc} \
     magicrc {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc} \
     capacitor sky130_fd_pr__cap_mim_m3_1 \
+    emit {
+        mos       {L={l} W={w} nf={nf} mult={mult} model={model} spiceprefix=X}
+        cap       {model={model} W={w} L={l} MF={mult} spiceprefix=X}
+        capacitor {cap_mim_m3_1 sky130_fd_pr/cap_mim_m3_1.sym}
+    } \
     mimcap {
         tt {area 2.000 perimeter 0.19}
         ss {area 2.231 perimeter 0.35}

@@ -30,29 +30,31 @@ proc lubgm::emit::symbol_pins {path} {
     return $pins
 }
 
-# Path of the kit's symbol for a primitive model, and the name xschem is given for it.
+# Path of the kit's symbol for a primitive model, and the name xschem is given for it:
+# a transistor of the kit's device list or the kit's capacitor, under the folder of the
+# kit's xschemrc.
 proc lubgm::emit::kit_symbol {kitname model} {
-    switch -- $kitname {
-        sky130 {
-            set rel sky130_fd_pr/$model.sym
-            return [list $rel [file join $::env(PDK_ROOT) sky130A libs.tech xschem $rel]]
-        }
-        default {
-            error "lubgm: emit has no symbols for kit $kitname yet" {} {LUBGM USAGE}
-        }
+    set kit [lubgm::kit::load $kitname]
+    if {[dict exists $kit devices $model symbol]} {
+        set rel [dict get $kit devices $model symbol]
+    } elseif {[dict exists $kit emit capacitor $model]} {
+        set rel [dict get $kit emit capacitor $model]
+    } else {
+        error "lubgm: kit $kitname has no symbol for model $model" {} {LUBGM USAGE}
     }
+    set dir [file dirname [lubgm::kit::expand [dict get $kit xschemrc]]]
+    return [list $rel [file join $dir $rel]]
 }
 
-# Instance attributes of one device of sizes.tcl.
-proc lubgm::emit::attributes {name dev} {
+# Instance attributes of one device of sizes.tcl, from the kit's attribute forms.
+proc lubgm::emit::attributes {kitname name dev} {
+    set kit [lubgm::kit::load $kitname]
     set model [dict get $dev model]
-    if {[string match cap_* $model]} {
-        set mf [expr {[dict exists $dev mult] ? [dict get $dev mult] : 1}]
-        return "name=$name model=$model W=[dict get $dev w] L=[dict get $dev l] MF=$mf spiceprefix=X"
-    }
+    set kind [expr {[dict exists $kit emit capacitor $model] ? "cap" : "mos"}]
     set nf [expr {[dict exists $dev nf] ? [dict get $dev nf] : 1}]
     set mult [expr {[dict exists $dev mult] ? [dict get $dev mult] : 1}]
-    return "name=$name L=[dict get $dev l] W=[dict get $dev w] nf=$nf mult=$mult model=$model spiceprefix=X"
+    return "name=$name [string map [list {{model}} $model {{w}} [dict get $dev w] \
+        {{l}} [dict get $dev l] {{nf}} $nf {{mult}} $mult] [dict get $kit emit $kind]]"
 }
 
 # Net of each pin of a device, as {pin net ...} in the symbol's pin names.
@@ -115,7 +117,7 @@ proc lubgm::emit::schematic_text {kitname cell celldict symdir source} {
         } else {
             lassign [kit_symbol $kitname [dict get $dev model]] ref path
             set pins [symbol_pins $path]
-            set attrs [attributes $name $dev]
+            set attrs [attributes $kitname $name $dev]
         }
         append out "C {$ref} $x $y 0 0 {$attrs}\n"
         foreach {pin net} [pin_nets $dev] {
