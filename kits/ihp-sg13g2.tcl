@@ -3,6 +3,10 @@
 # ----------------------------------------------------------------------------
 
 # each deck needs the kit's .spiceinit beside it and PDK=ihp-sg13g2 in its environment
+#
+# mimcap: cap_carea (fF/um2) and CJSW (fF/um) of cap_cmim in the kit's cornerCAP.lib,
+# cap_typ at tt, cap_wcs (1.1 x) at ss and cap_bcs (0.9 x) at ff, as the locked corners
+# pair them
 set kit [dict create \
     name ihp-sg13g2 \
     vdd 1.2 \
@@ -17,6 +21,11 @@ set kit [dict create \
     xschemrc {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc} \
     magicrc {} \
     capacitor cap_cmim \
+    mimcap {
+        tt {area 1.50 perimeter 0.04}
+        ss {area 1.65 perimeter 0.04}
+        ff {area 1.35 perimeter 0.04}
+    } \
     emit {
         mos       {l={l}u w={w}u ng={nf} m={mult} model={model} spiceprefix=X}
         cap       {model={model} w={w}e-6 l={l}e-6 m={mult} spiceprefix=X}

@@ -43,14 +43,21 @@ namespace eval lubgm::size {
     # input pair cell: units per device in two common-centroid rows
     variable pair_units 4
 
-    # sense and switched capacitors (cap_mim_m3_1 side in um), CMFB switches
+    # sense and switched capacitors (side in um) and CMFB switches per kit
     variable cap_side 7
-    variable switch {
-        n {model nfet_01v8_lvt w 1 l 0.15}
-        p {model pfet_01v8_lvt w 1 l 0.35}
-        inv_n {model nfet_01v8 w 1 l 0.15}
-        inv_p {model pfet_01v8 w 2 l 0.15}
+    variable kit_parts {
+        sky130 {
+            capacitor cap_mim_m3_1
+            switch {
+                n     {model nfet_01v8_lvt w 1 l 0.15}
+                p     {model pfet_01v8_lvt w 1 l 0.35}
+                inv_n {model nfet_01v8     w 1 l 0.15}
+                inv_p {model pfet_01v8     w 2 l 0.15}
+            }
+        }
     }
+    variable switch {}
+    variable capacitor {}
 
     variable notes {}
 }
@@ -300,7 +307,7 @@ proc lubgm::size::par {a b} {
     return [expr {$a * $b / ($a + $b)}]
 }
 
-# capacitance of one cap_mim_m3_1 of side a (um) at a corner, F
+# capacitance of one MIM capacitor of side a (um) at a corner, F
 proc lubgm::size::mimcap {kit corner a} {
     set c [dict get $kit mimcap $corner]
     return [expr {([dict get $c area] * $a * $a + [dict get $c perimeter] * 4 * $a) * 1e-15}]
@@ -627,11 +634,16 @@ proc lubgm::size::fc {kit spec} {
     variable notes
     variable kit_roles
     variable roles
+    variable kit_parts
+    variable switch
+    variable capacitor
     set notes {}
     set k [dict get $kit name]
-    if {![dict exists $kit_roles $k]} {
+    if {![dict exists $kit_roles $k] || ![dict exists $kit_parts $k]} {
         fail "no roles of the folded cascode for kit $k yet (signoff/pending)"
     }
+    set switch [dict get $kit_parts $k switch]
+    set capacitor [dict get $kit_parts $k capacitor]
     foreach key {load_pf ibias_ua levels targets} {
         if {![dict exists $spec $key]} { fail "the specification has no $key" }
     }
@@ -770,6 +782,7 @@ proc lubgm::size::fc_text {kit d ev} {
     variable fc_inverters
     variable fc_gates
     variable switch
+    variable capacitor
     variable cap_side
     set k [dict get $kit name]
     set dev [dict get $d devices]
@@ -820,7 +833,7 @@ proc lubgm::size::fc_text {kit d ev} {
     }
     foreach {name role nets} $fc_capacitors {
         append out [format "        %-5s {role %-28s model %-14s c0 %-5s c1 %-5s w %s l %s}\n" \
-            $name "\"$role\"" cap_mim_m3_1 {*}$nets $cap_side $cap_side]
+            $name "\"$role\"" $capacitor {*}$nets $cap_side $cap_side]
     }
     foreach {name kind role nets} $fc_inverters {
         set x [dict get $switch $kind]
