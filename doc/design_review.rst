@@ -95,8 +95,9 @@ pending, with the row of signoff/pending in parentheses.
        reach (the output held before it plus 0.5 V), not the run's end value, and
        err_30ns_mv is printed as well.
      - benches/step.sp at tt, ss and ff; tests/step_hand.test sets settle_ns beside a
-       single-pole estimate from the ac figures. A synthetic waveform with a slow tail is
-       not yet run through the measure.
+       single-pole estimate from the ac figures, and tests/step_tail.test runs the bench on a
+       behavioural amplifier with and without a pole-zero doublet near 5 MHz: 13.9 ns
+       without, 47.9 ns with it.
    * - L2
      - Interpolation between grid lengths puts ID/W and gm/gds 10 to 15 % off.
      - medium
