@@ -175,4 +175,7 @@ pending, with the row of signoff/pending in parentheses.
        "Levels"). Both ranges hold VCM and VCM_IN at each corner. ``lubgm size`` prints
        both ranges and the saturation margins at tt, ss and ff and exits 2, writing nothing,
        when one falls short (tests ``size-room-just-inside`` and ``size-room-just-past`` in
-       tests/size.test). The SG13G2 levels come with fc_ota_sg13g2.
+       tests/size.test). The SG13G2 levels (VCM 0.66 V, VCM_IN 0.14 V) come from the study
+       doc/fc_ota_sg13g2.md, whose deck tests/cases/review/fc_sg13_levels_op.sp checks its
+       ranges at tt, ss and ff within 8 mV; the check inside ``lubgm size`` waits for the
+       SG13G2 roles (lubgm:design:fc_ota_sg13g2).

@@ -13,7 +13,8 @@ set spec [dict create \
     load_pf     1.0 \
     ibias_ua    20.0 \
     levels [dict create \
-        sky130 [dict create vdd 1.8 vcm 1.0 vcm_in 0.5] \
+        sky130     [dict create vdd 1.8 vcm 1.0  vcm_in 0.5] \
+        ihp-sg13g2 [dict create vdd 1.2 vcm 0.66 vcm_in 0.14] \
     ] \
     targets [dict create \
         ugb_mhz     190 \
