@@ -1,10 +1,6 @@
-# lubgm::emit -- writes an xschem schematic (.sch) and symbol (.sym) for a cell of a
-# design description (sizes.tcl, architecture section 3.1).
-#
-# The schematic places one instance per device on a grid and names every net by a label on
-# each pin, so the netlist xschem writes is exactly the device list of sizes.tcl. The
-# symbol's pin order is the cell's port order, which xschem uses for the .subckt line
-# (design review O2). Pin positions of the kit's symbols are read from the symbol files.
+# ----------------------------------------------------------------------------
+# emit.tcl      xschem schematic and symbol writer
+# ----------------------------------------------------------------------------
 
 namespace eval lubgm::emit {
     variable version 1
@@ -93,7 +89,9 @@ proc lubgm::emit::symbol_text {cell ports} {
     return $out
 }
 
-# The schematic: ports as iopins, then each device on a grid with a label on every pin.
+# The schematic: ports as iopins, then each device on a grid with a label on every pin,
+# so the netlist xschem writes is the device list of sizes.tcl. The symbol's pin order
+# is the port order, which xschem keeps on the .subckt line.
 proc lubgm::emit::schematic_text {kitname cell celldict symdir source} {
     set out [header]
     append out "K {}\nV {}\nS {}\nE {}\n"
