@@ -62,6 +62,12 @@ namespace eval lubgm::size {
     variable notes {}
 }
 
+# supply, VCM and VCM_IN of the kit in the specification
+proc lubgm::size::levels {kit spec} {
+    set lv [dict get $spec levels [dict get $kit name]]
+    return [list [dict get $lv vdd] [dict get $lv vcm] [dict get $lv vcm_in]]
+}
+
 proc lubgm::size::fail {msg} {
     return -code error -errorcode {LUBGM USAGE} $msg
 }
@@ -209,10 +215,7 @@ proc lubgm::size::device {kit corner name rolename l id vds vsb {vgs ""}} {
 # at g5.
 proc lubgm::size::operate {kit spec d corner {boost 1} {g5 1.3}} {
     set dev [dict get $d devices]
-    set lv [dict get $spec levels [dict get $kit name]]
-    set vdd [dict get $lv vdd]
-    set vcm [dict get $lv vcm]
-    set vin [dict get $lv vcm_in]
+    lassign [levels $kit $spec] vdd vcm vin
     set iref [expr {[dict get $spec ibias_ua] * 1e-6}]
     set v [dict create X1 0.6 Y1 1.45 TS 1.4 TAIL 1.05 G5 $g5 PC 0.4 NB 0.75 CS 0.3 \
         CA 1.0 VP 0.7]
@@ -403,10 +406,7 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
 # Output range about VCM, input range about VCM_IN and the saturation margin of each
 # device on the signal path: {name value need device} rows, value below need fails.
 proc lubgm::size::ranges {kit spec op room {boost 1}} {
-    set lv [dict get $spec levels [dict get $kit name]]
-    set vdd [dict get $lv vdd]
-    set vcm [dict get $lv vcm]
-    set vin [dict get $lv vcm_in]
+    lassign [levels $kit $spec] vdd vcm vin
     set v [dict get $op v]
     set s [dict get $op s]
     foreach n {X1 Y1 TS TAIL G5} { set $n [dict get $v $n] }
@@ -451,10 +451,7 @@ proc lubgm::size::design {kit spec lp lc} {
     variable cap_side
     variable pi
     set c tt
-    set lv [dict get $spec levels [dict get $kit name]]
-    set vdd [dict get $lv vdd]
-    set vcm [dict get $lv vcm]
-    set vin [dict get $lv vcm_in]
+    lassign [levels $kit $spec] vdd vcm vin
     set k [dict get $kit name]
     set t [dict get $spec targets]
     set ib [expr {[dict get $fixed ibias_branch_ua] * 1e-6}]
