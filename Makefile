@@ -2,15 +2,14 @@
 # Every built file goes under build/KIT/ (design review O1).
 
 SHELL     := /bin/bash
-KIT       ?= sky130
-XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-FC        := design/sky130/fc
-NETDIR    := build/sky130/netlist
 CELLS     := fc_inpair fc_ota
 CORNERS   := tt ss ff
 
+# kits with a folded-cascode design, and each kit's xschem start file
 KITS      := sky130 ihp-sg13g2
+XSCHEMRC_sky130     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all size schematic netlist layout ac lut check-lut chart test signoff pending clean
 
@@ -18,34 +17,44 @@ KITS      := sky130 ihp-sg13g2
 # each corner on the schematic (signoff sim prints each figure against its row).
 all: netlist ac
 
-# Sizes of the proof block from the gm/ID tables into build/, for comparison with the
-# committed ones (signoff [[rebuilt]]); `make size COMMIT=1` rewrites the committed sizes.tcl.
+# Sizes of the proof block of each kit from the gm/ID tables into build/KIT/, for comparison
+# with the committed ones (signoff [[rebuilt]]); `make size COMMIT=1` rewrites the committed
+# design/KIT/fc/sizes.tcl.
 size:
-	bin/lubgm size --kit sky130 --topology fc --out build/sky130/design/fc/sizes.tcl
-ifdef COMMIT
-	bin/lubgm size --kit sky130 --topology fc
-endif
-
-# Schematic and symbol from design/sky130/fc/sizes.tcl into build/, for comparison with the
-# committed ones (signoff [[rebuilt]]); `make schematic COMMIT=1` rewrites the committed ones.
-schematic:
-	bin/lubgm emit --kit sky130 --sizes $(FC)/sizes.tcl --out build/sky130/design/fc
-ifdef COMMIT
-	bin/lubgm emit --kit sky130 --sizes $(FC)/sizes.tcl --out $(FC)
-endif
-
-# SPICE netlists of the committed schematics, one .subckt per cell (top_is_subckt, the
-# .sym beside each .sch gives the port order: design review O2), and the common-mode levels
-# of the specification for the benches.
-netlist: schematic
-	@mkdir -p $(NETDIR) $(HOME)/.xschem
-	for c in $(CELLS); do \
-	  xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/$(FC)" \
-	    -o $(NETDIR) -N $$c.spice $(FC)/$$c.sch || exit 1; \
-	  test -s $(NETDIR)/$$c.spice || { echo "xschem wrote no netlist for $$c"; exit 1; }; \
+	for k in $(KITS); do \
+	  bin/lubgm size --kit $$k --topology fc --out build/$$k/design/fc/sizes.tcl || exit 1; \
+	  if [ -n "$(COMMIT)" ]; then bin/lubgm size --kit $$k --topology fc > /dev/null || exit 1; fi; \
 	done
-	bin/lubgm levels --kit sky130 > $(NETDIR)/levels.spice
+
+# Schematics and symbols of each kit from design/KIT/fc/sizes.tcl into build/KIT/, for
+# comparison with the committed ones (signoff [[rebuilt]]); `make schematic COMMIT=1`
+# rewrites the committed ones.
+schematic:
+	for k in $(KITS); do \
+	  bin/lubgm emit --kit $$k --sizes design/$$k/fc/sizes.tcl --out build/$$k/design/fc || exit 1; \
+	  if [ -n "$(COMMIT)" ]; then \
+	    bin/lubgm emit --kit $$k --sizes design/$$k/fc/sizes.tcl --out design/$$k/fc || exit 1; \
+	  fi; \
+	done
+
+# SPICE netlists of the committed schematics into build/KIT/netlist, one .subckt per cell
+# (top_is_subckt, the .sym beside each .sch gives the port order: design review O2), and
+# the common-mode levels of the specification for the benches.
+netlist: schematic
+	@mkdir -p $(HOME)/.xschem
+	$(foreach k,$(KITS),$(call netlist_kit,$(k)))
+
+define netlist_kit
+	@mkdir -p build/$(1)/netlist
+	for c in $(CELLS); do \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC_$(1)) \
+	    --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/design/$(1)/fc" \
+	    -o build/$(1)/netlist -N $$c.spice design/$(1)/fc/$$c.sch || exit 1; \
+	  test -s build/$(1)/netlist/$$c.spice || { echo "xschem wrote no netlist for $$c on $(1)"; exit 1; }; \
+	done
+	bin/lubgm levels --kit $(1) > build/$(1)/netlist/levels.spice
+
+endef
 
 # gm/ID tables of every kit, corner and device into build/lut/KIT/CORNER/ (dense sweeps
 # in build/char/); `make lut COMMIT=1` also replaces the committed tables in tests/cases/lut.
@@ -74,15 +83,18 @@ layout:
 	@mkdir -p build/sky130/layout build/sky130/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_inpair.tcl < /dev/null
 
-# The ac bench on the schematic at each corner.
+# The ac bench on the schematic of each kit at each corner.
 ac: netlist
-	for c in $(CORNERS); do signoff sim signoff/fc_ota_sky130.toml ac --corner $$c --schematic || exit 1; done
+	for k in $(KITS); do for c in $(CORNERS); do \
+	  signoff sim signoff/fc_ota_$${k#ihp-}.toml ac --corner $$c --schematic || exit 1; \
+	done; done
 
 test: netlist
 	tclsh tests/all.tcl
 
 signoff: netlist layout
 	signoff run signoff/fc_ota_sky130.toml
+	signoff run signoff/fc_ota_sg13g2.toml
 
 pending:
 	@cat signoff/pending

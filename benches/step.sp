@@ -11,8 +11,10 @@ step: 0.5 V output step of the first integrator (Figure 5-3), after a displaced 
 *
 * Integrator: parasitic-insensitive, Cs = Ci = 1 pF per side, 1 pF load on each output, ideal
 * switches of 100 ohm. Clock period 2.2 us: phi1 high to 1.09 us, phi2 high from 1.1 to
-* 2.189 us (1.088 us), 1 ns edges. The block's own CMFB clocks PHI1 and PHI2 are driven by
-* sources of their own with the same timing.
+* 2.189 us (1.088 us), 1 ns edges. The bench switches run from clocks Q1, Q2 of 1.8 V
+* against their 0.9 V threshold on every kit; the block's own CMFB clocks PHI1 and PHI2
+* are driven by sources of their own with the same timing, swinging between 0 and the
+* block's supply.
 * Start: the operating point has the amplifier in the ac bench's unity-gain feedback through
 * bench switches and the 1 G-ohm ties from each output to VCMS. The ties open at 10 ps, the
 * feedback at 50 ns, and at 100 ns VCMS is pulled for 0.1 ns to its operating value plus
@@ -33,8 +35,8 @@ IBIAS IBIAS 0  20u
 * ---- clocks -----------------------------------------------------------------
 VQ1   Q1    0  PULSE(1.8 0   1.09u 1n 1n 1.108u 2.2u)
 VQ2   Q2    0  PULSE(0   1.8 1.1u  1n 1n 1.088u 2.2u)
-VPHI1 PHI1  0  PULSE(1.8 0   1.09u 1n 1n 1.108u 2.2u)
-VPHI2 PHI2  0  PULSE(0   1.8 1.1u  1n 1n 1.088u 2.2u)
+VPHI1 PHI1  0  PULSE({vdd} 0   1.09u 1n 1n 1.108u 2.2u)
+VPHI2 PHI2  0  PULSE(0   {vdd} 1.1u  1n 1n 1.088u 2.2u)
 
 * ---- input: zero, then +-0.25 V per side from 10.993 us -----------------------
 VSGN  SGN   0  1

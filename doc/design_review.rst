@@ -26,16 +26,17 @@ pending, with the row of signoff/pending in parentheses.
        with the other kit's devices.
      - high
      - The kit is part of every built path (build/KIT/...).
-     - Test ``sky130-devices-only`` (tests/netlist.test) for SKY130. The SG13G2 half is
-       pending (fc_ota_sg13g2).
+     - Tests ``devices-only-sky130`` and ``devices-only-ihp-sg13g2`` (tests/netlist.test):
+       each kit's fc_ota netlist under build/KIT/netlist names only that kit's devices.
    * - O2
      - xschem wrote the top level as a comment and took the port order from pin placement,
        so a bench could wire the wrong pins.
      - high
      - ``make netlist`` runs xschem with ``top_is_subckt`` and the symbol beside the
        schematic.
-     - Tests ``subckt-fc_ota`` and ``subckt-fc_inpair`` compare the .subckt line with the pin
-       table. SG13G2 is pending (fc_ota_sg13g2).
+     - Tests ``subckt-KIT-fc_ota`` and ``subckt-KIT-fc_inpair`` compare the .subckt line of
+       each kit with the pin table, and ``same-subckt-fc_ota`` and ``same-subckt-fc_inpair``
+       hold the two kits' .subckt lines equal (tests/netlist.test).
    * - O3
      - The sense node VCMS has no DC path, so a transient started from a fallback operating
        point that made up its voltage.
@@ -112,9 +113,11 @@ pending, with the row of signoff/pending in parentheses.
        a listed miss.
      - The fault predictions of ``lubgm size --kit sky130 --topology fc`` beside the
        ``faults`` check of ``signoff run signoff/fc_ota_sky130.toml``. Gain enhancement
-       removed is caught by dc_gain (59.9 dB at tt). Input pair W halved leaves the ac rows
-       met (UGB 114 MHz at tt, predicted 118) and stays listed
-       (fc_ota_sky130:faults:input_pair_w_halved) until the offset and step benches exist.
+       removed is caught by dc_gain on both kits. Input pair W halved leaves the ac rows met
+       on both kits and stays listed (fc_ota_sky130:faults:input_pair_w_halved,
+       fc_ota_sg13g2:faults:input_pair_w_halved). The entry input_pair_w_halved_settling
+       catches it by settling on SKY130 and misses on SG13G2 (29.9 ns at worst, listed), as
+       doc/fc_ota_sg13g2.md section 12 gives.
    * - L4
      - SG13G2 thresholds rise 75 to 86 mV at ss and -40 C, which tables at 27 C do not hold.
      - low
@@ -150,7 +153,9 @@ pending, with the row of signoff/pending in parentheses.
      - medium
      - The NMOS cascodes are boosted on SG13G2, and the SG13G2 study comes early with its
        attempts recorded.
-     - pending (fc_ota_sg13g2)
+     - The study doc/fc_ota_sg13g2.md (sections 2 to 5) and ``signoff run
+       signoff/fc_ota_sg13g2.toml``: the SG13G2 schematic reaches 76.7 to 77.0 dB at tt, ss
+       and ff (doc/fc_ota_sg13g2.md, section 10).
    * - Case 1
      - The 1 G-ohm ties set VCMS in every bench, so a refresh that never connects C2 to VCMS
        passes every row and fails only on silicon.
@@ -177,5 +182,5 @@ pending, with the row of signoff/pending in parentheses.
        when one falls short (tests ``size-room-just-inside`` and ``size-room-just-past`` in
        tests/size.test). The SG13G2 levels (VCM 0.66 V, VCM_IN 0.14 V) come from the study
        doc/fc_ota_sg13g2.md, whose deck tests/cases/review/fc_sg13_levels_op.sp checks its
-       ranges at tt, ss and ff within 8 mV; the check inside ``lubgm size`` waits for the
-       SG13G2 roles (lubgm:design:fc_ota_sg13g2).
+       ranges at tt, ss and ff within 8 mV. ``lubgm size --kit ihp-sg13g2`` checks the same
+       ranges (tests ``size-sg13g2-gain-inside`` and ``size-sg13g2-gain-past``).

@@ -9,6 +9,13 @@
 # the swing row, where the gain falls as an output nears the edge of its range;
 # out_room_v is the excursion each output needs either way from VCM for the 0.5 V
 # differential step
+#
+# kit_targets replace shared targets on one kit. On SG13G2 at 1.2 V the step's static
+# error at the edge of the output range takes half the settling band at 74 dB, so the gain
+# target is 76 dB. Its booster doublet lies at 1.7 times the UGB, and no point of the
+# length search with that gain reaches a 60 deg phase-margin estimate. The target is
+# the row's 55 deg, as the estimate read 1 to 5 deg below ngspice on the SG13G2 designs
+# tried.
 set spec [dict create \
     load_pf     1.0 \
     ibias_ua    20.0 \
@@ -22,5 +29,8 @@ set spec [dict create \
         pm_deg      60 \
         idd_ma      1.2 \
         out_room_v  0.25 \
+    ] \
+    kit_targets [dict create \
+        ihp-sg13g2 [dict create dc_gain_db 76 pm_deg 55] \
     ] \
 ]

@@ -1,6 +1,8 @@
-# The built SKY130 netlists: the .subckt line of each cell equals its pin table
-# (design review O2), and the netlist names only SKY130 devices and the project's own cells
-# (design review O1). Needs `make netlist` first; a missing netlist fails.
+# ----------------------------------------------------------------------------
+# netlist.test  pins and devices of the built netlists of both kits
+# ----------------------------------------------------------------------------
+
+# Needs `make netlist` first; a missing netlist fails.
 package require tcltest
 namespace import ::tcltest::*
 
@@ -54,27 +56,54 @@ proc device_models {text} {
     return [lsort -unique $models]
 }
 
-foreach {cell pins} $pin_table {
-    test subckt-$cell "the .subckt line of $cell on sky130 equals the pin table" -body {
-        subckt_ports [read_netlist sky130 $cell] $cell
-    } -result $pins
+# devices of each kit
+set kit_devices {
+    sky130     {sky130_fd_pr__*}
+    ihp-sg13g2 {sg13_lv_* cap_cmim}
 }
 
-test sky130-devices-only {the sky130 fc_ota netlist names only sky130_fd_pr devices} -body {
-    set bad {}
-    foreach m [device_models [read_netlist sky130 fc_ota]] {
-        if {![string match sky130_fd_pr__* $m]} { lappend bad $m }
+proc kit_match {patterns model} {
+    foreach p $patterns {
+        if {[string match $p $model]} { return 1 }
     }
-    set bad
-} -result {}
+    return 0
+}
 
-test no-ideal-elements {the sky130 fc_ota netlist holds no primitive (ideal) element} -body {
-    set bad {}
-    foreach m [device_models [read_netlist sky130 fc_ota]] {
-        if {[string match element:* $m]} { lappend bad $m }
+foreach {kit patterns} $kit_devices {
+    foreach {cell pins} $pin_table {
+        test subckt-$kit-$cell "the .subckt line of $cell on $kit equals the pin table" -body {
+            subckt_ports [read_netlist $kit $cell] $cell
+        } -result $pins
     }
-    set bad
-} -result {}
+
+    test devices-only-$kit "the $kit fc_ota netlist names only $kit devices" -body {
+        set bad {}
+        foreach m [device_models [read_netlist $kit fc_ota]] {
+            if {![kit_match $patterns $m]} { lappend bad $m }
+        }
+        set bad
+    } -result {}
+
+    test no-ideal-elements-$kit "the $kit fc_ota netlist holds no primitive (ideal) element" -body {
+        set bad {}
+        foreach m [device_models [read_netlist $kit fc_ota]] {
+            if {[string match element:* $m]} { lappend bad $m }
+        }
+        set bad
+    } -result {}
+}
+
+# the same pins in the same order on both kits
+foreach cell [dict keys $pin_table] {
+    test same-subckt-$cell "the .subckt lines of $cell on both kits are equal" -body {
+        set lines {}
+        foreach kit [dict keys $kit_devices] {
+            set text [read_netlist $kit $cell]
+            lappend lines [regexp -line -inline -nocase "^\\.subckt\\s+$cell\\s.*$" $text]
+        }
+        expr {[lindex $lines 0] eq [lindex $lines 1] && [lindex $lines 0] ne ""}
+    } -result 1
+}
 
 test subckt-ports-garbled {a netlist without the .subckt line fails} -body {
     subckt_ports "* nothing here\nXM1 a b c d sky130_fd_pr__nfet_01v8 L=1 W=1" fc_ota

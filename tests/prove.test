@@ -216,4 +216,12 @@ test signoff-tt {signoff sim at tt: the table holds values.csv's tt rows and the
         [string match "*misses ($misses):*" $out]
 } -result {1 {1 1 1 1} 1 1}
 
+test signoff-tt-sg13g2 {prove on SG13G2 runs signoff sim on the SG13G2 netlist and sets its four figures} -body {
+    set csv [file join $root build signoff fc_ota_sg13g2.sim.ac spec values.csv]
+    file delete -force $csv
+    lassign [prove --config [file join $root signoff fc_ota_sg13g2.toml]] status out
+    list [file exists $csv] [string match "*prove ihp-sg13g2 tt: 4 figures*" $out] \
+        [regexp -all -line {^(dc_gain_db|ugb_mhz|pm_deg|idd_ma) } $out]
+} -result {1 1 4}
+
 cleanupTests

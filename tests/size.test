@@ -32,11 +32,13 @@ proc slurp {path} {
 }
 
 # committed sizes
-test size-rewrites-committed {lubgm size writes the committed sizes.tcl byte for byte} -body {
-    set out [file join $build sizes.tcl]
-    lassign [size_run --kit sky130 --topology fc --out $out] code text
-    list $code [expr {[slurp $out] eq [slurp [file join $root design sky130 fc sizes.tcl]]}]
-} -result {0 1}
+foreach kit {sky130 ihp-sg13g2} {
+    test size-rewrites-committed-$kit "lubgm size writes the committed $kit sizes.tcl byte for byte" -body {
+        set out [file join $build $kit.tcl]
+        lassign [size_run --kit $kit --topology fc --out $out] code text
+        list $code [expr {[slurp $out] eq [slurp [file join $root design $kit fc sizes.tcl]]}]
+    } -result {0 1}
+}
 
 # ranges: the most room below VCM at ss that any pair of lengths tried reaches lies
 # between 0.265 and 0.266 V
@@ -82,10 +84,39 @@ test size-topology {a topology not built yet exits 2} -body {
     lindex [size_run --kit sky130 --topology miller --out [file join $build m.tcl]] 0
 } -result 2
 
-test size-sg13g2-not-yet {SG13G2 has no fc roles yet: exit 2} -body {
-    lassign [size_run --kit ihp-sg13g2 --topology fc --out [file join $build sg.tcl]] code text
-    list $code [string match "*kit ihp-sg13g2*" $text]
-} -result {2 1}
+# targets per kit
+proc spec_targets {kit} {
+    global root
+    set spec {}
+    source [file join $root specs integrator.tcl]
+    lubgm::size::targets [lubgm::kit::load $kit] $spec
+}
+
+test size-kit-targets {SG13G2 takes its own gain and phase-margin targets, the rest shared} -body {
+    set t [spec_targets ihp-sg13g2]
+    list [dict get $t dc_gain_db] [dict get $t pm_deg] [dict get $t ugb_mhz] [dict get $t out_room_v]
+} -result {76 55 190 0.25}
+
+test size-kit-targets-shared {SKY130 keeps the shared targets} -body {
+    set t [spec_targets sky130]
+    list [dict get $t dc_gain_db] [dict get $t pm_deg]
+} -result {78 60}
+
+# the most gain at the worst corner that any SG13G2 pair of lengths reaches lies between
+# 76.8 and 76.9 dB (PMOS source 2 um, cascode 1 um)
+test size-sg13g2-gain-inside {an SG13G2 gain target of 76.8 dB is met} -body {
+    set out [file join $build sg_inside.tcl]
+    lassign [size_run --kit ihp-sg13g2 --topology fc --spec [file join $cases sg13_gain_inside.tcl] \
+        --out $out] code text
+    list $code [file exists $out] [string match "*chosen: PMOS source L 2 um, PMOS cascode L 1 um*" $text]
+} -result {0 1 1}
+
+test size-sg13g2-gain-past {an SG13G2 gain target of 76.9 dB exits 2 naming M7, M9} -body {
+    set out [file join $build sg_gain.tcl]
+    lassign [size_run --kit ihp-sg13g2 --topology fc --spec [file join $cases sg13_gain_past.tcl] \
+        --out $out] code text
+    list $code [regexp {M7, M9 at (tt|ss|ff): gain} $text] [file exists $out]
+} -result {2 1 0}
 
 # finger grid
 test size-round-w {widths go to an even count of fingers of at most 5 um, on 0.25 um} -body {
@@ -96,6 +127,15 @@ test size-round-w {widths go to an even count of fingers of at most 5 um, on 0.2
     }
     set out
 } -result {{0.5 1} {1 1} {6.5 2} {10 2} {10 4} {57 12} {170 34}}
+
+test size-fine-w {matched widths: even fingers of at most 5 um, each on 0.01 um; one under 2 um} -body {
+    set kit [lubgm::kit::load ihp-sg13g2]
+    set out {}
+    foreach w {1.994 2.0 10.0 10.01 59.237} {
+        lappend out [lubgm::size::fine_w $kit sg13_lv_nmos $w]
+    }
+    set out
+} -result {{1.99 1} {2 2} {10 2} {10 4} {59.28 12}}
 
 # ----------------------------------------------------------------------------
 # hand check of the predicted gain and UGB at tt

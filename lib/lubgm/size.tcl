@@ -20,6 +20,18 @@ namespace eval lubgm::size {
             cload   {model pfet_01v8_lvt  l {0.5}                gmid 8}
             pcbias  {model pfet_01v8      l {1 2 4}}
         }
+        ihp-sg13g2 {
+            pair    {model sg13_lv_pmos   l {0.35}               gmid 22}
+            psrc    {model sg13_lv_pmos   l {0.5 1 1.5 2}        gmid 22}
+            pcas    {model sg13_lv_pmos   l {0.35 0.5 0.75 1}    gmid 22}
+            nsink   {model sg13_lv_nmos   l {2}                  gmid 14}
+            ncas    {model sg13_lv_nmos   l {0.5}                gmid 22}
+            boost   {model sg13_lv_nmos   l {1}                  gmid 22}
+            nbias   {model sg13_lv_nmos   l {1}                  gmid 14}
+            cpair   {model sg13_lv_nmos   l {1}                  gmid 14}
+            cload   {model sg13_lv_pmos   l {0.5}                gmid 8}
+            pcbias  {model sg13_lv_pmos   l {1 2 4}}
+        }
     }
     variable roles {}
 
@@ -37,22 +49,35 @@ namespace eval lubgm::size {
     # current until the whole tail current steers to its side during a step.
     variable fold_ratio 1.0
 
-    # M7 is held this far above its VDSAT by the cascode bias PC
-    variable sat_margin 0.15
+    # M7 is held this far above its VDSAT by the cascode bias PC (set from kit_parts)
+    variable sat_margin {}
 
     # input pair cell: units per device in two common-centroid rows
     variable pair_units 4
 
     # sense and switched capacitors (side in um) and CMFB switches per kit
     variable cap_side 7
+    # sat_margin: M7 is held this far above its VDSAT by the cascode bias PC; at 1.2 V the
+    # output window leaves SG13G2 0.05 V (SG13G2 study, section 1.3)
     variable kit_parts {
         sky130 {
+            sat_margin 0.15
             capacitor cap_mim_m3_1
             switch {
                 n     {model nfet_01v8_lvt w 1 l 0.15}
                 p     {model pfet_01v8_lvt w 1 l 0.35}
                 inv_n {model nfet_01v8     w 1 l 0.15}
                 inv_p {model pfet_01v8     w 2 l 0.15}
+            }
+        }
+        ihp-sg13g2 {
+            sat_margin 0.05
+            capacitor cap_cmim
+            switch {
+                n     {model sg13_lv_nmos  w 1 l 0.13}
+                p     {model sg13_lv_pmos  w 1 l 0.13}
+                inv_n {model sg13_lv_nmos  w 1 l 0.13}
+                inv_p {model sg13_lv_pmos  w 2 l 0.13}
             }
         }
     }
@@ -66,6 +91,22 @@ namespace eval lubgm::size {
 proc lubgm::size::levels {kit spec} {
     set lv [dict get $spec levels [dict get $kit name]]
     return [list [dict get $lv vdd] [dict get $lv vcm] [dict get $lv vcm_in]]
+}
+
+# First guesses of node voltages and the VDS of lookups made before an operating point
+# exists are SKY130's at 1.8 V, scaled by the kit's supply: v volts at 1.8 V
+proc lubgm::size::guess {kit spec v} {
+    return [expr {$v * [lindex [levels $kit $spec] 0] / 1.8}]
+}
+
+# targets of the specification with the kit's own entries over the shared ones
+proc lubgm::size::targets {kit spec} {
+    set t [dict get $spec targets]
+    set k [dict get $kit name]
+    if {[dict exists $spec kit_targets $k]} {
+        set t [dict merge $t [dict get $spec kit_targets $k]]
+    }
+    return $t
 }
 
 proc lubgm::size::fail {msg} {
@@ -175,6 +216,15 @@ proc lubgm::size::round_w {kit model w} {
     return [list [lubgm::lut::num [expr {$nf * $each}]] $nf]
 }
 
+# W on the finger grid as round_w, each finger on a 0.01 um grid: for a device matched to
+# an operating point. The finger count matters as well as W: SG13G2 devices carry 75 %
+# more current per um at 2 fingers of 30 um than at 12 of 5 um.
+proc lubgm::size::fine_w {kit model w} {
+    set finger [dict get $kit devices $model finger_w]
+    set nf [expr {$w < 2 ? 1 : 2 * int(ceil($w / (2.0 * $finger) - 1e-9))}]
+    return [list [lubgm::lut::num [expr {$nf * round($w / $nf / 0.01) * 0.01}]] $nf]
+}
+
 proc lubgm::size::role {name} {
     variable roles
     return [dict get $roles $name]
@@ -213,12 +263,15 @@ proc lubgm::size::device {kit corner name rolename l id vds vsb {vgs ""}} {
 # the IBIAS diode MB0; every other current is mirrored or follows by KCL. Outputs sit
 # at VCM (the CMFB), inputs at VCM_IN. Without the booster the cascode gate G5 is held
 # at g5.
-proc lubgm::size::operate {kit spec d corner {boost 1} {g5 1.3}} {
+proc lubgm::size::operate {kit spec d corner {boost 1} {g5 ""}} {
+    if {$g5 eq ""} { set g5 [guess $kit $spec 1.3] }
     set dev [dict get $d devices]
     lassign [levels $kit $spec] vdd vcm vin
     set iref [expr {[dict get $spec ibias_ua] * 1e-6}]
-    set v [dict create X1 0.6 Y1 1.45 TS 1.4 TAIL 1.05 G5 $g5 PC 0.4 NB 0.75 CS 0.3 \
-        CA 1.0 VP 0.7]
+    set v [dict create G5 $g5]
+    foreach {n x} {X1 0.6 Y1 1.45 TS 1.4 TAIL 1.05 PC 0.4 NB 0.75 CS 0.3 CA 1.0 VP 0.7} {
+        dict set v $n [guess $kit $spec $x]
+    }
     set s [dict create]
     for {set pass 0} {$pass < 6} {incr pass} {
         set vp [dict get $v VP]
@@ -332,7 +385,8 @@ proc lubgm::size::switch_cap {kit corner} {
 
 # Small-signal figures of an operating point (reference thesis, sections 4.2 and 4.3):
 # gain gm1 (Ron || Rop) with the booster factor on the NMOS cascode, UGB from the output
-# capacitance, phase margin from the folding-node and PMOS-cascode poles.
+# capacitance, phase margin from the input pair, the folding node with the booster
+# doublet, and the cascode M5.
 proc lubgm::size::figures {kit spec d corner op {boost 1}} {
     variable pi
     variable cap_side
@@ -370,20 +424,44 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
         + [dict get $M5 cdd] + [dict get $M9 cdd]}]
     set fu [expr {$gm1 / (2 * $pi * $cout)}]
 
-    # Non-dominant poles. The booster still has gain gmG / (2 pi f CG) at the
-    # unity-gain frequency, which lowers the impedance of the folding node by 1 + that.
-    set cx [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M5 cdd] \
-        + [dict get $M5 cgg]}]
-    set agf 0.0
+    # Phase at fu of the three factors past the input (reference thesis, sections 4.2
+    # and 4.3). The tables give Cgg and Cdd only, so the gate charge is split as in the
+    # quasi-static charge model: CGS = 2/3 Cgg, and the drain share of the gate charge
+    # (transcapacitance and gate-drain overlap) 1/3 Cgg.
+    set w [expr {2 * $pi * $fu}]
+    set gm5 [dict get $M5 gm]
+    set gmb5 [dict get $M5 gmb]
+    set cgs5 [expr {2 / 3.0 * [dict get $M5 cgg]}]
+
+    # input pair: drain current gm1 - jw Cm1, a right-half-plane zero
+    set ph_pair [expr {atan($w * [dict get $M1 cgg] / 3.0 / $gm1)}]
+
+    # M5 passes jw CGS5 (vx - vg) to G5 and jw Cm5 (vg - vx) away from the output
+    set ph_m5 [expr {atan($w * [dict get $M5 cgg] / 3.0 / $gm5)}]
+
+    # Booster drive D = (vx - vg) / vx at fu. CGS5 carries X1 onto G5, so D tends to
+    # (CG - CGS5) / CG - j gmG / (w CG) and not to 1 + |A_G|; D = 1 without the booster.
+    # X1 and G5 form the booster doublet, a complex pole pair at f0.
+    set cx [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M5 cdd]}]
+    set dre 1.0
+    set dim 0.0
+    set f0 0.0
     if {$boost} {
         set cx [expr {$cx + [dict get $MG5 cgg]}]
-        set gdsg [expr {[dict get $MG5 gds] + [dict get $MGL5 gds]}]
-        set agf [expr {[dict get $MG5 gm] / hypot($gdsg, 2 * $pi * $fu * $cg)}]
+        set dre [expr {($cg - $cgs5) / $cg}]
+        set dim [expr {-[dict get $MG5 gm] / ($w * $cg)}]
+        set f0 [expr {sqrt($gm5 * [dict get $MG5 gm] / ($cx * $cg)) / (2 * $pi)}]
     }
-    set fx [expr {$gm5 * (1 + $agf) / (2 * $pi * $cx)}]
-    set cy [expr {[dict get $M7 cdd] + [dict get $M9 cdd] + [dict get $M9 cgg]}]
-    set fy [expr {$gm9 / (2 * $pi * $cy)}]
-    set pm [expr {90 - 180 / $pi * (atan($fu / $fx) + atan($fu / $fy))}]
+
+    # folding node X1: i5 / i1 = 1 / (1 + jw CGS5 / gm5 + jw CX / (gm5 D + gmb5))
+    set yre [expr {$gm5 * $dre + $gmb5}]
+    set yim [expr {$gm5 * $dim}]
+    set y2 [expr {$yre * $yre + $yim * $yim}]
+    set ph_x [expr {atan2($w * $cgs5 / $gm5 + $w * $cx * $yre / $y2, \
+        1 + $w * $cx * $yim / $y2)}]
+
+    # Y1 carries no signal current, so its pole leaves the phase at fu alone
+    set pm [expr {90 - 180 / $pi * ($ph_pair + $ph_x + $ph_m5)}]
 
     # supply current: IBIAS diode, bias feeds, cascode-bias diode, tail, top sources,
     # booster loads, CMFB loads and mirror
@@ -400,7 +478,8 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
         ugb_mhz    [expr {$fu / 1e6}] \
         pm_deg     $pm \
         idd_ma     [expr {$idd * 1e3}] \
-        gm1 $gm1 ron $ron rop $rop ag $ag cout $cout cx $cx cy $cy fx $fx fy $fy]
+        gm1 $gm1 ron $ron rop $rop ag $ag cout $cout cx $cx cg $cg f0 $f0 \
+        ph_pair $ph_pair ph_x $ph_x ph_m5 $ph_m5]
 }
 
 # Output range about VCM, input range about VCM_IN and the saturation margin of each
@@ -453,7 +532,7 @@ proc lubgm::size::design {kit spec lp lc} {
     set c tt
     lassign [levels $kit $spec] vdd vcm vin
     set k [dict get $kit name]
-    set t [dict get $spec targets]
+    set t [targets $kit $spec]
     set ib [expr {[dict get $fixed ibias_branch_ua] * 1e-6}]
     set ig [expr {[dict get $fixed boost_ua] * 1e-6}]
     set icm [expr {[dict get $fixed cmfb_tail_ua] * 1e-6}]
@@ -465,8 +544,8 @@ proc lubgm::size::design {kit spec lp lc} {
     dict set lof pcas $lc
 
     # levels at tt from the role choices
-    set x1 [dict get [at_role $kit $c boost [dict get $lof boost] 1.2 0] VGS]
-    set vdsat7 [dict get [at_role $kit $c psrc $lp 0.3 0] VDSAT]
+    set x1 [dict get [at_role $kit $c boost [dict get $lof boost] [guess $kit $spec 1.2] 0] VGS]
+    set vdsat7 [dict get [at_role $kit $c psrc $lp [guess $kit $spec 0.3] 0] VDSAT]
     set y1 [expr {$vdd - $vdsat7 - $sat_margin}]
     set vsg9 [dict get [at_role $kit $c pcas $lc [expr {$y1 - $vcm}] [expr {$vdd - $y1}]] VGS]
     set pc [expr {$y1 - $vsg9}]
@@ -501,18 +580,18 @@ proc lubgm::size::design {kit spec lp lc} {
         l [dict get $lof pair] w $w1 nf $nfu units $pair_units finger_w $finger]
 
     # IBIAS diode and the mirrors from it
-    set ref [device $kit $c MB0 psrc $lp $ib 1.2 0]
+    set ref [device $kit $c MB0 psrc $lp $ib [guess $kit $spec 1.2] 0]
     dict set d devices MB0 $ref
     set ts $y1
     set tail [expr {$vin + [dict get $q1 VGS]}]
     set d0 [dict create]
-    set vgsp [dict get [state $kit $c MB0 $ref $ib 1.2 0] vgs]
+    set vgsp [dict get [state $kit $c MB0 $ref $ib [guess $kit $spec 1.2] 0] vgs]
     foreach {n i vds} [list \
-            MB1  $ib            [expr {$vdd - 0.75}] \
+            MB1  $ib            [expr {$vdd - [guess $kit $spec 0.75]}] \
             MB2  $ib            [expr {$vdd - $pc}] \
             MT1  [expr {2 * $i1}] [expr {$vdd - $ts}] \
             M7   $ic            [expr {$vdd - $y1}] \
-            MGL5 $ig            [expr {$vdd - $x1 - 0.7}]] {
+            MGL5 $ig            [expr {$vdd - $x1 - [guess $kit $spec 0.7]}]] {
         dict set d devices $n [device $kit $c $n psrc $lp $i $vds 0 $vgsp]
     }
 
@@ -522,15 +601,15 @@ proc lubgm::size::design {kit spec lp lc} {
         [expr {$vdd - $ts}]]
     dict set d devices M5  [device $kit $c M5 ncas [dict get $lof ncas] $ic [expr {$vcm - $x1}] $x1]
     dict set d devices M3  [device $kit $c M3 nsink [dict get $lof nsink] [expr {$i1 + $ic}] $x1 0]
-    dict set d devices MG5 [device $kit $c MG5 boost [dict get $lof boost] $ig 1.2 0]
+    dict set d devices MG5 [device $kit $c MG5 boost [dict get $lof boost] $ig [guess $kit $spec 1.2] 0]
 
     # NMOS bias diode and its mirrors
-    set nref [device $kit $c MN0 nbias [dict get $lof nbias] $ib 0.75 0]
+    set nref [device $kit $c MN0 nbias [dict get $lof nbias] $ib [guess $kit $spec 0.75] 0]
     dict set d devices MN0 $nref
-    set vgsn [dict get [state $kit $c MN0 $nref $ib 0.75 0] vgs]
+    set vgsn [dict get [state $kit $c MN0 $nref $ib [guess $kit $spec 0.75] 0] vgs]
     dict set d devices MNC [device $kit $c MNC nbias [dict get $lof nbias] [expr {2 * $ib}] \
         $pc 0 $vgsn]
-    dict set d devices MC0 [device $kit $c MC0 nbias [dict get $lof nbias] $icm 0.3 0 $vgsn]
+    dict set d devices MC0 [device $kit $c MC0 nbias [dict get $lof nbias] $icm [guess $kit $spec 0.3] 0 $vgsn]
 
     # cascode bias diode: the VSG that puts PC where M7 keeps its margin
     set vsgpc [expr {$vdd - $pc}]
@@ -546,8 +625,8 @@ proc lubgm::size::design {kit spec lp lc} {
     dict set d devices MPC $mpc
 
     # CMFB pair, loads, mirror, and the sink diode matched to M3
-    set ql [at_role $kit $c cload [dict get $lof cload] [dict get [at_role $kit $c cload 1 0.6 0] VGS] 0]
-    dict set d devices MC1 [device $kit $c MC1 cpair [dict get $lof cpair] [expr {$icm / 2}] 0.6 0.3]
+    set ql [at_role $kit $c cload [dict get $lof cload] [dict get [at_role $kit $c cload 1 [guess $kit $spec 0.6] 0] VGS] 0]
+    dict set d devices MC1 [device $kit $c MC1 cpair [dict get $lof cpair] [expr {$icm / 2}] [guess $kit $spec 0.6] [guess $kit $spec 0.3]]
     dict set d devices MC3 [device $kit $c MC3 cload [dict get $lof cload] [expr {$icm / 2}] \
         [dict get $ql VGS] 0]
     set vgs3 [dict get [state $kit $c M3 [dict get $d devices M3] [expr {$i1 + $ic}] $x1 0] vgs]
@@ -556,9 +635,32 @@ proc lubgm::size::design {kit spec lp lc} {
     dict set d devices MC5 [device $kit $c MC5 nsink [dict get $lof nsink] [expr {$icm / 2}] \
         $vgs3 0 $vgs3]
 
+    # MPC sets PC, and PC sets the margin of M7 and the room above VCM, at about 1/gm of
+    # MPC per uA. Its current is what MNC sinks less what MB2 feeds, each a mirror at its
+    # own VDS, a few uA from the nominal 20 uA. MPC is therefore matched at the operating
+    # point, each finger on a 0.01 um grid, for the PC that puts Y1 at VDSAT(M7) + sat_margin below VDD
+    # with the VSG of M9 there.
+    set mpc [dict get $d devices MPC]
+    for {set i 0} {$i < 3} {incr i} {
+        set op [operate $kit $spec $d $c]
+        set s [dict get $op s]
+        set pc [expr {$vdd - [dict get $s M7 vdsat] - $sat_margin - [dict get $s M9 vgs]}]
+        set vsgpc [expr {$vdd - $pc}]
+        set gmid [solve_gmid $kit $c MPC [dict get $mpc model] [dict get $mpc l] VGS $vsgpc \
+            $vsgpc 0]
+        lassign [bounds $kit MPC $c $vsgpc 0] cvds cvsb
+        set idw [dict get [lubgm::lut::lookup $k $c [dict get $mpc model] [dict get $mpc l] \
+            $gmid $cvds $cvsb] ID/W]
+        set impc [expr {[dict get $s MNC id] - [dict get $s MB2 id]}]
+        lassign [fine_w $kit [dict get $mpc model] [expr {$impc / ($idw * 1e-6)}]] w nf
+        dict set mpc w $w
+        dict set mpc nf $nf
+        dict set d devices MPC $mpc
+    }
+
     # The CMFB loop has little gain, so a few per cent between the current of MC6 and
     # what MC5 needs to give M3 its current moves the output common mode by tens of mV.
-    # MC5 is therefore matched at the operating point on a 0.01 um grid.
+    # MC5 is therefore matched at the operating point, each finger on a 0.01 um grid.
     set op [operate $kit $spec $d $c]
     set vgs3 [dict get $op s M3 vgs]
     set mc5 [dict get $d devices MC5]
@@ -566,9 +668,9 @@ proc lubgm::size::design {kit spec lp lc} {
     lassign [bounds $kit MC5 $c $vgs3 0] cvds cvsb
     set idw [dict get [lubgm::lut::lookup $k $c [dict get $mc5 model] [dict get $mc5 l] $gmid \
         $cvds $cvsb] ID/W]
-    set w [expr {[dict get $op s MC6 id] / ($idw * 1e-6)}]
-    dict set mc5 nf 2
-    dict set mc5 w [lubgm::lut::num [expr {2 * round($w / 0.02) * 0.01}]]
+    lassign [fine_w $kit [dict get $mc5 model] [expr {[dict get $op s MC6 id] / ($idw * 1e-6)}]] w nf
+    dict set mc5 w $w
+    dict set mc5 nf $nf
     dict set d devices MC5 $mc5
 
     dict set d lp $lp
@@ -579,7 +681,7 @@ proc lubgm::size::design {kit spec lp lc} {
 # Corners of design d (all by default): {corner {op figures ranges}}. boost 0 removes
 # the booster and holds G5 at the corner's value in the dict g5.
 proc lubgm::size::evaluate {kit spec d {boost 1} {corners ""} {g5 {}}} {
-    set room [dict get $spec targets out_room_v]
+    set room [dict get [targets $kit $spec] out_room_v]
     set out [dict create]
     if {$corners eq ""} { set corners [dict get $kit corners] }
     foreach corner $corners {
@@ -597,7 +699,7 @@ proc lubgm::size::evaluate {kit spec d {boost 1} {corners ""} {g5 {}}} {
 
 # What keeps design d from its targets: a list of "device at corner: why"
 proc lubgm::size::shortfalls {kit spec ev} {
-    set t [dict get $spec targets]
+    set t [targets $kit $spec]
     set why {}
     dict for {corner e} $ev {
         set f [dict get $e figures]
@@ -629,6 +731,7 @@ proc lubgm::size::shortfalls {kit spec ev} {
 # cascode's length sets the pole at its source.
 proc lubgm::size::fc {kit spec} {
     variable notes
+    variable sat_margin
     variable kit_roles
     variable roles
     variable kit_parts
@@ -641,6 +744,7 @@ proc lubgm::size::fc {kit spec} {
     }
     set switch [dict get $kit_parts $k switch]
     set capacitor [dict get $kit_parts $k capacitor]
+    set sat_margin [dict get $kit_parts $k sat_margin]
     foreach key {load_pf ibias_ua levels targets} {
         if {![dict exists $spec $key]} { fail "the specification has no $key" }
     }
@@ -870,7 +974,7 @@ proc lubgm::size::report {kit spec result faults} {
     variable notes
     set d [dict get $result design]
     set ev [dict get $result eval]
-    set t [dict get $spec targets]
+    set t [targets $kit $spec]
     set corners [dict keys $ev]
     puts [format "fc_ota on %s: targets UGB %g MHz at tt; gain %g dB, phase margin %g deg,\
         supply %g mA and %g V each way per output at every corner" [dict get $kit name] \

@@ -34,7 +34,7 @@ dict set sizes cells fc_ota {
         MN0   {role "NMOS bias diode"            model nfet_01v8      d NB    g NB    s VSS   b VSS w 4.5   l 1    nf 2}
         MB2   {role "cascode bias feed"          model pfet_01v8      d PC    g IBIAS s VDD   b VDD w 15    l 1    nf 4}
         MNC   {role "cascode bias sink"          model nfet_01v8      d PC    g NB    s VSS   b VSS w 9.5   l 1    nf 2}
-        MPC   {role "PMOS cascode bias diode"    model pfet_01v8      d PC    g PC    s VDD   b VDD w 2     l 1    nf 2}
+        MPC   {role "PMOS cascode bias diode"    model pfet_01v8      d PC    g PC    s VDD   b VDD w 2.02  l 1    nf 2}
         MT1   {role "tail source"                model pfet_01v8      d TS    g IBIAS s VDD   b VDD w 220   l 1    nf 44}
         MT2   {role "tail cascode"               model pfet_01v8      d TAIL  g PC    s TS    b VDD w 240   l 0.75 nf 48}
         XP    {role "input pair"                 cell fc_inpair pins {VINP VINP VINN VINN D1 X1 D2 X2 TAIL TAIL}}
@@ -56,7 +56,7 @@ dict set sizes cells fc_ota {
         MC3   {role "CMFB load"                  model pfet_01v8_lvt  d CA    g CA    s VDD   b VDD w 45    l 0.5  nf 10}
         MC4   {role "CMFB load"                  model pfet_01v8_lvt  d CB    g CB    s VDD   b VDD w 45    l 0.5  nf 10}
         MC6   {role "CMFB mirror"                model pfet_01v8_lvt  d NS    g CB    s VDD   b VDD w 40    l 0.5  nf 10}
-        MC5   {role "sink reference diode"       model nfet_01v8      d NS    g NS    s VSS   b VSS w 12.4  l 1    nf 2}
+        MC5   {role "sink reference diode"       model nfet_01v8      d NS    g NS    s VSS   b VSS w 12.4  l 1    nf 4}
         C1A   {role "CMFB sense capacitor"       model cap_mim_m3_1   c0 VOUTP c1 VCMS  w 7 l 7}
         C1B   {role "CMFB sense capacitor"       model cap_mim_m3_1   c0 VOUTN c1 VCMS  w 7 l 7}
         C2A   {role "CMFB switched capacitor"    model cap_mim_m3_1   c0 T1A   c1 T2A   w 7 l 7}
@@ -86,7 +86,7 @@ dict set sizes cells fc_ota {
 
 # figures predicted by lubgm size at each corner (27 C, nominal supply)
 dict set sizes predicted {
-    tt  {dc_gain_db 79.70 ugb_mhz 187.7 pm_deg 67.7 idd_ma 1.0242}
-    ss  {dc_gain_db 80.01 ugb_mhz 191.0 pm_deg 66.9 idd_ma 1.0199}
-    ff  {dc_gain_db 79.13 ugb_mhz 183.4 pm_deg 68.6 idd_ma 1.0313}
+    tt  {dc_gain_db 79.63 ugb_mhz 187.7 pm_deg 81.1 idd_ma 1.0240}
+    ss  {dc_gain_db 79.94 ugb_mhz 191.0 pm_deg 81.0 idd_ma 1.0198}
+    ff  {dc_gain_db 79.06 ugb_mhz 183.3 pm_deg 81.3 idd_ma 1.0312}
 }

@@ -19,14 +19,16 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
 - gm/ID tables of both kits at tt, ss and ff (tests/cases/lut/), written by `bin/lubgm char`,
   with `bin/lubgm lookup`, `bin/lubgm check-lut` (stored lookups against a fresh `.op`) and
   `bin/lubgm chart`; see doc/characterisation.md.
-- `bin/lubgm size --kit sky130 --topology fc`: sizes the folded cascode from the tables,
-  prints the predicted gain, UGB, phase margin, current, output and input ranges per corner
-  and the figures under each planted fault, and writes design/sky130/fc/sizes.tcl.
-- `fc_ota` on SKY130 at 1.8 V: schematic and symbol in design/sky130/fc/, written by
-  `bin/lubgm emit` from that sizes.tcl; the design note is doc/fc_ota_sky130.md.
-- `bin/lubgm prove --config signoff/fc_ota_sky130.toml`: runs `signoff sim ... ac` at tt
-  and sets the predicted figures beside the simulated ones (3 dB, 25 %); a miss not in
-  signoff/pending fails.
+- `bin/lubgm size --kit KIT --topology fc` (KIT sky130 or ihp-sg13g2): sizes the folded
+  cascode from the tables, prints the predicted gain, UGB, phase margin, current, output and
+  input ranges per corner and the figures under each planted fault, and writes
+  design/KIT/fc/sizes.tcl.
+- `fc_ota` on SKY130 at 1.8 V and on IHP SG13G2 at 1.2 V, with the same pins in the same
+  order: schematic and symbol in design/KIT/fc/, written by `bin/lubgm emit` from that
+  sizes.tcl. The design notes are doc/fc_ota_sky130.md and doc/fc_ota_sg13g2.md.
+- `bin/lubgm prove --config signoff/fc_ota_sky130.toml` (or fc_ota_sg13g2.toml): runs
+  `signoff sim ... ac` at tt and sets the predicted figures beside the simulated ones
+  (3 dB, 25 %); a miss not in signoff/pending fails.
 - Benches under benches/, run by signoff at tt, ss and ff: `ac` (differential loop gain by a
   probe, supply current), `step` (the first integrator's 0.5 V step after a displaced
   common mode), `offset` (40 mismatch samples), `noise`, `cmfb` (common-mode loop gain by a
@@ -36,14 +38,14 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
 
 ## Commands
 
-    make            # main job: netlists from the schematics, then the ac bench at tt, ss, ff
+    make            # main job: netlists of both kits, then the ac bench at tt, ss, ff
     make test       # the tests (tests/all.tcl, tcltest); last line "N passed, N failed"
     make lut        # all 18 gm/ID tables into build/lut/ (COMMIT=1 replaces tests/cases/lut)
-    make size       # sizes.tcl of fc_ota into build/ (COMMIT=1 rewrites the committed one)
+    make size       # sizes.tcl of fc_ota per kit into build/ (COMMIT=1 rewrites the committed ones)
     make check-lut  # stored lookups against a fresh .op, every kit and corner
     make chart      # gm/ID charts of every committed table, into build/KIT/chart/
     make layout     # Magic layout of the cells drawn so far, into build/sky130/
-    make signoff    # netlists, layout, then `signoff run signoff/fc_ota_sky130.toml`
+    make signoff    # netlists, layout, then `signoff run` on fc_ota_sky130 and fc_ota_sg13g2
     bin/lubgm kits  # the known kits; `bin/lubgm` alone prints every command
 
 Everything built goes under build/KIT/ (git ignores build/).
