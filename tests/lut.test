@@ -117,6 +117,19 @@ test lookup-below-4 {gm/ID under the table fails naming the range} -body {
     lubgm::lut::lookup sky130 tt nfet_01v8 1 3.9 0.3 0 [file join $build even]
 } -returnCodes error -match glob -result {gm/ID 3.9 * outside the reachable range 4 to 20 1/V*}
 
+test lookup-below-4-again {a failed lookup fails again when repeated} -body {
+    catch {lubgm::lut::lookup sky130 tt nfet_01v8 1 3.9 0.3 0 [file join $build even]}
+    lubgm::lut::lookup sky130 tt nfet_01v8 1 3.9 0.3 0 [file join $build even]
+} -returnCodes error -match glob -result {gm/ID 3.9 * outside the reachable range 4 to 20 1/V*}
+
+test lookup-repeat {a repeated lookup returns the same values; another table answers for itself} -body {
+    set a [lubgm::lut::lookup sky130 tt nfet_01v8 1 17.5 0.45 0.3 [file join $build even]]
+    set b [lubgm::lut::lookup sky130 tt nfet_01v8 1 17.5 0.45 0.3 [file join $build even]]
+    set c [catch {lubgm::lut::lookup sky130 tt nfet_01v8 1 17.5 0.45 0.3 \
+        [file join $build low-vds-lower]}]
+    list [expr {$a eq $b}] $c
+} -result {1 1}
+
 test lookup-vds-outside {VDS past the grid fails naming the grid} -body {
     lubgm::lut::lookup sky130 tt nfet_01v8 1 10 0.61 0 [file join $build even]
 } -returnCodes error -result {VDS 0.61 V is outside the table's grid 0.3 to 0.6 V (0.3, 0.6)}

@@ -282,9 +282,13 @@ proc lubgm::lut::reach {kitname corner device l vds vsb {dir ""}} {
 }
 
 # Looks up one operating point; returns a dict of ID/W gm/gds fT VGS VTH VDSAT Cgg/W
-# Cdd/W gmb/gm (units of the table), bilinear in VDS and VSB.
+# Cdd/W gmb/gm (units of the table), bilinear in VDS and VSB. Results are kept per
+# argument list, as the sizing's bisections repeat most lookups.
 proc lubgm::lut::lookup {kitname corner device l gmid vds vsb {dir ""}} {
     variable columns
+    variable memo
+    set key [list $kitname $corner $device $l $gmid $vds $vsb $dir]
+    if {[info exists memo($key)]} { return $memo($key) }
     set table [load $kitname $corner $device $dir]
     foreach {name x} [list L $l gm/ID $gmid VDS $vds VSB $vsb] {
         if {![string is double -strict $x]} { input_error "$name '$x' is not a number" }
@@ -308,5 +312,6 @@ proc lubgm::lut::lookup {kitname corner device l gmid vds vsb {dir ""}} {
     foreach name [lrange $columns 4 end] x $sum {
         dict set result $name $x
     }
+    set memo($key) $result
     return $result
 }

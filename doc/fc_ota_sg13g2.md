@@ -1,6 +1,7 @@
-# fc_ota on SG13G2: headroom and gain study
+# fc_ota on SG13G2: study, sizing and figures
 
-This note is the study that comes before `lubgm size` for fc_ota on IHP SG13G2. The block is
+This note covers fc_ota on IHP SG13G2, from the study that came before `lubgm size` to the
+sized schematic and its figures over corners and mismatch. The block is
 the amplifier of doc/fc_ota_sky130.md (reference thesis, Figures 4-7, 4-10 and 5-3) with the
 same pins in the same order, `VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS`,
 and the same topology family: a fully differential folded cascode with single-transistor gain
@@ -9,10 +10,13 @@ at 1.2 V with 1 pF on each output against the locked rows of signoff/fc_ota_sg13
 (gain at least 66 dB, UGB at least 100 MHz, phase margin at least 55 deg, settling of a 0.5 V
 differential step within 30 ns, offset sigma at most 3 mV, supply current at most 1.2 mA).
 
-The note gives the headroom stack at tt, ss and ff, which cascodes can be boosted, the gain of
-each side from the tables, the arrangements tried with their figures, the arrangement kept
-with its levels, one operating point of its core in ngspice, and the roles proposed for
-`lubgm size`. No schematic, bench or signoff run of the SG13G2 block exists yet.
+Sections 1 to 8 are the study. They give the headroom stack at tt, ss and ff, which cascodes
+can be boosted, the gain of each side from the tables, the arrangements tried with their
+figures, the arrangement kept with its levels, one operating point of its core in ngspice,
+and the roles proposed for `lubgm size`. Sections 9 to 14 give the design that `lubgm size`
+writes from those roles, the lengths tried in ngspice, its figures at tt, ss, ff and 40
+mismatch samples on the schematic, the planted faults and the crossings. The SG13G2 layout
+is not drawn, so no row is held on an extracted netlist.
 
 ## 1. Method
 
@@ -81,7 +85,8 @@ where A_G9 is zero on an unboosted PMOS side. The phase margin is the two-pole e
 `lubgm size` (doc/fc_ota_sky130.md, section 3.1, step 7), PM = 90 deg - atan(f_u / f_X) -
 atan(f_u / f_Y), with the booster gain still left at f_u counted at each boosted node. On
 SKY130 this estimate read 12 deg below the ac bench (67.7 against 80.2 deg at tt), so it is
-taken here as a bound from below, not a prediction.
+taken here as a bound from below, not a prediction. `lubgm size` has since replaced it
+(section 9.2), and the SKY130 note gives the new form.
 
 ### 1.5 Targets
 
@@ -258,7 +263,9 @@ floor of (d) is therefore low by about gmb/gm (0.13) times the 0.14 to 0.30 V be
 Over the roles of the kept form, a grid of 216 points (top source 0.5 to 4 um at gm/ID 14 to
 22, PMOS cascode 0.13 to 0.5 um at gm/ID 14 to 22, M7 margin 0.05, 0.08 or 0.1 V), run by
 `tclsh tests/cases/review/sg13_study/search2.tcl tests/cases/review/sg13_study/grid_f.tcl`, gives the trade below.
-Every point with 0.25 V of room has the 0.05 V margin on M7.
+Every point with 0.25 V of room has the 0.05 V margin on M7. The phase-margin estimate of this
+trade was later found to charge the PMOS side with a phase that the circuit does not lose
+(section 9.2).
 
 | top source, cascode (um, gm/ID 22) | room (V) | gain (dB) | PM estimate (deg) |
 |---|---|---|---|
@@ -343,7 +350,7 @@ interpolate between VDS = 0.15 and 0.3 V there. The gain of the operating point 
 dB above the study's and about 0.25 dB under the target. No AC analysis was run, so the phase
 margin is not checked.
 
-## 8. Proposal for lubgm size
+## 8. Proposal for lubgm size (study)
 
 ### 8.1 Roles
 
@@ -377,6 +384,8 @@ and the SG13G2 targets differ from the shared ones in gain (74 dB) as section 1.
 
 ### 8.3 Left open
 
+The study left the points below open. Sections 9 to 14 take them up.
+
 - The phase margin of the kept arrangement. The two-pole estimate gives 41.8 to 42.6 deg, and
   only the ac bench on an SG13G2 schematic can say whether this point, or one of its
   neighbours in section 5.3, meets the 55 deg row.
@@ -394,3 +403,266 @@ and the SG13G2 targets differ from the shared ones in gain (74 dB) as section 1.
 - Temperature. The tables are at 27 C, and the NMOS booster's VGS sets the room below VCM at
   ss. A threshold higher at -40 C takes room from that side (design review, finding L4).
 - The schematic, the benches and signoff of fc_ota_sg13g2 (signoff/pending).
+
+## 9. Sizing by lubgm size
+
+### 9.1 Roles and targets
+
+`bin/lubgm size --kit ihp-sg13g2 --topology fc` sizes the block by the procedure of the SKY130
+note (doc/fc_ota_sky130.md, section 3.1) with the roles of the table below
+(lib/lubgm/size.tcl). They follow the proposal of section 8.1 with three changes that came
+out of the ngspice runs of section 10. The folding sinks are 2 um long, the PMOS cascode
+takes lengths up to 1 um, and the booster loads, tail source and tail cascode stay in the
+families of the top sources and PMOS cascodes, as on SKY130, since each mirrors the one
+IBIAS diode MB0.
+
+| role | devices | model | L (um) | gm/ID (1/V) |
+|---|---|---|---|---|
+| pair | M1, M2 | sg13_lv_pmos | 0.35 | 22 |
+| PMOS source (psrc) | MB0, MB1, MB2, MT1, M7, M8, MGL5, MGL6 | sg13_lv_pmos | 0.5, 1, 1.5, 2 | 22 |
+| PMOS cascode (pcas) | M9, M10, MT2 | sg13_lv_pmos | 0.35, 0.5, 0.75, 1 | 22 |
+| folding sink | M3, M4, MC5 | sg13_lv_nmos | 2 | 14 |
+| NMOS cascode | M5, M6 | sg13_lv_nmos | 0.5 | 22 |
+| booster | MG5, MG6 | sg13_lv_nmos | 1 | 22 |
+| NMOS bias | MN0, MNC, MC0 | sg13_lv_nmos | 1 | 14 |
+| CMFB pair | MC1, MC2 | sg13_lv_nmos | 1 | 14 |
+| CMFB load | MC3, MC4, MC6 | sg13_lv_pmos | 0.5 | 8 |
+| cascode-bias diode | MPC | sg13_lv_pmos | 1, 2, 4 | from its VSG |
+
+M7 is held 0.05 V above its VDSAT (0.15 V on SKY130). The CMFB switches are transmission
+gates of 1 um devices at L = 0.13 um, and the sense and switched capacitors are cap_cmim of
+7 um by 7 um. The specification's SG13G2 entry of kit_targets (specs/integrator.tcl) sets
+the gain target to 76 dB and the phase-margin target to 55 deg, and the other targets are the
+shared ones (UGB 190 MHz, supply 1.2 mA, 0.25 V either way per output). The gain target
+comes from the step (section 10.2), and no pair of lengths with that gain reaches a 60 deg
+estimate. Tests ``size-kit-targets``, ``size-sg13g2-gain-inside`` and
+``size-sg13g2-gain-past`` (tests/size.test) hold the targets and the edge of the search,
+which reaches 76.8 dB at the worst corner and no more.
+
+### 9.2 Changes to lubgm size for this kit
+
+Three changes were made to `lubgm size` for SG13G2. Each applies to both kits.
+
+- **Finger grid of matched devices.** MC5 and MPC are sized at the operating point, and at
+  first they took two fingers of any width. On SG13G2 two fingers of 30 um carry 75 % more
+  current per um than twelve of 5 um at the same VGS (sg13_lv_nmos, L = 1 um, VGS = VDS =
+  0.344 V, tt: 247 against 141 uA at W = 59.24 um), so MC6 fed MC5 246 uA where 140 uA was
+  predicted and the CMFB held the outputs at 0.83 V instead of 0.66 V. Matched devices now
+  keep the finger grid of the other devices (even count, at most 5 um each), each finger on
+  a 0.01 um grid.
+- **Cascode bias matched at the operating point.** MPC carries what MNC sinks less what MB2
+  feeds, each a mirror at its own VDS, and on SG13G2 that is 24 uA, not 20 uA. With MPC sized
+  for 20 uA, PC sat 15 mV low and the room above VCM fell to 0.235 V. MPC is now sized for
+  the current it carries, so that Y1 sits VDSAT(M7) plus 0.05 V below VDD.
+- **Phase-margin estimate.** The two-pole estimate of section 1.4 read 16 deg below the ac
+  bench on the first SG13G2 design (46.4 against 62.1 deg at tt) and 12 deg below on SKY130.
+  Current probes in the drains of M1, M5 and M9 showed that the node Y1 carries no signal
+  current, so its pole hardly moves the phase at f_u (0.25 deg on SG13G2 with its
+  capacitances removed), while the estimate charged it 32 deg. The estimate now sums three
+  phase terms at f_u: the input pair's drain current gm1 - jw Cgg1/3 (a right-half-plane
+  zero), the cascode M5 in the same form, and the folding node X1 with the booster. There
+  the gate-source capacitance of M5 (2/3 Cgg5) carries X1 onto G5, and X1 and G5 form the
+  booster doublet, a complex pole pair at f0 = sqrt(gm5 gmG / (CX CG)) / 2 pi. On the first
+  SG13G2 design f0 lies at 337 MHz (1.7 f_u) against 766 MHz (4.1 f_u) on SKY130, which
+  is why SG13G2 has the lower phase margin. The estimate read within 1.3 deg of the ac bench
+  on both kits' first designs at tt, ss and ff. The probe decks and the nodal model of the
+  half circuit behind these figures were run in a scratch folder on 2026-12-22 and are not
+  committed.
+
+The study's trade of section 5.3 set gain against the two-pole estimate, which charged the
+longer PMOS devices with a phase that the circuit does not lose. In ngspice the phase margin
+stayed at 60 to 64 deg over every PMOS length of section 10.1.
+
+### 9.3 The design
+
+`bin/lubgm size --kit ihp-sg13g2 --topology fc` (commit 050eedd) tries the pairs of PMOS
+source and cascode lengths in rising sum, and the first that meets every target at tt, ss and
+ff is a 1.5 um source over a 1 um cascode. The table lists its devices at tt as the command
+prints them (one of each matched pair, 27 C, 1.2 V).
+
+| device | model | W (um) | L (um) | nf | ID (uA) | gm/ID (1/V) | gm/gds |
+|---|---|---|---|---|---|---|---|
+| M1 (whole device) | sg13_lv_pmos | 252 | 0.35 | 14 x 4 units | 82.0 | 21.8 | 69.2 |
+| M7 | sg13_lv_pmos | 880 | 1.5 | 176 | 82.0 | 21.5 | 84.5 |
+| M9 | sg13_lv_pmos | 610 | 1 | 122 | 82.0 | 22.0 | 200.1 |
+| M5 | sg13_lv_nmos | 90 | 0.5 | 20 | 82.0 | 21.8 | 21.1 |
+| M3 | sg13_lv_nmos | 142.5 | 2 | 30 | 164.1 | 13.8 | 24.0 |
+| MG5 | sg13_lv_nmos | 20 | 1 | 4 | 10.2 | 21.8 | 33.7 |
+| MGL5 | sg13_lv_pmos | 104.5 | 1.5 | 22 | 10.2 | 21.8 | 464.6 |
+| MT1 | sg13_lv_pmos | 1760 | 1.5 | 352 | 164.0 | 21.5 | 83.8 |
+| MT2 | sg13_lv_pmos | 1180 | 1 | 236 | 164.0 | 21.9 | 272.7 |
+| MPC | sg13_lv_pmos | 12.2 | 1 | 4 | 24.1 | 8.5 | 110.3 |
+| MC5 | sg13_lv_nmos | 114.96 | 2 | 24 | | | |
+
+The predicted figures and ranges follow (same command).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| DC gain (dB) | 76.70 | 76.92 | 76.37 |
+| UGB (MHz) | 191.7 | 190.2 | 193.5 |
+| phase margin (deg) | 56.9 | 58.2 | 55.8 |
+| supply current (mA) | 0.857 | 0.832 | 0.880 |
+| room below VCM (V) | 0.293 | 0.253 | 0.332 |
+| room above VCM (V) | 0.256 | 0.262 | 0.251 |
+| saturation margin of M3 (V) | 0.095 | 0.137 | 0.056 |
+| saturation margin of M7 (V) | 0.050 | 0.044 | 0.055 |
+
+`bin/lubgm emit` writes the schematic and symbol (design/ihp-sg13g2/fc/) with the SKY130
+pins in the same order, and tests ``same-subckt-fc_ota`` and ``same-subckt-fc_inpair``
+(tests/netlist.test) compare the two kits' .subckt lines. signoff supplies the kit's model
+libraries (cornerMOSlv.lib with the res, cap and hbt corners of the locked corner table) and
+its start file with the OSDI models.
+
+## 10. Lengths tried in ngspice
+
+### 10.1 The runs
+
+Before the roles of section 9.1 were fixed, designs at other lengths were run through the ac
+and step benches at tt by `tests/cases/review/sg13_study/trade.sh LP LC`, which sizes one
+design at PMOS source length LP and cascode length LC (trade.tcl, the procedures of
+lib/lubgm/size.tcl), writes its schematic and netlist, and runs `signoff sim
+signoff/fc_ota_sg13g2.toml ac` and `step` at tt on the schematic. ROLES in the environment
+replaces role lengths. The runs were made on 2026-12-22 with the procedures of commit 050eedd
+before its phase-margin estimate, which the table does not use, and two of them (the first
+and the 2 um booster over 0.75 um) were rerun with the committed script and gave the same
+figures. The first line is the study's kept form (section 6) with a 1 um top source.
+
+| ROLES | LP, LC (um) | predicted gain (dB) | gain (dB) | UGB (MHz) | PM (deg) | settling (ns) | error at the end of phi2 (mV) |
+|---|---|---|---|---|---|---|---|
+| nsink 1 | 1, 0.35 | 71.8 | 71.96 | 202.4 | 62.1 | 17.2, 31.0 | 0.41 to 0.43 |
+| nsink 1 | 1, 0.5 | 73.2 | 73.34 | 199.6 | 62.8 | 20.8, 28.8 | 0.36 to 0.37 |
+| nsink 1 | 1.5, 0.35 | 72.9 | 73.00 | 198.8 | 62.4 | 20.8, 29.4 | 0.37 to 0.38 |
+| nsink 1 | 1.5, 0.5 | 74.1 | 74.26 | 196.5 | 63.0 | 22.9, 28.0 | 0.33 to 0.34 |
+| nsink 1 | 2, 0.35 | 73.6 | 73.72 | 196.2 | 62.8 | 22.2, 28.7 | 0.34 to 0.36 |
+| nsink 1 | 2, 0.5 | 74.7 | 74.85 | 193.4 | 63.5 | 23.5, 27.8 | 0.31 to 0.32 |
+| nsink 2 | 2, 0.75 | 76.7 | 76.86 | 198.5 | 60.6 | 24.4, 27.1 | 0.27 to 0.28 |
+| nsink 2 | 2, 1 | 77.2 | 77.40 | 196.8 | 61.3 | 25.8, 27.1 | 0.26 to 0.27 |
+| nsink 2, ncas 0.75 | 2, 1 | 77.8 | 78.01 | 178.6 | 55.9 | 25.8, 25.8 | 0.24 to 0.25 |
+| nsink 2, ncas 0.75 | 4, 0.75 | 78.4 | 78.59 | 176.0 | 57.2 | 24.5, 25.9 | 0.22 to 0.23 |
+| nsink 2, ncas 0.75, boost 2 | 2, 0.75 | 78.1 | 78.39 | 180.9 | 36.2 | 17.9, 27.3 | 0.22 to 0.23 |
+| nsink 2, boost 2 | 2, 0.75 | 77.6 | 77.88 | 218.8 | 34.7 | 24.1, 27.5 | 0.24 to 0.25 |
+| nsink 2, boost 2 | 2, 1 | 78.1 | 78.48 | 215.6 | 37.3 | 26.0, 27.9 | 0.23 to 0.24 |
+| nsink 2, ncas 0.75, boost 2 | 4, 0.75 | 79.4 | 79.70 | 172.6 | 42.7 | 20.4, 26.9 | 0.19 to 0.20 |
+| nsink 2 | 1.5, 1 (kept) | 76.7 | 76.92 | 199.1 | 60.7 | 24.9, 27.5 | 0.27 to 0.28 |
+
+The settling figures are those of the two step signs. A cascode branch at two thirds of the
+input device's current (the lever of section 8.3, nsink 1, 1 um over 0.35 um) gave 74.3 dB
+and 57.0 deg, and settled in 29.1 and 31.0 ns. A booster current of 20 uA (nsink 2, 2 um over
+0.75 um) gave 58.96 deg and 24.7 and 28.0 ns, no better than 10 uA.
+
+### 10.2 What the runs show
+
+The predicted gain lies 0.1 to 0.3 dB under ngspice on every design. The phase margin does
+not follow the PMOS lengths, as section 9.2 explains, but it falls with a longer NMOS cascode
+and collapses with a 2 um booster (35 to 43 deg), whose larger gate capacitances lower the
+booster doublet. The booster and the NMOS cascode therefore keep 1 um and 0.5 um.
+
+The settling is set by the error left at the end of the step. The output settles toward a
+value short of the one the step must reach by the loop's error at the step's end, where each
+output sits 0.25 V from VCM near the edge of its range and the gain is below its small-signal
+value. At 72 dB that error is 0.42 mV of the 0.5 mV band, and one step sign took 31.0 ns.
+Each added dB lowers it by about 9 %, and at 77 dB it is 0.27 mV. The gain target of 76 dB
+(section 9.1) is set from this. The longer sinks give the gain at no cost in phase margin.
+
+## 11. Figures on the schematic
+
+`signoff run signoff/fc_ota_sg13g2.toml` on the tree of commit 050eedd (2026-12-22, signoff
+1.6c) ran every bench of the SKY130 block except `swing`, which has no SG13G2 row, at tt, ss
+and ff (27 C, 1.2 V, 1 pF on each output, the locked corner table), and the offset bench over
+40 mismatch samples with fixed seeds at tt. The table gives each row of the specification.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| dc_gain (dB) | >= 66 | 76.92 | 76.71 | 77.03 | met |
+| ugb (MHz) | >= 100 | 199.1 | 197.7 | 201.0 | met |
+| phase_margin (deg) | >= 55 | 60.65 | 60.93 | 60.26 | met |
+| settling (ns), two step signs | <= 30 | 24.9, 27.5 | 26.8, 28.4 | 22.2, 27.5 | met |
+| offset_sigma (mV), 40 samples | <= 3 | 0.566 | | | met |
+| supply_current (mA) | <= 1.2 | 0.861 | 0.842 | 0.879 | met |
+| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 8.99 | 9.03 | 8.95 | met |
+| cmfb_error (mV), two step signs, stretch | <= 10 | 13.7, 1.3 | 5.0, 8.8 | 21.0, 4.6 | missed at tt and ff |
+| cmfb_phase_margin (deg), stretch | >= 45 | 55.4 | 54.7 | 56.4 | met |
+
+The 40 offset samples run from -1.31 to +1.08 mV. Every binding row is met on the schematic,
+and each stands in signoff/pending with its figures until the SG13G2 layout gives an
+extracted netlist. The settling row holds with 1.6 ns to spare at ss. The common-mode error
+after the step misses its stretch row in two of six runs (on SKY130 in all six, *fc_ota on
+SKY130*, section 7.1), and its cause was not studied on SG13G2.
+
+The PVT stretch rows ran the ac bench at -40 and 85 C and at 1.08 and 1.32 V at each process
+corner (12 points). All four are met. The lowest gain is 69.8 dB (ff, 85 C, 1.08 V), the
+lowest UGB 165.6 MHz at the same point, the lowest phase margin 57.4 deg (ff, 85 C, 1.32 V)
+and the highest current 0.895 mA (ff, 85 C, 1.32 V).
+
+## 12. Predicted against simulated
+
+`bin/lubgm prove --config signoff/fc_ota_sg13g2.toml` (commit 050eedd) runs the ac bench at tt
+through `signoff sim` and sets the predictions of design/ihp-sg13g2/fc/sizes.tcl beside it.
+
+| figure | predicted | ngspice | error | tolerance |
+|---|---|---|---|---|
+| DC gain | 76.7 dB | 76.92 dB | -0.22 dB | 3 dB |
+| UGB | 191.7 MHz | 199.06 MHz | -3.7 % | 25 % |
+| phase margin | 56.9 deg | 60.65 deg | -6.2 % | 25 % |
+| supply current | 0.8565 mA | 0.8608 mA | -0.5 % | 25 % |
+
+No figure misses. The phase margin reads 3.8 deg low on this design and 1.1 deg low on the
+first design of section 10.1. The 2 um sinks add drain capacitance at X1, and the estimate
+takes the drain capacitance of M5 from Cdd/W, which holds the gate-drain overlap as well as
+the source junction that X1 sees. On the 2 um boosters of section 10.1 the estimate read 7.5
+deg high (42.2 against 34.7 deg).
+
+## 13. Planted faults
+
+The configuration plants the two sizing faults of the SKY130 block, each as a patch of
+design/ihp-sg13g2/fc/sizes.tcl after which the build remakes the schematic and netlist, and
+the load fault of the step bench. `lubgm size` prints the figures it predicts under the sizing
+faults. The table gives the catch of the `signoff run` of section 11.
+
+| fault | row aimed at | predicted | simulated | caught |
+|---|---|---|---|---|
+| gain_enhancement_removed | dc_gain | 51.4 to 51.8 dB | 50.7 to 51.4 dB | yes |
+| input_pair_w_halved | ugb | 158.1 to 162.5 MHz | 160.5 to 164.6 MHz | no, listed |
+| input_pair_w_halved_settling | settling | | 14.6 to 29.9 ns | no, listed |
+| load_doubled | settling | | 28.5 to 39.0 ns | yes |
+
+Halving the pair's width at the same tail current lowers gm1 by about a fifth, as the pair
+sits in moderate inversion, and no row of the SG13G2 specification catches it. The settling
+row, which catches it on SKY130, holds here with 0.1 ns to spare. Both entries stay in
+signoff/pending with their figures.
+
+## 14. Crossings
+
+The ac bench was run once at each crossing the specification's ranges allow, outside CI,
+with `signoff sim` on a configuration of the same benches with five more corners
+(build/crossings/crossings_sg13.toml, not committed) on the tree of commit 050eedd
+(2026-12-22). Passives at wcs are the high-capacitance corner.
+
+| crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma |
+|---|---|---|---|---|
+| ss, -40 C, 1.2 V, passives wcs | 78.08 | 239.0 | 59.08 | 0.824 |
+| ss, -40 C, 1.08 V, passives wcs | 75.48 | 236.3 | 59.55 | 0.817 |
+| ff, 85 C, 1.08 V, passives bcs | 69.80 | 165.6 | 58.83 | 0.887 |
+| ss devices, passives bcs, 27 C | 76.71 | 199.5 | 60.60 | 0.842 |
+| ff devices, passives wcs, 27 C | 77.03 | 199.1 | 60.61 | 0.879 |
+
+Every crossing meets the ac rows, the tightest being the gain at ff, 85 C and 1.08 V with 3.8
+dB to spare, so no crossing is kept as a corner of the configuration.
+
+The step bench was run once at the two low-supply crossings as well (same configuration and
+tree). It does not settle there. At ss, -40 C and 1.08 V one step sign settles in 29.0 ns and
+the other ends phi2 0.63 mV from the value it must reach. At ff, 85 C and 1.08 V both signs
+end 1.38 to 1.95 mV from it, and the error 30 ns after the edge is 4.0 to 6.5 mV. At 1.08 V
+the top of the output range falls with VDD while VCM stays at 0.66 V, so the room above VCM
+drops by about 0.12 V, and the outputs end the step where M9 leaves saturation. The
+specification holds the settling row at 1.2 V only, so this stands in signoff/pending as a
+finding of the crossings (lubgm:crossing:sg13g2:step_low_supply). The SKY130 block shows the
+same at ff, 85 C and 1.62 V.
+
+## 15. Left open
+
+- The SG13G2 layout, so every binding row stands on the schematic only.
+- The input-pair fault, which no row catches (section 13).
+- The common-mode error after the step (section 11).
+- The step at the low-supply crossings, which does not settle (section 14).
+- Temperature tables, which the PVT rows would need for predictions at -40 and 85 C.

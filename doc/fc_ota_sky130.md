@@ -17,7 +17,7 @@ in section 5 beside the new ones.
 
 ## 1. Circuit
 
-The table lists the devices with the sizes of commit 078f79b and the drain currents that
+The table lists the devices with the sizes of commit 050eedd and the drain currents that
 `lubgm size` predicts at tt.
 
 | role | devices | type, W/L (um), fingers | current (uA) |
@@ -32,11 +32,11 @@ The table lists the devices with the sizes of commit 078f79b and the drain curre
 | booster loads | MGL5, MGL6 | pfet_01v8 7.5/1 (2) | 9.6 |
 | IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | pfet_01v8 15/1 (4) | 20 |
 | NMOS bias diode, cascode bias sink | MN0, MNC | nfet_01v8 4.5/1, 9.5/1 (2) | 20, 40 |
-| PMOS cascode bias diode | MPC | pfet_01v8 2/1 (2) | 20 |
+| PMOS cascode bias diode | MPC | pfet_01v8 2.02/1 (2) | 20 |
 | CMFB tail | MC0 | nfet_01v8 57/1 (12) | 242 |
 | CMFB pair | MC1, MC2 | nfet_01v8_lvt 38/1 (8) | 121 each |
 | CMFB loads, mirror | MC3, MC4, MC6 | pfet_01v8_lvt 45/0.5 (10), MC6 40/0.5 (10) | 121, 118 |
-| sink reference diode | MC5 | nfet_01v8 12.4/1 (2) | 118 |
+| sink reference diode | MC5 | nfet_01v8 12.4/1 (4) | 118 |
 | sense and switched capacitors (Figure 4-10) | C1A, C1B, C2A, C2B | cap_mim_m3_1 7 x 7 (about 0.1 pF) | |
 | CMFB switches: transmission gates, clock inverters | MS1-MS8 (N and P), MI1, MI2 | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 1/0.35; inverters nfet_01v8 1/0.15, pfet_01v8 2/0.15 | |
 
@@ -59,8 +59,8 @@ cmfb bench read +1.4 deg at tt on commit 0452c1f and -7.2 deg on the 190 MHz re-
 ngspice runs of the bench with signoff's tt model lines), and in the step bench the output
 common mode rang by +-0.25 V through each PHI1 once the bench ties were lifted. The loop's crossing is set by the transconductance of the CMFB
 pair times the current ratio of M3 to MC5, so more CMFB current lowers that ratio and raises
-the poles at NS and CB. 60 uA a side gave 34 deg, and 120 uA a side gives 53 deg (section
-7.4).
+the poles at NS and CB. 60 uA a side gave 34 deg, and 120 uA a side gives 51.5 to 53.3 deg
+(section 7.4).
 
 ## 2. Booster arrangement, and why
 
@@ -98,22 +98,36 @@ The procedure works on the tables at tt, then checks every figure at tt, ss and 
    at the gate voltage of MB0, and its width is taken from the table at its own drain voltage.
 4. **Finger grid.** A width goes to an even number of fingers of at most 5 um, each on a
    0.25 um grid (any even count gives the tables' drain area per width), or to one finger
-   under 2 um. The input pair is four units of an even number of fingers of at most 5 um. The sink
-   reference MC5 is matched to M3 at the solved operating point on a 0.01 um grid, because a
-   few per cent between the two moves the output common mode by tens of millivolts.
-5. **Bias levels.** The cascode bias PC puts the source of M9 at VDSAT(M7) + 0.15 V below
-   VDD. The diode MPC is sized to that VSG at 20 uA; it runs at gm/ID of about 3.4, for which
-   gm/ID = 3 joined the grid of the tables.
+   under 2 um. The input pair is four units of an even number of fingers of at most 5 um. The
+   two devices matched at the solved operating point, the sink reference MC5 and the
+   cascode-bias diode MPC (step 5), keep the same finger grid with each finger on a 0.01 um
+   grid, since the current per um changes with the finger width (on SG13G2 two fingers of
+   30 um carry 75 % more current per um than twelve of 5 um at the same VGS, *fc_ota on
+   SG13G2*, section 9.2). MC5 is matched to M3, because a few per cent between the two moves
+   the output common mode by tens of millivolts, and takes 12.4 um in four fingers.
+5. **Bias levels.** The cascode bias PC puts the source of M9 (Y1) at VDSAT(M7) + 0.15 V
+   below VDD, with the VSG of M9 there. The diode MPC carries what MNC sinks less what MB2
+   feeds. Each of these is a mirror at its own VDS, so the difference lies a few uA from the
+   nominal 20 uA. MPC is therefore matched to that current and that VSG at the solved
+   operating point, and takes 2.02 um in two fingers for 20.14 uA at tt. It runs at gm/ID of
+   about 3.5, for which gm/ID = 3 joined the grid of the tables.
 6. **Gain** (sections 4.2 and 4.3). A = gm1 (Ron || Rop), with
    Ron = ro5 + (ro1 || ro3) (1 + ((1 + A_G) gm5 + gmb5) ro5), the booster gain
    A_G = gmG / (gdsG + gdsGL), and Rop = ro9 + ro7 (1 + (gm9 + gmb9) ro9). The pairs of
    PMOS source and cascode lengths are tried in rising sum (the shorter cascode first at a
    tie), and the first that meets every target at every corner is kept.
-7. **Phase margin.** PM = 90 deg - atan(f_u / f_X) - atan(f_u / f_Y). The folding-node pole
-   f_X = (gm5 + gmb5) (1 + |A_G(f_u)|) / (2 pi C_X) counts the booster gain still left at f_u,
-   gmG / (2 pi f_u C_G). C_X holds the drains of M1 and M3, the source (taken as its drain) and
-   gate of M5 and the gate of MG5. The PMOS-cascode pole f_Y = (gm9 + gmb9) / (2 pi C_Y) has
-   C_Y from the drain of M7 and the source and gate of M9.
+7. **Phase margin** (sections 4.2 and 4.3). PM is 90 deg less the phase of three factors
+   at f_u, with w = 2 pi f_u. The tables give Cgg and Cdd only, so the gate charge is split as
+   in the quasi-static charge model, with CGS = 2/3 Cgg and the drain's share Cm = 1/3 Cgg. The
+   drain current of the input pair, gm1 - jw Cm1, has a right-half-plane zero and loses
+   atan(w Cm1 / gm1). The cascode M5 loses atan(w Cm5 / gm5) in the same form. At the
+   folding node X1 the cascode passes i5 / i1 = 1 / (1 + jw CGS5 / gm5 + jw C_X /
+   (gm5 D + gmb5)), where C_X holds the drains of M1, M3 and M5 and the gate of MG5, and
+   D = (v_X1 - v_G5) / v_X1 is the booster drive. CGS5 carries X1 onto G5, so at f_u
+   D = (C_G - CGS5) / C_G - j gmG / (w C_G) and not 1 + |A_G|, with C_G from the gate of M5
+   and the drains of MG5 and MGL5. X1 and G5 form the booster doublet, a complex pole pair at
+   f0 = sqrt(gm5 gmG / (C_X C_G)) / 2 pi. The PMOS-cascode source Y1 carries no signal
+   current, so its pole is left out (section 5).
 8. **Supply current.** IBIAS, the two bias feeds, the cascode-bias diode, the tail, both top
    sources, both booster loads, the CMFB tail and the CMFB mirror.
 9. **Ranges.** At each corner the node voltages are solved from the bias chain. The output
@@ -131,22 +145,35 @@ tt in the ac bench) then settled in 30.3 to 30.6 ns in the step bench, with a ti
 3.9 ns, so the target went up to 190 MHz.
 
 Lookups stay inside the tables' VDS and VSB grid. The command lists each lookup held at a
-grid edge: the diodes and feeds MB2, MPC and MG5 above 1.2 V, MNC and MT2 below 0.3 V and M5
-at VSB 0.62 V.
+grid edge: the diodes and feeds MB0, MB2, MPC and MG5 above 1.2 V, MNC and MT2 below 0.3 V
+and M5 at VSB 0.62 V.
 
 ### 3.2 The run
 
-Run of `bin/lubgm size --kit sky130 --topology fc` on commit 078f79b (2026-12-22, about 2 s).
-Source lengths of 1 um with cascodes of 0.35 and 0.5 um reach 71.1 and 76.5 dB at tt and are
-passed over, so the command keeps PMOS sources of L = 1 um under cascodes of L = 0.75 um. It
-predicts:
+Run of `bin/lubgm size --kit sky130 --topology fc` on commit 050eedd (2026-12-22, about
+7 s). Source lengths of 1 um with cascodes of 0.35 and 0.5 um reach 71.4 and 75.6 dB at tt
+and are passed over, so the command keeps PMOS sources of L = 1 um under cascodes of
+L = 0.75 um. Of the sizes, only those of MPC and MC5 differ from the run of commit 078f79b
+(steps 4 and 5). It predicts:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| dc_gain_db | 79.70 | 80.01 | 79.13 |
-| ugb_mhz | 187.7 | 191.0 | 183.4 |
-| pm_deg | 67.7 | 66.9 | 68.6 |
-| idd_ma | 1.0242 | 1.0199 | 1.0313 |
+| dc_gain_db | 79.63 | 79.94 | 79.06 |
+| ugb_mhz | 187.7 | 191.0 | 183.3 |
+| pm_deg | 81.1 | 81.0 | 81.3 |
+| idd_ma | 1.0240 | 1.0198 | 1.0312 |
+
+The command does not print the three phase terms of step 7. The table gives them as
+lubgm::size::figures returns them for the chosen design, called from tclsh on the same
+commit.
+
+| phase at f_u | tt | ss | ff |
+|---|---|---|---|
+| input pair (deg) | 3.2 | 3.1 | 3.4 |
+| folding node X1 with the booster (deg) | 4.3 | 4.6 | 4.0 |
+| cascode M5 (deg) | 1.3 | 1.3 | 1.3 |
+| booster doublet f0 (MHz) | 766 | 745 | 787 |
+| f0 / f_u | 4.1 | 3.9 | 4.3 |
 
 ### 3.3 Hand check
 
@@ -179,7 +206,10 @@ the simulated ones (V).
 The rooms below VCM agree within 7 mV and the input floor within 16 mV. PC sits 34 to 66 mV
 above its prediction, since MPC runs at the bottom of the table's gm/ID range, so Y1 and the
 room above VCM are higher than predicted and M7's margin is 25 to 48 mV smaller. Every device
-is saturated at every corner, the tightest being M7 with 0.10 V at ff.
+is saturated at every corner, the tightest being M7 with 0.10 V at ff. MPC has since been
+matched at the operating point (section 3.1, step 5), which on commit 050eedd raises the
+predicted room above VCM by 2 mV and lowers the predicted margin of M7 by 2 to 3 mV at each
+corner. The deck has not been run on the sizes of commit 050eedd.
 
 At the operating point the output common mode is 13 mV (tt), 8 mV (ss) and 17 mV (ff) below
 VCM (the 1 G-ohm ties set VCMS here). The common-mode loop corrects a mismatch between the
@@ -193,39 +223,46 @@ counted from VCM, not from the lower common mode.
 
 `bin/lubgm prove --config signoff/fc_ota_sky130.toml` runs `signoff sim
 signoff/fc_ota_sky130.toml ac --corner tt --schematic` and sets its values beside the
-prediction of sizes.tcl. Output of the run on commit 078f79b (2026-12-22, signoff 1.6c,
+prediction of sizes.tcl. Output of the run on commit 050eedd (2026-12-22, signoff 1.6c,
 benches/ac.sp, 27 C, 1.8 V, 1 pF per output):
 
     figure       spec row          predicted  simulated      error tolerance  verdict
-    dc_gain_db   dc_gain                79.7    79.1441   +0.56 dB      3 dB  pass
-    ugb_mhz      ugb                   187.7    180.542     +4.0 %      25 %  pass
-    pm_deg       phase_margin           67.7    80.1882    -15.6 %      25 %  pass
-    idd_ma       supply_current       1.0242   0.996106     +2.8 %      25 %  pass
+    dc_gain_db   dc_gain               79.63    79.1044   +0.53 dB      3 dB  pass
+    ugb_mhz      ugb                   187.7    180.496     +4.0 %      25 %  pass
+    pm_deg       phase_margin           81.1    80.1852     +1.1 %      25 %  pass
+    idd_ma       supply_current        1.024   0.991823     +3.2 %      25 %  pass
     misses (0):
     prove sky130 tt: 4 figures, 0 listed misses
 
-The phase margin is predicted 12 deg low: the two-pole estimate leaves out the booster
-doublet and counts the whole gate capacitance of M5 and M9 at their sources. No figure is
-missed.
+No figure is missed, and the phase margin is predicted 0.9 deg high. Before commit 050eedd
+the estimate was the two-pole form 90 deg - atan(f_u / f_X) - atan(f_u / f_Y), which read
+67.7 deg at tt on commit 078f79b, 12 deg below the bench. A study with ngspice current
+probes in the drains of M1, M5 and M9 and a nodal model of the half circuit showed that Y1
+carries no signal current, so that removing its capacitances moves the phase at f_u by
+0.04 deg, where the two-pole form charged 19.1 deg to its pole. The estimate therefore now
+takes the input pair, the folding node with the booster doublet and the cascode M5 (section
+3.1, step 7, and *fc_ota on SG13G2*, section 9.2).
 
 The same bench at every corner, from `signoff run signoff/fc_ota_sky130.toml` on the tree of
-commit 078f79b (2026-12-22), against the hand-sized first cut (`signoff sim ... ac` on the
-schematic of commit "fc_inpair: common-centroid input pair ...", same bench and signoff):
+commit 050eedd (2026-12-22, signoff 1.6c), against the hand-sized first cut (`signoff sim
+... ac` on the schematic of commit "fc_inpair: common-centroid input pair ...", same bench
+and signoff):
 
 | figure | row | tt | ss | ff | first cut tt | first cut ss | first cut ff |
 |---|---|---|---|---|---|---|---|
-| dc_gain_db | >= 66 dB | 79.14 | 79.91 | 77.93 | 84.65 | 84.56 | 84.32 |
-| ugb_mhz | >= 100 MHz | 180.5 | 184.8 | 174.4 | 164.8 | 167.7 | 160.2 |
+| dc_gain_db | >= 66 dB | 79.10 | 79.90 | 77.87 | 84.65 | 84.56 | 84.32 |
+| ugb_mhz | >= 100 MHz | 180.5 | 184.8 | 174.3 | 164.8 | 167.7 | 160.2 |
 | pm_deg | >= 55 deg | 80.19 | 80.18 | 80.11 | 81.95 | 81.95 | 81.87 |
-| idd_ma | <= 1.2 mA | 0.9961 | 1.0047 | 0.9872 | 0.5525 | 0.5518 | 0.5529 |
+| idd_ma | <= 1.2 mA | 0.9918 | 0.9996 | 0.9837 | 0.5525 | 0.5518 | 0.5529 |
 
+The predicted phase margins of section 3.2 lie 0.8 to 1.2 deg above these at every corner.
 The first cut's hand figures at tt were 83.7 dB, 167 MHz, 77 deg and 0.55 mA. The tool's
-design has 5 to 6 dB less gain: its cascode branch carries the whole current of an input
-device (two thirds in the first cut), and its PMOS sources are 1 um long (2 um). It draws
-0.44 mA more, 0.17 mA of it in the faster signal path and 0.22 mA in the CMFB (section 1).
-Over temperature and supply (the stretch PVT rows, same run) the gain falls to 67.3 dB at
-ss, 85 C and 1.62 V, 1.3 dB above the row. UGB lies between 150 and 219 MHz, PM between 79.0
-and 81.0 deg, and the current is at most 1.021 mA.
+design has 4.7 to 6.5 dB less gain: its cascode branch carries the whole current of an
+input device (two thirds in the first cut), and its PMOS sources are 1 um long (2 um). It
+draws 0.44 mA more, 0.17 mA of it in the faster signal path and 0.22 mA in the CMFB
+(section 1). Over temperature and supply (the stretch PVT rows, same run) the gain falls to
+67.7 dB at ss, 85 C and 1.62 V, 1.7 dB above the row. UGB lies between 150 and 219 MHz, PM
+between 79.0 and 81.0 deg, and the current is at most 1.014 mA.
 
 ## 6. Planted faults
 
@@ -233,43 +270,50 @@ Each fault is a patch under tests/faults/ that a `[[fault]]` entry of
 signoff/fc_ota_sky130.toml applies to a copy of the project. The two sizing faults change
 sizes.tcl and are followed by `make netlist COMMIT=1`, which remakes the schematic and
 netlist from it. `lubgm size` prints its prediction for both. The two bench faults change the
-step bench. Figures of the `faults` check of `signoff run` on the tree of commit 078f79b, and
-of `signoff sim ... ac --corner C --schematic` on a patched copy (2026-12-22):
+step bench. The figures come from the `faults` check of `signoff run
+signoff/fc_ota_sky130.toml` on the tree of commit 050eedd (2026-12-22, signoff 1.6c), each
+corner read from the run logs the check leaves for the patched copy, and the predictions
+from `lubgm size` on the same commit:
 
-| fault | figure | predicted tt / ss / ff | simulated | entry and verdict |
+| fault | figure | predicted tt / ss / ff | simulated tt / ss / ff | entry and verdict |
 |---|---|---|---|---|
-| input pair W halved, same tail current | ugb_mhz | 147.0 / 150.3 / 142.5 | 140.1 / 143.5 / 135.4 | input_pair_w_halved, ugb (>= 100 MHz): not failed, listed |
-| | settle_ns | | 30.3 to 31.1 (both signs, every corner) | input_pair_w_halved_settling, settling (<= 30 ns): caught |
-| | dc_gain_db | 77.92 / 78.28 / 77.29 | 77.32 / 78.16 / 76.07 | |
-| gain enhancement removed (boosters made a diode stack that biases both cascode gates) | dc_gain_db | 60.27 / 61.30 / 58.81 | 58.8 to 61.0 | gain_enhancement_removed, dc_gain (>= 66 dB): caught |
-| load doubled in the step bench (2 pF per output) | settle_ns | | 36.9 to 38.3 | load_doubled, settling: caught |
-| CMFB clock pins held (PHI1 high, PHI2 low) in the step bench | settle_ns | | not printed: the warm-up leaves the common mode more than 50 mV from VCM | cmfb_clocks_held, settling: caught |
+| input pair W halved, same tail current | ugb_mhz | 147.0 / 150.3 / 142.5 | 140.1 / 143.5 / 135.3 | input_pair_w_halved, ugb (>= 100 MHz): not failed, listed |
+| | settle_ns | | 30.39 to 31.11 (both signs, every corner) | input_pair_w_halved_settling, settling (<= 30 ns): caught |
+| | dc_gain_db | 77.85 / 78.21 / 77.22 | 77.23 / 78.07 / 75.97 | |
+| | pm_deg | 84.3 / 84.1 / 84.4 | 83.35 / 83.33 / 83.33 | |
+| gain enhancement removed (boosters made a diode stack that biases both cascode gates) | dc_gain_db | 60.26 / 61.29 / 58.80 | 60.12 / 60.82 / 58.72 | gain_enhancement_removed, dc_gain (>= 66 dB): caught |
+| | pm_deg | 80.9 / 80.8 / 81.0 | 83.27 / 83.19 / 83.38 | |
+| load doubled in the step bench (2 pF per output) | settle_ns | | 37.00 to 38.34 | load_doubled, settling: caught |
+| CMFB clock pins held (PHI1 at the supply, PHI2 low) in the step bench | settle_ns | | not printed: the warm-up leaves the common mode 300 to 344 mV from VCM | cmfb_clocks_held, settling: caught |
 
 Halving the input width at the same current raises the pair's current density, and gm1
 falls to about 0.78 of its value, not to half, so UGB stays above 100 MHz at every corner
 (design review L3). The ugb entry stays a listed miss (signoff/pending), and the settling
-entry catches the fault with 0.3 to 1.1 ns to spare. Offset sigma with the halved pair was run
-once outside signoff over the same 40 seeds: 2.61 mV, inside the row, so no offset_sigma entry
-is kept. Without the boosters the NMOS side's resistance falls by the booster gain, about 50,
-and the gain by 18 to 20 dB. The prediction for that fault holds the cascode gate at the
-boosted design's voltage.
+entry catches the fault with 0.39 to 1.11 ns to spare. Offset sigma with the halved pair was
+run once outside signoff over the same 40 seeds: 2.61 mV, inside the row, so no offset_sigma
+entry is kept. Without the boosters the NMOS side's resistance falls by the booster gain,
+about 50, and the gain by about 19 dB. The prediction for that fault holds the cascode gate
+at the boosted design's voltage. The phase-margin estimate of section 3.1 reads 0.8 to
+1.1 deg high with the halved pair and 2.4 deg low without the boosters.
 
 ## 7. Benches
 
 Every bench is a plain ngspice deck under benches/ that signoff runs at tt, ss and ff on the
 schematic netlist (`signoff run signoff/fc_ota_sky130.toml`). The figures in this section come
-from that run on the tree of commit 078f79b (2026-12-22, signoff 1.6c, 27 C, 1.8 V, 1 pF per
-output).
+from that run on the tree of commit 050eedd (2026-12-22, signoff 1.6c, 27 C, 1.8 V, 1 pF per
+output), except where a paragraph names another run.
 
 ### 7.1 Integrator step (benches/step.sp)
 
 The bench is the first integrator of Figure 5-3: parasitic-insensitive, Cs = Ci = 1 pF per
 side, ideal switches of 100 ohm, a clock period of 2.2 us with phi2 high for 1.088 us. The
-block's own CMFB clock pins get sources of their own with the same timing. The operating
-point is found with the amplifier in the ac bench's unity-gain feedback through bench
-switches and with the 1 G-ohm ties. The ties open at 10 ps and the feedback at 50 ns. At 100 ns
-VCMS is pulled for 0.1 ns to its operating value plus 0.2 V (first run) or minus 0.2 V
-(second run). Five warm-up periods follow with no input, and the run prints no settling
+bench switches run from clocks of 1.8 V against their 0.9 V threshold on every kit. The
+block's own CMFB clock pins get sources of their own with the same timing, swinging between
+0 V and the block's supply, which on SKY130 is the 1.8 V they had before commit 050eedd. The
+operating point is found with the amplifier in the ac bench's unity-gain feedback through
+bench switches and with the 1 G-ohm ties. The ties open at 10 ps and the feedback at 50 ns.
+At 100 ns VCMS is pulled for 0.1 ns to its operating value plus 0.2 V (first run) or minus
+0.2 V (second run). Five warm-up periods follow with no input, and the run prints no settling
 figure unless the output common mode is then within 50 mV of VCM (second review of the plan,
 case 1). The sixth phi1 samples +-0.25 V per side and the sixth phi2 gives a 0.5 V
 differential step, up in the first run and down in the second. settle_ns is counted from the
@@ -278,23 +322,28 @@ value (design review L1).
 
 | figure | row | tt | ss | ff |
 |---|---|---|---|---|
-| settle_ns (both runs) | <= 30 ns | 24.91, 24.94 | 25.64, 25.58 | 25.24, 25.35 |
+| settle_ns (both runs) | <= 30 ns | 24.95, 24.96 | 25.74, 25.63 | 25.27, 25.37 |
 | err_30ns_mv | | 0.23 | 0.25 to 0.26 | 0.24 to 0.25 |
-| vcm_err_mv (both runs) | <= 10 mV, stretch | 18.3, 8.5 | 13.0, 4.0 | 23.7, 13.0 |
+| vcm_err_mv (both runs) | <= 10 mV, stretch | 24.5, 14.6 | 20.6, 11.4 | 28.6, 17.8 |
 
 tests/step_hand.test sets settle_ns beside a single-pole estimate from the ac bench's UGB at
 tt: gm1 = 2 pi x 180.5 MHz x 1.25 pF, a feedback factor Ci / (Ci + Cs + Cin) = 0.45 with
 Cin = 0.21 pF of pair gate from the table, and 1.80 pF of load in the integrator give
-tau = 2.8 ns and 19.3 ns to 0.1 %. The simulated 24.9 ns is 1.29 times that: the estimate
+tau = 2.8 ns and 19.3 ns to 0.1 %. The simulated 24.95 ns is 1.29 times that: the estimate
 leaves out the clock feedthrough at the edge (on the 150 MHz design the error first grew to
-0.62 V), slewing and
-the non-dominant poles. The test accepts 0.8 to 1.6 times the estimate, which half or twice
-the simulated time would fall outside. The log shows no singular-matrix warning (design
-review O3).
+0.62 V), slewing and the non-dominant poles. The test accepts 0.8 to 1.6 times the
+estimate, which half or twice the simulated time would fall outside. The log shows no
+singular-matrix warning (design review O3).
 
-The output common mode after the step is 4 to 24 mV from VCM, past the 10 mV stretch row in
-four of six runs (signoff/pending). Its cause is given in section 4; MC5 is matched to M3 at
-the predicted operating point, and the error left is that of the predicted currents.
+The output common mode after the step is 11.4 to 28.6 mV below VCM, past the 10 mV stretch
+row in all six runs (signoff/pending). Its cause is given in section 4. MC5 is matched to M3
+at the predicted operating point, and the error left is that of the predicted currents.
+Every run reads 4.8 to 7.6 mV more than on commit 078f79b (4.0 to 23.7 mV), and the
+operating point moved the same way. The `.op` of tests/swing_hand.test on the netlist of
+commit 050eedd (2026-12-22, the circuit of the deck of section 4 with the swing bench's
+probe) puts the output common mode 18.6 mV (tt), 15.2 mV (ss) and 22.1 mV (ff) below VCM,
+against 13, 8 and 17 mV in section 4. Between the two commits MC5 went from two fingers to
+four and MPC from 2 to 2.02 um, and no run separates the share of each.
 
 ### 7.2 Offset (benches/offset.sp)
 
@@ -305,8 +354,8 @@ each device by sw_mm_vth0 / sqrt(W L m).
 
 | figure | row | value |
 |---|---|---|
-| sigma of vos_mv, 40 samples | <= 3 mV | 2.00 mV (samples -4.51 to +3.57 mV, mean +0.11 mV) |
-| vos_mv without mismatch, tt, ss, ff | | below 1e-9 mV |
+| sigma of vos_mv, 40 samples | <= 3 mV | 2.00 mV (samples -4.51 to +3.57 mV, mean +0.12 mV) |
+| vos_mv without mismatch, tt, ss, ff (commit 078f79b, not run on commit 050eedd) | | below 1e-9 mV |
 
 Seeds 1 to 200 give 2.38 mV (one-off run with the same decks), so the 40 fixed seeds read
 about 16 % low. tests/offset_hand.test sets a Pelgrom estimate of 2.54 mV beside the 2.00 mV:
@@ -329,8 +378,8 @@ at the operating point and the noise tables' 1 MHz figure, within 1 to 4 %. The 
 still 11.6 nV/sqrt(Hz) at 100 MHz, as gm3 (1.89 mS) exceeds gm1 (1.32 mS), so the row needs
 the sinks re-sized for noise, which `lubgm size` does not do yet (signoff/pending). These
 figures come from `signoff sim ... noise` on the netlist of the 190 MHz re-size with 120 uA of
-CMFB current, before the CMFB current reached 240 uA; the run of commit 078f79b gives the
-same three values.
+CMFB current, before the CMFB current reached 240 uA. The runs of commits 078f79b and 050eedd
+give the same three values.
 
 ### 7.4 Common-mode loop (benches/cmfb.sp)
 
@@ -339,7 +388,7 @@ the ties, PHI1 high and PHI2 low as in the ac bench.
 
 | figure | row | tt | ss | ff |
 |---|---|---|---|---|
-| pm_deg | >= 45 deg, stretch | 53.26 | 52.75 | 53.94 |
+| pm_deg | >= 45 deg, stretch | 52.34 | 51.49 | 53.34 |
 
 tests/cmfb_hand.test estimates the crossing from the CMFB pair's transconductance, the mirror
 ratios and the output capacitance through the C1 divider, with the poles at NS and CB, and
@@ -357,12 +406,14 @@ output where that gain stays at or above 66 dB (design review O6).
 
 | figure | row | tt | ss | ff |
 |---|---|---|---|---|
-| vpp_diff_v | >= 1.2 V, stretch | 1.128 | 1.049 | 1.189 |
-| four times the room below VCM of section 4 | | 1.080 | 0.997 | 1.163 |
+| vpp_diff_v | >= 1.2 V, stretch | 1.117 | 1.033 | 1.180 |
+| four times the room below the output common mode, `.op` of tests/swing_hand.test | | 1.056 | 0.968 | 1.144 |
 
-The edge is set by the NMOS cascode M5, 26 to 52 mV (differential) beyond the VDSAT estimate.
+The edge is set by the NMOS cascode M5, 35 to 65 mV (differential) beyond the VDSAT estimate.
 tests/swing_hand.test checks the edge finding on fixture curves in both orders, and the edges
-against four times the room from a fresh `.op` within 0.15 V.
+against four times the room from a fresh `.op` within 0.15 V. The room row comes from the
+`.op` logs of that test on the netlist of commit 050eedd (2026-12-22). It counts the room
+from the output common mode down to V(X1) + VDSAT(M5), not from VCM as section 4 does.
 
 ## 8. Crossings
 
@@ -379,6 +430,15 @@ The ac bench was run once at each crossing the specification's ranges allow, out
 
 Every crossing meets the ac rows, the tightest being the gain at ff, 85 C and 1.62 V with
 3.4 dB to spare, so no crossing is kept as a corner of the configuration.
+
+The step bench was run once at ss, -40 C, 1.8 V and at ff, 85 C, 1.62 V, outside CI, with the
+same configuration on the tree of commit 050eedd (2026-12-22). At ss and -40 C it settles in
+22.8 and 22.9 ns. At ff, 85 C and 1.62 V neither step sign settles: the output ends phi2 1.43
+to 1.70 mV from the value the step must reach, and the error 30 ns after the edge is 1.9 to
+2.3 mV. The supply 10 % low takes about 0.18 V from the room above VCM (0.30 V at 1.8 V,
+section 4), so the outputs end the step past the edge where the gain holds. The
+specification holds the settling row at 1.8 V only, and the case stands in signoff/pending
+(lubgm:crossing:sky130:step_low_supply).
 
 ## 9. Common-mode refresh without the ties (first cut)
 
