@@ -49,7 +49,7 @@ namespace eval lubgm::size {
     # current until the whole tail current steers to its side during a step.
     variable fold_ratio 1.0
 
-    # M7 is held this far above its VDSAT by the cascode bias PC (set from kit_parts)
+    # margin of M7, from kit_parts
     variable sat_margin {}
 
     # input pair cell: units per device in two common-centroid rows
@@ -544,7 +544,8 @@ proc lubgm::size::design {kit spec lp lc} {
     dict set lof pcas $lc
 
     # levels at tt from the role choices
-    set x1 [dict get [at_role $kit $c boost [dict get $lof boost] [guess $kit $spec 1.2] 0] VGS]
+    set x1 [dict get [at_role $kit $c boost [dict get $lof boost] [guess $kit $spec 1.2] 0] \
+        VGS]
     set vdsat7 [dict get [at_role $kit $c psrc $lp [guess $kit $spec 0.3] 0] VDSAT]
     set y1 [expr {$vdd - $vdsat7 - $sat_margin}]
     set vsg9 [dict get [at_role $kit $c pcas $lc [expr {$y1 - $vcm}] [expr {$vdd - $y1}]] VGS]
@@ -601,7 +602,8 @@ proc lubgm::size::design {kit spec lp lc} {
         [expr {$vdd - $ts}]]
     dict set d devices M5  [device $kit $c M5 ncas [dict get $lof ncas] $ic [expr {$vcm - $x1}] $x1]
     dict set d devices M3  [device $kit $c M3 nsink [dict get $lof nsink] [expr {$i1 + $ic}] $x1 0]
-    dict set d devices MG5 [device $kit $c MG5 boost [dict get $lof boost] $ig [guess $kit $spec 1.2] 0]
+    dict set d devices MG5 [device $kit $c MG5 boost [dict get $lof boost] $ig \
+        [guess $kit $spec 1.2] 0]
 
     # NMOS bias diode and its mirrors
     set nref [device $kit $c MN0 nbias [dict get $lof nbias] $ib [guess $kit $spec 0.75] 0]
@@ -609,7 +611,8 @@ proc lubgm::size::design {kit spec lp lc} {
     set vgsn [dict get [state $kit $c MN0 $nref $ib [guess $kit $spec 0.75] 0] vgs]
     dict set d devices MNC [device $kit $c MNC nbias [dict get $lof nbias] [expr {2 * $ib}] \
         $pc 0 $vgsn]
-    dict set d devices MC0 [device $kit $c MC0 nbias [dict get $lof nbias] $icm [guess $kit $spec 0.3] 0 $vgsn]
+    dict set d devices MC0 [device $kit $c MC0 nbias [dict get $lof nbias] $icm \
+        [guess $kit $spec 0.3] 0 $vgsn]
 
     # cascode bias diode: the VSG that puts PC where M7 keeps its margin
     set vsgpc [expr {$vdd - $pc}]
@@ -625,8 +628,10 @@ proc lubgm::size::design {kit spec lp lc} {
     dict set d devices MPC $mpc
 
     # CMFB pair, loads, mirror, and the sink diode matched to M3
-    set ql [at_role $kit $c cload [dict get $lof cload] [dict get [at_role $kit $c cload 1 [guess $kit $spec 0.6] 0] VGS] 0]
-    dict set d devices MC1 [device $kit $c MC1 cpair [dict get $lof cpair] [expr {$icm / 2}] [guess $kit $spec 0.6] [guess $kit $spec 0.3]]
+    set vgsl [dict get [at_role $kit $c cload 1 [guess $kit $spec 0.6] 0] VGS]
+    set ql [at_role $kit $c cload [dict get $lof cload] $vgsl 0]
+    dict set d devices MC1 [device $kit $c MC1 cpair [dict get $lof cpair] [expr {$icm / 2}] \
+        [guess $kit $spec 0.6] [guess $kit $spec 0.3]]
     dict set d devices MC3 [device $kit $c MC3 cload [dict get $lof cload] [expr {$icm / 2}] \
         [dict get $ql VGS] 0]
     set vgs3 [dict get [state $kit $c M3 [dict get $d devices M3] [expr {$i1 + $ic}] $x1 0] vgs]
@@ -638,8 +643,8 @@ proc lubgm::size::design {kit spec lp lc} {
     # MPC sets PC, and PC sets the margin of M7 and the room above VCM, at about 1/gm of
     # MPC per uA. Its current is what MNC sinks less what MB2 feeds, each a mirror at its
     # own VDS, a few uA from the nominal 20 uA. MPC is therefore matched at the operating
-    # point, each finger on a 0.01 um grid, for the PC that puts Y1 at VDSAT(M7) + sat_margin below VDD
-    # with the VSG of M9 there.
+    # point, each finger on a 0.01 um grid, for the PC that puts Y1 at VDSAT(M7) plus
+    # sat_margin below VDD with the VSG of M9 there.
     set mpc [dict get $d devices MPC]
     for {set i 0} {$i < 3} {incr i} {
         set op [operate $kit $spec $d $c]
