@@ -117,7 +117,7 @@ pending, with the row of signoff/pending in parentheses.
        on both kits and stays listed (fc_ota_sky130:faults:input_pair_w_halved,
        fc_ota_sg13g2:faults:input_pair_w_halved). The entry input_pair_w_halved_settling
        catches it by settling on SKY130 and misses on SG13G2 (29.9 ns at worst, listed), as
-       doc/fc_ota_sg13g2.md section 12 gives.
+       *fc_ota on SG13G2: study, sizing and figures*, section 13, gives.
    * - L4
      - SG13G2 thresholds rise 75 to 86 mV at ss and -40 C, which tables at 27 C do not hold.
      - low
@@ -153,9 +153,9 @@ pending, with the row of signoff/pending in parentheses.
      - medium
      - The NMOS cascodes are boosted on SG13G2, and the SG13G2 study comes early with its
        attempts recorded.
-     - The study doc/fc_ota_sg13g2.md (sections 2 to 5) and ``signoff run
-       signoff/fc_ota_sg13g2.toml``: the SG13G2 schematic reaches 76.7 to 77.0 dB at tt, ss
-       and ff (doc/fc_ota_sg13g2.md, section 10).
+     - The study (*fc_ota on SG13G2: study, sizing and figures*, sections 2 to 5) and
+       ``signoff run signoff/fc_ota_sg13g2.toml``: the SG13G2 schematic reaches 76.7 to 77.0
+       dB at tt, ss and ff (the same note, section 11).
    * - Case 1
      - The 1 G-ohm ties set VCMS in every bench, so a refresh that never connects C2 to VCMS
        passes every row and fails only on silicon.

@@ -409,7 +409,7 @@ The study left the points below open. Sections 9 to 14 take them up.
 ### 9.1 Roles and targets
 
 `bin/lubgm size --kit ihp-sg13g2 --topology fc` sizes the block by the procedure of the SKY130
-note (doc/fc_ota_sky130.md, section 3.1) with the roles of the table below
+note (*fc_ota on SKY130: design note*, section 3.1) with the roles of the table below
 (lib/lubgm/size.tcl). They follow the proposal of section 8.1 with three changes that came
 out of the ngspice runs of section 10. The folding sinks are 2 um long, the PMOS cascode
 takes lengths up to 1 um, and the booster loads, tail source and tail cascode stay in the
