@@ -70,7 +70,7 @@ check-lut:
 	  bin/lubgm check-lut --kit $$k --corner $$c --work build/check_lut || exit 1; \
 	done; done
 
-# gm/ID charts of every committed table at its middle VDS and VSB = 0.
+# gm/ID charts of every committed table at the kit's reference VDS and VSB = 0.
 chart:
 	for t in tests/cases/lut/*/*/*.tsv; do \
 	  case $$t in *.noise.tsv) continue;; esac; \

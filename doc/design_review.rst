@@ -104,7 +104,8 @@ pending, with the row of signoff/pending in parentheses.
      - medium
      - The lookup takes only lengths on the grid and names the neighbours of any other.
      - Test ``off-grid-l`` (tests/lut.test): L = 0.6 um exits 2 naming 0.5 and 0.75 um.
-       check-lut uses grid lengths with gm/ID, VDS and VSB between grid values.
+       check-lut uses grid lengths; its 24 points off any design hold gm/ID, VDS and VSB
+       between the values of the three-value grid of before 2026-12-22.
    * - L3
      - The halved input-pair width was aimed at gain and UGB rows that it cannot fail.
      - medium
@@ -184,3 +185,20 @@ pending, with the row of signoff/pending in parentheses.
        doc/fc_ota_sg13g2.md, whose deck tests/cases/review/fc_sg13_levels_op.sp checks its
        ranges at tt, ss and ff within 8 mV. ``lubgm size --kit ihp-sg13g2`` checks the same
        ranges (tests ``size-sg13g2-gain-inside`` and ``size-sg13g2-gain-past``).
+   * - Case 3
+     - With three VDS values per table, a lookup between two of them near the saturation edge
+       missed a fresh ``.op`` by up to 38 % in gm/gds and 28 % in Cdd (18 check-lut misses),
+       and the cascodes and sources of both fc_ota designs sit within a few VDSAT of that
+       edge.
+     - medium
+     - A VDS grid of 13 values per kit, in 50 mV steps from the lowest VDS a design uses up to
+       0.6 V (SKY130) and 0.5 V (SG13G2), coarser above; linear interpolation kept, as the
+       logarithmic form put gm/gds 11 to 21 % high where the designs sit (*gm/ID tables:
+       characterisation, lookup and check*, section 2.1). Lookups refuse a table whose grids do not rise or whose rows leave the
+       grids' order.
+     - ``make check-lut`` (run of 2026-12-22): no miss at the 24 earlier points nor at the 21
+       points per kit where the devices of each design sit (a ``.op`` at tt, ss and ff);
+       three listed misses in Cdd at a probe of the knee's low side. Tests ``knee-sg13g2-low``,
+       ``knee-sg13g2-high``, ``knee-sky130-low``, ``knee-sky130-high``,
+       ``table-vds-out-of-order``, ``table-vds-grid-falls`` and ``table-vds-off-grid``
+       (tests/lut.test).

@@ -7,6 +7,11 @@
 # mimcap: cap_carea (fF/um2) and CJSW (fF/um) of cap_cmim in the kit's cornerCAP.lib,
 # cap_typ at tt, cap_wcs (1.1 x) at ss and cap_bcs (0.9 x) at ff, as the locked corners
 # pair them
+#
+# char vds: 50 mV steps (25 mV at the bottom) from 0.075 V to 0.5 V, where the
+# saturation edge of every gm/ID from 5 up lies, coarser above ("gm/ID tables:
+# characterisation, lookup and check", section 2.1); vds_ref: the VDS of the noise
+# table, the charts and a lookup that names none
 set kit [dict create \
     name ihp-sg13g2 \
     vdd 1.2 \
@@ -32,7 +37,8 @@ set kit [dict create \
         capacitor {cap_cmim sg13g2_pr/cap_cmim.sym}
     } \
     char {
-        vds      {0.15 0.3 0.7}
+        vds      {0.075 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.65 0.85 1.2}
+        vds_ref  0.3
         vsb      {0 0.4}
         vgs_step 0.01
         nf       4

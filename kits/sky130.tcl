@@ -6,6 +6,11 @@
 #
 # mimcap: camimc (fF/um2) and cpmimc (fF/um) of the kit's r+c model sets, typical at
 # tt, cap_high at ss and cap_low at ff, as the locked corners pair them
+#
+# char vds: 50 mV steps from 0.15 V to 0.6 V, where the saturation edge of every gm/ID
+# from 5 up lies, coarser above ("gm/ID tables: characterisation, lookup and check",
+# section 2.1); vds_ref: the VDS of the noise table, the charts and a lookup that names
+# none
 set kit [dict create \
     name sky130 \
     vdd 1.8 \
@@ -31,7 +36,8 @@ set kit [dict create \
         ff {area 1.778 perimeter 0.03}
     } \
     char {
-        vds      {0.3 0.6 1.2}
+        vds      {0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.9 1.2 1.6}
+        vds_ref  0.6
         vsb      {0 0.6}
         vgs_step 0.01
         nf       4

@@ -60,7 +60,7 @@ set table      [lubgm::lut::read $table_path]
 set grid_l     [dict get $table header grid_l]
 set grid_vds   [dict get $table header grid_vds]
 set point_l    [lindex $grid_l [expr {[llength $grid_l] / 2}]]
-set point_vds  [lindex $grid_vds [expr {[llength $grid_vds] / 2}]]
+set point_vds  [lubgm::lut::ref_vds [lubgm::kit::load sky130]]
 set point_vsb  [lindex [dict get $table header grid_vsb] 0]
 set off_vds    [expr {([lindex $grid_vds 0] + [lindex $grid_vds 1]) / 2.0}]
 set device_args {--kit sky130 --corner tt --device nfet_01v8}

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# lut.test      tables, lookup and check-lut logic without ngspice
+# lut.test      tables, lookup and check-lut logic; the knee cases run ngspice
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -215,6 +215,46 @@ test table-lost-row {a row missing against the end line fails} -body {
     lubgm::lut::lookup sky130 tt nfet_01v8 1 10 0.6 0 $dir
 } -returnCodes error -match glob -result {*rows, the end line says *}
 
+# the committed table with the lines i and i+1 (counted from 0) swapped
+proc swapped {name i} {
+    global build
+    set dir [file join $build $name]
+    set lines [split [slurp [lubgm::lut::path [lubgm::lut::committed_dir] sky130 tt nfet_01v8]] \n]
+    set a [lindex $lines $i]
+    lset lines $i [lindex $lines [expr {$i + 1}]]
+    lset lines [expr {$i + 1}] $a
+    spit [lubgm::lut::path $dir sky130 tt nfet_01v8] [join $lines \n]
+    return $dir
+}
+
+# the line number (from 0) of the last row of L 0.15, VSB 0, VDS 0.15 in the committed table
+proc last_of_first_block {} {
+    set lines [split [slurp [lubgm::lut::path [lubgm::lut::committed_dir] sky130 tt nfet_01v8]] \n]
+    set last -1
+    set i 0
+    foreach line $lines {
+        if {[string match "0.15\t0\t0.15\t*" $line]} { set last $i }
+        incr i
+    }
+    return $last
+}
+
+test table-vds-out-of-order {a row of a lower VDS after a higher one fails, naming the row} -body {
+    # the last row of VDS 0.15 and the first of VDS 0.2 change places
+    set dir [swapped vds_order [last_of_first_block]]
+    lubgm::lut::lookup sky130 tt nfet_01v8 1 10 0.6 0 $dir
+} -returnCodes error -match glob -result {*: row * (L 0.15, VSB 0, VDS 0.15) is out of the grids' order:*}
+
+test table-vds-grid-falls {a VDS grid that does not rise fails} -body {
+    set dir [damaged vds_grid [list "# grid_vds   0.15 0.2 0.25" "# grid_vds   0.2 0.15 0.25"]]
+    lubgm::lut::lookup sky130 tt nfet_01v8 1 10 0.6 0 $dir
+} -returnCodes error -match glob -result {*: grid_vds does not rise at 0.15}
+
+test table-vds-off-grid {a row at a VDS the header's grid lacks fails} -body {
+    set dir [damaged vds_off [list "\n1\t0\t0.6\t10\t" "\n1\t0\t0.65\t10\t"]]
+    lubgm::lut::lookup sky130 tt nfet_01v8 1 10 0.6 0 $dir
+} -returnCodes error -match glob -result {*: row *: VDS 0.65 is not on grid_vds}
+
 test table-garbled-cli {lookup on a garbled table exits 2} -body {
     set dir [damaged garbled [list "\n1\t0\t0.6\t10\t" "\n1\t0\t0.6\tten\t"]]
     lindex [lubgm_in_empty lookup --kit sky130 --corner tt --device nfet_01v8 --l 1 --gmid 10 --lut $dir] 0
@@ -259,26 +299,93 @@ test verdict-orders {unlisted misses and stale rows, in either order of the rows
 
 test points-garbled {a point line of the wrong width fails} -body {
     set path [file join $build points_bad.txt]
-    spit $path "sky130 nfet_01v8 1 10 0.45 0\n"
+    spit $path "sky130 nfet_01v8 1 10 0.45 0 20\n"
     lubgm::checklut::points $path sky130
-} -returnCodes error -match glob -result {*:1: 6 fields, expected 7}
+} -returnCodes error -match glob -result {*:1: 7 fields, expected 8}
 
 test points-unknown-device {a point of a device the kit lacks fails} -body {
     set path [file join $build points_dev.txt]
-    spit $path "sky130 sg13_lv_nmos 1 10 0.45 0 20\n"
+    spit $path "sky130 sg13_lv_nmos 1 10 0.45 0 20 *\n"
     lubgm::checklut::points $path sky130
 } -returnCodes error -match glob -result {unknown device 'sg13_lv_nmos' of kit sky130*}
 
+test points-unknown-corner {a point at a corner the kit lacks fails} -body {
+    set path [file join $build points_corner.txt]
+    spit $path "sky130 nfet_01v8 1 10 0.45 0 20 *\nsky130 nfet_01v8 1 10 0.45 0 20 fs\n"
+    lubgm::checklut::points $path sky130
+} -returnCodes error -match glob -result {*:2: corner 'fs' is not a corner of sky130 or \*}
+
 test points-none {a point list without the kit fails} -body {
     set path [file join $build points_none.txt]
-    spit $path "ihp-sg13g2 sg13_lv_nmos 1 10 0.45 0 20\n"
+    spit $path "ihp-sg13g2 sg13_lv_nmos 1 10 0.45 0 20 *\n"
     lubgm::checklut::points $path sky130
 } -returnCodes error -result "[file join $build points_none.txt] has no point of kit sky130"
+
+test points-names-and-corners {names count every line of the kit, comments after a point are left out} -body {
+    set path [file join $build points_names.txt]
+    spit $path [join {
+        "# a comment line"
+        "sky130 nfet_01v8 1 10 0.45 0 20 ss   # M3"
+        "ihp-sg13g2 sg13_lv_nmos 1 10 0.45 0 20 *"
+        "sky130 nfet_01v8 1 12 0.45 0 20 *"
+    } \n]\n
+    lmap p [lubgm::checklut::points $path sky130] {
+        list [dict get $p name] [dict get $p gmid] [dict get $p corner]
+    }
+} -result {{p1 10 ss} {p2 12 *}}
 
 test check-lut-nokit {check-lut with the kit nokit exits 2 and writes nothing} -body {
     lassign [lubgm_in_empty check-lut --kit nokit --corner tt] code out left
     list $code [string match "*nokit*ihp-sg13g2, sky130*" $out] $left
 } -result {2 1 {}}
+
+# ----------------------------------------------------------------------------
+# lookup across the saturation knee against a fresh .op (ngspice)
+# ----------------------------------------------------------------------------
+
+# One point at tt through check-lut's own width, deck and comparison: VSB 0, L on the
+# grid, VDS between two values of the committed VDS grid. Returns {VDS-VDSAT verdicts},
+# VDS - VDSAT from the table in mV and the verdicts as {quantity verdict ...}.
+proc knee {kitname device l gmid vds id_ua} {
+    global build
+    set kit [lubgm::kit::load $kitname]
+    if {$vds in [dict get $kit char vds]} { error "VDS $vds is on the grid" }
+    set name [string map {. _} "$kitname-$device-$l-$gmid-$vds"]
+    set file [file join $build knee $name.txt]
+    spit $file "$kitname $device $l $gmid $vds 0 $id_ua tt\n"
+    set p [lubgm::checklut::expect $kitname tt [lindex [lubgm::checklut::points $file $kitname] 0] ""]
+    set log [lubgm::char::ngspice $kit [file join $build knee $name] knee \
+        [lubgm::checklut::deck $kitname tt [list $p]]]
+    set verdicts {}
+    foreach row [lubgm::checklut::compare $kitname tt [list $p] \
+            [lubgm::checklut::simulated $kit [list $p] $log]] {
+        lappend verdicts [lindex $row 1] [lindex $row end]
+    }
+    set vdsat [dict get [lubgm::lut::lookup $kitname tt $device $l $gmid $vds 0] VDSAT]
+    return [list [expr {round(1000 * ($vds - $vdsat))}] $verdicts]
+}
+
+set all_pass {ID pass gm/ID pass gm/gds pass fT pass Cdd pass}
+
+# the top current source of fc_ota on SG13G2 (sg13_lv_pmos, L 1.5 um, gm/ID 22, VDSAT
+# 115 mV): gm/gds rises from 17 at VDS 0.1 V to 130 at 0.2 V
+test knee-sg13g2-low {sg13_lv_pmos at VDS 0.125 V (between 0.1 and 0.15), 10 mV past VDSAT} -body {
+    knee ihp-sg13g2 sg13_lv_pmos 1.5 22 0.125 80
+} -result [list 10 $all_pass]
+
+test knee-sg13g2-high {sg13_lv_pmos at VDS 0.175 V (between 0.15 and 0.2), 59 mV past VDSAT} -body {
+    knee ihp-sg13g2 sg13_lv_pmos 1.5 22 0.175 80
+} -result [list 59 $all_pass]
+
+# the top current source of fc_ota on SKY130 (pfet_01v8, L 1 um, here gm/ID 10, VDSAT
+# 163 to 171 mV)
+test knee-sky130-low {pfet_01v8 at VDS 0.175 V (between 0.15 and 0.2), 12 mV past VDSAT} -body {
+    knee sky130 pfet_01v8 1 10 0.175 80
+} -result [list 12 $all_pass]
+
+test knee-sky130-high {pfet_01v8 at VDS 0.225 V (between 0.2 and 0.25), 55 mV past VDSAT} -body {
+    knee sky130 pfet_01v8 1 10 0.225 80
+} -result [list 55 $all_pass]
 
 # ----------------------------------------------------------------------------
 # characterisation: the strong-inversion branch

@@ -41,15 +41,15 @@ foreach kit {sky130 ihp-sg13g2} {
 }
 
 # ranges: the most room below VCM at ss that any pair of lengths tried reaches lies
-# between 0.265 and 0.266 V
-test size-room-just-inside {a room target of 0.265 V is met} -body {
+# between 0.268 and 0.269 V (tables of 2026-12-22 with the 13-value VDS grid)
+test size-room-just-inside {a room target of 0.268 V is met} -body {
     set out [file join $build inside.tcl]
     lassign [size_run --kit sky130 --topology fc --spec [file join $cases room_just_inside.tcl] \
         --out $out] code text
     list $code [file exists $out]
 } -result {0 1}
 
-test size-room-just-past {a room target of 0.266 V exits 2, names M5 at ss, writes nothing} -body {
+test size-room-just-past {a room target of 0.269 V exits 2, names M5 at ss, writes nothing} -body {
     set out [file join $build past.tcl]
     lassign [size_run --kit sky130 --topology fc --spec [file join $cases room_just_past.tcl] \
         --out $out] code text
@@ -103,12 +103,13 @@ test size-kit-targets-shared {SKY130 keeps the shared targets} -body {
 } -result {78 60}
 
 # the most gain at the worst corner that any SG13G2 pair of lengths reaches lies between
-# 76.8 and 76.9 dB (PMOS source 2 um, cascode 1 um)
+# 76.8 and 76.9 dB (PMOS source 1.5 um, cascode 1 um; tables of 2026-12-22 with the
+# 13-value VDS grid)
 test size-sg13g2-gain-inside {an SG13G2 gain target of 76.8 dB is met} -body {
     set out [file join $build sg_inside.tcl]
     lassign [size_run --kit ihp-sg13g2 --topology fc --spec [file join $cases sg13_gain_inside.tcl] \
         --out $out] code text
-    list $code [file exists $out] [string match "*chosen: PMOS source L 2 um, PMOS cascode L 1 um*" $text]
+    list $code [file exists $out] [string match "*chosen: PMOS source L 1.5 um, PMOS cascode L 1 um*" $text]
 } -result {0 1 1}
 
 test size-sg13g2-gain-past {an SG13G2 gain target of 76.9 dB exits 2 naming M7, M9} -body {

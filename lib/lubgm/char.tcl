@@ -238,11 +238,11 @@ proc lubgm::char::resample {kitname device dir} {
 # noise side table
 # ----------------------------------------------------------------------------
 
-# Bias points of the noise table: {l vsb vds gmid vgs} at the middle VDS, VSB = 0,
-# read from the rows of the main table.
+# Bias points of the noise table: {l vsb vds gmid vgs} at the kit's reference VDS,
+# VSB = 0, read from the rows of the main table.
 proc lubgm::char::noise_points {kit rows} {
     variable noise_gmid
-    set vds [lubgm::lut::middle [dict get $kit char vds]]
+    set vds [lubgm::lut::ref_vds $kit]
     set vsb [lindex [dict get $kit char vsb] 0]
     set points {}
     foreach r $rows {

@@ -217,10 +217,9 @@ proc lubgm::cli::cmd_chart {argv} {
     set out   [optional $opts out "build/$kit/chart/$corner"]
     set table [lubgm::lut::load $kit $corner $device $dir]
 
-    # middle VDS and first VSB unless given
-    set vds_grid [lubgm::chart::grid $table grid_vds]
+    # the kit's reference VDS and the first VSB unless given
     set vsb_grid [lubgm::chart::grid $table grid_vsb]
-    set vds [optional $opts vds [lubgm::lut::middle $vds_grid]]
+    set vds [optional $opts vds [lubgm::lut::ref_vds [lubgm::kit::load $kit]]]
     set vsb [optional $opts vsb [lindex $vsb_grid 0]]
     set vds [lubgm::chart::on_grid $table grid_vds $vds VDS]
     set vsb [lubgm::chart::on_grid $table grid_vsb $vsb VSB]

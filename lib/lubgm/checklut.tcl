@@ -16,10 +16,13 @@ proc lubgm::checklut::input_error {msg} {
 # points
 # ----------------------------------------------------------------------------
 
-# Points of one kit from a file of lines "kit device L gm/ID VDS VSB ID_uA".
-# Returns a list of dicts with a name p1, p2 ... counted over the kit's lines.
+# Points of one kit from a file of lines "kit device L gm/ID VDS VSB ID_uA corner",
+# corner a corner of the kit or * for every corner. Returns a list of dicts with a name
+# p1, p2 ... counted over all the kit's lines, so a name stays with its line whichever
+# corner is checked, and the corner.
 proc lubgm::checklut::points {file kitname} {
     if {![file readable $file]} { input_error "no point list $file" }
+    set kit [lubgm::kit::load $kitname]
     set f [open $file]
     set lines [split [read $f] \n]
     close $f
@@ -28,19 +31,24 @@ proc lubgm::checklut::points {file kitname} {
     set k 0
     foreach line $lines {
         incr n
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+        # a # starts a comment, on a line of its own or after a point
+        set line [lindex [split $line #] 0]
+        if {[string trim $line] eq ""} { continue }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 7} {
-            input_error "$file:$n: [llength $fields] fields, expected 7"
+        if {[llength $fields] != 8} {
+            input_error "$file:$n: [llength $fields] fields, expected 8"
         }
-        lassign $fields kit device l gmid vds vsb id_ua
-        foreach x [lrange $fields 2 end] {
+        lassign $fields kitfield device l gmid vds vsb id_ua corner
+        foreach x [lrange $fields 2 6] {
             if {![string is double -strict $x]} { input_error "$file:$n: '$x' is not a number" }
         }
-        if {$kit ne $kitname} { continue }
+        if {$kitfield ne $kitname} { continue }
         lubgm::kit::device $kitname $device
+        if {$corner ne "*" && $corner ni [dict get $kit corners]} {
+            input_error "$file:$n: corner '$corner' is not a corner of $kitname or *"
+        }
         lappend points [dict create name p[incr k] device $device l $l gmid $gmid \
-            vds $vds vsb $vsb id [expr {$id_ua * 1e-6}]]
+            vds $vds vsb $vsb id [expr {$id_ua * 1e-6}] corner $corner]
     }
     if {$k == 0} { input_error "$file has no point of kit $kitname" }
     return $points
@@ -183,6 +191,7 @@ proc lubgm::checklut::run {kitname corner dir pointfile pending work} {
     lubgm::kit::header $kitname $corner
     set points {}
     foreach p [points $pointfile $kitname] {
+        if {[dict get $p corner] ni [list * $corner]} { continue }
         lappend points [expect $kitname $corner $p $dir]
     }
     set rundir [file join $work $kitname $corner]

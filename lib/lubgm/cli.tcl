@@ -125,7 +125,7 @@ proc lubgm::cli::cmd_lookup {argv} {
     set opts [options $argv {kit corner device l gmid vds vsb lut}]
     set kitname [need $opts kit]
     set kit [lubgm::kit::load $kitname]
-    set vds [optional $opts vds [lubgm::lut::middle [dict get $kit char vds]]]
+    set vds [optional $opts vds [lubgm::lut::ref_vds $kit]]
     set vsb [optional $opts vsb [lindex [dict get $kit char vsb] 0]]
     set dir [optional $opts lut ""]
     set result [lubgm::lut::lookup $kitname [need $opts corner] [need $opts device] \

@@ -25,9 +25,14 @@ proc lubgm::lut::path {dir kit corner device {kind tsv}} {
     return [file join $dir $kit $corner $device.$kind]
 }
 
-# the middle value of a grid, the default VDS of lookups and charts
-proc lubgm::lut::middle {grid} {
-    return [lindex $grid [expr {[llength $grid] / 2}]]
+# The kit's reference VDS (char vds_ref): the VDS of the noise table, the charts and a
+# lookup that names none. It must be a value of the kit's VDS grid.
+proc lubgm::lut::ref_vds {kit} {
+    set ref [dict get $kit char vds_ref]
+    if {$ref ni [dict get $kit char vds]} {
+        input_error "kit [dict get $kit name]: vds_ref $ref is not on its VDS grid"
+    }
+    return $ref
 }
 
 # ----------------------------------------------------------------------------
@@ -154,13 +159,31 @@ proc lubgm::lut::load {kitname corner device {dir ""}} {
     }
     foreach key {grid_l grid_vds grid_vsb} {
         if {![dict exists $header $key]} { input_error "$path: no $key line" }
+        set last -Inf
         foreach x [dict get $header $key] {
             if {![string is double -strict $x]} { input_error "$path: $key holds '$x'" }
+            if {$x <= $last} { input_error "$path: $key does not rise at $x" }
+            set last $x
         }
     }
+    # rows in the order of the grids: L, then VSB, then VDS, each rising
     set index [dict create]
+    set last {-1 -1 -1}
+    set n 0
     foreach row [dict get $table rows] {
+        incr n
         lassign $row l vsb vds
+        set at {}
+        foreach {name x} [list L $l VSB $vsb VDS $vds] key {grid_l grid_vsb grid_vds} {
+            set i [lsearch -real [dict get $header $key] $x]
+            if {$i < 0} { input_error "$path: row $n: $name $x is not on $key" }
+            lappend at $i
+        }
+        if {[before $at $last]} {
+            input_error "$path: row $n (L $l, VSB $vsb, VDS $vds) is out of the grids' order:\
+                rows run by L, then VSB, then VDS, each rising"
+        }
+        set last $at
         dict lappend index [key $l $vsb $vds] $row
     }
     dict for {k rows} $index {
@@ -185,6 +208,15 @@ proc lubgm::lut::load {kitname corner device {dir ""}} {
     dict set table path $path
     set cache($path) $table
     return $table
+}
+
+# 1 when the grid positions a come before b (lists compared element by element)
+proc lubgm::lut::before {a b} {
+    foreach x $a y $b {
+        if {$x < $y} { return 1 }
+        if {$x > $y} { return 0 }
+    }
+    return 0
 }
 
 proc lubgm::lut::key {l vsb vds} {

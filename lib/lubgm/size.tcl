@@ -377,7 +377,7 @@ proc lubgm::size::switch_cap {kit corner} {
     foreach side {n p} {
         set sw [dict get $switch $side]
         set q [lubgm::lut::lookup [dict get $kit name] $corner [dict get $sw model] \
-            [dict get $sw l] 10 [lubgm::lut::middle [dict get $kit char vds]] 0]
+            [dict get $sw l] 10 [lubgm::lut::ref_vds $kit] 0]
         set c [expr {$c + [dict get $q Cdd/W] * [dict get $sw w] * 1e-15}]
     }
     return $c
@@ -550,7 +550,7 @@ proc lubgm::size::design {kit spec lp lc} {
     set y1 [expr {$vdd - $vdsat7 - $sat_margin}]
     set vsg9 [dict get [at_role $kit $c pcas $lc [expr {$y1 - $vcm}] [expr {$vdd - $y1}]] VGS]
     set pc [expr {$y1 - $vsg9}]
-    set mid [lubgm::lut::middle [dict get $kit char vds]]
+    set mid [lubgm::lut::ref_vds $kit]
 
     # input transconductance from the UGB target and the output capacitance
     set cfix [expr {[dict get $spec load_pf] * 1e-12 + [mimcap $kit $c $cap_side] \

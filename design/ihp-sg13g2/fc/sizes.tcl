@@ -34,29 +34,29 @@ dict set sizes cells fc_ota {
         MN0   {role "NMOS bias diode"            model sg13_lv_nmos   d NB    g NB    s VSS   b VSS w 9     l 1    nf 2}
         MB2   {role "cascode bias feed"          model sg13_lv_pmos   d PC    g IBIAS s VDD   b VDD w 209   l 1.5  nf 44}
         MNC   {role "cascode bias sink"          model sg13_lv_nmos   d PC    g NB    s VSS   b VSS w 17    l 1    nf 4}
-        MPC   {role "PMOS cascode bias diode"    model sg13_lv_pmos   d PC    g PC    s VDD   b VDD w 12.2  l 1    nf 4}
-        MT1   {role "tail source"                model sg13_lv_pmos   d TS    g IBIAS s VDD   b VDD w 1760  l 1.5  nf 352}
-        MT2   {role "tail cascode"               model sg13_lv_pmos   d TAIL  g PC    s TS    b VDD w 1180  l 1    nf 236}
+        MPC   {role "PMOS cascode bias diode"    model sg13_lv_pmos   d PC    g PC    s VDD   b VDD w 12.12 l 1    nf 4}
+        MT1   {role "tail source"                model sg13_lv_pmos   d TS    g IBIAS s VDD   b VDD w 1770  l 1.5  nf 354}
+        MT2   {role "tail cascode"               model sg13_lv_pmos   d TAIL  g PC    s TS    b VDD w 1170  l 1    nf 234}
         XP    {role "input pair"                 cell fc_inpair pins {VINP VINP VINN VINN D1 X1 D2 X2 TAIL TAIL}}
-        M7    {role "top current source"         model sg13_lv_pmos   d Y1    g IBIAS s VDD   b VDD w 880   l 1.5  nf 176}
-        M8    {role "top current source"         model sg13_lv_pmos   d Y2    g IBIAS s VDD   b VDD w 880   l 1.5  nf 176}
-        M9    {role "PMOS cascode"               model sg13_lv_pmos   d VOUTN g PC    s Y1    b VDD w 610   l 1    nf 122}
-        M10   {role "PMOS cascode"               model sg13_lv_pmos   d VOUTP g PC    s Y2    b VDD w 610   l 1    nf 122}
+        M7    {role "top current source"         model sg13_lv_pmos   d Y1    g IBIAS s VDD   b VDD w 890   l 1.5  nf 178}
+        M8    {role "top current source"         model sg13_lv_pmos   d Y2    g IBIAS s VDD   b VDD w 890   l 1.5  nf 178}
+        M9    {role "PMOS cascode"               model sg13_lv_pmos   d VOUTN g PC    s Y1    b VDD w 600   l 1    nf 120}
+        M10   {role "PMOS cascode"               model sg13_lv_pmos   d VOUTP g PC    s Y2    b VDD w 600   l 1    nf 120}
         M3    {role "folding sink"               model sg13_lv_nmos   d X1    g NS    s VSS   b VSS w 142.5 l 2    nf 30}
         M4    {role "folding sink"               model sg13_lv_nmos   d X2    g NS    s VSS   b VSS w 142.5 l 2    nf 30}
         M5    {role "NMOS cascode, boosted"      model sg13_lv_nmos   d VOUTN g G5    s X1    b VSS w 90    l 0.5  nf 20}
         M6    {role "NMOS cascode, boosted"      model sg13_lv_nmos   d VOUTP g G6    s X2    b VSS w 90    l 0.5  nf 20}
-        MG5   {role "booster"                    model sg13_lv_nmos   d G5    g X1    s VSS   b VSS w 20    l 1    nf 4}
-        MG6   {role "booster"                    model sg13_lv_nmos   d G6    g X2    s VSS   b VSS w 20    l 1    nf 4}
+        MG5   {role "booster"                    model sg13_lv_nmos   d G5    g X1    s VSS   b VSS w 19    l 1    nf 4}
+        MG6   {role "booster"                    model sg13_lv_nmos   d G6    g X2    s VSS   b VSS w 19    l 1    nf 4}
         MGL5  {role "booster load"               model sg13_lv_pmos   d G5    g IBIAS s VDD   b VDD w 104.5 l 1.5  nf 22}
         MGL6  {role "booster load"               model sg13_lv_pmos   d G6    g IBIAS s VDD   b VDD w 104.5 l 1.5  nf 22}
         MC0   {role "CMFB tail"                  model sg13_lv_nmos   d CS    g NB    s VSS   b VSS w 130   l 1    nf 26}
         MC1   {role "CMFB pair, reference side"  model sg13_lv_nmos   d CA    g VCM   s CS    b VSS w 54    l 1    nf 12}
         MC2   {role "CMFB pair, sense side"      model sg13_lv_nmos   d CB    g VCMC  s CS    b VSS w 54    l 1    nf 12}
-        MC3   {role "CMFB load"                  model sg13_lv_pmos   d CA    g CA    s VDD   b VDD w 28.5  l 0.5  nf 6}
-        MC4   {role "CMFB load"                  model sg13_lv_pmos   d CB    g CB    s VDD   b VDD w 28.5  l 0.5  nf 6}
+        MC3   {role "CMFB load"                  model sg13_lv_pmos   d CA    g CA    s VDD   b VDD w 27    l 0.5  nf 6}
+        MC4   {role "CMFB load"                  model sg13_lv_pmos   d CB    g CB    s VDD   b VDD w 27    l 0.5  nf 6}
         MC6   {role "CMFB mirror"                model sg13_lv_pmos   d NS    g CB    s VDD   b VDD w 27    l 0.5  nf 6}
-        MC5   {role "sink reference diode"       model sg13_lv_nmos   d NS    g NS    s VSS   b VSS w 114.96 l 2    nf 24}
+        MC5   {role "sink reference diode"       model sg13_lv_nmos   d NS    g NS    s VSS   b VSS w 121.94 l 2    nf 26}
         C1A   {role "CMFB sense capacitor"       model cap_cmim       c0 VOUTP c1 VCMS  w 7 l 7}
         C1B   {role "CMFB sense capacitor"       model cap_cmim       c0 VOUTN c1 VCMS  w 7 l 7}
         C2A   {role "CMFB switched capacitor"    model cap_cmim       c0 T1A   c1 T2A   w 7 l 7}
@@ -86,7 +86,7 @@ dict set sizes cells fc_ota {
 
 # figures predicted by lubgm size at each corner (27 C, nominal supply)
 dict set sizes predicted {
-    tt  {dc_gain_db 76.70 ugb_mhz 191.7 pm_deg 56.9 idd_ma 0.8565}
-    ss  {dc_gain_db 76.92 ugb_mhz 190.2 pm_deg 58.2 idd_ma 0.8317}
-    ff  {dc_gain_db 76.37 ugb_mhz 193.5 pm_deg 55.8 idd_ma 0.8802}
+    tt  {dc_gain_db 77.06 ugb_mhz 193.4 pm_deg 57.7 idd_ma 0.8691}
+    ss  {dc_gain_db 76.90 ugb_mhz 191.6 pm_deg 58.2 idd_ma 0.8425}
+    ff  {dc_gain_db 77.18 ugb_mhz 195.5 pm_deg 57.1 idd_ma 0.8964}
 }

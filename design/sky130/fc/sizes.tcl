@@ -34,18 +34,18 @@ dict set sizes cells fc_ota {
         MN0   {role "NMOS bias diode"            model nfet_01v8      d NB    g NB    s VSS   b VSS w 4.5   l 1    nf 2}
         MB2   {role "cascode bias feed"          model pfet_01v8      d PC    g IBIAS s VDD   b VDD w 15    l 1    nf 4}
         MNC   {role "cascode bias sink"          model nfet_01v8      d PC    g NB    s VSS   b VSS w 9.5   l 1    nf 2}
-        MPC   {role "PMOS cascode bias diode"    model pfet_01v8      d PC    g PC    s VDD   b VDD w 2.02  l 1    nf 2}
+        MPC   {role "PMOS cascode bias diode"    model pfet_01v8      d PC    g PC    s VDD   b VDD w 1.89  l 1    nf 1}
         MT1   {role "tail source"                model pfet_01v8      d TS    g IBIAS s VDD   b VDD w 220   l 1    nf 44}
-        MT2   {role "tail cascode"               model pfet_01v8      d TAIL  g PC    s TS    b VDD w 240   l 0.75 nf 48}
+        MT2   {role "tail cascode"               model pfet_01v8      d TAIL  g PC    s TS    b VDD w 228   l 0.75 nf 48}
         XP    {role "input pair"                 cell fc_inpair pins {VINP VINP VINN VINN D1 X1 D2 X2 TAIL TAIL}}
         M7    {role "top current source"         model pfet_01v8      d Y1    g IBIAS s VDD   b VDD w 110   l 1    nf 22}
         M8    {role "top current source"         model pfet_01v8      d Y2    g IBIAS s VDD   b VDD w 110   l 1    nf 22}
-        M9    {role "PMOS cascode"               model pfet_01v8      d VOUTN g PC    s Y1    b VDD w 120   l 0.75 nf 24}
-        M10   {role "PMOS cascode"               model pfet_01v8      d VOUTP g PC    s Y2    b VDD w 120   l 0.75 nf 24}
+        M9    {role "PMOS cascode"               model pfet_01v8      d VOUTN g PC    s Y1    b VDD w 114   l 0.75 nf 24}
+        M10   {role "PMOS cascode"               model pfet_01v8      d VOUTP g PC    s Y2    b VDD w 114   l 0.75 nf 24}
         M3    {role "folding sink"               model nfet_01v8      d X1    g NS    s VSS   b VSS w 30    l 1    nf 8}
         M4    {role "folding sink"               model nfet_01v8      d X2    g NS    s VSS   b VSS w 30    l 1    nf 8}
-        M5    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTN g G5    s X1    b VSS w 38    l 0.5  nf 8}
-        M6    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTP g G6    s X2    b VSS w 38    l 0.5  nf 8}
+        M5    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTN g G5    s X1    b VSS w 36    l 0.5  nf 8}
+        M6    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTP g G6    s X2    b VSS w 36    l 0.5  nf 8}
         MG5   {role "booster"                    model nfet_01v8_lvt  d G5    g X1    s VSS   b VSS w 4     l 1    nf 2}
         MG6   {role "booster"                    model nfet_01v8_lvt  d G6    g X2    s VSS   b VSS w 4     l 1    nf 2}
         MGL5  {role "booster load"               model pfet_01v8      d G5    g IBIAS s VDD   b VDD w 7.5   l 1    nf 2}
@@ -86,7 +86,7 @@ dict set sizes cells fc_ota {
 
 # figures predicted by lubgm size at each corner (27 C, nominal supply)
 dict set sizes predicted {
-    tt  {dc_gain_db 79.63 ugb_mhz 187.7 pm_deg 81.1 idd_ma 1.0240}
-    ss  {dc_gain_db 79.94 ugb_mhz 191.0 pm_deg 81.0 idd_ma 1.0198}
-    ff  {dc_gain_db 79.06 ugb_mhz 183.3 pm_deg 81.3 idd_ma 1.0312}
+    tt  {dc_gain_db 80.25 ugb_mhz 190.6 pm_deg 81.3 idd_ma 1.0259}
+    ss  {dc_gain_db 80.34 ugb_mhz 193.1 pm_deg 81.2 idd_ma 1.0202}
+    ff  {dc_gain_db 79.86 ugb_mhz 186.6 pm_deg 81.5 idd_ma 1.0327}
 }

@@ -12,10 +12,11 @@ are 18 tables, each with a small noise side table, under tests/cases/lut/KIT/COR
 
 All tables are at 27 C. They are written by `bin/lubgm char` (lib/lubgm/char.tcl) and say so
 in their header, which also names the kit, corner, model line, device, reference geometry and
-grid. The 18 tables take 2,249,357 bytes (the largest 145,431 bytes) and the noise tables
-43,774 bytes. A rerun writes the same bytes. `make lut` rebuilds the whole set into
-build/lut/ in 32 s on this 8-core machine (run of 2026-12-22, after gm/ID = 3 joined the
-grid for the cascode-bias diode of fc_ota, which runs at about 3.4); .ci/run prints the time it
+grid. With the VDS grid of section 2.1 the 18 tables take 9,528,183 bytes (from 388,977 bytes
+for sky130 ff pfet_01v8_lvt to 629,926 bytes for ihp-sg13g2 ss sg13_lv_nmos) and the noise
+tables 44,596 bytes. A rerun writes the same bytes. `make lut` rebuilds the whole set into
+build/lut/ in 26 s on this 8-core machine (run of 2026-12-22 with that grid; the three-value
+grid before it took 32 s, as the noise runs take most of the time); .ci/run prints the time it
 takes there, and two `[[rebuilt]]` entries in signoff/fc_ota_sky130.toml hold the committed
 set equal to the rebuilt one.
 
@@ -34,8 +35,12 @@ source of a cascode above a folding node.
 
 | kit | L (um) | VDS (V) | VSB (V) |
 |---|---|---|---|
-| sky130 (pfet_01v8_lvt from 0.35 um) | 0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 | 0.3 0.6 1.2 | 0 0.6 |
-| ihp-sg13g2 | 0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 | 0.15 0.3 0.7 | 0 0.4 |
+| sky130 (pfet_01v8_lvt from 0.35 um) | 0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 | 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.9 1.2 1.6 | 0 0.6 |
+| ihp-sg13g2 | 0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 | 0.075 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.65 0.85 1.2 | 0 0.4 |
+
+Section 2.1 gives the reasons for the VDS grid. Each kit also names a reference VDS in the
+grid (char vds_ref: 0.6 V on SKY130, 0.3 V on SG13G2), the VDS of the noise table, of the
+charts and of a lookup that names none.
 
 Each sweep is resampled at gm/ID = 3, 4, 5 ... 1/V on the strong-inversion branch: from the
 top of the VGS sweep down to the first maximum of gm/ID, where gm/ID falls monotonically as
@@ -46,6 +51,53 @@ The SKY130 pfet_01v8 model shows a second, lower maximum of gm/ID near threshold
 lengths. The branch then ends there, so at tt, VDS = 0.6 V and VSB = 0 the table of
 pfet_01v8 reaches gm/ID = 15 at L = 0.15 and 0.18 um and 17 at L = 1.5, 2 and 4 um, against
 29 to 30 at the other lengths. The other devices reach 24 to 33.
+
+### 2.1 The VDS grid
+
+Until 2026-12-22 each table held three VDS values (0.3, 0.6 and 1.2 V on SKY130; 0.15, 0.3
+and 0.7 V on SG13G2). check-lut then missed 18 times over the six kit and corner runs, each at
+a VDS between two grid values near the saturation edge: gm/gds up to 38 % off (sg13_lv_pmos,
+L 2 um, gm/ID 6.5, VDS 0.225 V: table 14.15, fresh .op 8.78) and Cdd up to 28 % off. Between
+VDS = VDSAT and about VDSAT + 0.1 V, gm/gds at a fixed gm/ID rises by a factor of 5 to 10
+(sg13_lv_pmos, L 1.5 um, gm/ID 22: 17 at 0.1 V, 73 at 0.15 V, 130 at 0.2 V), and a straight
+line across 150 mV or more of that cannot follow it. The devices of both fc_ota designs sit
+there: at tt the PMOS sources of the SG13G2 design run 43 mV past VDSAT, those of the SKY130
+design 147 mV past.
+
+The study (scripts in tests/cases/review/vds_grid/, run on 2026-12-22, not run by make or CI)
+characterised one table per device at tt on a 12.5 mV VDS grid with the characterisation's own
+code (fine.tcl), then predicted every row between the values of a candidate grid from the
+two rows around it and compared (eval.tcl). The rows are sorted by VDS - VDSAT of the fine row.
+The largest errors of the chosen grid, linear in VDS, for gm/ID 5 to 20 (every device of both
+designs but the cascode-bias diode runs inside it):
+
+| device (tt) | quantity | VDS < VDSAT | 0 to 50 mV past | 50 to 150 mV past | over 150 mV past |
+|---|---|---|---|---|---|
+| sky130 nfet_01v8 | gm/gds, Cdd | -11.9 %, -1.2 % | -13.4 %, -3.0 % | -9.1 %, -7.4 % | +5.6 %, -7.8 % |
+| sky130 pfet_01v8 | gm/gds, Cdd | -12.9 %, -2.5 % | -16.2 %, -6.4 % | -13.2 %, -8.1 % | +2.5 %, -8.8 % |
+| sky130 nfet_01v8_lvt | gm/gds, Cdd | -12.5 %, -0.8 % | -13.9 %, -3.0 % | -9.0 %, -7.8 % | +6.6 %, -8.4 % |
+| sky130 pfet_01v8_lvt | gm/gds, Cdd | -7.2 %, -5.3 % | -8.9 %, -3.1 % | -8.3 %, -2.0 % | +7.9 %, -2.8 % |
+| ihp-sg13g2 sg13_lv_nmos | gm/gds, Cdd | -21.3 %, -18.9 % | +10.4 %, -21.6 % | +3.2 %, -8.5 % | +1.0 %, -1.7 % |
+| ihp-sg13g2 sg13_lv_pmos | gm/gds, Cdd | -29.7 %, -19.1 % | -25.0 %, -18.8 % | -4.4 %, -8.8 % | +1.5 %, -3.9 % |
+
+ID at the looked-up VGS stays within 1 % in every region but the last of sky130 pfet_01v8,
+where -10.9 % comes from L 0.25 um at gm/ID 16 near the kink of that model's gm/ID curve
+(section 2), not from VDS. So the grid holds the check's 10 % from 50 mV past VDSAT up on
+SG13G2, and from 150 mV past VDSAT up on SKY130, with up to 13 % on gm/gds (always low, so a
+gain predicted low) between 50 and 150 mV on SKY130 PMOS. Closer to VDSAT it does not hold;
+25 mV steps at the bottom (tried: 0.15, 0.175, 0.2 V on SKY130 and 0.075 to 0.175 V on
+SG13G2) bring the largest error of the 0 to 50 mV band only to 6 to 22 %, for one to three
+more VDS values (about 45 kB each per table). Interpolating gm/gds, Cdd/W and ID/W in their logarithm was tried
+too: it halves the errors below VDSAT on SG13G2 but puts gm/gds 11 to 21 % high from 50 mV past
+VDSAT up, where the designs sit, so the lookup stays linear. Below gm/ID 5, VDSAT passes 0.4 V
+and the knee reaches the coarse part of the grid (sky130 pfet_01v8_lvt gm/gds -28 % and Cdd
+-12 % over 150 mV past VDSAT at gm/ID 3 and 4), where only the diodes run.
+
+The grid therefore steps by 50 mV from the lowest VDS a design uses (0.217 V on SKY130 and
+0.084 V on SG13G2 in the operating points that `lubgm size` solves) to 0.6 V on SKY130 and
+0.5 V on SG13G2 (25 mV between 0.075 and 0.1 V), and by 0.15 to 0.4 V above, up to 1.6 V on
+SKY130 and the 1.2 V supply on SG13G2 (the highest VDS a design uses is 1.60 V and 0.93 V).
+Each table grew about 4.3 times, to 389 to 630 kB.
 
 ## 3. Columns
 
@@ -67,7 +119,7 @@ columns are:
 Both models report their intrinsic cdd near zero in saturation (about 0.2 fF for 20 um), and
 both leave the overlap out of cgg, so the two capacitance columns add them.
 
-The noise side table (DEVICE.noise.tsv) holds, for each L at the middle VDS and VSB = 0, the
+The noise side table (DEVICE.noise.tsv) holds, for each L at the reference VDS and VSB = 0, the
 points gm/ID = 6, 10, 14 and 18. A second ngspice process per table, started once the main
 table is written since it takes its bias from it, holds a separate instance per point at the
 VGS of the main table. Its `.noise` runs give the gate-referred noise density at 1 kHz and 1 MHz scaled to
@@ -82,8 +134,11 @@ ID/W and gm/gds 10 to 15 % off, so any other L exits with status 2 and names its
 VDS and VSB are interpolated linearly inside the grid and never extrapolated. Within each
 (L, VSB, VDS) the columns are interpolated linearly in gm/ID, ID/W linearly in its logarithm.
 A gm/ID outside the range that all four surrounding (VDS, VSB) points reach exits with status
-2 and names that range. A missing, truncated or garbled table, an unknown kit, corner or
-device, and a VDS or VSB outside the grid also exit with status 2. Example, at tt:
+2 and names that range. VDS defaults to the kit's reference VDS and VSB to 0. A missing,
+truncated or garbled table, an unknown kit, corner or device, and a VDS or VSB outside the grid
+also exit with status 2, as does a table whose L, VDS or VSB grid does not rise, or whose rows
+leave the grids' order (by L, then VSB, then VDS, each rising) or hold a value off the grid;
+the message names the row. Example, at tt:
 
     $ bin/lubgm lookup --kit sky130 --corner tt --device nfet_01v8 --l 1 --gmid 10
     # nfet_01v8, tt, L 1 um, gm/ID 10 1/V, VDS 0.6 V, VSB 0 V
@@ -99,8 +154,21 @@ gnuplot (`make chart` for every table, into build/KIT/chart/CORNER/).
 ## 5. Check against a fresh operating point
 
 `bin/lubgm check-lut --kit K --corner C` (`make check-lut` for all six) takes the points of
-tests/cases/check_lut_points.txt: four per device, each at a grid L and with gm/ID, VDS and VSB
-between grid values. For each point the lookup gives ID/W for a target current, so a width,
+tests/cases/check_lut_points.txt, each line naming the corner it is checked at or * for every
+corner:
+
+- four per device at every corner, each at a grid L with gm/ID, VDS and VSB chosen between the
+  values of the three-value grid of before (section 2.1); some now fall on the denser grid;
+- one probe of the knee's low side at every corner: sg13_lv_nmos at L 2 um and gm/ID 14 (the
+  SG13G2 folding sink), VDS 0.175 V, about 25 mV past VDSAT;
+- seven per design and corner where the devices of fc_ota sit: the PMOS sources M7 and MT1,
+  the PMOS cascodes M9 and MT2, the folding sink M3, the boosted cascode M5 and the CMFB pair
+  device MC1, at the gm/ID, VDS, VSB and drain current of a `.op` of the schematic at that
+  corner (the ac bench's operating point). tests/cases/review/vds_grid/design_points.tcl
+  wrote them on 2026-12-22 from the sizes of that day; on SKY130 M5's VSB of 0.601 to 0.624 V
+  is held at the grid's top, 0.6 V, as `lubgm size` holds it.
+
+Points are named p1, p2 ... over all lines of a kit. For each point the lookup gives ID/W for a target current, so a width,
 which is rounded to an even number of 5 um fingers (an even count keeps the drain area per
 width of the table). A fresh ngspice `.op` then biases that device at the looked-up VGS, VDS
 and VSB, and compares with the table:
@@ -115,21 +183,22 @@ and VSB, and compares with the table:
 
 Misses are printed as a list and stand in signoff/pending as rows
 `lubgm:check-lut:KIT:CORNER:DEVICE:POINT:QUANTITY` with both figures. A miss that is not listed,
-and a listed row that passes, make check-lut exit with status 1. In the run of 2026-12-22
-every point passed on ID, gm/ID and fT but these:
+and a listed row that passes, make check-lut exit with status 1.
 
-| kit | point | quantity | table | fresh .op (tt) | corners |
+With the three-value VDS grid, the run of 2026-12-22 missed 18 times (section 2.1). With the
+grid of section 2.1, the run of 2026-12-22 (23 points per corner on SKY130, 16 on SG13G2)
+misses three times, all on the knee probe, in Cdd:
+
+| kit | point | quantity | table | fresh .op | error |
 |---|---|---|---|---|---|
-| sky130 | nfet_01v8, L 1, gm/ID 6.5, VDS 0.45, VSB 0 | Cdd | 16.25 fF | 13.04 fF (-19.7 %) | tt, ss, ff |
-| sky130 | pfet_01v8_lvt, L 2, gm/ID 5.5, VDS 0.9, VSB 0.3 | gm/gds | 115 | 138.6 (+20.5 %) | tt, ss, ff |
-| ihp-sg13g2 | sg13_lv_nmos, L 2, gm/ID 6.5, VDS 0.5, VSB 0.2 | gm/gds, Cdd | 29.17, 8.65 fF | 32.41, 7.13 fF | tt, ss, ff |
-| ihp-sg13g2 | sg13_lv_pmos, L 2, gm/ID 6.5, VDS 0.225, VSB 0.2 | gm/gds, Cdd | 14.15, 140.5 fF | 8.78, 101.1 fF | tt, ss, ff |
+| ihp-sg13g2 | p9, sg13_lv_nmos, L 2, gm/ID 14, VDS 0.175, VSB 0 | Cdd at tt, ss, ff | 61.49, 69.85, 62.00 fF | 52.74, 59.98, 52.94 fF | -14.2, -14.1, -14.6 % |
 
-All misses are at gm/ID of 5.5 to 6.5, where VDSAT is 0.25 to 0.35 V, and at a VDS between a
-grid value near or below the saturation edge and the next. There gm/gds and Cdd change fast
-with VDS, and the straight line between three VDS values does not follow them. A device sized
-in strong inversion should therefore sit at a VDS well above its VDSAT, or its gm/gds and Cdd
-should be taken from a simulation.
+Every design point passes on all five quantities at its corner. The largest error that passes
+is -9.6 % in gm/gds of sg13_lv_pmos at L 2 um, gm/ID 6.5, VDS 0.225 V, VSB 0.2 V (p8, at ff),
+a point below its VDSAT of about 0.26 V. tests/lut.test looks up four more points between grid
+values at tt through the same code, on both sides of the knee: sg13_lv_pmos at L 1.5 um, gm/ID
+22 and VDS 0.125 and 0.175 V (10 and 59 mV past VDSAT), and pfet_01v8 at L 1 um, gm/ID 10 and
+VDS 0.175 and 0.225 V (12 and 55 mV past VDSAT); all pass on all five quantities.
 
 ## 6. Hand calculations and second simulations
 

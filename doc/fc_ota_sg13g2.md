@@ -475,37 +475,39 @@ stayed at 60 to 64 deg over every PMOS length of section 10.1.
 
 ### 9.3 The design
 
-`bin/lubgm size --kit ihp-sg13g2 --topology fc` (commit 050eedd) tries the pairs of PMOS
-source and cascode lengths in rising sum, and the first that meets every target at tt, ss and
-ff is a 1.5 um source over a 1 um cascode. The table lists its devices at tt as the command
-prints them (one of each matched pair, 27 C, 1.2 V).
+`bin/lubgm size --kit ihp-sg13g2 --topology fc` tries the pairs of PMOS source and cascode
+lengths in rising sum, and the first that meets every target at tt, ss and ff is a 1.5 um
+source over a 1 um cascode (on commit 050eedd and again on the tables with the 13-value VDS
+grid of 2026-12-22). The table lists its devices at tt as the command printed them in the run
+of 2026-12-22 on those tables (one of each matched pair, 27 C, 1.2 V); the widths of commit
+050eedd follow in brackets where they differ.
 
 | device | model | W (um) | L (um) | nf | ID (uA) | gm/ID (1/V) | gm/gds |
 |---|---|---|---|---|---|---|---|
-| M1 (whole device) | sg13_lv_pmos | 252 | 0.35 | 14 x 4 units | 82.0 | 21.8 | 69.2 |
-| M7 | sg13_lv_pmos | 880 | 1.5 | 176 | 82.0 | 21.5 | 84.5 |
-| M9 | sg13_lv_pmos | 610 | 1 | 122 | 82.0 | 22.0 | 200.1 |
-| M5 | sg13_lv_nmos | 90 | 0.5 | 20 | 82.0 | 21.8 | 21.1 |
-| M3 | sg13_lv_nmos | 142.5 | 2 | 30 | 164.1 | 13.8 | 24.0 |
-| MG5 | sg13_lv_nmos | 20 | 1 | 4 | 10.2 | 21.8 | 33.7 |
-| MGL5 | sg13_lv_pmos | 104.5 | 1.5 | 22 | 10.2 | 21.8 | 464.6 |
-| MT1 | sg13_lv_pmos | 1760 | 1.5 | 352 | 164.0 | 21.5 | 83.8 |
-| MT2 | sg13_lv_pmos | 1180 | 1 | 236 | 164.0 | 21.9 | 272.7 |
-| MPC | sg13_lv_pmos | 12.2 | 1 | 4 | 24.1 | 8.5 | 110.3 |
-| MC5 | sg13_lv_nmos | 114.96 | 2 | 24 | | | |
+| M1 (whole device) | sg13_lv_pmos | 252 | 0.35 | 14 x 4 units | 82.4 | 21.8 | 69.9 |
+| M7 | sg13_lv_pmos | 890 (880) | 1.5 | 178 | 82.9 | 21.5 | 87.7 |
+| M9 | sg13_lv_pmos | 600 (610) | 1 | 120 | 82.9 | 21.8 | 199.7 |
+| M5 | sg13_lv_nmos | 90 | 0.5 | 20 | 82.9 | 21.7 | 20.6 |
+| M3 | sg13_lv_nmos | 142.5 | 2 | 30 | 165.3 | 13.9 | 27.1 |
+| MG5 | sg13_lv_nmos | 19 (20) | 1 | 4 | 10.2 | 21.6 | 33.2 |
+| MGL5 | sg13_lv_pmos | 104.5 | 1.5 | 22 | 10.2 | 21.8 | 464.8 |
+| MT1 | sg13_lv_pmos | 1770 (1760) | 1.5 | 354 | 164.9 | 21.5 | 87.4 |
+| MT2 | sg13_lv_pmos | 1170 (1180) | 1 | 234 | 164.9 | 21.9 | 273.7 |
+| MPC | sg13_lv_pmos | 12.12 (12.2) | 1 | 4 | 24.3 | 8.4 | 111.9 |
+| MC5 | sg13_lv_nmos | 121.94 (114.96) | 2 | 26 | | | |
 
-The predicted figures and ranges follow (same command).
+The predicted figures and ranges follow (same run).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| DC gain (dB) | 76.70 | 76.92 | 76.37 |
-| UGB (MHz) | 191.7 | 190.2 | 193.5 |
-| phase margin (deg) | 56.9 | 58.2 | 55.8 |
-| supply current (mA) | 0.857 | 0.832 | 0.880 |
-| room below VCM (V) | 0.293 | 0.253 | 0.332 |
-| room above VCM (V) | 0.256 | 0.262 | 0.251 |
-| saturation margin of M3 (V) | 0.095 | 0.137 | 0.056 |
-| saturation margin of M7 (V) | 0.050 | 0.044 | 0.055 |
+| DC gain (dB) | 77.06 | 76.90 | 77.18 |
+| UGB (MHz) | 193.4 | 191.6 | 195.5 |
+| phase margin (deg) | 57.7 | 58.2 | 57.1 |
+| supply current (mA) | 0.869 | 0.843 | 0.896 |
+| room below VCM (V) | 0.291 | 0.251 | 0.330 |
+| room above VCM (V) | 0.256 | 0.262 | 0.250 |
+| saturation margin of M3 (V) | 0.097 | 0.139 | 0.058 |
+| saturation margin of M7 (V) | 0.050 | 0.044 | 0.056 |
 
 `bin/lubgm emit` writes the schematic and symbol (design/ihp-sg13g2/fc/) with the SKY130
 pins in the same order, and tests ``same-subckt-fc_ota`` and ``same-subckt-fc_inpair``
@@ -566,47 +568,56 @@ Each added dB lowers it by about 9 %, and at 77 dB it is 0.27 mV. The gain targe
 
 ## 11. Figures on the schematic
 
-`signoff run signoff/fc_ota_sg13g2.toml` on the tree of commit 050eedd (2026-12-22, signoff
-1.6c) ran every bench of the SKY130 block except `swing`, which has no SG13G2 row, at tt, ss
-and ff (27 C, 1.2 V, 1 pF on each output, the locked corner table), and the offset bench over
-40 mismatch samples with fixed seeds at tt. The table gives each row of the specification.
+`signoff run signoff/fc_ota_sg13g2.toml` of 2026-12-22 (signoff 1.6c) on the sizes from the
+tables with the 13-value VDS grid ran every bench of the SKY130 block except `swing`, which has
+no SG13G2 row, at tt, ss and ff (27 C, 1.2 V, 1 pF on each output, the locked corner table),
+and the offset bench over 40 mismatch samples with fixed seeds at tt. The table gives each row
+of the specification; the run on the tree of commit 050eedd, on the sizes from the three-value
+grid, follows in brackets where its tt, ss, ff range differs.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| dc_gain (dB) | >= 66 | 76.92 | 76.71 | 77.03 | met |
-| ugb (MHz) | >= 100 | 199.1 | 197.7 | 201.0 | met |
-| phase_margin (deg) | >= 55 | 60.65 | 60.93 | 60.26 | met |
-| settling (ns), two step signs | <= 30 | 24.9, 27.5 | 26.8, 28.4 | 22.2, 27.5 | met |
-| offset_sigma (mV), 40 samples | <= 3 | 0.566 | | | met |
-| supply_current (mA) | <= 1.2 | 0.861 | 0.842 | 0.879 | met |
+| dc_gain (dB) | >= 66 | 76.78 | 76.56 | 76.91 | met (76.71 to 77.03) |
+| ugb (MHz) | >= 100 | 199.9 | 198.5 | 201.8 | met (197.7 to 201.0) |
+| phase_margin (deg) | >= 55 | 60.70 | 60.97 | 60.33 | met (60.26 to 60.93) |
+| settling (ns), two step signs | <= 30 | 24.6, 27.6 | 26.2, 28.4 | 21.9, 27.4 | met (22.2 to 28.4) |
+| offset_sigma (mV), 40 samples | <= 3 | 0.567 | | | met (0.566) |
+| supply_current (mA) | <= 1.2 | 0.872 | 0.853 | 0.891 | met (0.842 to 0.879) |
 | noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 8.99 | 9.03 | 8.95 | met |
-| cmfb_error (mV), two step signs, stretch | <= 10 | 13.7, 1.3 | 5.0, 8.8 | 21.0, 4.6 | missed at tt and ff |
-| cmfb_phase_margin (deg), stretch | >= 45 | 55.4 | 54.7 | 56.4 | met |
+| cmfb_error (mV), two step signs, stretch | <= 10 | 12.2, 2.8 | 3.6, 10.3 | 19.3, 2.9 | missed at tt, ss and ff (at tt and ff: 1.3 to 21.0) |
+| cmfb_phase_margin (deg), stretch | >= 45 | 56.3 | 55.6 | 57.4 | met (54.7 to 56.4) |
 
-The 40 offset samples run from -1.31 to +1.08 mV. Every binding row is met on the schematic,
-and each stands in signoff/pending with its figures until the SG13G2 layout gives an
-extracted netlist. The settling row holds with 1.6 ns to spare at ss. The common-mode error
-after the step misses its stretch row in two of six runs (on SKY130 in all six, *fc_ota on
-SKY130*, section 7.1), and its cause was not studied on SG13G2.
+Every binding row is met on the schematic, and each stands in signoff/pending with its
+figures until the SG13G2 layout gives an extracted netlist. The settling row holds with 1.6
+ns to spare at ss. The common-mode error after the step misses its stretch row in three of
+six runs (two of six on 050eedd; on SKY130 in all six, *fc_ota on SKY130*, section 7.1), and
+its cause was not studied on SG13G2. On 050eedd the 40 offset samples ran from -1.31 to
++1.08 mV.
 
 The PVT stretch rows ran the ac bench at -40 and 85 C and at 1.08 and 1.32 V at each process
-corner (12 points). All four are met. The lowest gain is 69.8 dB (ff, 85 C, 1.08 V), the
-lowest UGB 165.6 MHz at the same point, the lowest phase margin 57.4 deg (ff, 85 C, 1.32 V)
-and the highest current 0.895 mA (ff, 85 C, 1.32 V).
+corner (12 points). All four are met. The lowest gain is 69.9 dB (ff, 85 C, 1.08 V), the
+lowest UGB 166.9 MHz at the same point, the lowest phase margin 57.8 deg (ff, 85 C, 1.32 V)
+and the highest current 0.907 mA (ff, 85 C, 1.32 V); on 050eedd 69.8 dB, 165.6 MHz, 57.4 deg
+and 0.895 mA at the same points.
 
 ## 12. Predicted against simulated
 
-`bin/lubgm prove --config signoff/fc_ota_sg13g2.toml` (commit 050eedd) runs the ac bench at tt
-through `signoff sim` and sets the predictions of design/ihp-sg13g2/fc/sizes.tcl beside it.
+`bin/lubgm prove --config signoff/fc_ota_sg13g2.toml` runs the ac bench at tt through
+`signoff sim` and sets the predictions of design/ihp-sg13g2/fc/sizes.tcl beside it. The table
+gives the run of 2026-12-22 on the sizes from the tables with the 13-value VDS grid
+(*gm/ID tables: characterisation, lookup and check*, section 2.1), and beside it the run on commit 050eedd, on the sizes
+from the three-value grid.
 
-| figure | predicted | ngspice | error | tolerance |
-|---|---|---|---|---|
-| DC gain | 76.7 dB | 76.92 dB | -0.22 dB | 3 dB |
-| UGB | 191.7 MHz | 199.06 MHz | -3.7 % | 25 % |
-| phase margin | 56.9 deg | 60.65 deg | -6.2 % | 25 % |
-| supply current | 0.8565 mA | 0.8608 mA | -0.5 % | 25 % |
+| figure | predicted | ngspice | error | on 050eedd | tolerance |
+|---|---|---|---|---|---|
+| DC gain | 77.06 dB | 76.78 dB | +0.28 dB | -0.22 dB | 3 dB |
+| UGB | 193.4 MHz | 199.87 MHz | -3.2 % | -3.7 % | 25 % |
+| phase margin | 57.7 deg | 60.70 deg | -4.9 % | -6.2 % | 25 % |
+| supply current | 0.8691 mA | 0.8721 mA | -0.3 % | -0.5 % | 25 % |
 
-No figure misses. The phase margin reads 3.8 deg low on this design and 1.1 deg low on the
+The denser grid moved M7, M8, MT1, MT2, M9, M10, MC3, MC4 and the boosters by 1 to 5 % in
+width and MC5 by 6 %; the lengths stayed. No figure misses. The phase margin reads 3.0 deg
+low on this design (3.8 deg on 050eedd) and 1.1 deg low on the
 first design of section 10.1. The 2 um sinks add drain capacitance at X1, and the estimate
 takes the drain capacitance of M5 from Cdd/W, which holds the gate-drain overlap as well as
 the source junction that X1 sees. On the 2 um boosters of section 10.1 the estimate read 7.5

@@ -17,22 +17,22 @@ in section 5 beside the new ones.
 
 ## 1. Circuit
 
-The table lists the devices with the sizes of commit 050eedd and the drain currents that
-`lubgm size` predicts at tt.
+The table lists the devices with the sizes that `lubgm size` wrote on 2026-12-22 from the
+tables with the 13-value VDS grid, and the drain currents it predicts at tt.
 
 | role | devices | type, W/L (um), fingers | current (uA) |
 |---|---|---|---|
 | input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 96/0.5, 4 units of 6 fingers of 4 um | 141 each |
-| tail source, cascode | MT1, MT2 | pfet_01v8 220/1 (44), 240/0.75 (48) | 282 |
+| tail source, cascode | MT1, MT2 | pfet_01v8 220/1 (44), 228/0.75 (48) | 283 |
 | top current sources | M7, M8 | pfet_01v8 110/1 (22) | 141 |
-| PMOS cascodes (unboosted) | M9, M10 | pfet_01v8 120/0.75 (24) | 141 |
+| PMOS cascodes (unboosted) | M9, M10 | pfet_01v8 114/0.75 (24) | 141 |
 | folding sinks (CMFB-controlled) | M3, M4 | nfet_01v8 30/1 (8) | 282 |
-| NMOS cascodes (boosted) | M5, M6 | nfet_01v8 38/0.5 (8) | 141 |
+| NMOS cascodes (boosted) | M5, M6 | nfet_01v8 36/0.5 (8) | 141 |
 | boosters | MG5, MG6 | nfet_01v8_lvt 4/1 (2) | 9.6 |
 | booster loads | MGL5, MGL6 | pfet_01v8 7.5/1 (2) | 9.6 |
 | IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | pfet_01v8 15/1 (4) | 20 |
 | NMOS bias diode, cascode bias sink | MN0, MNC | nfet_01v8 4.5/1, 9.5/1 (2) | 20, 40 |
-| PMOS cascode bias diode | MPC | pfet_01v8 2.02/1 (2) | 20 |
+| PMOS cascode bias diode | MPC | pfet_01v8 1.89/1 (1) | 19 |
 | CMFB tail | MC0 | nfet_01v8 57/1 (12) | 242 |
 | CMFB pair | MC1, MC2 | nfet_01v8_lvt 38/1 (8) | 121 each |
 | CMFB loads, mirror | MC3, MC4, MC6 | pfet_01v8_lvt 45/0.5 (10), MC6 40/0.5 (10) | 121, 118 |
@@ -223,18 +223,21 @@ counted from VCM, not from the lower common mode.
 
 `bin/lubgm prove --config signoff/fc_ota_sky130.toml` runs `signoff sim
 signoff/fc_ota_sky130.toml ac --corner tt --schematic` and sets its values beside the
-prediction of sizes.tcl. Output of the run on commit 050eedd (2026-12-22, signoff 1.6c,
-benches/ac.sp, 27 C, 1.8 V, 1 pF per output):
+prediction of sizes.tcl. Output of the run of 2026-12-22 on the sizes from the tables with the
+13-value VDS grid (*gm/ID tables: characterisation, lookup and check*, section 2.1; signoff 1.6c, benches/ac.sp, 27 C,
+1.8 V, 1 pF per output):
 
     figure       spec row          predicted  simulated      error tolerance  verdict
-    dc_gain_db   dc_gain               79.63    79.1044   +0.53 dB      3 dB  pass
-    ugb_mhz      ugb                   187.7    180.496     +4.0 %      25 %  pass
-    pm_deg       phase_margin           81.1    80.1852     +1.1 %      25 %  pass
-    idd_ma       supply_current        1.024   0.991823     +3.2 %      25 %  pass
+    dc_gain_db   dc_gain               80.25    79.8851   +0.36 dB      3 dB  pass
+    ugb_mhz      ugb                   190.6    181.674     +4.9 %      25 %  pass
+    pm_deg       phase_margin           81.3    80.3381     +1.2 %      25 %  pass
+    idd_ma       supply_current       1.0259   0.994543     +3.2 %      25 %  pass
     misses (0):
     prove sky130 tt: 4 figures, 0 listed misses
 
-No figure is missed, and the phase margin is predicted 0.9 deg high. Before commit 050eedd
+The run on commit 050eedd, on the sizes from the three-value grid, gave +0.53 dB, +4.0 %,
++1.1 % and +3.2 %. The denser grid moved M9, M10, M5, M6 and MT2 by 5 % in width and MPC by
+6 %; the lengths stayed. No figure is missed, and the phase margin is predicted 1.0 deg high. Before commit 050eedd
 the estimate was the two-pole form 90 deg - atan(f_u / f_X) - atan(f_u / f_Y), which read
 67.7 deg at tt on commit 078f79b, 12 deg below the bench. A study with ngspice current
 probes in the drains of M1, M5 and M9 and a nodal model of the half circuit showed that Y1
@@ -242,6 +245,31 @@ carries no signal current, so that removing its capacitances moves the phase at 
 0.04 deg, where the two-pole form charged 19.1 deg to its pole. The estimate therefore now
 takes the input pair, the folding node with the booster doublet and the cascode M5 (section
 3.1, step 7, and *fc_ota on SG13G2*, section 9.2).
+
+The tables from here to the end of section 7 come from runs on commit 050eedd, on the sizes
+from the three-value VDS grid, unless they say otherwise. `signoff run
+signoff/fc_ota_sky130.toml` of 2026-12-22 (signoff 1.6c) on the sizes of section 1, from the
+tables with the 13-value VDS grid, gave these figures on the schematic (27 C, 1.8 V, 1 pF per
+output; the offset row over the 40 fixed seeds at tt):
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| dc_gain (dB) | >= 66 | 79.89 | 80.06 | 79.28 | met |
+| ugb (MHz) | >= 100 | 181.7 | 185.8 | 175.6 | met |
+| phase_margin (deg) | >= 55 | 80.34 | 80.34 | 80.25 | met |
+| settling (ns), two step signs | <= 30 | 24.87, 24.89 | 25.78, 25.68 | 25.03, 25.14 | met |
+| offset_sigma (mV) | <= 3 | 2.00 | | | met |
+| supply_current (mA) | <= 1.2 | 0.995 | 1.001 | 0.987 | met |
+| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 23.21 | 22.42 | 24.26 | missed |
+| swing (V), stretch | >= 1.2 | 1.092 | 1.011 | 1.153 | missed |
+| cmfb_error (mV), two step signs, stretch | <= 10 | 23.6, 13.7 | 19.9, 10.7 | 27.4, 16.7 | missed |
+| cmfb_phase_margin (deg), stretch | >= 45 | 52.39 | 51.55 | 53.37 | met |
+
+Over temperature and supply (the PVT stretch rows, same run) the gain falls to 67.3 dB at ss,
+85 C and 1.62 V; UGB lies between 150.9 and 220.4 MHz, PM between 79.2 and 81.1 deg, and the
+current is at most 1.016 mA. The faults check of the same run catches the same four
+entries as on 050eedd; the halved pair gives UGB 140.9 / 144.2 / 136.2 MHz and settling 30.3
+to 31.1 ns.
 
 The same bench at every corner, from `signoff run signoff/fc_ota_sky130.toml` on the tree of
 commit 050eedd (2026-12-22, signoff 1.6c), against the hand-sized first cut (`signoff sim
