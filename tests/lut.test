@@ -255,6 +255,22 @@ test table-vds-off-grid {a row at a VDS the header's grid lacks fails} -body {
     lubgm::lut::lookup sky130 tt nfet_01v8 1 10 0.6 0 $dir
 } -returnCodes error -match glob -result {*: row *: VDS 0.65 is not on grid_vds}
 
+test ref-vds {each kit's reference VDS is on its grid: 0.6 V on SKY130, 0.3 V on SG13G2} -body {
+    lmap k {sky130 ihp-sg13g2} { lubgm::lut::ref_vds [lubgm::kit::load $k] }
+} -result {0.6 0.3}
+
+test ref-vds-off-grid {a reference VDS off the kit's grid fails} -body {
+    set kit [lubgm::kit::load sky130]
+    dict set kit char vds_ref 0.7
+    lubgm::lut::ref_vds $kit
+} -returnCodes error -result {kit sky130: vds_ref 0.7 is not on its VDS grid}
+
+test ref-vds-missing {a kit without a reference VDS fails} -body {
+    set kit [lubgm::kit::load sky130]
+    dict unset kit char vds_ref
+    lubgm::lut::ref_vds $kit
+} -returnCodes error -result {kit sky130 names no reference VDS (char vds_ref)}
+
 test table-garbled-cli {lookup on a garbled table exits 2} -body {
     set dir [damaged garbled [list "\n1\t0\t0.6\t10\t" "\n1\t0\t0.6\tten\t"]]
     lindex [lubgm_in_empty lookup --kit sky130 --corner tt --device nfet_01v8 --l 1 --gmid 10 --lut $dir] 0

@@ -28,6 +28,9 @@ proc lubgm::lut::path {dir kit corner device {kind tsv}} {
 # The kit's reference VDS (char vds_ref): the VDS of the noise table, the charts and a
 # lookup that names none. It must be a value of the kit's VDS grid.
 proc lubgm::lut::ref_vds {kit} {
+    if {![dict exists $kit char vds_ref]} {
+        input_error "kit [dict get $kit name] names no reference VDS (char vds_ref)"
+    }
     set ref [dict get $kit char vds_ref]
     if {$ref ni [dict get $kit char vds]} {
         input_error "kit [dict get $kit name]: vds_ref $ref is not on its VDS grid"
