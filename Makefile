@@ -1,34 +1,30 @@
-# lubgm: one named target per step. `make` runs the main job; `make test` runs the tests.
-# Every built file goes under build/KIT/ (design review O1).
+# ----------------------------------------------------------------------------
+# Makefile      build steps of lubgm, one target each
+# ----------------------------------------------------------------------------
 
 SHELL     := /bin/bash
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS     := fc_inpair fc_ota
 CORNERS   := tt ss ff
 
-# kits with a folded-cascode design, and each kit's xschem start file
+# kits and their xschem start files
 KITS      := sky130 ihp-sg13g2
 XSCHEMRC_sky130     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEMRC_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all size schematic netlist layout ac lut check-lut chart test signoff pending clean
 
-# Main job: the proof block's schematic and netlist from its sizes, then the ac bench at
-# each corner on the schematic (signoff sim prints each figure against its row).
+# main job: netlists, then the ac testbench
 all: netlist ac
 
-# Sizes of the proof block of each kit from the gm/ID tables into build/KIT/, for comparison
-# with the committed ones (signoff [[rebuilt]]); `make size COMMIT=1` rewrites the committed
-# design/KIT/fc/sizes.tcl.
+# sizes.tcl of each kit (COMMIT=1 rewrites the committed ones)
 size:
 	for k in $(KITS); do \
 	  bin/lubgm size --kit $$k --topology fc --out build/$$k/design/fc/sizes.tcl || exit 1; \
 	  if [ -n "$(COMMIT)" ]; then bin/lubgm size --kit $$k --topology fc > /dev/null || exit 1; fi; \
 	done
 
-# Schematics and symbols of each kit from design/KIT/fc/sizes.tcl into build/KIT/, for
-# comparison with the committed ones (signoff [[rebuilt]]); `make schematic COMMIT=1`
-# rewrites the committed ones.
+# schematics and symbols (COMMIT=1 rewrites the committed ones)
 schematic:
 	for k in $(KITS); do \
 	  bin/lubgm emit --kit $$k --sizes design/$$k/fc/sizes.tcl --out build/$$k/design/fc || exit 1; \
@@ -37,9 +33,9 @@ schematic:
 	  fi; \
 	done
 
-# SPICE netlists of the committed schematics into build/KIT/netlist, one .subckt per cell
-# (top_is_subckt, the .sym beside each .sch gives the port order: design review O2), and
-# the common-mode levels of the specification for the benches.
+# netlists and common-mode levels
+# top_is_subckt writes each cell as a .subckt, its port order taken from the .sym beside
+# its .sch
 netlist: schematic
 	@mkdir -p $(HOME)/.xschem
 	$(foreach k,$(KITS),$(call netlist_kit,$(k)))
@@ -56,21 +52,20 @@ define netlist_kit
 
 endef
 
-# gm/ID tables of every kit, corner and device into build/lut/KIT/CORNER/ (dense sweeps
-# in build/char/); `make lut COMMIT=1` also replaces the committed tables in tests/cases/lut.
+# gm/ID tables (COMMIT=1 replaces tests/cases/lut)
 lut:
 	bin/lubgm char --kit all --out build/lut --work build/char
 ifdef COMMIT
 	rm -rf tests/cases/lut && cp -r build/lut tests/cases/lut
 endif
 
-# Stored lookups against a fresh .op at every kit and corner.
+# stored lookups against a fresh .op
 check-lut:
 	for k in $(KITS); do for c in $(CORNERS); do \
 	  bin/lubgm check-lut --kit $$k --corner $$c --work build/check_lut || exit 1; \
 	done; done
 
-# gm/ID charts of every committed table at the kit's reference VDS and VSB = 0.
+# gm/ID charts of the committed tables
 chart:
 	for t in tests/cases/lut/*/*/*.tsv; do \
 	  case $$t in *.noise.tsv) continue;; esac; \
@@ -78,12 +73,12 @@ chart:
 	  bin/lubgm chart --kit $$4 --corner $$5 --device $$d || exit 1; \
 	done
 
-# Layout of the cells drawn so far (Magic, the kit's device generators).
+# layout of the cells drawn so far
 layout:
 	@mkdir -p build/sky130/layout build/sky130/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_inpair.tcl < /dev/null
 
-# The ac bench on the schematic of each kit at each corner.
+# ac testbench at each kit and corner
 ac: netlist
 	for k in $(KITS); do for c in $(CORNERS); do \
 	  signoff sim signoff/fc_ota_$${k#ihp-}.toml ac --corner $$c --schematic || exit 1; \

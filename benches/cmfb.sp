@@ -2,9 +2,6 @@ cmfb: common-mode feedback loop gain of a fully differential amplifier by a prob
 * ----------------------------------------------------------------------------
 * cmfb.sp       common-mode loop gain, probe between VCMS and VCMC
 * ----------------------------------------------------------------------------
-* cmfb_gain_db  |T| in dB at 1 Hz, T from 1/(1+T) = 1/(1+Tv) + 1/(1+Ti) at the probe
-* cmfb_ugb_mhz  first frequency where |T| falls through 0 dB
-* pm_deg        180 deg plus the continuous phase of T at cmfb_ugb_mhz
 
 Xdut VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS fc_ota
 
@@ -23,8 +20,8 @@ CLN VOUTN 0    1p
 RTP VOUTP VCMS 1G
 RTN VOUTN VCMS 1G
 
-* Close the differential loop at unity gain as in the ac bench, so that the outputs keep
-* their DC level. It carries no common mode, so the common-mode loop is left as it is.
+* unity-gain differential feedback
+* It holds the outputs at their DC level and carries no common mode.
 Ed FB   0    VOUTP VOUTN 1
 Ep VINP VCMI FB    0     -0.5
 En VINN VCMI FB    0      0.5
@@ -48,8 +45,8 @@ alter Iprobe acmag=1
 ac dec 40 1 10g
 let il = i(vprobe)
 
-* IL is the part of the injected current that flows on into VCMS, and Ti = IL/(1 - IL),
-* so 1/(1+Ti) = 1 - IL. The gate of MC2 draws current here, unlike the ac bench's E-sources.
+* loop gain T from 1/(1+T) = 1/(1+Tv) + 1/(1+Ti), with 1/(1+Ti) = 1 - IL
+* IL is the part of the injected current that flows on into VCMS.
 let t   = 1/(1/(1+ac1.tv) + 1 - il) - 1
 let tdb = db(t)
 let tph = 180/pi*cph(t)
@@ -61,7 +58,7 @@ let cmfb_ugb_mhz = cmfb_ugb_hz/1e6
 let pm_deg = 180 + ph_ugb
 print cmfb_ugb_mhz
 
-* A loop of the wrong sign starts at 180 deg, and its margin is not printed.
+* no margin for a loop of the wrong sign, which starts at 180 deg
 if real(t[0]) > 0
   print pm_deg
 end

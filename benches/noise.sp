@@ -2,7 +2,6 @@ noise: input-referred differential noise of a fully differential amplifier
 * ----------------------------------------------------------------------------
 * noise.sp      input-referred differential noise at 1 MHz
 * ----------------------------------------------------------------------------
-* vn_1mhz_nv  inoise of .noise at 1 MHz (output noise over the gain from VSIG), nV/sqrt(Hz)
 
 Xdut VINP VINN VOUTP VOUTN VCM VCMS VCMS IBIAS PHI1 PHI2 VDD VSS fc_ota
 

@@ -2,11 +2,10 @@ offset: input-referred differential offset of a fully differential amplifier
 * ----------------------------------------------------------------------------
 * offset.sp     input-referred offset in unity-gain differential feedback
 * ----------------------------------------------------------------------------
-* vos_mv  offset as a source in series with VINP: V(VOUTP) - V(VOUTN) at the operating point
-*         times (1 + T) / T, T the loop gain at 1 Hz by the ac bench's double injection
 
 Xdut VINP VINN VOUTP VOUTN VCM VCMS VCMS IBIAS PHI1 PHI2 VDD VSS fc_ota
 
+* supplies, levels, clocks held
 VDD   VDD  0 {vdd}
 VSS   VSS  0 0
 VREF  VCM  0 {vcm}
@@ -15,6 +14,7 @@ IBIAS IBIAS 0 20u
 VPHI1 PHI1 0 {vdd}
 VPHI2 PHI2 0 0
 
+* loads and common-mode ties
 CLP VOUTP 0    1p
 CLN VOUTN 0    1p
 RTP VOUTP VCMS 1G
@@ -48,7 +48,7 @@ let il = i(vprobe)
 let t = 1/(1/(1 + {$voltage_plot}.tv) + (1 - il)/(1 - 2*il)) - 1
 let gain = mag(t)
 
-* offset referred to the input
+* offset referred to the input, V(VOUTP) - V(VOUTN) times (1 + |T|) / |T|
 let vos_mv = {$op_plot}.vout_diff * (1 + gain) / gain * 1e3
 print vos_mv
 .endc

@@ -3,48 +3,30 @@ step: 0.5 V output step of the first integrator (Figure 5-3), after a displaced 
 * step.sp       integrator settling, common-mode refresh
 * ----------------------------------------------------------------------------
 
-* settle_ns      time from the rising edge of the step's phi2 after which the differential
-*                output stays within 0.1 % of the step (0.5 mV) of the value the step must
-*                reach: the output held before the step plus (Cs/Ci) times the sampled input
-* err_30ns_mv    distance from that value 30 ns after the same edge, in mV
-* vcm_err_mv     output common mode less VCM at the end of the step's phi2, magnitude, in mV
-*
-* Integrator: parasitic-insensitive, Cs = Ci = 1 pF per side, 1 pF load on each output, ideal
-* switches of 100 ohm. Clock period 2.2 us: phi1 high to 1.09 us, phi2 high from 1.1 to
-* 2.189 us (1.088 us), 1 ns edges. The bench switches run from clocks Q1, Q2 of 1.8 V
-* against their 0.9 V threshold on every kit; the block's own CMFB clocks PHI1 and PHI2
-* are driven by sources of their own with the same timing, swinging between 0 and the
-* block's supply.
-* Start: the operating point has the amplifier in the ac bench's unity-gain feedback through
-* bench switches and the 1 G-ohm ties from each output to VCMS. The ties open at 10 ps, the
-* feedback at 50 ns, and at 100 ns VCMS is pulled for 0.1 ns to its operating value plus
-* 0.2 V (first run) or minus 0.2 V (second run). Five warm-up periods follow with no input.
-* The warm-up must bring the output common mode within 50 mV of VCM by the end of the sixth
-* phi1, else the run prints no figure. That phi1 samples 0.25 V (first run) or -0.25 V
-* (second run) on each side, a 0.5 V differential input, and the sixth phi2 (12.1 to
-* 13.189 us) gives the step.
-
 Xdut VINP VINN VOUTP VOUTN VCM VCMS VCMS IBIAS PHI1 PHI2 VDD VSS fc_ota
 
+* ---- supplies and levels ---------------------------------------------------
 VDD   VDD   0  {vdd}
 VSS   VSS   0  0
 VREF  VCM   0  {vcm}
 VCMI  VCMI  0  {vcm_in}
 IBIAS IBIAS 0  20u
 
-* ---- clocks -----------------------------------------------------------------
+* ---- clocks ----------------------------------------------------------------
+* Q1 and Q2 drive the bench switches at 1.8 V on every kit, PHI1 and PHI2 the block's
+* CMFB between 0 and its supply.
 VQ1   Q1    0  PULSE(1.8 0   1.09u 1n 1n 1.108u 2.2u)
 VQ2   Q2    0  PULSE(0   1.8 1.1u  1n 1n 1.088u 2.2u)
 VPHI1 PHI1  0  PULSE({vdd} 0   1.09u 1n 1n 1.108u 2.2u)
 VPHI2 PHI2  0  PULSE(0   {vdd} 1.1u  1n 1n 1.088u 2.2u)
 
-* ---- input: zero, then +-0.25 V per side from 10.993 us -----------------------
+* ---- input: zero, then +-0.25 V per side from 10.993 us --------------------
 VSGN  SGN   0  1
 VSTEP STEP  0  PWL(0 0 10.993u 0 10.994u 1)
 BINP  INP   0  V = v(vcmi) + 0.25*v(step)*v(sgn)
 BINN  INN   0  V = v(vcmi) - 0.25*v(step)*v(sgn)
 
-* ---- integrator --------------------------------------------------------------
+* ---- integrator ------------------------------------------------------------
 S1P   LP    INP   Q1 0 bench_sw
 S2P   LP    VCMI  Q2 0 bench_sw
 S3P   RP    VCMI  Q1 0 bench_sw
@@ -60,7 +42,7 @@ CIN   VINP  VOUTN 1p
 CLP   VOUTP 0     1p
 CLN   VOUTN 0     1p
 
-* ---- start-up feedback and ties, opened after the operating point -------------
+* ---- start-up feedback and ties, opened after the operating point ----------
 Ed    FB    0     VOUTP VOUTN  1
 Ep    EP    VCMI  FB    0     -0.5
 En    EN    VCMI  FB    0      0.5
@@ -73,7 +55,7 @@ STP   TP    VCMS  TIE  0  bench_tie
 STN   TN    VCMS  TIE  0  bench_tie
 VTIE  TIE   0     PWL(0 1 10p 0)
 
-* ---- displacement of VCMS -----------------------------------------------------
+* ---- displacement of VCMS --------------------------------------------------
 SD     VCMS  VS    SHIFT 0  bench_tie
 VSHIFT VS    0     {vcm}
 VSEL   SHIFT 0     PWL(0 0 100n 0 100.05n 1 100.15n 1 100.2n 0)
@@ -83,6 +65,8 @@ VSEL   SHIFT 0     PWL(0 0 100n 0 100.05n 1 100.15n 1 100.2n 0)
 
 .control
 set num_threads=1
+
+* VCMS displaced 0.2 V up for the rising step, down for the falling one
 op
 let up = v(vcms) + 0.2
 let down = v(vcms) - 0.2
@@ -97,6 +81,8 @@ foreach sign 1 -1
     alter vshift dc = $shift_down
   end
   tran 0.2n 13.19u 0 0.5n
+
+  * value the step must reach: the output before it plus the sampled input
   let vd = v(voutp) - v(voutn)
   let cm_mv = ((v(voutp) + v(voutn))/2 - v(vcm))*1e3
   meas tran before find vd at=12.09u
@@ -104,6 +90,8 @@ foreach sign 1 -1
   let target = before + 0.5*$sign
   let e = abs(vd - target)
   wrdata step_{$sign}.txt cm_mv v(vcms) vd
+
+  * warm-up, then the error 30 ns after the edge and the settling to 0.1 %
   let vcm_warmup_mv = abs(cm_before)
   print vcm_warmup_mv
   if vcm_warmup_mv gt 50

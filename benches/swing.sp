@@ -2,14 +2,10 @@ swing: differential output range over which the DC loop gain stays at or above 6
 * ----------------------------------------------------------------------------
 * swing.sp      output range at the 66 dB gain edge
 * ----------------------------------------------------------------------------
-* vpp_diff_v    width of the contiguous range of V(VOUTP) - V(VOUTN) around zero where the
-*               loop gain at 1 Hz is at least 66 dB, edges interpolated linearly in dB
-* swing_low_v   V(VOUTP) - V(VOUTN) at the lower edge
-* swing_high_v  V(VOUTP) - V(VOUTN) at the upper edge
-* gain_zero_db  loop gain at 1 Hz at the point of the sweep nearest zero output
 
 Xdut VINP VINN VOUTP VOUTN VCM VCMS VCMS IBIAS PHI1 PHI2 VDD VSS fc_ota
 
+* supplies, levels, clocks held
 VDD   VDD   0 {vdd}
 VSS   VSS   0 0
 VREF  VCM   0 {vcm}
@@ -18,6 +14,7 @@ IBIAS IBIAS 0 20u
 VPHI1 PHI1  0 {vdd}
 VPHI2 PHI2  0 0
 
+* loads and common-mode ties
 CLP VOUTP 0    1p
 CLN VOUTN 0    1p
 RTP VOUTP VCMS 1G
@@ -40,8 +37,8 @@ let vd       = vector(points)
 let gain_db  = vector(points)
 
 * sweep of the probe's DC value
-* Every op and ac opens a plot of its own, so each point's results are written into the
-* first plot and the others are destroyed before the next point.
+* Write each point's results into the first plot and destroy the others before the next
+* point, since every op and ac opens a plot of its own.
 let k = 0
 while k < points
   let probe_v = first_v + k * step_v

@@ -2,9 +2,10 @@
 Design review table
 ====================
 
-The table below holds one row for each finding of the plan's design review (*lubgm: design
-review of the plan*, one round) and for each case of the issue *Cases from a second review of
-the plan*, with the test or run of this project that covers it, or the step that will.
+The table below holds one row for each finding of the first design review (rows O, L and B,
+one round of three passes) and for each case of the second review (rows Case 1 and Case 2),
+and one row for a finding of the project's own check of its tables (Case 3). Each row names
+the test or run of this project that covers it, or the step that will.
 
 Severity is high where the failing case would let a wrong figure or a dead circuit pass
 sign-off, medium where it gives a wrong prediction or a failure that is seen, and low where it
@@ -46,15 +47,16 @@ pending, with the row of signoff/pending in parentheses.
      - Tests ``ac-bench-ties`` and ``ac-fc-ota-no-singular`` (the ac bench at tt gives no
        singular-matrix warning). The step bench (benches/step.sp) starts from an operating
        point with the ties and the amplifier in feedback, opens both, runs five warm-up
-       periods and prints vcm_err_mv; its logs at tt, ss and ff in ``signoff run`` of
-       commit 078f79b hold no singular-matrix warning (design note, section 7.1).
+       periods and prints vcm_err_mv. Its logs at tt, ss and ff in the ``signoff run`` of
+       2026-12-22 hold no singular-matrix warning (*fc_ota on SKY130*, section 7.1).
    * - O4
      - The whole common-mode loop lay inside the cell, with no pin pair for a loop probe.
      - medium
      - Separate pins VCMS and VCMC. Every bench but ``cmfb`` wires them together.
      - Tests ``subckt-*`` (pin table) and ``ac-bench-ties``. benches/cmfb.sp probes between
-       the two pins and prints pm_deg at every corner (53 deg at tt, design note section
-       7.4); tests/cmfb_hand.test checks it against a hand estimate and a loop of known gain.
+       the two pins and prints pm_deg at every corner (52 deg at tt in the ``signoff run``
+       of 2026-12-22, *fc_ota on SKY130*, sections 5 and 7.4). tests/cmfb_hand.test checks it
+       against a hand estimate and a loop of known gain.
    * - O5
      - The models' own drain capacitance is near zero, so the predicted second pole and
        phase margin come out optimistic.
@@ -72,13 +74,13 @@ pending, with the row of signoff/pending in parentheses.
      - Swing is the output range over which the DC gain stays at or above 66 dB.
      - benches/swing.sp steps the output and measures the loop gain at 1 Hz at each point;
        tests/swing_hand.test checks its edge finding on fixture curves in both orders and
-       the edges against the VDSAT room (design note section 7.5).
+       the edges against the VDSAT room (*fc_ota on SKY130*, section 7.5).
    * - O7
      - fc_ota_sg13g2 and both Miller designs have no layout in this release, so their rows
        stay open.
      - low
-     - None in the circuits. Their layouts follow the brief's list and no release is made
-       before them.
+     - None in the circuits. Their layouts come after the SKY130 fc_ota layout, its views
+       and the Miller designs, and no release is made before them.
      - Rows of signoff/pending for each of these designs and layouts.
    * - O8
      - ``lubgm prove`` ran the benches with its own model header beside ``signoff sim``, so
@@ -117,8 +119,8 @@ pending, with the row of signoff/pending in parentheses.
        removed is caught by dc_gain on both kits. Input pair W halved leaves the ac rows met
        on both kits and stays listed (fc_ota_sky130:faults:input_pair_w_halved,
        fc_ota_sg13g2:faults:input_pair_w_halved). The entry input_pair_w_halved_settling
-       catches it by settling on SKY130 and misses on SG13G2 (29.9 ns at worst, listed), as
-       *fc_ota on SG13G2: study, sizing and figures*, section 13, gives.
+       catches it by settling on SKY130 and misses on SG13G2 (29.8 ns at worst, listed), as
+       *fc_ota on SG13G2*, section 8, gives.
    * - L4
      - SG13G2 thresholds rise 75 to 86 mV at ss and -40 C, which tables at 27 C do not hold.
      - low
@@ -142,7 +144,8 @@ pending, with the row of signoff/pending in parentheses.
    * - B3
      - The simulation count came near the CI hour.
      - low
-     - The count is in the plan, and .ci/run prints the time of each step.
+     - Each ``signoff run`` prints the time of each check, and .ci/run the time of each
+       step.
      - The CI log of .ci/run (step times and total).
    * - B4
      - Work units bundled the whole layout, or five benches and five faults, into one.
@@ -154,9 +157,9 @@ pending, with the row of signoff/pending in parentheses.
      - medium
      - The NMOS cascodes are boosted on SG13G2, and the SG13G2 study comes early with its
        attempts recorded.
-     - The study (*fc_ota on SG13G2: study, sizing and figures*, sections 2 to 5) and
-       ``signoff run signoff/fc_ota_sg13g2.toml``: the SG13G2 schematic reaches 76.7 to 77.0
-       dB at tt, ss and ff (the same note, section 11).
+     - The study (*fc_ota on SG13G2: studies*, sections 2 to 5) and ``signoff run
+       signoff/fc_ota_sg13g2.toml`` of 2026-12-22, in which the SG13G2 schematic reaches
+       76.56 to 76.91 dB at tt, ss and ff (*fc_ota on SG13G2*, section 5).
    * - Case 1
      - The 1 G-ohm ties set VCMS in every bench, so a refresh that never connects C2 to VCMS
        passes every row and fails only on silicon.
@@ -165,25 +168,26 @@ pending, with the row of signoff/pending in parentheses.
        step bench lifts the ties after the operating point, moves VCMS by 0.2 V and prints
        no settling figure unless the warm-up clocks bring the output common mode within
        50 mV of VCM.
-     - Run tests/cases/review/cmfb_refresh.sp (tt, 2026-12-22, design note section
-       "Common-mode refresh without the ties"). The refresh brings the output common mode
+     - Run tests/cases/review/cmfb_refresh.sp (tt, 2026-12-22, *fc_ota on SKY130: studies*,
+       section 6). The refresh brings the output common mode
        within 50 mV of VCM in three periods, and with the clocks held it stays about 0.2 V
        off. The step bench carries the rule in both signs at every corner, and the
        ``[[fault]]`` entry cmfb_clocks_held, which holds the block's CMFB clocks, is caught
-       by it (design note sections 6 and 7.1).
+       by it (*fc_ota on SKY130*, sections 7.1 and 8).
    * - Case 2
      - No common-mode levels were set, so sizing, benches and the integrators could each
        assume their own.
      - high
      - VCM and VCM_IN per kit in specs/integrator.tcl, written for the benches by
        ``bin/lubgm levels``.
-     - Run tests/cases/review/levels_op.sp at tt, ss and ff (2026-12-22, design note section
-       "Levels"). Both ranges hold VCM and VCM_IN at each corner. ``lubgm size`` prints
+     - Run tests/cases/review/levels_op.sp at tt, ss and ff (2026-12-22, *fc_ota on SKY130:
+       studies*, section 3). Both ranges hold VCM and VCM_IN at each corner. ``lubgm size`` prints
        both ranges and the saturation margins at tt, ss and ff and exits 2, writing nothing,
        when one falls short (tests ``size-room-just-inside`` and ``size-room-just-past`` in
        tests/size.test). The SG13G2 levels (VCM 0.66 V, VCM_IN 0.14 V) come from the study
-       doc/fc_ota_sg13g2.md, whose deck tests/cases/review/fc_sg13_levels_op.sp checks its
-       ranges at tt, ss and ff within 8 mV. ``lubgm size --kit ihp-sg13g2`` checks the same
+       *fc_ota on SG13G2: studies*, sections 6 and 7, whose deck
+       tests/cases/review/fc_sg13_levels_op.sp checks its ranges at tt, ss and ff within
+       8 mV. ``lubgm size --kit ihp-sg13g2`` checks the same
        ranges (tests ``size-sg13g2-gain-inside`` and ``size-sg13g2-gain-past``).
    * - Case 3
      - With three VDS values per table, a lookup between two of them near the saturation edge
@@ -191,14 +195,15 @@ pending, with the row of signoff/pending in parentheses.
        and the cascodes and sources of both fc_ota designs sit within a few VDSAT of that
        edge.
      - medium
-     - A VDS grid of 13 values per kit, in 50 mV steps from the lowest VDS a design uses up to
-       0.6 V (SKY130) and 0.5 V (SG13G2), coarser above; linear interpolation kept, as the
-       logarithmic form put gm/gds 11 to 21 % high where the designs sit (*gm/ID tables:
-       characterisation, lookup and check*, section 2.1). Lookups refuse a table whose grids do not rise or whose rows leave the
-       grids' order.
-     - ``make check-lut`` (run of 2026-12-22): no miss at the 24 earlier points nor at the 21
-       points per kit where the devices of each design sit (a ``.op`` at tt, ss and ff);
-       three listed misses in Cdd at a probe of the knee's low side. Tests ``knee-sg13g2-low``,
+     - A VDS grid of 13 values per PDK, in 50 mV steps from the lowest VDS a design uses up
+       to 0.6 V (SKY130) and 0.5 V (SG13G2) and coarser above. The interpolation stays
+       linear, as the logarithmic form put gm/gds 11 to 21 % high where the designs sit
+       (*gm/ID tables: characterisation, lookup and check*, section 2.1). Lookups refuse a
+       table whose grids do not rise or whose rows leave the order of the grids.
+     - ``make check-lut`` (run of 2026-12-22) misses at none of the 24 earlier points and
+       none of the 21 points per PDK where the devices of each design sit (a ``.op`` at tt,
+       ss and ff). It gives three listed misses in Cdd at a probe of the low side of the
+       knee. Tests ``knee-sg13g2-low``,
        ``knee-sg13g2-high``, ``knee-sky130-low``, ``knee-sky130-high``,
        ``table-vds-out-of-order``, ``table-vds-grid-falls`` and ``table-vds-off-grid``
        (tests/lut.test).

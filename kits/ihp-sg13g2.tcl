@@ -2,16 +2,16 @@
 # ihp-sg13g2.tcl kit description of IHP SG13G2
 # ----------------------------------------------------------------------------
 
-# each deck needs the kit's .spiceinit beside it and PDK=ihp-sg13g2 in its environment
+# each deck needs the PDK's .spiceinit beside it and PDK=ihp-sg13g2 in its environment
 #
-# mimcap: cap_carea (fF/um2) and CJSW (fF/um) of cap_cmim in the kit's cornerCAP.lib,
+# mimcap: cap_carea (fF/um2) and CJSW (fF/um) of cap_cmim in the PDK's cornerCAP.lib,
 # cap_typ at tt, cap_wcs (1.1 x) at ss and cap_bcs (0.9 x) at ff, as the locked corners
 # pair them
 #
 # char vds: 50 mV steps (25 mV at the bottom) from 0.075 V to 0.5 V, where the
-# saturation edge of every gm/ID from 5 up lies, coarser above ("gm/ID tables:
-# characterisation, lookup and check", section 2.1); vds_ref: the VDS of the noise
-# table, the charts and a lookup that names none
+# saturation edge of every gm/ID from 5 up lies, coarser above
+#
+# vds_ref: VDS of the noise table, the charts and a lookup that names none
 set kit [dict create \
     name ihp-sg13g2 \
     vdd 1.2 \

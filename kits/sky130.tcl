@@ -4,13 +4,13 @@
 
 # $PDK_ROOT stays literal here and is expanded when a header is written
 #
-# mimcap: camimc (fF/um2) and cpmimc (fF/um) of the kit's r+c model sets, typical at
+# mimcap: camimc (fF/um2) and cpmimc (fF/um) of the PDK's r+c model sets, typical at
 # tt, cap_high at ss and cap_low at ff, as the locked corners pair them
 #
 # char vds: 50 mV steps from 0.15 V to 0.6 V, where the saturation edge of every gm/ID
-# from 5 up lies, coarser above ("gm/ID tables: characterisation, lookup and check",
-# section 2.1); vds_ref: the VDS of the noise table, the charts and a lookup that names
-# none
+# from 5 up lies, coarser above
+#
+# vds_ref: VDS of the noise table, the charts and a lookup that names none
 set kit [dict create \
     name sky130 \
     vdd 1.8 \

@@ -2,32 +2,29 @@
 # common.tcl    small procs shared by the Magic layout scripts
 # ----------------------------------------------------------------------------
 
-# every coordinate is in um and set with explicit "um" on Magic's box, snapped to the
-# 5 nm manufacturing grid, so nothing depends on Magic's current units
+# Give every coordinate in um with an explicit "um" on Magic's box, snapped to the 5 nm
+# manufacturing grid, so that nothing depends on Magic's current units.
 
 namespace eval layout {}
 
-# Snap a length in um to the 5 nm grid.
+# length in um on the 5 nm grid
 proc layout::grid {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
 }
 
-# Paint one rectangle of a Magic layer (or contact type) from (x0, y0) to (x1, y1) in um.
+# one rectangle of a layer, in um
 proc layout::rect {layer x0 y0 x1 y1} {
     box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
     paint $layer
 }
 
-# Make a device cell with one of the kit's generators, for example
-# layout::device sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.5 nf 4 ...}. The generator draws it
-# (magic::gencell_makecell calls sky130::<device>_draw); the cell name it returns carries a
-# hash of the parameters, so equal parameters give the same cell.
+# device cell from the PDK's generator
+# The cell name carries a hash of the parameters, so equal parameters give the same cell.
 proc layout::device {device parameters} {
     return [magic::gencell_makecell sky130::$device {*}$parameters]
 }
 
-# Bounding box {x0 y0 x1 y1} in um of the given layers (a comma list, e.g. "pdiff,pdc")
-# inside the box {x0 y0 x1 y1} of the cell now loaded; empty when there is none.
+# bounding box of comma-listed layers inside an area, empty when there is none
 proc layout::bbox_of {layers area} {
     lassign $area x0 y0 x1 y1
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -40,15 +37,15 @@ proc layout::bbox_of {layers area} {
     return $bb
 }
 
-# Measure a generated MOS cell (Magic's units are put back afterwards, since the kit's
-# generators draw wrongly when the units are microns): where its diffusion, its source/drain contact strips and its
-# gate contacts are, in the cell's own coordinates (um). Returns a dict:
+# measures of a generated MOS cell in its own coordinates (um)
 #   core   {x0 y0 x1 y1}  diffusion and poly (the device without its well)
 #   diff   {x0 y0 x1 y1}  diffusion with its contacts
 #   sd_x   {x ...}        centres of the nf+1 source/drain contact strips, left to right
 #   sd_y   {y0 y1}        height of those strips (diffusion contact)
 #   gate_y y              centre of the row of poly contacts
 #   pad_x  {x0 x1}        metal1 over the poly contacts, first to last finger
+# Put Magic's units back afterwards, since the PDK's generators draw wrongly when the
+# units are microns.
 proc layout::measure {cell nf} {
     set saved [units]
     load $cell
@@ -59,9 +56,9 @@ proc layout::measure {cell nf} {
     dict set m core [bbox_of pdiff,pdc,pfetlvt,poly,pc $all]
     dict set m diff [bbox_of pdiff,pdc,pfetlvt $all]
     lassign [bbox_of pdc $all] cx0 cy0 cx1 cy1
-    # The strips are equal and evenly spaced, so the outer edges and the width of one strip
-    # give every centre. The first strip is measured in a window 0.2 um wide, which is wider
-    # than a contact (0.17 um) and narrower than the strip pitch.
+    # strip centres from the outer edges and the width of one strip
+    # Measure the first strip in a window 0.2 um wide, wider than a contact (0.17 um) and
+    # narrower than the strip pitch.
     lassign [bbox_of pdc [list $cx0 $cy0 [expr {$cx0 + 0.2}] $cy1]] s0x0 - s0x1 -
     set sw [expr {$s0x1 - $s0x0}]
     set first [expr {$cx0 + $sw / 2.0}]
@@ -81,8 +78,7 @@ proc layout::measure {cell nf} {
     return $m
 }
 
-# Place an instance of cell with its origin at (x, y) um; flip "v" mirrors it top to bottom
-# (about its own x axis), "" leaves it as drawn.
+# instance with its origin at (x, y) um, flip "v" mirrored top to bottom
 proc layout::place {cell x y {flip ""}} {
     box values 0 0 0 0
     if {$flip eq ""} {
@@ -92,11 +88,9 @@ proc layout::place {cell x y {flip ""}} {
     }
 }
 
-# One straight side of an n-tap guard ring, the rectangle (x0, y0)-(x1, y1) in um, its
-# narrow dimension being the ring width w: n-tap diffusion (nsd), local interconnect (li)
-# and metal1 over all of it; in the middle a row of tap contacts (nsc) with mcon on them,
-# "in" from each long edge. The contact row stops w short of each end, so the rows of two
-# sides never meet at a corner and li runs well past every row's end (li.5, 0.08).
+# one side of an n-tap guard ring: nsd, li and metal1, nsc and mcon "in" from each long edge
+# Stop the contact row w short of each end, so that the rows of two sides do not meet at a
+# corner and li runs well past every row's end (li.5, 0.08).
 proc layout::ring_side {x0 y0 x1 y1 w in} {
     rect nsd $x0 $y0 $x1 $y1
     rect li  $x0 $y0 $x1 $y1
@@ -110,8 +104,7 @@ proc layout::ring_side {x0 y0 x1 y1 w in} {
     rect mcon {*}$c
 }
 
-# A closed n-tap guard ring whose outer edge is the rectangle (x0, y0)-(x1, y1), of width w:
-# four sides that overlap at the corners.
+# closed n-tap guard ring of width w, four sides overlapping at the corners
 proc layout::ntap_ring {x0 y0 x1 y1 w in} {
     ring_side $x0 $y0 $x1 [expr {$y0 + $w}] $w $in              ;# bottom
     ring_side $x0 [expr {$y1 - $w}] $x1 $y1 $w $in              ;# top
@@ -119,22 +112,22 @@ proc layout::ntap_ring {x0 y0 x1 y1 w in} {
     ring_side [expr {$x1 - $w}] $y0 $x1 $y1 $w $in              ;# right
 }
 
-# A via1 over (x0, y0)-(x1, y1), with metal1 0.03 um beyond it at top and bottom: Magic's
-# via1 area already holds the 0.055 um enclosure on all sides, and via.5a wants 0.085 um
+# via1 with metal1 0.03 um beyond it at top and bottom
+# Magic's via1 area holds the 0.055 um enclosure on all sides, and via.5a wants 0.085 um
 # on one pair of opposite sides.
 proc layout::via1 {x0 y0 x1 y1} {
     rect m1 $x0 [expr {$y0 - 0.03}] $x1 [expr {$y1 + 0.03}]
     rect via1 $x0 $y0 $x1 $y1
 }
 
-# A via2 over (x0, y0)-(x1, y1), with metal3 0.05 um beyond it all round (met3.4 wants
-# 0.025 um more than Magic's via2 area holds).
+# via2 with metal3 0.05 um beyond it all round
+# met3.4 wants 0.025 um more than Magic's via2 area holds.
 proc layout::via2 {x0 y0 x1 y1} {
     rect m3 [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
     rect via2 $x0 $y0 $x1 $y1
 }
 
-# A label on metal that is a port of the cell, with its place in the port order.
+# port label with its place in the port order
 proc layout::pin {name layer x0 y0 x1 y1 index} {
     box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
     label $name c $layer

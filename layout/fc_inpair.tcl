@@ -10,9 +10,10 @@ source [file join $root layout common.tcl]
 
 namespace eval fc_inpair {}
 
-# ---------------------------------------------------------------------------------------
-# Step 1. Read the sizes: every device number comes from sizes.tcl.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# sizes
+# ----------------------------------------------------------------------------
+
 source [file join $root design sky130 fc sizes.tcl]
 set cell [dict get $sizes cells fc_inpair]
 foreach key {ports model w l units nf finger_w dummies_per_row_end} {
@@ -29,16 +30,16 @@ foreach net {VINP VINN D1 D2 TAIL} {
 }
 set device sky130_fd_pr__$model
 
-# The two devices, by the letter used in the rows: gate and drain nets.
+# gate and drain of each device, by its letter in the rows
 set pair {
     A {gate VINP drain D1}
     B {gate VINN drain D2}
 }
 
-# ---------------------------------------------------------------------------------------
-# Step 2. Floor-plan lengths (um). These are layout choices, each above the SKY130 rule
-# that limits it; none is a device size.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# floor-plan lengths (um)
+# ----------------------------------------------------------------------------
+
 set plan {
     unit_gap     0.5
     ring_w       0.41
@@ -56,7 +57,7 @@ set plan {
 }
 # unit_gap      diffusion to diffusion between neighbouring devices in a row (rule 0.27)
 # ring_w        width of the ring: n-tap, and metal1 over it
-# ring_in       tap around the ring's contact row, each side (rule 0.12); the row is 0.17 wide
+# ring_in       tap around the ring's 0.17 contact row, each side (rule 0.12)
 # ring_gap      from the ring's tap to the nearest device diffusion or poly (rule 0.27)
 # nwell_over    n-well beyond the ring's tap (rule 0.18)
 # bar_h         height of the metal1 bar over a device's gate contacts (covers the 0.23 pads)
@@ -69,14 +70,12 @@ set plan {
 # spine_w       width of the metal3 spines joining the rows' D1 and D2 tracks
 dict with plan {}
 
-# ---------------------------------------------------------------------------------------
-# Step 3. Make the two device cells with the kit's generator and measure them.
-#   unit:  one unit of M1 or M2, nf fingers of finger_w by l
-#   dummy: one finger of the same finger_w and l
-# Gate contacts on one side only (topc 1, botc 0): row 1 uses them as drawn, row 2 mirrored,
-# so both rows face the gate channel. No guard ring of the generator's own (guard 0): the
-# ring round the whole array is drawn in step 6.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# unit and dummy cells
+# ----------------------------------------------------------------------------
+
+# Draw gate contacts on one side only, so that row 1 as drawn and row 2 mirrored both face
+# the gate channel. The generator draws no guard ring, as one ring surrounds the array.
 proc fc_inpair::make {device finger_w l nf} {
     set name [layout::device $device [list w $finger_w l $l nf $nf m 1 \
         guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]]
@@ -86,12 +85,11 @@ set kinds [dict create]
 dict set kinds unit  [fc_inpair::make $device $finger_w $l $nf]
 dict set kinds dummy [fc_inpair::make $device $finger_w $l 1]
 
-# ---------------------------------------------------------------------------------------
-# Step 4. The two rows, common centroid. Row 1 is half a row of alternating A and B
-# followed by its mirror image (A B | B A for four units); row 2 swaps A and B (B A | A B).
-# The centroids of A and B then both sit at the array's centre. A dummy (D) is added at
-# each row end, dummies_per_row_end of them.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# common-centroid rows
+# ----------------------------------------------------------------------------
+
+# row 1: A B | B A, row 2: B A | A B, dummies D at the ends
 proc fc_inpair::rows {units dummies} {
     set half {}
     for {set i 0} {$i < $units / 2} {incr i} {
@@ -105,11 +103,11 @@ proc fc_inpair::rows {units dummies} {
 lassign [fc_inpair::rows $units $dummies_per_row_end] row1 row2
 puts "fc_inpair: row 1 = $row1, row 2 = $row2"
 
-# ---------------------------------------------------------------------------------------
-# Step 5. Place the rows. Every device of a row has its gate contacts on one line (g1 for
-# row 1, g2 for row 2). x runs from the ring's outer edge at 0; y from the ring's bottom
-# outer edge at 0.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# placement
+# ----------------------------------------------------------------------------
+
+# origin at the lower left outer corner of the ring
 cellname create fc_inpair_draw
 load fc_inpair_draw
 units microns
@@ -119,7 +117,7 @@ proc fc_inpair::kind_of {letter} {
     return [expr {$letter eq "D" ? "dummy" : "unit"}]
 }
 
-# Row 1: the lowest poly or diffusion is ring_gap above the ring's tap.
+# gate line of row 1, ring_gap above the ring's tap
 set g1 0
 dict for {k m} $kinds {
     set below [expr {[dict get $m gate_y] - [lindex [dict get $m core] 1]}]
@@ -127,16 +125,14 @@ dict for {k m} $kinds {
 }
 set g1 [layout::grid $g1]
 
-# The gate channel between the rows: bar, space, VINP track, space, VINN track, space, bar.
+# gate channel: bar, VINP track, VINN track, bar
 set chan(VINP) [list [expr {$g1 + $bar_h / 2 + $chan_gap}] \
                      [expr {$g1 + $bar_h / 2 + $chan_gap + $gate_track_h}]]
 set chan(VINN) [list [expr {[lindex $chan(VINP) 1] + $chan_gap}] \
                      [expr {[lindex $chan(VINP) 1] + $chan_gap + $gate_track_h}]]
 set g2 [layout::grid [expr {[lindex $chan(VINN) 1] + $chan_gap + $bar_h / 2}]]
 
-# Place one row; returns its devices as a list of dicts {letter x cell kind-measures}, with
-# every x and y of the measures turned into the cell's coordinates. Row 2 is mirrored top
-# to bottom about its gate line.
+# one row in the cell's coordinates, row 2 mirrored about its gate line
 proc fc_inpair::place_row {letters kinds x0 gline mirrored gap} {
     set x $x0
     set placed {}
@@ -171,7 +167,7 @@ set x_start [expr {$ring_w + $ring_gap}]
 set devs1 [fc_inpair::place_row $row1 $kinds $x_start $g1 0 $unit_gap]
 set devs2 [fc_inpair::place_row $row2 $kinds $x_start $g2 1 $unit_gap]
 
-# The ring's outer edge: ring_gap beyond the outermost device on every side.
+# outer edge of the ring
 set x_end 0
 set y_top 0
 foreach d [concat $devs1 $devs2] {
@@ -181,23 +177,25 @@ foreach d [concat $devs1 $devs2] {
 set width  [layout::grid [expr {$x_end + $ring_gap + $ring_w}]]
 set height [layout::grid [expr {$y_top + $ring_gap + $ring_w}]]
 
-# ---------------------------------------------------------------------------------------
-# Step 6. The guard ring (n-tap, contacts, li, mcon, metal1, closed all round) and one
-# n-well under the whole array, both on TAIL.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# guard ring and n-well on TAIL
+# ----------------------------------------------------------------------------
+
 layout::ntap_ring 0 0 $width $height $ring_w $ring_in
 layout::rect nwell -$nwell_over -$nwell_over \
     [expr {$width + $nwell_over}] [expr {$height + $nwell_over}]
 
-# ---------------------------------------------------------------------------------------
-# Step 7. Gates. A metal1 bar over each device's gate contacts. A unit's bar gets a stub to
-# its gate track (VINP for A, VINN for B) and a via1 there: row 1's stub at the bar's left
-# end, row 2's at its right end, so the stubs of the two rows never meet. The dummies' bars
-# run in metal1 to the ring (TAIL) on their side.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# gates
+# ----------------------------------------------------------------------------
+
+# VINP and VINN tracks
 layout::rect m2 0 [lindex $chan(VINP) 0] $width [lindex $chan(VINP) 1]
 layout::rect m2 0 [lindex $chan(VINN) 0] $width [lindex $chan(VINN) 1]
 
+# gate bars and stubs
+# Put row 1's stubs at the left end of each bar and row 2's at the right end, so that the
+# stubs of the two rows do not meet.
 proc fc_inpair::gate_wiring {devs g row pair chanvar bar_h stub_w width} {
     upvar $chanvar chan
     set y0 [expr {$g - $bar_h / 2}]
@@ -231,14 +229,11 @@ proc fc_inpair::gate_wiring {devs g row pair chanvar bar_h stub_w width} {
 fc_inpair::gate_wiring $devs1 $g1 1 $pair chan $bar_h $stub_w $width
 fc_inpair::gate_wiring $devs2 $g2 2 $pair chan $bar_h $stub_w $width
 
-# ---------------------------------------------------------------------------------------
-# Step 8. Sources and drains. Three metal2 tracks along each row over the strips, D1 TAIL D2
-# from bottom to top in both rows, so each drain has one track next to the gate channel.
-# A unit of nf (even) fingers has nf+1 strips: 0, 2, ..., nf (the outer ones and every
-# second one) go to TAIL as sources, 1, 3, ... to the unit's drain, so the drain has the
-# fewer strips and the less junction capacitance. A dummy's strips all go to TAIL. The TAIL
-# tracks land on the ring's metal1 at both sides.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# sources and drains
+# ----------------------------------------------------------------------------
+
+# tracks D1, TAIL, D2 from bottom to top
 proc fc_inpair::sd_tracks {devs margin gap} {
     lassign [dict get [lindex $devs 0] sd_y] y0 y1
     set h [expr {floor(($y1 - $y0 - 2 * $margin - 2 * $gap) / 3.0 / 0.005) * 0.005}]
@@ -250,6 +245,10 @@ proc fc_inpair::sd_tracks {devs margin gap} {
     }
     return $tracks
 }
+
+# strips onto the tracks
+# Give the even strips, the outer ones included, to TAIL and the odd ones to the drain, so
+# that the drain has the fewer strips and the less junction capacitance.
 proc fc_inpair::sd_wiring {devs tracks pair via1_w width ring_w} {
     dict for {net ty} $tracks {
         layout::rect m2 0 [lindex $ty 0] $width [lindex $ty 1]
@@ -283,18 +282,20 @@ set tracks2 [fc_inpair::sd_tracks $devs2 $sd_margin $sd_gap]
 fc_inpair::sd_wiring $devs1 $tracks1 $pair $via1_w $width $ring_w
 fc_inpair::sd_wiring $devs2 $tracks2 $pair $via1_w $width $ring_w
 
-# ---------------------------------------------------------------------------------------
-# Step 9. Drain spines in metal3: D1's over the left dummies, D2's over the right ones, each
-# from its row-1 track to its row-2 track with a via2 on both.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# drain spines in metal3
+# ----------------------------------------------------------------------------
+
 proc fc_inpair::spine {net xc t1 t2 spine_w} {
     set x0 [expr {$xc - $spine_w / 2}]
     set x1 [expr {$xc + $spine_w / 2}]
     layout::rect m3 $x0 [lindex $t1 0] $x1 [lindex $t2 1]
-    # the vias sit 0.05 inside the spine's sides; layout::via2 grows the metal3 round them
+    # the vias sit 0.05 inside the spine's sides, and layout::via2 grows the metal3 round them
     layout::via2 [expr {$x0 + 0.05}] [lindex $t1 0] [expr {$x1 - 0.05}] [lindex $t1 1]
     layout::via2 [expr {$x0 + 0.05}] [lindex $t2 0] [expr {$x1 - 0.05}] [lindex $t2 1]
 }
+
+# D1 over the left dummies, D2 over the right ones
 set ndum $dummies_per_row_end
 set left  [list [dict get [lindex $devs1 0] x0] [dict get [lindex $devs1 [expr {$ndum - 1}]] x1]]
 set right [list [dict get [lindex $devs1 end-[expr {$ndum - 1}]] x0] [dict get [lindex $devs1 end] x1]]
@@ -303,9 +304,10 @@ fc_inpair::spine D1 [expr {([lindex $left 0] + [lindex $left 1]) / 2}] \
 fc_inpair::spine D2 [expr {([lindex $right 0] + [lindex $right 1]) / 2}] \
     [dict get $tracks1 D2] [dict get $tracks2 D2] $spine_w
 
-# ---------------------------------------------------------------------------------------
-# Step 10. Ports: labels on metal2 at the cell's left edge, in the order of sizes.tcl.
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# ports, in the order of sizes.tcl
+# ----------------------------------------------------------------------------
+
 set port_track [dict create \
     VINP $chan(VINP) VINN $chan(VINN) \
     D1 [dict get $tracks1 D1] D2 [dict get $tracks1 D2] TAIL [dict get $tracks1 TAIL]]
@@ -316,10 +318,11 @@ foreach p $ports {
     incr index
 }
 
-# ---------------------------------------------------------------------------------------
-# Step 11. Flatten into fc_inpair (so the .mag and GDS stand alone), write them, and report
-# the size and Magic's own DRC count (full rules).
-# ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# flatten, write, DRC
+# ----------------------------------------------------------------------------
+
+# Flatten, so that the .mag and the GDS stand alone.
 file mkdir [file join $root build sky130 layout] [file join $root build sky130 gds]
 load fc_inpair_draw
 select top cell

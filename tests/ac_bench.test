@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ac_bench.test  ac bench against an amplifier of known figures
+# ac_bench.test  ac testbench against an amplifier of known figures
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -10,9 +10,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require lubgm
 
-# Runs benches/ac.sp on the amplifier of the SPICE file INCLUDE (which defines fc_ota), with
-# the kit's models and start file when KIT is given, in its own folder NAME; returns
-# {figures log}.
+# ac testbench on the fc_ota of INCLUDE, with the models of KIT if given: {figures log}
 proc run_ac {name kit include} {
     global root
     set dir [file join $root build tests $name]
@@ -46,7 +44,7 @@ test ac-known-gain {dc_gain_db is 20 log10(gm R) = 60 dB} -body {
 } -result 1
 
 test ac-known-ugb {ugb_mhz is gm/(2 pi C) = 159.15 MHz, less the second pole's pull (153 to 160 MHz)} -body {
-    # the second pole at 1 GHz lowers the crossing by about 1.2 %; a factor of 2 fails
+    # the second pole at 1 GHz lowers the crossing by about 1.2 %, and a factor of 2 fails
     set u [dict get $known ugb_mhz]
     expr {$u > 153.0 && $u < 160.0}
 } -result 1
@@ -60,9 +58,7 @@ test ac-known-idd {idd_ma is the current of the VDD source: 1.8 V over 3.6 k} -b
     expr {abs([dict get $known idd_ma] - 0.5) < 0.001}
 } -result 1
 
-# Design review O3 and O4 on the real block: the bench ties each output to VCMS through
-# 1 G-ohm and wires VCMS to VCMC, and the tt run of the built netlist has no
-# singular-matrix warning. Needs `make netlist`.
+# ties to VCMS, and a tt run on the built netlist
 test ac-bench-ties {the ac bench ties both outputs to VCMS and wires VCMS to VCMC} -body {
     set f [open [file join $root benches ac.sp]]
     set text [read $f]

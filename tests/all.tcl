@@ -1,6 +1,7 @@
-# Runs every tests/*.test, each in its own tclsh, and ends with the line
-# "N passed, N failed". Exit status 1 when a test failed or a file did not run to its
-# summary (a crash counts as a failure).
+# ----------------------------------------------------------------------------
+# all.tcl       every test file, each in its own tclsh
+# ----------------------------------------------------------------------------
+
 set dir [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0

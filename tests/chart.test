@@ -17,7 +17,7 @@ file mkdir $build
 # helpers
 # ----------------------------------------------------------------------------
 
-# Runs bin/lubgm with ARGS and the environment ENV; returns {status output}.
+# bin/lubgm with the environment ENV: {status output}
 proc lubgm_run {env args} {
     global root
     set status [catch {
@@ -53,8 +53,7 @@ proc data_blocks {path} {
     return $blocks
 }
 
-# The committed table is regenerated from time to time, so points come from its grid:
-# the chart's default VDS and VSB, and an L near the middle of the grid.
+# points from the committed table's grid, as the table is regenerated from time to time
 set table_path [lubgm::lut::path [lubgm::lut::committed_dir] sky130 tt nfet_01v8]
 set table      [lubgm::lut::read $table_path]
 set grid_l     [dict get $table header grid_l]

@@ -26,8 +26,7 @@ proc bench_lines {} {
     return $lines
 }
 
-# The bench on the built netlist at tt, with EXTRA run before the end of its .control
-# block: title, models, levels, cells, then the bench.
+# testbench on the built netlist at tt, EXTRA at the end of its .control block
 proc bench_deck {extra} {
     global root
     set lines [bench_lines]
@@ -44,10 +43,9 @@ proc bench_deck {extra} {
     return [join [concat $deck [linsert $body $end $extra]] \n]
 }
 
-# The bench's probe and .control block around a loop of known gain: 1 mS from VCMC into
-# 100 k and 1 pF on VCMS, and 100 k and 1 pF on the loaded side VCMC.
+# probe and .control block of the testbench around a loop of known gain
 # T = 1 mS (100 k || 100 k) = 50 (33.98 dB), crossing at 1 mS / (2 pi 2 pF) = 79.6 MHz
-# less a part in 2500, phase margin 90 deg plus atan(1/50).
+# less a part in 2500, phase margin 90 deg plus atan(1/50)
 proc known_deck {} {
     set lines [bench_lines]
     set deck [list "cmfb bench on a loop of known gain" \
@@ -93,7 +91,7 @@ set devices {
 }
 set params {gm gmbs gds cgg cgso cgdo cgbo capbd capbs}
 
-# after the bench: the operating point
+# after the testbench: the operating point
 set extra "op"
 foreach {device entry} $devices {
     lassign $entry inst model
@@ -134,7 +132,7 @@ set gpair [expr {[q MC2 gm] * ([q MC1 gm] + [q MC1 gmbs]) / $sum}]
 # MC4 to MC6, then MC5 to each folding sink
 set gcm [expr {$gpair * [q MC6 gm] / [q MC4 gm] * [q M3 gm] / [q MC5 gm]}]
 
-# each output: the bench's 1 pF and the cascode drains
+# each output: the testbench's 1 pF and the cascode drains
 set cout [expr {1e-12 + [q M5 capbd] + [q M5 cgdo] + [q M9 capbd] + [q M9 cgdo]}]
 
 # C1 divider onto VCMS: the sense capacitors of the netlist by the kit's MIM figures at
@@ -171,7 +169,7 @@ for {set i 0} {$i < 60} {incr i} {
 set ugb_hand [expr {$lo / 1e6}]
 set pm_hand [expr {90 - 180 / $pi * (atan($lo / $fns) + atan($lo / $fcb))}]
 
-# DC: the output resistance of one side (design note, section 3.1, step 6), no divider
+# DC: the output resistance of one side (*fc_ota on SKY130*, section 4.1, step 6), no divider
 set ro5 [expr {1 / [q M5 gds]}]
 set ro9 [expr {1 / [q M9 gds]}]
 set rx  [expr {1 / ([q M1 gds] + [q M3 gds])}]
@@ -209,7 +207,8 @@ test cmfb-gain-hand {cmfb_gain_db equals the CMFB transconductance times the out
 } -result {within 3}
 
 test cmfb-known-gain {on the known loop, cmfb_gain_db is 20 log10(50)} -body {
-    # the ac bench's form, (1 - IL)/(1 - 2 IL) for 1/(1+Ti), gives T = -5101 here
+    # the form of the offset and swing testbenches, (1 - IL)/(1 - 2 IL) for 1/(1+Ti),
+    # gives T = -5101 here
     near [dict get $known cmfb_gain_db] 33.98 0.05
 } -result {within 0.05}
 

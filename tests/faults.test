@@ -7,8 +7,8 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# sizes.tcl is rewritten by lubgm size, so a patch made against older sizes stops
-# applying; signoff would then report the fault as uncaught
+# lubgm size rewrites sizes.tcl, so a patch made against older sizes stops applying, and
+# signoff would then report the fault as uncaught
 foreach patch [lsort [glob -directory [file join $root tests faults] *.patch]] {
     test applies-[file rootname [file tail $patch]] "[file tail $patch] applies" -body {
         set here [pwd]

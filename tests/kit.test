@@ -9,7 +9,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require lubgm
 
-# Runs bin/lubgm with ARGS in an empty folder; returns {status output files-left}.
+# bin/lubgm in an empty folder: {status output files-left}
 proc lubgm_in_empty {args} {
     global root
     set dir [file join $root build tests kit_empty]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# lut.test      tables, lookup and check-lut logic; the knee cases run ngspice
+# lut.test      gm/ID tables, lookup and check-lut logic
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -17,7 +17,7 @@ file mkdir $build
 # helpers
 # ----------------------------------------------------------------------------
 
-# Runs bin/lubgm with ARGS in an empty folder; returns {status output files-left}.
+# bin/lubgm in an empty folder: {status output files-left}
 proc lubgm_in_empty {args} {
     global root build
     set dir [file join $build empty]
@@ -47,9 +47,9 @@ proc spit {path text} {
     close $f
 }
 
-# A synthetic sky130 tt nfet_01v8 table under dir: L 1, VDS 0.3 and 0.6, VSB 0 and
-# 0.6; gm/ID from 4 up to top(VSB VDS). Every quantity is linear in gm/ID, VDS and VSB
-# (ID/W linear in its log), so any interpolated value is known exactly.
+# synthetic table: L 1, VDS 0.3 and 0.6, VSB 0 and 0.6, gm/ID from 4 up to top(VSB VDS)
+# Every quantity is linear in gm/ID, VDS and VSB (ID/W in its logarithm), so that an
+# interpolated value is known exactly.
 proc synthetic {dir top} {
     set rows {}
     foreach vsb {0 0.6} {
@@ -73,7 +73,7 @@ proc synthetic {dir top} {
 set even [dict create "0 0.3" 20 "0 0.6" 20 "0.6 0.3" 20 "0.6 0.6" 20]
 synthetic [file join $build even] $even
 
-# A copy of the committed sky130 tt nfet_01v8 table with one line changed by map.
+# committed table with one line changed by map
 proc damaged {name map} {
     global build
     set dir [file join $build $name]
@@ -359,9 +359,7 @@ test check-lut-nokit {check-lut with the kit nokit exits 2 and writes nothing} -
 # lookup across the saturation knee against a fresh .op (ngspice)
 # ----------------------------------------------------------------------------
 
-# One point at tt through check-lut's own width, deck and comparison: VSB 0, L on the
-# grid, VDS between two values of the committed VDS grid. Returns {VDS-VDSAT verdicts},
-# VDS - VDSAT from the table in mV and the verdicts as {quantity verdict ...}.
+# one check-lut point at tt, VDS between two grid values: {VDS-VDSAT (mV) verdicts}
 proc knee {kitname device l gmid vds id_ua} {
     global build
     set kit [lubgm::kit::load $kitname]

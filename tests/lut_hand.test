@@ -86,7 +86,7 @@ test ft-ac {fT of the table equals the frequency where the AC current gain is 1}
 } -result {within 10 %}
 
 test cdd-hand {Cdd of the table equals cgdo plus the drain junction from the kit's parameters} -body {
-    # drain geometry of the kit's symbol for W 20, nf 4 (um): two drain stripes
+    # drain geometry of the PDK's symbol for W 20, nf 4 (um): two drain stripes
     set w 20.0
     set nf 4
     set ad [expr {int(($nf + 1) / 2) * $w / $nf * 0.29}]

@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------------
-# netlist.test  pins and devices of the built netlists of both kits
+# netlist.test  pins and devices of the built netlists
 # ----------------------------------------------------------------------------
 
-# Needs `make netlist` first; a missing netlist fails.
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# The pin tables of architecture section 2.3.
+# pins of each cell, in order
 set pin_table {
     fc_ota    {VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS}
     fc_inpair {VINP VINN D1 D2 TAIL}
@@ -27,7 +26,7 @@ proc read_netlist {kit cell} {
     return [string map {"\n+" " "} $text]
 }
 
-# The ports of the .subckt line of CELL in a netlist.
+# ports of the .subckt line of a cell
 proc subckt_ports {text cell} {
     foreach line [split $text \n] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
@@ -37,7 +36,7 @@ proc subckt_ports {text cell} {
     error "no .subckt $cell line"
 }
 
-# Model names of every X instance, less the subcircuits defined in the same netlist.
+# models of the X instances, less the local subcircuits
 proc device_models {text} {
     set defined {}
     set models {}

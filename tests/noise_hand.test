@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# noise_hand.test  noise bench against 4kT gamma/gm and flicker per device
+# noise_hand.test  noise testbench against 4kT gamma/gm and flicker per device
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -18,8 +18,7 @@ set kT [expr {1.380649e-23 * 300.15}]
 # decks
 # ----------------------------------------------------------------------------
 
-# The bench on the built netlist at tt, with EXTRA run before the end of its .control
-# block: title, models, levels, cells, then the bench.
+# testbench on the built netlist at tt, EXTRA at the end of its .control block
 proc bench_deck {extra} {
     global root
     set f [open [file join $root benches noise.sp]]
@@ -58,7 +57,7 @@ proc printed {log} {
 # the devices of one half
 # ----------------------------------------------------------------------------
 
-# device -> {instance model}; M2, M4 and M8 carry the same noise on the other half
+# device -> {instance model}, as M2, M4 and M8 carry the same noise on the other half
 set devices {
     M1 {xp.xm1 pfet_01v8_lvt}
     M3 {xm3    nfet_01v8}
@@ -71,7 +70,7 @@ proc instance {device} {
     return m.xdut.$inst.msky130_fd_pr__$model
 }
 
-# after the bench: operating point, and the noise at 1 MHz with each device's part
+# after the testbench: operating point, and the noise at 1 MHz with each device's part
 set extra "op\n"
 foreach device [dict keys $devices] {
     append extra "echo device $device\nshow [instance $device] : gm id l w m\n"
@@ -95,8 +94,7 @@ set gain [expr {[dict get $noise onoise_spectrum] / [dict get $noise inoise_spec
 # hand: 4 kT gamma / gm and the tables' flicker part at 1 MHz
 # ----------------------------------------------------------------------------
 
-# gamma, vn_1M and ID/W of a noise table at length L and gm/ID, linear in gm/ID
-# between its points (ID/W in its logarithm)
+# gamma, vn_1M and ID/W of the noise table at L and gm/ID
 proc table_at {model l gmid} {
     set path [lubgm::lut::path [lubgm::lut::committed_dir] sky130 tt $model noise.tsv]
     set table [lubgm::lut::read $path]

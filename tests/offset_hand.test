@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# offset_hand.test  offset bench: sign, samples, sigma against Pelgrom
+# offset_hand.test  offset testbench: sign, samples, sigma against Pelgrom
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -35,9 +35,9 @@ proc printed {log} {
     return $values
 }
 
-# One section of the kit's combined library, its includes made absolute. ngspice takes
-# about 5 s to read a .lib statement of that file and well under 1 s to read the same
-# section's lines, which are the lines signoff writes for a corner (MC_MM_SWITCH=1 in tt_mm).
+# one section of the PDK's combined library, its includes made absolute
+# Read the section's lines and not a .lib statement of the file: ngspice takes about 5 s
+# for the statement and well under 1 s for the lines.
 proc kit_section {section} {
     regexp {^\.lib\s+(\S+)\s+tt$} [lubgm::kit::header sky130 tt] -> library
     set dir [file dirname $library]
@@ -55,8 +55,7 @@ proc kit_section {section} {
     return [join $lines \n]
 }
 
-# benches/offset.sp on the built netlist: SECTION of the kit, the seed, EXTRA circuit lines,
-# and CONTROL in place of the bench's own when given
+# offset testbench on the built netlist, CONTROL in place of its own when given
 proc offset_deck {section seed extra {control ""}} {
     global root netlist
     set lines [split [slurp [file join $root benches offset.sp]] \n]
@@ -94,7 +93,7 @@ proc netlist_device {file device} {
 # fresh operating point at tt, no mismatch
 # ----------------------------------------------------------------------------
 
-# role -> netlist file, instance, path in the bench, drain gate source bulk nets
+# role -> netlist file, instance, path in the testbench, drain gate source bulk nets
 set roles {
     pair {fc_inpair.spice XM1 dut.xp.xm1 xdut.x1 vinp  xdut.tail xdut.tail}
     sink {fc_ota.spice    XM3 dut.xm3    xdut.x1 xdut.ns 0       0}
@@ -124,7 +123,7 @@ proc net_voltage {net} {
 }
 
 # ----------------------------------------------------------------------------
-# the bench itself
+# the testbench itself
 # ----------------------------------------------------------------------------
 
 test offset-systematic {without mismatch the symmetric schematic reads under 0.05 mV} -body {
@@ -173,10 +172,9 @@ test offset-samples-reproduced {seeds 1 and 2 with the kit's tt_mm section give 
 # second simulation: matching coefficients of each device at its own bias
 # ----------------------------------------------------------------------------
 
-# Each role gets devices_per_type copies of its netlist instance, held at the terminal
-# voltages of the fresh operating point, so that a copy's current error over its gm is
-# the gate voltage error it refers to its gate (the threshold shift of the models, and the
-# mobility change that comes with it).
+# devices_per_type copies of each role's instance at the fresh operating point
+# A copy's current error over its gm is its gate-referred error, the models' threshold
+# shift and the mobility change that comes with it.
 proc matching_deck {section seed} {
     global kit roles geometry devices_per_type
     set deck [list "offset_hand: device Monte Carlo" [kit_section $section] ".option seed=$seed" .temp\ 27]

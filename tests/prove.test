@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# prove.test    lubgm prove: tolerances, pending rows, refusals, one signoff run
+# prove.test    lubgm prove: tolerances, pending rows, refusals, signoff run
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -24,8 +24,7 @@ proc capture {command handle args} {
     }
 }
 
-# Runs `lubgm prove ARGS` through lubgm::cli::main; returns {status output}, the
-# output holding stdout and stderr.
+# lubgm prove through lubgm::cli::main: {status output}, stderr in the output
 proc prove {args} {
     set ::captured ""
     flush stdout

@@ -15,7 +15,7 @@ file mkdir $build
 set cases [file join $root tests cases size]
 set pi 3.14159265358979
 
-# bin/lubgm size with args; returns {status output}
+# bin/lubgm size: {status output}
 proc size_run {args} {
     global root
     set status [catch {exec tclsh [file join $root bin lubgm] size {*}$args 2>@1} out opts]
@@ -40,8 +40,8 @@ foreach kit {sky130 ihp-sg13g2} {
     } -result {0 1}
 }
 
-# ranges: the most room below VCM at ss that any pair of lengths tried reaches lies
-# between 0.268 and 0.269 V (tables of 2026-12-22 with the 13-value VDS grid)
+# ranges: the most room below VCM at ss that any pair of lengths reaches lies between
+# 0.268 and 0.269 V with the committed tables
 test size-room-just-inside {a room target of 0.268 V is met} -body {
     set out [file join $build inside.tcl]
     lassign [size_run --kit sky130 --topology fc --spec [file join $cases room_just_inside.tcl] \
@@ -102,9 +102,8 @@ test size-kit-targets-shared {SKY130 keeps the shared targets} -body {
     list [dict get $t dc_gain_db] [dict get $t pm_deg]
 } -result {78 60}
 
-# the most gain at the worst corner that any SG13G2 pair of lengths reaches lies between
-# 76.8 and 76.9 dB (PMOS source 1.5 um, cascode 1 um; tables of 2026-12-22 with the
-# 13-value VDS grid)
+# SG13G2 gain: the most gain at the worst corner that any pair of lengths reaches lies
+# between 76.8 and 76.9 dB (PMOS source 1.5 um, cascode 1 um) with the committed tables
 test size-sg13g2-gain-inside {an SG13G2 gain target of 76.8 dB is met} -body {
     set out [file join $build sg_inside.tcl]
     lassign [size_run --kit ihp-sg13g2 --topology fc --spec [file join $cases sg13_gain_inside.tcl] \
@@ -142,9 +141,8 @@ test size-fine-w {matched widths: even fingers of at most 5 um, each on 0.01 um;
 # hand check of the predicted gain and UGB at tt
 # ----------------------------------------------------------------------------
 
-# Operating point at tt as lubgm size prints it for the committed design: ID (uA),
-# gm/ID, VDS, VSB per device, and W (um) from sizes.tcl. The small-signal values come
-# from the committed tables through lubgm::lut::lookup and are combined here with the equations written out again.
+# operating point at tt as lubgm size prints it, W (um) from sizes.tcl
+# The small-signal values come from the tables, and the equations are written out again.
 set op {
     M1   {model pfet_01v8_lvt l 0.5  w 96   id 141.2 gmid 9.753  vds 0.467 vsb 0}
     M3   {model nfet_01v8     l 1    w 30   id 282.3 gmid 6.842  vds 0.594 vsb 0}
@@ -166,8 +164,8 @@ proc small {name} {
         cdd [expr {[dict get $q Cdd/W] * [dict get $p w] * 1e-15}]]
 }
 
-# gain gm1 (Ron || Rop) with the booster gain AG = gmG / (gdsG + gdsGL); swap names a
-# pair of devices whose values trade places, scale multiplies gm1
+# gain gm1 (Ron || Rop), booster gain AG = gmG / (gdsG + gdsGL)
+# swap trades the values of two devices, and scale multiplies gm1
 proc hand_gain_db {{scale 1} {swap {}}} {
     foreach n {M1 M3 M5 M7 M9 MG5 MGL5} { set s($n) [small $n] }
     if {$swap ne ""} {

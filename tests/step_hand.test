@@ -10,7 +10,7 @@ lappend auto_path [file join $root lib]
 package require lubgm
 set pi 3.14159265358979
 
-# values of one row at one corner from a signoff sim run of bench
+# values of one row at one corner from signoff sim of a testbench
 proc simulated {bench row corner} {
     global root
     set here [pwd]
@@ -29,10 +29,9 @@ proc simulated {bench row corner} {
     return $values
 }
 
-# Single-pole estimate of the 0.1 % settling time of the integrator: gm1 from the ac
-# bench's UGB at its load (1 pF, the sense capacitor, about 0.15 pF of drains and
-# switches), feedback factor Ci / (Ci + Cs + Cin) with Cin the gate capacitance of one
-# input device from the table, and the load of the integrator at its output.
+# single-pole estimate of the 0.1 % settling time (ns)
+# gm1 from the ac testbench's UGB at its load (1 pF, the sense capacitor, about 0.15 pF of
+# drains and switches), feedback factor Ci / (Ci + Cs + Cin)
 proc estimate_ns {ugb_mhz} {
     global pi root
     set sizes {}
@@ -50,9 +49,8 @@ proc estimate_ns {ugb_mhz} {
     return [expr {$tau * log(0.5 / 0.5e-3) * 1e9}]
 }
 
-# The estimate leaves out slewing, the clock feedthrough at the edge and the
-# non-dominant poles, all of which lengthen the step, so the simulated time may lie
-# from 0.8 to 1.6 times the estimate: half or twice the simulated time falls outside.
+# Accept 0.8 to 1.6 times the estimate: slewing, the clock feedthrough at the edge and the
+# non-dominant poles, all left out, lengthen the step.
 proc agrees {settle estimate} {
     set r [expr {$settle / $estimate}]
     return [expr {$r >= 0.8 && $r <= 1.6}]

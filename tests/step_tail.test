@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# step_tail.test  the step bench's measure on a slow settling tail
+# step_tail.test  the step testbench's measure on a slow settling tail
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -15,8 +15,7 @@ proc slurp {path} {
     return $text
 }
 
-# benches/step.sp on the behavioural amplifier, with R1 of its lag network in ohm
-# (0: no doublet) and C2 of 32 pF; returns the ngspice output
+# step testbench on the behavioural amplifier, R1 of its lag network in ohm (0: no doublet)
 proc run_bench {r1} {
     global root work
     set dir [file join $work r$r1]

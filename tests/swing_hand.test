@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# swing_hand.test  swing bench: edge finding, edges against the VDSAT room
+# swing_hand.test  swing testbench: edge finding, edges against the VDSAT room
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -41,8 +41,9 @@ proc run {name deck} {
     return [list [printed $log] $log]
 }
 
-# One section of the kit's combined library, its includes made absolute; ngspice reads
-# these lines in well under a second, and a .lib statement of the whole file in about 5 s.
+# one section of the PDK's combined library, its includes made absolute
+# Read the section's lines and not a .lib statement of the file: ngspice takes about 5 s
+# for the statement and well under 1 s for the lines.
 proc kit_section {section} {
     regexp {^\.lib\s+(\S+)\s+tt$} [lubgm::kit::header sky130 tt] -> library
     set dir [file dirname $library]
@@ -61,8 +62,7 @@ proc kit_section {section} {
 
 set bench [split [slurp [file join $root benches swing.sp]] \n]
 
-# benches/swing.sp on the built netlist at CORNER, with CONTROL in place of the bench's own
-# when given
+# swing testbench on the built netlist at CORNER, CONTROL in place of its own when given
 proc swing_deck {corner {control ""}} {
     global bench netlist
     set start [lsearch -exact $bench .control]
@@ -77,7 +77,7 @@ proc swing_deck {corner {control ""}} {
 # edge finding on synthetic curves
 # ----------------------------------------------------------------------------
 
-# the bench's lines from its edge finding to the end of its control block
+# edge finding of the testbench, to the end of its control block
 set first [lsearch -exact $bench "* edges of the range"]
 set last  [lsearch -exact $bench .endc]
 set edge_finding [lrange $bench $first $last]
@@ -89,7 +89,7 @@ foreach line [split [slurp [file join $cases curves.txt]] \n] {
     }
 }
 
-# the bench's edge finding on curve NAME, its points in the fixture's order or reversed
+# edge finding on curve NAME, its points in the fixture's order or reversed
 proc edges {name order} {
     global curves edge_finding
     set points [dict get $curves $name]
@@ -135,7 +135,7 @@ foreach order {rising falling} {
 }
 
 # ----------------------------------------------------------------------------
-# the bench on fc_ota
+# the testbench on fc_ota
 # ----------------------------------------------------------------------------
 
 # corner -> figures of signoff sim
@@ -153,9 +153,9 @@ test swing-two-points {the bench swept over 0 and 0.05 V prints the fixture's ga
         [dict exists $values vpp_diff_v] [string match "*stays above the limit*" $log]
 } -result {1 0 1}
 
-# The output falls to V(X1) + VDSAT(M5) and rises to V(Y1) - |VDSAT(M9)| (design note,
-# section 4), each from the output common mode. Each output moves by the smaller room, so
-# the differential edges lie at -2 and +2 times it.
+# room of one output from its common mode, down to V(X1) + VDSAT(M5) and up to
+# V(Y1) - |VDSAT(M9)| (*fc_ota on SKY130*, section 3)
+# Each output moves by the smaller room, so the differential edges lie at -2 and +2 times it.
 proc room {corner} {
     global kit figures
     set probes {}

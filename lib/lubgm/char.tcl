@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval lubgm::char {
-    # gm/ID points of the committed tables, from strong inversion up to the peak
+    # gm/ID points of the tables
     variable gmid_grid {3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36}
     # gm/ID points of the noise side table
     variable noise_gmid {6 10 14 18}
@@ -29,7 +29,7 @@ proc lubgm::char::probe {kit device inst param} {
         [dict get $kit devices $device probe]]
 }
 
-# every operating-point parameter a table needs, by the kit's names
+# operating-point parameters, by the kit's names
 proc lubgm::char::op_params {kit} {
     set names {}
     foreach {role param} [dict get $kit char op] { lappend names $param }
@@ -44,8 +44,7 @@ proc lubgm::char::ref_width {kit device} {
 # dense sweep deck
 # ----------------------------------------------------------------------------
 
-# One instance per L, all in parallel on the same four nodes; VGS swept by dc for
-# each VDS and VSB, each sweep written by wrdata into dense_I_J.txt.
+# one instance per L, all on the same four nodes
 proc lubgm::char::dense_deck {kitname corner device} {
     set kit [lubgm::kit::load $kitname]
     set dev [lubgm::kit::device $kitname $device]
@@ -89,8 +88,7 @@ proc lubgm::char::dense_deck {kitname corner device} {
 # dense sweep reader
 # ----------------------------------------------------------------------------
 
-# Returns a list of records, one per sweep point: dict of vgs and, per L index k,
-# the kit-neutral quantities (id gm gds gmb vth vdsat cgg cdd), all as magnitudes.
+# sweep points: vgs and the magnitudes of each L
 proc lubgm::char::read_dense {kit device path} {
     if {![file readable $path]} {
         error "no dense sweep $path (ngspice failed?)" {} {LUBGM RUN}
@@ -147,11 +145,9 @@ proc lubgm::char::read_dense {kit device path} {
 # resampling against gm/ID
 # ----------------------------------------------------------------------------
 
-# Quantities of one L (index k) on the strong-inversion branch: from the top of the
-# VGS sweep down to the first maximum of gm/ID. Returns {peak samples}, samples a list
-# of {gmid vgs q} in rising VGS, so with gm/ID strictly falling.
-# The SKY130 PMOS models show a second, lower maximum of gm/ID near threshold at short
-# L; the branch stops there, and the weak-inversion points beyond it are not kept.
+# strong-inversion branch of one L: {peak samples}
+# Stop at the first maximum of gm/ID from the top of the sweep. The SKY130 PMOS models
+# show a second, lower maximum near threshold at short L.
 proc lubgm::char::branch {points k} {
     set samples {}
     set peak 0.0
@@ -166,7 +162,7 @@ proc lubgm::char::branch {points k} {
     return [list $peak [lreverse $samples]]
 }
 
-# The quantities at gm/ID = target, linear in VGS between the two samples around it.
+# quantities at one gm/ID, linear in VGS
 proc lubgm::char::at_gmid {samples target} {
     for {set i 1} {$i < [llength $samples]} {incr i} {
         lassign [lindex $samples [expr {$i - 1}]] g0 v0 q0
@@ -183,7 +179,7 @@ proc lubgm::char::at_gmid {samples target} {
     return {}
 }
 
-# One formatted table row from interpolated quantities.
+# one table row
 proc lubgm::char::row {l vsb vds gmid q w} {
     variable pi
     set id [dict get $q id]
@@ -201,7 +197,7 @@ proc lubgm::char::row {l vsb vds gmid q w} {
         [lubgm::lut::num [expr {[dict get $q gmb] / $gm}]]]
 }
 
-# Rows of the committed table from the dense sweeps in dir.
+# table rows from the dense sweeps
 proc lubgm::char::resample {kitname device dir} {
     variable gmid_grid
     set kit [lubgm::kit::load $kitname]
@@ -238,8 +234,7 @@ proc lubgm::char::resample {kitname device dir} {
 # noise side table
 # ----------------------------------------------------------------------------
 
-# Bias points of the noise table: {l vsb vds gmid vgs} at the kit's reference VDS,
-# VSB = 0, read from the rows of the main table.
+# noise bias points at the reference VDS, VSB 0
 proc lubgm::char::noise_points {kit rows} {
     variable noise_gmid
     set vds [lubgm::lut::ref_vds $kit]
@@ -254,9 +249,9 @@ proc lubgm::char::noise_points {kit rows} {
     return $points
 }
 
-# One device per bias point, each with its own sources; the drain current is read
-# as a voltage across a 1 ohm transresistance, so onoise is the drain noise in A/rtHz
-# and inoise the gate-referred noise in V/rtHz.
+# one device per bias point
+# Read the drain current through a 1 ohm transresistance, so that onoise is the drain
+# noise in A/rtHz and inoise the gate-referred noise in V/rtHz.
 proc lubgm::char::noise_deck {kitname corner device points} {
     set kit [lubgm::kit::load $kitname]
     set dev [lubgm::kit::device $kitname $device]
@@ -292,8 +287,9 @@ proc lubgm::char::noise_deck {kitname corner device points} {
     return $out
 }
 
-# Rows of the noise table from the log of the noise deck. Frequencies of the deck:
-# 1k 10k 100k 1M 10M 100M.
+# noise table rows from the log
+# The deck's frequencies are 1k 10k 100k 1M 10M 100M, so index 0 is 1 kHz, 3 is 1 MHz
+# and 5 is 100 MHz.
 proc lubgm::char::noise_rows {kit device points log} {
     variable kT
     set w [ref_width $kit $device]
@@ -330,8 +326,8 @@ proc lubgm::char::noise_rows {kit device points log} {
 # one table
 # ----------------------------------------------------------------------------
 
-# Runs one deck with ngspice in its own folder; returns the log. The SG13G2 decks
-# need the kit's .spiceinit beside them and PDK in the environment.
+# one deck through ngspice in its own folder, to its log
+# The SG13G2 decks need the PDK's .spiceinit beside them and the PDK variable in the environment.
 proc lubgm::char::ngspice {kit dir name text} {
     file mkdir $dir
     set f [open [file join $dir $name.sp] w]
@@ -376,8 +372,7 @@ proc lubgm::char::header {kitname corner device} {
         grid_vsb  [dict get $kit char vsb]]
 }
 
-# Characterises one (kit, corner, device): dense sweep and noise runs in work,
-# tables into out. Returns the row count of the main table.
+# one table and its noise table
 proc lubgm::char::table {kitname corner device out work} {
     set kit [lubgm::kit::load $kitname]
     lubgm::kit::header $kitname $corner
@@ -405,7 +400,7 @@ proc lubgm::char::table {kitname corner device out work} {
 # many tables in parallel
 # ----------------------------------------------------------------------------
 
-# Every (kit, corner, device) of the selection, as a list of triples.
+# kit, corner and device of each table
 proc lubgm::char::selection {kits corner device} {
     set jobs {}
     foreach kitname $kits {
@@ -428,8 +423,7 @@ proc lubgm::char::cpus {} {
     return $n
 }
 
-# Runs each table as its own bin/lubgm process, at most njobs at once, and prints a
-# progress line as each ends. Returns the number of tables that failed.
+# one bin/lubgm process per table, to the count that failed
 proc lubgm::char::parallel {jobs out work njobs} {
     variable running 0
     variable failed 0

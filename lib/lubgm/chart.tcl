@@ -27,7 +27,7 @@ proc lubgm::chart::grid {table key} {
     return [dict get $header $key]
 }
 
-# The grid value equal to VALUE, as the table writes it.
+# grid value as the table writes it
 proc lubgm::chart::on_grid {table key value name} {
     set values [grid $table $key]
     if {[string is double -strict $value]} {
@@ -80,7 +80,7 @@ proc lubgm::chart::blocks {table vds vsb} {
 # data and script text
 # ----------------------------------------------------------------------------
 
-# Blocks are parted by two blank lines, so gnuplot's `index N` picks the Nth L.
+# two blank lines part the blocks, so that gnuplot's `index N` picks the Nth L
 proc lubgm::chart::data_text {setting} {
     set out "# [join [data_columns] \t]\n"
     set parts {}
@@ -123,8 +123,9 @@ proc lubgm::chart::plot_text {setting name} {
     return $out
 }
 
-# The script picks pngcairo where gnuplot has it, else png. Enhanced text is off so
-# that the underscores of device names are not read as subscripts.
+# gnuplot script, pngcairo where gnuplot has it, else png
+# Turn enhanced text off, so that the underscores of device names are not read as
+# subscripts.
 proc lubgm::chart::script_text {setting} {
     variable charts
     variable size
@@ -169,7 +170,7 @@ proc lubgm::chart::pngs {setting} {
     return [lmap name [dict keys $charts] { string cat ${device}_$name.png }]
 }
 
-# Writes data, script and charts into OUT; returns the paths of the charts.
+# data, script and charts into OUT
 proc lubgm::chart::draw {setting out} {
     set device [dict get $setting device]
     file mkdir $out
@@ -203,8 +204,7 @@ proc lubgm::chart::draw {setting out} {
 # command
 # ----------------------------------------------------------------------------
 
-# chart --kit K --corner C --device D [--vds V] [--vsb V] [--lut DIR] [--out DIR]:
-# gm/gds, fT and ID/W against gm/ID, one curve per L, into OUT/DEVICE_*.png
+# chart --kit K --corner C --device D [--vds V] [--vsb V] [--lut DIR] [--out DIR]
 proc lubgm::cli::cmd_chart {argv} {
     set opts   [options $argv {kit corner device vds vsb lut out}]
     set kit    [need $opts kit]

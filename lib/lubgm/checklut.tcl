@@ -16,10 +16,9 @@ proc lubgm::checklut::input_error {msg} {
 # points
 # ----------------------------------------------------------------------------
 
-# Points of one kit from a file of lines "kit device L gm/ID VDS VSB ID_uA corner",
-# corner a corner of the kit or * for every corner. Returns a list of dicts with a name
-# p1, p2 ... counted over all the kit's lines, so a name stays with its line whichever
-# corner is checked, and the corner.
+# points of one kit, from lines "kit device L gm/ID VDS VSB ID_uA corner"
+# Count the names p1, p2 ... over every line of the kit, so that a name stays with its
+# line whichever corner is checked.
 proc lubgm::checklut::points {file kitname} {
     if {![file readable $file]} { input_error "no point list $file" }
     set kit [lubgm::kit::load $kitname]
@@ -58,9 +57,8 @@ proc lubgm::checklut::points {file kitname} {
 # expected values
 # ----------------------------------------------------------------------------
 
-# Width from the lookup for the target current, on whole pairs of fingers of the
-# table's finger width (an even finger count keeps the drain area per width of the
-# table), and the quantities the table predicts at that width.
+# width for the target current, and the table's quantities there
+# An even finger count keeps the drain area per width of the table.
 proc lubgm::checklut::expect {kitname corner point dir} {
     set kit [lubgm::kit::load $kitname]
     set device [dict get $point device]
@@ -84,7 +82,7 @@ proc lubgm::checklut::expect {kitname corner point dir} {
 # deck
 # ----------------------------------------------------------------------------
 
-# One instance per point, each on its own nodes, biased at the looked-up VGS.
+# one instance per point at the looked-up VGS
 proc lubgm::checklut::deck {kitname corner points} {
     set kit [lubgm::kit::load $kitname]
     set out "lubgm check-lut: $kitname $corner\n"
@@ -115,7 +113,7 @@ proc lubgm::checklut::deck {kitname corner points} {
     return $out
 }
 
-# Simulated quantities of each point from the log: dict k -> {ID gm/ID gm/gds fT Cdd}.
+# simulated quantities of each point
 proc lubgm::checklut::simulated {kit points log} {
     variable pi
     set names [lubgm::char::op_params $kit]
@@ -161,8 +159,7 @@ proc lubgm::checklut::simulated {kit points log} {
 # comparison
 # ----------------------------------------------------------------------------
 
-# Rows {key quantity table simulated error tolerance verdict} for every point and
-# quantity; error is simulated / table - 1.
+# rows {key quantity table simulated error tolerance verdict}
 proc lubgm::checklut::compare {kitname corner points sim} {
     variable tolerance
     set rows {}

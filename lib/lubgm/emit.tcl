@@ -6,7 +6,7 @@ namespace eval lubgm::emit {
     variable version 1
 }
 
-# Pin name -> {x y} (centre of the pin box) of an xschem symbol file.
+# pin name -> centre {x y} of its box
 proc lubgm::emit::symbol_pins {path} {
     if {![file readable $path]} {
         error "lubgm: symbol $path not found" {} {LUBGM INPUT}
@@ -26,9 +26,7 @@ proc lubgm::emit::symbol_pins {path} {
     return $pins
 }
 
-# Path of the kit's symbol for a primitive model, and the name xschem is given for it:
-# a transistor of the kit's device list or the kit's capacitor, under the folder of the
-# kit's xschemrc.
+# kit symbol of a model: {name path}
 proc lubgm::emit::kit_symbol {kitname model} {
     set kit [lubgm::kit::load $kitname]
     if {[dict exists $kit devices $model symbol]} {
@@ -42,7 +40,7 @@ proc lubgm::emit::kit_symbol {kitname model} {
     return [list $rel [file join $dir $rel]]
 }
 
-# Instance attributes of one device of sizes.tcl, from the kit's attribute forms.
+# instance attributes of one device
 proc lubgm::emit::attributes {kitname name dev} {
     set kit [lubgm::kit::load $kitname]
     set model [dict get $dev model]
@@ -53,7 +51,7 @@ proc lubgm::emit::attributes {kitname name dev} {
         {{l}} [dict get $dev l] {{nf}} $nf {{mult}} $mult] [dict get $kit emit $kind]]"
 }
 
-# Net of each pin of a device, as {pin net ...} in the symbol's pin names.
+# {pin net ...} of one device
 proc lubgm::emit::pin_nets {dev} {
     if {[dict exists $dev cell]} {
         return [dict get $dev pins]
@@ -68,7 +66,7 @@ proc lubgm::emit::header {} {
     return "v {xschem version=3.4.5 file_version=1.2}\nG {}\n"
 }
 
-# The symbol: a box with the ports down its left side, in port order.
+# symbol: ports down the left side, in port order
 proc lubgm::emit::symbol_text {cell ports} {
     set n [llength $ports]
     set h [expr {20 * $n + 20}]
@@ -89,9 +87,9 @@ proc lubgm::emit::symbol_text {cell ports} {
     return $out
 }
 
-# The schematic: ports as iopins, then each device on a grid with a label on every pin,
-# so the netlist xschem writes is the device list of sizes.tcl. The symbol's pin order
-# is the port order, which xschem keeps on the .subckt line.
+# schematic: iopins, then the devices on a grid
+# Label every device pin with its net rather than draw wires, so that the netlist
+# follows the device list of sizes.tcl.
 proc lubgm::emit::schematic_text {kitname cell celldict symdir source} {
     set out [header]
     append out "K {}\nV {}\nS {}\nE {}\n"
@@ -136,8 +134,9 @@ proc lubgm::emit::write_file {path text} {
     close $f
 }
 
-# Writes CELL.sym and CELL.sch into dir for every cell of the sizes dict, subcells first
-# (cells are written in the order sizes.tcl lists them, and a cell uses only earlier ones).
+# CELL.sym and CELL.sch of every cell
+# Write the cells in the order of sizes.tcl, where a cell uses only earlier ones, so
+# that a subcell's symbol exists before its parent's schematic reads it.
 proc lubgm::emit::design {kitname sizes dir source} {
     set written {}
     dict for {cell celldict} [dict get $sizes cells] {

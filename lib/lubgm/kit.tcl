@@ -1,6 +1,6 @@
-# lubgm::kit -- the kit descriptions of kits/*.tcl (architecture section 3.3).
-# An unknown kit, corner or device is an error naming the known ones, with error code
-# {LUBGM USAGE}, which bin/lubgm turns into exit status 2.
+# ----------------------------------------------------------------------------
+# kit.tcl       kit descriptions of kits/*.tcl
+# ----------------------------------------------------------------------------
 
 namespace eval lubgm::kit {}
 
@@ -8,7 +8,7 @@ proc lubgm::kit::dir {} {
     return [file join $::lubgm::root kits]
 }
 
-# Names of the known kits, from the files in kits/.
+# known kits
 proc lubgm::kit::known {} {
     set names {}
     foreach f [lsort [glob -nocomplain -directory [dir] *.tcl]] {
@@ -17,11 +17,12 @@ proc lubgm::kit::known {} {
     return $names
 }
 
+# bin/lubgm exits with status 2 on the error code {LUBGM USAGE}
 proc lubgm::kit::usage_error {msg} {
     return -code error -errorcode {LUBGM USAGE} $msg
 }
 
-# The dict of kit NAME.
+# kit dict by name
 proc lubgm::kit::load {name} {
     if {$name ni [known]} {
         usage_error "unknown kit '$name'; known kits: [join [known] {, }]"
@@ -31,7 +32,7 @@ proc lubgm::kit::load {name} {
     return $kit
 }
 
-# $PDK_ROOT in a kit's text, expanded.
+# $PDK_ROOT expanded
 proc lubgm::kit::expand {text} {
     if {![info exists ::env(PDK_ROOT)]} {
         return -code error -errorcode {LUBGM ENV} "PDK_ROOT is not set"
@@ -39,7 +40,7 @@ proc lubgm::kit::expand {text} {
     return [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $text]
 }
 
-# The model lines for a corner.
+# model lines of a corner
 proc lubgm::kit::header {name corner} {
     set kit [load $name]
     set corners [dict get $kit corners]
@@ -49,7 +50,7 @@ proc lubgm::kit::header {name corner} {
     return [expand [dict get $kit header $corner]]
 }
 
-# The dict of one device of a kit.
+# device dict
 proc lubgm::kit::device {name dev} {
     set kit [load $name]
     set devices [dict keys [dict get $kit devices]]

@@ -1,4 +1,7 @@
-# lubgm: loads every lib/lubgm/*.tcl (but this file and pkgIndex.tcl), in sorted order.
+# ----------------------------------------------------------------------------
+# lubgm.tcl     package lubgm, its other files sourced in sorted order
+# ----------------------------------------------------------------------------
+
 namespace eval lubgm {
     variable libdir [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $libdir]]

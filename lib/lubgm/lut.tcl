@@ -25,8 +25,7 @@ proc lubgm::lut::path {dir kit corner device {kind tsv}} {
     return [file join $dir $kit $corner $device.$kind]
 }
 
-# The kit's reference VDS (char vds_ref): the VDS of the noise table, the charts and a
-# lookup that names none. It must be a value of the kit's VDS grid.
+# reference VDS of a kit, on its VDS grid
 proc lubgm::lut::ref_vds {kit} {
     if {![dict exists $kit char vds_ref]} {
         input_error "kit [dict get $kit name] names no reference VDS (char vds_ref)"
@@ -53,7 +52,7 @@ proc lubgm::lut::num {x} {
 # writer
 # ----------------------------------------------------------------------------
 
-# header: list of {key value} pairs; rows: list of lists already formatted
+# header {key value ...}, rows already formatted
 proc lubgm::lut::write {path title header columns units rows} {
     file mkdir [file dirname $path]
     set out "# [string repeat - 76]\n"
@@ -78,9 +77,7 @@ proc lubgm::lut::write {path title header columns units rows} {
 # reader
 # ----------------------------------------------------------------------------
 
-# Returns a dict: header (key -> value), columns, rows (lists of numbers).
-# A table without its column line or end line, with a row of the wrong width or a
-# field that is not a number, or whose row count differs from the end line, fails.
+# table dict: header, columns, rows
 proc lubgm::lut::read {path {expected {}}} {
     if {![file readable $path]} {
         input_error "no table $path"
@@ -142,8 +139,7 @@ proc lubgm::lut::read {path {expected {}}} {
 # loading and indexing
 # ----------------------------------------------------------------------------
 
-# The table of (kit, corner, device) under dir, checked against its header and
-# indexed by "L VSB VDS" into lists of rows in rising gm/ID. Cached per path.
+# checked table, indexed by "L VSB VDS", cached per path
 proc lubgm::lut::load {kitname corner device {dir ""}} {
     variable columns
     variable cache
@@ -213,7 +209,7 @@ proc lubgm::lut::load {kitname corner device {dir ""}} {
     return $table
 }
 
-# 1 when the grid positions a come before b (lists compared element by element)
+# 1 when grid position a comes before b
 proc lubgm::lut::before {a b} {
     foreach x $a y $b {
         if {$x < $y} { return 1 }
@@ -230,8 +226,7 @@ proc lubgm::lut::key {l vsb vds} {
 # lookup
 # ----------------------------------------------------------------------------
 
-# The two grid values around x with the weight of the upper one; x outside the grid
-# is an error naming its range.
+# grid values around x, with the weight of the upper one
 proc lubgm::lut::bracket {name x grid unit} {
     set lo [lindex $grid 0]
     set hi [lindex $grid end]
@@ -250,7 +245,7 @@ proc lubgm::lut::bracket {name x grid unit} {
     return [list $hi $hi 0.0]
 }
 
-# L must be a grid value: interpolating in L is off by 10 to 15 % in ID/W and gm/gds.
+# Refuse an L off the grid: interpolating in L is off by 10 to 15 % in ID/W and gm/gds.
 proc lubgm::lut::grid_l {table device l} {
     set grid [dict get $table header grid_l]
     foreach g $grid {
@@ -265,7 +260,7 @@ proc lubgm::lut::grid_l {table device l} {
     input_error "L $l um of $device is not on the grid; neighbours $near um (grid [join $grid {, }])"
 }
 
-# Row quantities at gm/ID g within one (L, VSB, VDS): linear in gm/ID, ID/W in log.
+# quantities at gm/ID g, ID/W in its logarithm
 proc lubgm::lut::at_gmid {rows g} {
     for {set i 1} {$i < [llength $rows]} {incr i} {
         set r0 [lindex $rows [expr {$i - 1}]]
@@ -290,8 +285,7 @@ proc lubgm::lut::at_gmid {rows g} {
     return {}
 }
 
-# The four (VSB, VDS) grid cells around a point with their weights, and the gm/ID range
-# they share: {cells lo hi}, cells as {rows weight ...}.
+# four grid cells around a point, and their shared gm/ID range
 proc lubgm::lut::cells {table device l vds vsb} {
     set l [grid_l $table $device $l]
     lassign [bracket VDS $vds [dict get $table header grid_vds] V] d0 d1 td
@@ -310,15 +304,14 @@ proc lubgm::lut::cells {table device l vds vsb} {
     return [list $cells $lo $hi]
 }
 
-# Reachable gm/ID range {lo hi} at one L, VDS and VSB.
+# reachable gm/ID range
 proc lubgm::lut::reach {kitname corner device l vds vsb {dir ""}} {
     set table [load $kitname $corner $device $dir]
     return [lrange [cells $table $device $l $vds $vsb] 1 2]
 }
 
-# Looks up one operating point; returns a dict of ID/W gm/gds fT VGS VTH VDSAT Cgg/W
-# Cdd/W gmb/gm (units of the table), bilinear in VDS and VSB. Results are kept per
-# argument list, as the sizing's bisections repeat most lookups.
+# one operating point, bilinear in VDS and VSB
+# Keep each result by its argument list, as the sizing's bisections repeat most lookups.
 proc lubgm::lut::lookup {kitname corner device l gmid vds vsb {dir ""}} {
     variable columns
     variable memo

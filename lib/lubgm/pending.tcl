@@ -4,7 +4,7 @@
 
 namespace eval lubgm::pending {}
 
-# Keys of the pending rows that start with prefix; a row's key is its first word.
+# pending keys with a prefix
 proc lubgm::pending::listed {pending prefix} {
     if {![file readable $pending]} {
         return -code error -errorcode {LUBGM USAGE} "no pending list $pending"
@@ -19,9 +19,7 @@ proc lubgm::pending::listed {pending prefix} {
     return $keys
 }
 
-# Verdict over compared rows, each a list with its key first and its verdict (pass or
-# MISS) last: {unlisted stale}, the misses not on the list and the listed rows that
-# pass or were not compared.
+# {unlisted stale} of compared rows
 proc lubgm::pending::verdict {rows keys} {
     set unlisted {}
     set stale {}
@@ -39,8 +37,7 @@ proc lubgm::pending::verdict {rows keys} {
     return [list $unlisted $stale]
 }
 
-# Prints the misses of rows against the listed keys, and fails with {LUBGM CHECK} on a
-# miss not listed or a listed row that is stale; returns the count of misses.
+# misses against the list, to their count
 proc lubgm::pending::judge {what rows keys listname} {
     set misses {}
     foreach row $rows {

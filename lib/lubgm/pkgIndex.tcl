@@ -1,2 +1,5 @@
-# Package index of lubgm: lubgm.tcl sources every other file of this folder.
+# ----------------------------------------------------------------------------
+# pkgIndex.tcl  package index of lubgm
+# ----------------------------------------------------------------------------
+
 package ifneeded lubgm 0.1 [list source [file join $dir lubgm.tcl]]

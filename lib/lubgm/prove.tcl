@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval lubgm::prove {
-    # a figure named *_db is held in decibels, every other relative to the simulated value
+    # tolerances: *_db figures in dB, the others relative to the simulated value
     variable db_tolerance       3.0
     variable relative_tolerance 0.25
     variable bench              ac
@@ -22,14 +22,12 @@ proc lubgm::prove::number {text} {
 # configuration
 # ----------------------------------------------------------------------------
 
-# The quoted strings of a TOML value.
+# quoted strings of a TOML value
 proc lubgm::prove::quoted {value} {
     return [lmap {all text} [regexp -all -inline {"([^"]*)"} $value] { set text }]
 }
 
-# Top-level keys and [[spec]] blocks of one TOML file, by plain line parsing: a dict
-# with top (key -> value text) and specs (a list of key -> value text dicts). Lines
-# of other tables are passed over, since prove needs none of them.
+# top-level keys and [[spec]] blocks of a TOML file, by plain line parsing
 proc lubgm::prove::toml {path} {
     set f [open $path]
     set lines [split [read $f] \n]
@@ -60,16 +58,15 @@ proc lubgm::prove::toml {path} {
     return [dict create top $top specs $specs]
 }
 
-# The one quoted string of a key's value.
+# single quoted string of a value
 proc lubgm::prove::single {path key value} {
     set texts [quoted $value]
     if {[llength $texts] != 1} { input_error "$path: $key is not one quoted string: $value" }
     return [lindex $texts 0]
 }
 
-# Kit and spec rows of a configuration: a dict with name (the file's root name), kit,
-# and specs, a list of {name figure} in file order. Includes are paths from the project
-# root, where signoff runs.
+# name, kit and spec rows of a configuration
+# Read includes from the project root, where signoff runs.
 proc lubgm::prove::config {path} {
     if {![file readable $path]} { input_error "no configuration $path" }
     set main [toml $path]
@@ -108,14 +105,14 @@ proc lubgm::prove::config {path} {
 # predicted figures
 # ----------------------------------------------------------------------------
 
-# design/KIT/TOPOLOGY/sizes.tcl, the topology being the configuration name before _ota.
+# design/KIT/TOPOLOGY/sizes.tcl, TOPOLOGY from the name before _ota
 proc lubgm::prove::sizes_path {name kit} {
     set at [string first _ota $name]
     if {$at < 1} { input_error "no topology in the configuration name '$name'; give --sizes" }
     return [file join $::lubgm::root design $kit [string range $name 0 $at-1] sizes.tcl]
 }
 
-# Predicted figures of one corner from a design description: figure -> value.
+# predicted figures of one corner
 proc lubgm::prove::predicted {path kit corner} {
     if {![file readable $path]} { input_error "no design description $path" }
     set sizes {}
@@ -141,8 +138,7 @@ proc lubgm::prove::predicted {path kit corner} {
 # simulated figures
 # ----------------------------------------------------------------------------
 
-# Runs the bench on the schematic at one corner from the project root, as signoff
-# expects; returns the path of its values.csv.
+# signoff sim of the testbench at one corner, to its values.csv
 proc lubgm::prove::simulate {config name corner} {
     variable bench
     set root $::lubgm::root
@@ -166,8 +162,8 @@ proc lubgm::prove::simulate {config name corner} {
     return $values
 }
 
-# Values of a signoff values.csv at one corner: spec row -> value. Rows at other
-# temperatures and supplies have a longer where and are left out.
+# spec row -> value at one corner
+# Rows at other temperatures and supplies have a longer where and are left out.
 proc lubgm::prove::simulated {path corner} {
     variable values_header
     if {![file readable $path]} { input_error "no values file $path" }
@@ -202,8 +198,7 @@ proc lubgm::prove::simulated {path corner} {
 # comparison
 # ----------------------------------------------------------------------------
 
-# The spec row that holds the value of a predicted figure: the one row measuring
-# BENCH.FIGURE with a value at the corner.
+# spec row of a predicted figure
 proc lubgm::prove::spec_row {specs values figure corner path} {
     variable bench
     set measuring {}
@@ -223,14 +218,14 @@ proc lubgm::prove::spec_row {specs values figure corner path} {
     return [lindex $found 0]
 }
 
-# {error tolerance}: in dB for a _db figure, else relative to the simulated value.
+# {error tolerance} of one figure
 proc lubgm::prove::judge {figure predicted simulated} {
     variable db_tolerance
     variable relative_tolerance
     if {[string match *_db $figure]} {
         return [list [expr {$predicted - $simulated}] $db_tolerance]
     }
-    # a zero simulated value has no relative error; only a zero prediction meets it
+    # a zero simulated value has no relative error, so only a zero prediction meets it
     if {$simulated == 0} {
         return [list [expr {$predicted == 0 ? 0.0 : Inf}] $relative_tolerance]
     }
@@ -238,8 +233,7 @@ proc lubgm::prove::judge {figure predicted simulated} {
         $relative_tolerance]
 }
 
-# Rows {key figure row predicted simulated error tolerance verdict} in the order of
-# the predicted figures.
+# rows {key figure row predicted simulated error tolerance verdict}
 proc lubgm::prove::compare {kit corner specs predicted values path} {
     set rows {}
     dict for {figure want} $predicted {
@@ -279,8 +273,7 @@ proc lubgm::prove::table {rows} {
 # command
 # ----------------------------------------------------------------------------
 
-# Without a values file the bench is run through signoff. Misses must be listed in
-# the pending file and every listed row must still miss.
+# prove one corner
 proc lubgm::prove::run {config corner sizes values pending} {
     set config  [file normalize $config]
     set setup   [config $config]

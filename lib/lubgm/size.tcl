@@ -35,18 +35,19 @@ namespace eval lubgm::size {
     }
     variable roles {}
 
-    # Branch currents besides the input pair's. The CMFB runs at 120 uA a side so that
-    # the pole of the sink reference diode MC5 lies well above the common-mode loop's
-    # unity-gain frequency, which the current ratio of M3 to MC5 sets (40 uA in all
-    # gave -8 deg of phase margin in the cmfb bench, 120 uA 34 deg).
+    # branch currents besides the input pair's
+    # Run the CMFB at 120 uA a side, so that the pole of the sink reference diode MC5 lies
+    # well above the common-mode loop's unity-gain frequency, which the ratio of M3 to MC5
+    # sets.
     variable fixed {
         ibias_branch_ua  20
         boost_ua         10
         cmfb_tail_ua     240
     }
 
-    # The cascode branch carries the input device's current, so that a cascode keeps
-    # current until the whole tail current steers to its side during a step.
+    # cascode branch current over the input device's
+    # Give the cascode branch the input device's current, so that a cascode keeps current
+    # until the whole tail current steers to its side during a step.
     variable fold_ratio 1.0
 
     # margin of M7, from kit_parts
@@ -55,10 +56,12 @@ namespace eval lubgm::size {
     # input pair cell: units per device in two common-centroid rows
     variable pair_units 4
 
-    # sense and switched capacitors (side in um) and CMFB switches per kit
+    # side of the sense and switched capacitors (um)
     variable cap_side 7
-    # sat_margin: M7 is held this far above its VDSAT by the cascode bias PC; at 1.2 V the
-    # output window leaves SG13G2 0.05 V (SG13G2 study, section 1.3)
+
+    # margin of M7, capacitor and CMFB switches per kit
+    # The cascode bias PC holds M7 sat_margin above its VDSAT. At 1.2 V the output window
+    # leaves SG13G2 only 0.05 V of it.
     variable kit_parts {
         sky130 {
             sat_margin 0.15
@@ -87,19 +90,18 @@ namespace eval lubgm::size {
     variable notes {}
 }
 
-# supply, VCM and VCM_IN of the kit in the specification
+# supply, VCM and VCM_IN of the kit
 proc lubgm::size::levels {kit spec} {
-    set lv [dict get $spec levels [dict get $kit name]]
-    return [list [dict get $lv vdd] [dict get $lv vcm] [dict get $lv vcm_in]]
+    set level [dict get $spec levels [dict get $kit name]]
+    return [list [dict get $level vdd] [dict get $level vcm] [dict get $level vcm_in]]
 }
 
-# First guesses of node voltages and the VDS of lookups made before an operating point
-# exists are SKY130's at 1.8 V, scaled by the kit's supply: v volts at 1.8 V
+# first guess of a voltage: v at 1.8 V, scaled by the kit's supply
 proc lubgm::size::guess {kit spec v} {
     return [expr {$v * [lindex [levels $kit $spec] 0] / 1.8}]
 }
 
-# targets of the specification with the kit's own entries over the shared ones
+# targets, the kit's own over the shared ones
 proc lubgm::size::targets {kit spec} {
     set t [dict get $spec targets]
     set k [dict get $kit name]
@@ -117,7 +119,7 @@ proc lubgm::size::fail {msg} {
 # device states from the tables
 # ----------------------------------------------------------------------------
 
-# VDS and VSB kept inside the table's grid; a clamp is noted once
+# VDS or VSB held inside the table's grid, each clamp noted
 proc lubgm::size::clamp {kit name corner what x grid} {
     variable notes
     set lo [lindex $grid 0]
@@ -141,7 +143,7 @@ proc lubgm::size::bounds {kit name corner vds vsb} {
                  [clamp $kit $name $corner VSB $vsb [dict get $char vsb]]]
 }
 
-# gm/ID at which column col (ID/W or VGS, both falling with gm/ID) equals target
+# gm/ID where column col (ID/W or VGS) meets target
 proc lubgm::size::solve_gmid {kit corner name model l col target vds vsb} {
     set k [dict get $kit name]
     lassign [bounds $kit $name $corner $vds $vsb] vds vsb
@@ -160,7 +162,7 @@ proc lubgm::size::solve_gmid {kit corner name model l col target vds vsb} {
     return [expr {($lo + $hi) / 2.0}]
 }
 
-# State of device dev carrying current id (A) at vds, vsb: gm/ID from its current density
+# device state at current id (A)
 proc lubgm::size::state {kit corner name dev id vds vsb} {
     set model [dict get $dev model]
     set l [dict get $dev l]
@@ -169,7 +171,7 @@ proc lubgm::size::state {kit corner name dev id vds vsb} {
     return [state_at $kit $corner $name $dev $gmid $id $vds $vsb]
 }
 
-# State of device dev whose gate-source voltage is vgs; its current follows
+# device state at a given VGS
 proc lubgm::size::mirror {kit corner name dev vgs vds vsb} {
     set model [dict get $dev model]
     set gmid [solve_gmid $kit $corner $name $model [dict get $dev l] VGS $vgs $vds $vsb]
@@ -201,9 +203,9 @@ proc lubgm::size::state_at {kit corner name dev gmid id vds vsb} {
 # widths
 # ----------------------------------------------------------------------------
 
-# W on the finger grid: an even count of fingers of at most the kit's finger width, on a
-# 0.25 um grid (any even count gives the drain area per width of the tables); under 2 um
-# one finger
+# W on the finger grid: even fingers of at most the finger width on 0.25 um, one finger
+# under 2 um
+# An even finger count gives the drain area per width of the tables.
 proc lubgm::size::round_w {kit model w} {
     set finger [dict get $kit devices $model finger_w]
     set wmin [dict get $kit devices $model wmin]
@@ -216,9 +218,9 @@ proc lubgm::size::round_w {kit model w} {
     return [list [lubgm::lut::num [expr {$nf * $each}]] $nf]
 }
 
-# W on the finger grid as round_w, each finger on a 0.01 um grid: for a device matched to
-# an operating point. The finger count matters as well as W: SG13G2 devices carry 75 %
-# more current per um at 2 fingers of 30 um than at 12 of 5 um.
+# W of a matched device, each finger on 0.01 um
+# Keep the finger count of round_w: SG13G2 devices carry 75 % more current per um at 2
+# fingers of 30 um than at 12 of 5 um.
 proc lubgm::size::fine_w {kit model w} {
     set finger [dict get $kit devices $model finger_w]
     set nf [expr {$w < 2 ? 1 : 2 * int(ceil($w / (2.0 * $finger) - 1e-9))}]
@@ -238,8 +240,7 @@ proc lubgm::size::at_role {kit c r l vds vsb} {
         [dict get $role gmid] $vds $vsb]
 }
 
-# a device of a role at L, W for current id at gm/ID, or at a given VGS when the
-# device mirrors a diode
+# device of a role for current id, at its gm/ID or a given VGS
 proc lubgm::size::device {kit corner name rolename l id vds vsb {vgs ""}} {
     set r [role $rolename]
     set model [dict get $r model]
@@ -259,10 +260,8 @@ proc lubgm::size::device {kit corner name rolename l id vds vsb {vgs ""}} {
 # operating point at a corner
 # ----------------------------------------------------------------------------
 
-# Node voltages and device states of design d at a corner. The bias chain starts at
-# the IBIAS diode MB0; every other current is mirrored or follows by KCL. Outputs sit
-# at VCM (the CMFB), inputs at VCM_IN. Without the booster the cascode gate G5 is held
-# at g5.
+# node voltages and device states at a corner
+# Without the booster, hold the cascode gate G5 at g5.
 proc lubgm::size::operate {kit spec d corner {boost 1} {g5 ""}} {
     if {$g5 eq ""} { set g5 [guess $kit $spec 1.3] }
     set dev [dict get $d devices]
@@ -369,8 +368,8 @@ proc lubgm::size::mimcap {kit corner a} {
     return [expr {([dict get $c area] * $a * $a + [dict get $c perimeter] * 4 * $a) * 1e-15}]
 }
 
-# Drain capacitance of the CMFB switches on one output: one transmission gate, from
-# the tables at gm/ID 10 (an estimate; the switches are off in the ac bench)
+# drain capacitance of one transmission gate on an output
+# Estimate it at gm/ID 10, since the switches are off in the ac testbench.
 proc lubgm::size::switch_cap {kit corner} {
     variable switch
     set c 0
@@ -383,10 +382,9 @@ proc lubgm::size::switch_cap {kit corner} {
     return $c
 }
 
-# Small-signal figures of an operating point (reference thesis, sections 4.2 and 4.3):
-# gain gm1 (Ron || Rop) with the booster factor on the NMOS cascode, UGB from the output
-# capacitance, phase margin from the input pair, the folding node with the booster
-# doublet, and the cascode M5.
+# small-signal figures of an operating point
+# equations of The Analysis and Design of Integrated Capacitive Displacement Sensors,
+# sections 4.2 and 4.3
 proc lubgm::size::figures {kit spec d corner op {boost 1}} {
     variable pi
     variable cap_side
@@ -424,10 +422,9 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
         + [dict get $M5 cdd] + [dict get $M9 cdd]}]
     set fu [expr {$gm1 / (2 * $pi * $cout)}]
 
-    # Phase at fu of the three factors past the input (reference thesis, sections 4.2
-    # and 4.3). The tables give Cgg and Cdd only, so the gate charge is split as in the
-    # quasi-static charge model: CGS = 2/3 Cgg, and the drain share of the gate charge
-    # (transcapacitance and gate-drain overlap) 1/3 Cgg.
+    # phase at fu of the three factors past the input
+    # Split the gate charge as the quasi-static model does, CGS 2/3 Cgg and the drain share
+    # 1/3 Cgg, since the tables give Cgg and Cdd only.
     set w [expr {2 * $pi * $fu}]
     set gm5 [dict get $M5 gm]
     set gmb5 [dict get $M5 gmb]
@@ -439,32 +436,31 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
     # M5 passes jw CGS5 (vx - vg) to G5 and jw Cm5 (vg - vx) away from the output
     set ph_m5 [expr {atan($w * [dict get $M5 cgg] / 3.0 / $gm5)}]
 
-    # Booster drive D = (vx - vg) / vx at fu. CGS5 carries X1 onto G5, so D tends to
-    # (CG - CGS5) / CG - j gmG / (w CG) and not to 1 + |A_G|; D = 1 without the booster.
-    # X1 and G5 form the booster doublet, a complex pole pair at f0.
+    # booster drive D = (vx - vg) / vx at fu, 1 without the booster
+    # CGS5 carries X1 onto G5, so D tends to (CG - CGS5) / CG - j gmG / (w CG) and not to
+    # 1 + |A_G|. X1 and G5 form the booster doublet, a complex pole pair at f0.
     set cx [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M5 cdd]}]
-    set dre 1.0
-    set dim 0.0
+    set drive_real 1.0
+    set drive_imag 0.0
     set f0 0.0
     if {$boost} {
         set cx [expr {$cx + [dict get $MG5 cgg]}]
-        set dre [expr {($cg - $cgs5) / $cg}]
-        set dim [expr {-[dict get $MG5 gm] / ($w * $cg)}]
+        set drive_real [expr {($cg - $cgs5) / $cg}]
+        set drive_imag [expr {-[dict get $MG5 gm] / ($w * $cg)}]
         set f0 [expr {sqrt($gm5 * [dict get $MG5 gm] / ($cx * $cg)) / (2 * $pi)}]
     }
 
     # folding node X1: i5 / i1 = 1 / (1 + jw CGS5 / gm5 + jw CX / (gm5 D + gmb5))
-    set yre [expr {$gm5 * $dre + $gmb5}]
-    set yim [expr {$gm5 * $dim}]
-    set y2 [expr {$yre * $yre + $yim * $yim}]
-    set ph_x [expr {atan2($w * $cgs5 / $gm5 + $w * $cx * $yre / $y2, \
-        1 + $w * $cx * $yim / $y2)}]
+    set y_real [expr {$gm5 * $drive_real + $gmb5}]
+    set y_imag [expr {$gm5 * $drive_imag}]
+    set y_squared [expr {$y_real * $y_real + $y_imag * $y_imag}]
+    set ph_x [expr {atan2($w * $cgs5 / $gm5 + $w * $cx * $y_real / $y_squared, \
+        1 + $w * $cx * $y_imag / $y_squared)}]
 
     # Y1 carries no signal current, so its pole leaves the phase at fu alone
     set pm [expr {90 - 180 / $pi * ($ph_pair + $ph_x + $ph_m5)}]
 
-    # supply current: IBIAS diode, bias feeds, cascode-bias diode, tail, top sources,
-    # booster loads, CMFB loads and mirror
+    # supply current
     set idd [dict get $s MB0 id]
     foreach n {MB1 MB2 MPC MT1 M7 M7 MC0 MC6} {
         set idd [expr {$idd + [dict get $s $n id]}]
@@ -482,8 +478,7 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
         ph_pair $ph_pair ph_x $ph_x ph_m5 $ph_m5]
 }
 
-# Output range about VCM, input range about VCM_IN and the saturation margin of each
-# device on the signal path: {name value need device} rows, value below need fails.
+# ranges and saturation margins: {name value need device}
 proc lubgm::size::ranges {kit spec op room {boost 1}} {
     lassign [levels $kit $spec] vdd vcm vin
     set v [dict get $op v]
@@ -520,8 +515,7 @@ proc lubgm::size::ranges {kit spec op room {boost 1}} {
 # sizing at tt
 # ----------------------------------------------------------------------------
 
-# One design for PMOS source length lp and PMOS cascode length lc: widths at tt from
-# the targets, every bias mirrored from the IBIAS diode.
+# one design at PMOS source length lp and cascode length lc, sized at tt
 proc lubgm::size::design {kit spec lp lc} {
     variable fixed
     variable fold_ratio
@@ -536,15 +530,15 @@ proc lubgm::size::design {kit spec lp lc} {
     set ib [expr {[dict get $fixed ibias_branch_ua] * 1e-6}]
     set ig [expr {[dict get $fixed boost_ua] * 1e-6}]
     set icm [expr {[dict get $fixed cmfb_tail_ua] * 1e-6}]
-    set lof [dict create]
+    set lengths [dict create]
     foreach r {pair nsink ncas boost nbias cpair cload} {
-        dict set lof $r [lindex [dict get [role $r] l] 0]
+        dict set lengths $r [lindex [dict get [role $r] l] 0]
     }
-    dict set lof psrc $lp
-    dict set lof pcas $lc
+    dict set lengths psrc $lp
+    dict set lengths pcas $lc
 
     # levels at tt from the role choices
-    set x1 [dict get [at_role $kit $c boost [dict get $lof boost] [guess $kit $spec 1.2] 0] \
+    set x1 [dict get [at_role $kit $c boost [dict get $lengths boost] [guess $kit $spec 1.2] 0] \
         VGS]
     set vdsat7 [dict get [at_role $kit $c psrc $lp [guess $kit $spec 0.3] 0] VDSAT]
     set y1 [expr {$vdd - $vdsat7 - $sat_margin}]
@@ -553,39 +547,37 @@ proc lubgm::size::design {kit spec lp lc} {
     set mid [lubgm::lut::ref_vds $kit]
 
     # input transconductance from the UGB target and the output capacitance
-    set cfix [expr {[dict get $spec load_pf] * 1e-12 + [mimcap $kit $c $cap_side] \
+    set c_fixed [expr {[dict get $spec load_pf] * 1e-12 + [mimcap $kit $c $cap_side] \
         + [switch_cap $kit $c]}]
-    set q5 [at_role $kit $c ncas [dict get $lof ncas] [expr {$vcm - $x1}] $x1]
+    set q5 [at_role $kit $c ncas [dict get $lengths ncas] [expr {$vcm - $x1}] $x1]
     set q9 [at_role $kit $c pcas $lc [expr {$y1 - $vcm}] [expr {$vdd - $y1}]]
-    set q1 [at_role $kit $c pair [dict get $lof pair] $mid 0]
-    set cout $cfix
+    set q1 [at_role $kit $c pair [dict get $lengths pair] $mid 0]
+    set cout $c_fixed
     for {set i 0} {$i < 6} {incr i} {
         set gm1 [expr {2 * $pi * [dict get $t ugb_mhz] * 1e6 * $cout}]
         set i1 [expr {$gm1 / [dict get [role pair] gmid]}]
         set ic [expr {$fold_ratio * $i1}]
         set w5 [expr {$ic / ([dict get $q5 ID/W] * 1e-6)}]
         set w9 [expr {$ic / ([dict get $q9 ID/W] * 1e-6)}]
-        set cout [expr {$cfix + ([dict get $q5 Cdd/W] * $w5 + [dict get $q9 Cdd/W] * $w9) * 1e-15}]
+        set cout [expr {$c_fixed + ([dict get $q5 Cdd/W] * $w5 + [dict get $q9 Cdd/W] * $w9) * 1e-15}]
     }
 
-    # input pair: units of an even count of fingers of at most the finger width, each on
-    # a 0.25 um grid
-    set pr [role pair]
-    set fmax [dict get $kit devices [dict get $pr model] finger_w]
+    # input pair: units of even fingers, each on 0.25 um
+    set pair_role [role pair]
+    set finger_max [dict get $kit devices [dict get $pair_role model] finger_w]
     set w1 [expr {$i1 / ([dict get $q1 ID/W] * 1e-6)}]
-    set nfu [expr {2 * max(1, int(ceil($w1 / ($pair_units * 2.0 * $fmax) - 1e-9)))}]
-    set finger [lubgm::lut::num [expr {round($w1 / ($pair_units * $nfu) * 4) / 4.0}]]
-    set w1 [lubgm::lut::num [expr {$pair_units * $nfu * $finger}]]
+    set unit_nf [expr {2 * max(1, int(ceil($w1 / ($pair_units * 2.0 * $finger_max) - 1e-9)))}]
+    set finger [lubgm::lut::num [expr {round($w1 / ($pair_units * $unit_nf) * 4) / 4.0}]]
+    set w1 [lubgm::lut::num [expr {$pair_units * $unit_nf * $finger}]]
     set d [dict create]
-    dict set d devices M1 [dict create role pair model [dict get $pr model] \
-        l [dict get $lof pair] w $w1 nf $nfu units $pair_units finger_w $finger]
+    dict set d devices M1 [dict create role pair model [dict get $pair_role model] \
+        l [dict get $lengths pair] w $w1 nf $unit_nf units $pair_units finger_w $finger]
 
     # IBIAS diode and the mirrors from it
     set ref [device $kit $c MB0 psrc $lp $ib [guess $kit $spec 1.2] 0]
     dict set d devices MB0 $ref
     set ts $y1
     set tail [expr {$vin + [dict get $q1 VGS]}]
-    set d0 [dict create]
     set vgsp [dict get [state $kit $c MB0 $ref $ib [guess $kit $spec 1.2] 0] vgs]
     foreach {n i vds} [list \
             MB1  $ib            [expr {$vdd - [guess $kit $spec 0.75]}] \
@@ -600,18 +592,18 @@ proc lubgm::size::design {kit spec lp lc} {
     dict set d devices M9  [device $kit $c M9 pcas $lc $ic [expr {$y1 - $vcm}] [expr {$vdd - $y1}]]
     dict set d devices MT2 [device $kit $c MT2 pcas $lc [expr {2 * $i1}] [expr {$ts - $tail}] \
         [expr {$vdd - $ts}]]
-    dict set d devices M5  [device $kit $c M5 ncas [dict get $lof ncas] $ic [expr {$vcm - $x1}] $x1]
-    dict set d devices M3  [device $kit $c M3 nsink [dict get $lof nsink] [expr {$i1 + $ic}] $x1 0]
-    dict set d devices MG5 [device $kit $c MG5 boost [dict get $lof boost] $ig \
+    dict set d devices M5  [device $kit $c M5 ncas [dict get $lengths ncas] $ic [expr {$vcm - $x1}] $x1]
+    dict set d devices M3  [device $kit $c M3 nsink [dict get $lengths nsink] [expr {$i1 + $ic}] $x1 0]
+    dict set d devices MG5 [device $kit $c MG5 boost [dict get $lengths boost] $ig \
         [guess $kit $spec 1.2] 0]
 
     # NMOS bias diode and its mirrors
-    set nref [device $kit $c MN0 nbias [dict get $lof nbias] $ib [guess $kit $spec 0.75] 0]
+    set nref [device $kit $c MN0 nbias [dict get $lengths nbias] $ib [guess $kit $spec 0.75] 0]
     dict set d devices MN0 $nref
     set vgsn [dict get [state $kit $c MN0 $nref $ib [guess $kit $spec 0.75] 0] vgs]
-    dict set d devices MNC [device $kit $c MNC nbias [dict get $lof nbias] [expr {2 * $ib}] \
+    dict set d devices MNC [device $kit $c MNC nbias [dict get $lengths nbias] [expr {2 * $ib}] \
         $pc 0 $vgsn]
-    dict set d devices MC0 [device $kit $c MC0 nbias [dict get $lof nbias] $icm \
+    dict set d devices MC0 [device $kit $c MC0 nbias [dict get $lengths nbias] $icm \
         [guess $kit $spec 0.3] 0 $vgsn]
 
     # cascode bias diode: the VSG that puts PC where M7 keeps its margin
@@ -629,22 +621,20 @@ proc lubgm::size::design {kit spec lp lc} {
 
     # CMFB pair, loads, mirror, and the sink diode matched to M3
     set vgsl [dict get [at_role $kit $c cload 1 [guess $kit $spec 0.6] 0] VGS]
-    set ql [at_role $kit $c cload [dict get $lof cload] $vgsl 0]
-    dict set d devices MC1 [device $kit $c MC1 cpair [dict get $lof cpair] [expr {$icm / 2}] \
+    set ql [at_role $kit $c cload [dict get $lengths cload] $vgsl 0]
+    dict set d devices MC1 [device $kit $c MC1 cpair [dict get $lengths cpair] [expr {$icm / 2}] \
         [guess $kit $spec 0.6] [guess $kit $spec 0.3]]
-    dict set d devices MC3 [device $kit $c MC3 cload [dict get $lof cload] [expr {$icm / 2}] \
+    dict set d devices MC3 [device $kit $c MC3 cload [dict get $lengths cload] [expr {$icm / 2}] \
         [dict get $ql VGS] 0]
     set vgs3 [dict get [state $kit $c M3 [dict get $d devices M3] [expr {$i1 + $ic}] $x1 0] vgs]
-    dict set d devices MC6 [device $kit $c MC6 cload [dict get $lof cload] [expr {$icm / 2}] \
+    dict set d devices MC6 [device $kit $c MC6 cload [dict get $lengths cload] [expr {$icm / 2}] \
         [expr {$vdd - $vgs3}] 0 [dict get $ql VGS]]
-    dict set d devices MC5 [device $kit $c MC5 nsink [dict get $lof nsink] [expr {$icm / 2}] \
+    dict set d devices MC5 [device $kit $c MC5 nsink [dict get $lengths nsink] [expr {$icm / 2}] \
         $vgs3 0 $vgs3]
 
-    # MPC sets PC, and PC sets the margin of M7 and the room above VCM, at about 1/gm of
-    # MPC per uA. Its current is what MNC sinks less what MB2 feeds, each a mirror at its
-    # own VDS, a few uA from the nominal 20 uA. MPC is therefore matched at the operating
-    # point, each finger on a 0.01 um grid, for the PC that puts Y1 at VDSAT(M7) plus
-    # sat_margin below VDD with the VSG of M9 there.
+    # MPC matched at the operating point
+    # Size MPC for the current it carries, MNC's less MB2's, a few uA from the nominal
+    # 20 uA. PC, and with it the margin of M7, moves by about 1/gm of MPC per uA.
     set mpc [dict get $d devices MPC]
     for {set i 0} {$i < 3} {incr i} {
         set op [operate $kit $spec $d $c]
@@ -663,9 +653,9 @@ proc lubgm::size::design {kit spec lp lc} {
         dict set d devices MPC $mpc
     }
 
-    # The CMFB loop has little gain, so a few per cent between the current of MC6 and
-    # what MC5 needs to give M3 its current moves the output common mode by tens of mV.
-    # MC5 is therefore matched at the operating point, each finger on a 0.01 um grid.
+    # MC5 matched at the operating point
+    # Size MC5 for the current of MC6: the CMFB loop has little gain, and a few per cent
+    # between the two moves the output common mode by tens of mV.
     set op [operate $kit $spec $d $c]
     set vgs3 [dict get $op s M3 vgs]
     set mc5 [dict get $d devices MC5]
@@ -683,8 +673,8 @@ proc lubgm::size::design {kit spec lp lc} {
     return $d
 }
 
-# Corners of design d (all by default): {corner {op figures ranges}}. boost 0 removes
-# the booster and holds G5 at the corner's value in the dict g5.
+# op, figures and ranges per corner
+# boost 0 removes the booster and holds G5 at the corner's value in g5.
 proc lubgm::size::evaluate {kit spec d {boost 1} {corners ""} {g5 {}}} {
     set room [dict get [targets $kit $spec] out_room_v]
     set out [dict create]
@@ -702,11 +692,11 @@ proc lubgm::size::evaluate {kit spec d {boost 1} {corners ""} {g5 {}}} {
     return $out
 }
 
-# What keeps design d from its targets: a list of "device at corner: why"
-proc lubgm::size::shortfalls {kit spec ev} {
+# shortfalls against the targets
+proc lubgm::size::shortfalls {kit spec evaluation} {
     set t [targets $kit $spec]
     set why {}
-    dict for {corner e} $ev {
+    dict for {corner e} $evaluation {
         set f [dict get $e figures]
         if {[dict get $f dc_gain_db] < [dict get $t dc_gain_db]} {
             lappend why [format "M7, M9 at %s: gain %.1f dB below the %g dB target" \
@@ -731,8 +721,8 @@ proc lubgm::size::shortfalls {kit spec ev} {
     return $why
 }
 
-# The first design that meets every target at every corner, over pairs of PMOS source
-# and PMOS cascode lengths in rising sum, the shorter cascode first at a tie: the
+# first design that meets every target at every corner
+# Try the length pairs in rising sum, the shorter cascode first at a tie, since the
 # cascode's length sets the pole at its source.
 proc lubgm::size::fc {kit spec} {
     variable notes
@@ -770,25 +760,25 @@ proc lubgm::size::fc {kit spec} {
     # lsort is stable, so the second sort keeps the cascode order within a sum
     foreach pair [lsort -real -index 0 [lsort -real -index 1 $pairs]] {
         lassign $pair sum lc lp
-            set why {}
-            if {[catch {
-                set d [design $kit $spec $lp $lc]
-                set ev [dict create]
-                foreach corner [dict get $kit corners] {
-                    dict set ev $corner [lindex [evaluate $kit $spec $d 1 $corner] 1]
-                    set why [shortfalls $kit $spec $ev]
-                    if {$why ne ""} { break }
-                }
-            } msg opts]} {
-                if {[lindex [dict get $opts -errorcode] 0] ne "LUBGM"} {
-                    return -options $opts $msg
-                }
-                set why [list $msg]
+        set why {}
+        if {[catch {
+            set d [design $kit $spec $lp $lc]
+            set evaluation [dict create]
+            foreach corner [dict get $kit corners] {
+                dict set evaluation $corner [lindex [evaluate $kit $spec $d 1 $corner] 1]
+                set why [shortfalls $kit $spec $evaluation]
+                if {$why ne ""} { break }
             }
-            if {$why eq ""} {
-                return [dict create design $d eval $ev tried $tried]
+        } msg opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ne "LUBGM"} {
+                return -options $opts $msg
             }
-            lappend tried "PMOS source L $lp um, cascode L $lc um: [join $why {; }]"
+            set why [list $msg]
+        }
+        if {$why eq ""} {
+            return [dict create design $d eval $evaluation tried $tried]
+        }
+        lappend tried "PMOS source L $lp um, cascode L $lc um: [join $why {; }]"
     }
     fail "no fc design meets its targets on [dict get $kit name]:\n  [join $tried "\n  "]"
 }
@@ -797,15 +787,15 @@ proc lubgm::size::fc {kit spec} {
 # faults
 # ----------------------------------------------------------------------------
 
-# The two planted sizing faults, predicted: {name eval}
-proc lubgm::size::faults {kit spec d ev} {
+# planted sizing faults, predicted
+proc lubgm::size::faults {kit spec d evaluation} {
     set half $d
     set m1 [dict get $d devices M1]
     dict set m1 w  [expr {[dict get $m1 w] / 2.0}]
     dict set m1 nf [expr {[dict get $m1 nf] / 2}]
     dict set half devices M1 $m1
     set g5 [dict create]
-    dict for {corner e} $ev {
+    dict for {corner e} $evaluation {
         dict set g5 $corner [dict get $e op v G5]
     }
     return [list \
@@ -881,8 +871,8 @@ proc lubgm::size::device_line {name role model d g s b w l nf} {
         $name "\"$role\"" $model $d $g $s $b $w $l $nf]
 }
 
-# The text of sizes.tcl for a design and its predicted figures per corner
-proc lubgm::size::fc_text {kit d ev} {
+# text of sizes.tcl
+proc lubgm::size::fc_text {kit d evaluation} {
     variable fc_devices
     variable fc_capacitors
     variable fc_inverters
@@ -961,7 +951,7 @@ proc lubgm::size::fc_text {kit d ev} {
     # predictions
     append out "# figures predicted by lubgm size at each corner (27 C, nominal supply)\n"
     append out "dict set sizes predicted {\n"
-    dict for {corner e} $ev {
+    dict for {corner e} $evaluation {
         set f [dict get $e figures]
         append out [format "    %-3s {dc_gain_db %.2f ugb_mhz %.1f pm_deg %.1f idd_ma %.4f}\n" \
             $corner [dict get $f dc_gain_db] [dict get $f ugb_mhz] [dict get $f pm_deg] \
@@ -978,9 +968,9 @@ proc lubgm::size::fc_text {kit d ev} {
 proc lubgm::size::report {kit spec result faults} {
     variable notes
     set d [dict get $result design]
-    set ev [dict get $result eval]
+    set evaluation [dict get $result eval]
     set t [targets $kit $spec]
-    set corners [dict keys $ev]
+    set corners [dict keys $evaluation]
     puts [format "fc_ota on %s: targets UGB %g MHz at tt; gain %g dB, phase margin %g deg,\
         supply %g mA and %g V each way per output at every corner" [dict get $kit name] \
         [dict get $t ugb_mhz] [dict get $t dc_gain_db] [dict get $t pm_deg] \
@@ -991,7 +981,7 @@ proc lubgm::size::report {kit spec result faults} {
     puts "devices at tt (one of each matched pair; M1 is the whole input device):"
     puts [format "%-5s %-14s %7s %5s %3s %8s %6s %7s %6s" \
         name model W/um L/um nf ID/uA gm/ID gm/gds VDSAT]
-    set s [dict get $ev tt op s]
+    set s [dict get $evaluation tt op s]
     dict for {name x} [dict get $d devices] {
         if {[dict exists $s $name]} {
             set q [dict get $s $name]
@@ -1009,28 +999,28 @@ proc lubgm::size::report {kit spec result faults} {
     puts [format "%-12s %9s %9s %9s" figure {*}$corners]
     foreach {f fmt} {dc_gain_db %9.2f ugb_mhz %9.1f pm_deg %9.1f idd_ma %9.4f} {
         set line [format "%-12s" $f]
-        foreach c $corners { append line [format " $fmt" [dict get $ev $c figures $f]] }
+        foreach c $corners { append line [format " $fmt" [dict get $evaluation $c figures $f]] }
         puts $line
     }
 
     puts "\nranges and saturation margins (V; each must reach its need):"
     puts [format "%-20s %7s %7s %7s %6s" range {*}$corners need]
-    set n [llength [dict get $ev tt ranges]]
+    set n [llength [dict get $evaluation tt ranges]]
     for {set i 0} {$i < $n} {incr i} {
-        set name [lindex [dict get $ev tt ranges] $i 0]
+        set name [lindex [dict get $evaluation tt ranges] $i 0]
         set line [format "%-20s" $name]
         foreach c $corners {
-            append line [format " %7.3f" [lindex [dict get $ev $c ranges] $i 1]]
+            append line [format " %7.3f" [lindex [dict get $evaluation $c ranges] $i 1]]
         }
-        puts "$line [format %6.3f [lindex [dict get $ev tt ranges] $i 2]]"
+        puts "$line [format %6.3f [lindex [dict get $evaluation tt ranges] $i 2]]"
     }
 
     puts "\nplanted faults, predicted:"
     puts [format "%-26s %-12s %9s %9s %9s" fault figure {*}$corners]
-    foreach {fault fev} $faults {
+    foreach {fault fault_evaluation} $faults {
         foreach {f fmt} {dc_gain_db %9.2f ugb_mhz %9.1f pm_deg %9.1f} {
             set line [format "%-26s %-12s" $fault $f]
-            foreach c $corners { append line [format " $fmt" [dict get $fev $c figures $f]] }
+            foreach c $corners { append line [format " $fmt" [dict get $fault_evaluation $c figures $f]] }
             puts $line
         }
     }

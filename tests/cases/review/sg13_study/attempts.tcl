@@ -20,7 +20,7 @@ set shared [dict create input p boost_fold 1 boost_src 0 \
 
 set attempts {}
 
-# (a) lengths of the plan: PMOS source 2 um, cascode 1 um
+# (a) starting lengths: PMOS source 2 um, cascode 1 um
 set a $shared
 dict set a about "PMOS pair; NMOS cascodes boosted; PMOS source 2 um, cascode 1 um, unboosted"
 lappend attempts a $a

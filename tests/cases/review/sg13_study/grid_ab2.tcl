@@ -1,3 +1,7 @@
+# ----------------------------------------------------------------------------
+# grid_ab2.tcl  second search grid of attempts (a) and (b)
+# ----------------------------------------------------------------------------
+
 set base [dict create input p boost_fold 1 boost_src 0 margin_src 0.05 margin_tail 0.1 margin_sink 0.1 \
     roles [dict create pair {p 0.5 14} sink {n 1 12} casf {n 0.5 22} boostf {n 1 22} \
     loadf {p 2 10} psrc {p 2 22} cass {p 0.25 22} tsrc {p 2 16} tcas {p 0.5 18}]]

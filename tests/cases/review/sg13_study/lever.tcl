@@ -1,3 +1,7 @@
+# ----------------------------------------------------------------------------
+# lever.tcl     kept form of (b) over pairs and fold ratios
+# ----------------------------------------------------------------------------
+
 set argv {none}
 source [file join [file dirname [info script]] attempts.tcl]
 set b [dict get $attempts b]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# noboost.tcl   gain of the kept arrangement with the booster factor dropped
+# noboost.tcl   gain of the kept arrangement without the booster factor
 # ----------------------------------------------------------------------------
 
 set argv {none}

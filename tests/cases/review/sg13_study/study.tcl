@@ -235,7 +235,8 @@ proc study::size {a} {
     return [dict create i1 $i1 w $w sw $sw]
 }
 
-# small-signal figures at one corner (reference thesis, sections 4.2 and 4.3)
+# small-signal figures at one corner (The Analysis and Design of Integrated Capacitive
+# Displacement Sensors, sections 4.2 and 4.3)
 proc study::figures {a corner sz} {
     variable pi
     variable cl

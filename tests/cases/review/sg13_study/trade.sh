@@ -1,6 +1,6 @@
 #!/bin/bash
 # ----------------------------------------------------------------------------
-# trade.sh      one SG13G2 fc design through ac and step in ngspice
+# trade.sh      one SG13G2 fc design through ac and step
 # ----------------------------------------------------------------------------
 
 # trade.sh LP LC: sizes (trade.tcl), schematic, netlist into build/ihp-sg13g2/netlist,

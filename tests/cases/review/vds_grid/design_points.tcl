@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# design_points.tcl  check-lut points where the fc_ota devices sit, from a .op
+# design_points.tcl  check-lut points where the fc_ota devices sit
 # ----------------------------------------------------------------------------
 
 # tclsh design_points.tcl KIT CORNER

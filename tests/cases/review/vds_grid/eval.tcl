@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# eval.tcl      interpolation error of a coarse VDS grid against a fine table
+# eval.tcl      interpolation error of a coarse VDS grid
 # ----------------------------------------------------------------------------
 
 # tclsh eval.tcl FINE_TABLE SCHEME GRID...

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# fine.tcl      one gm/ID table on a fine VDS grid, for the VDS-grid study
+# fine.tcl      one gm/ID table on a fine VDS grid
 # ----------------------------------------------------------------------------
 
 # tclsh fine.tcl KIT CORNER DEVICE VDS_FROM VDS_TO VDS_STEP WORK OUT

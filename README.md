@@ -18,18 +18,20 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
 
 - gm/ID tables of both kits at tt, ss and ff (tests/cases/lut/), written by `bin/lubgm char`,
   with `bin/lubgm lookup`, `bin/lubgm check-lut` (stored lookups against a fresh `.op`) and
-  `bin/lubgm chart`; see doc/characterisation.md.
+  `bin/lubgm chart`. The document *gm/ID tables: characterisation, lookup and check*
+  describes them.
 - `bin/lubgm size --kit KIT --topology fc` (KIT sky130 or ihp-sg13g2): sizes the folded
   cascode from the tables, prints the predicted gain, UGB, phase margin, current, output and
   input ranges per corner and the figures under each planted fault, and writes
   design/KIT/fc/sizes.tcl.
 - `fc_ota` on SKY130 at 1.8 V and on IHP SG13G2 at 1.2 V, with the same pins in the same
   order: schematic and symbol in design/KIT/fc/, written by `bin/lubgm emit` from that
-  sizes.tcl. The design notes are doc/fc_ota_sky130.md and doc/fc_ota_sg13g2.md.
+  sizes.tcl. The design notes *fc_ota on SKY130* and *fc_ota on SG13G2* give each design
+  and its figures, and the documents of both are under doc/.
 - `bin/lubgm prove --config signoff/fc_ota_sky130.toml` (or fc_ota_sg13g2.toml): runs
   `signoff sim ... ac` at tt and sets the predicted figures beside the simulated ones
   (3 dB, 25 %); a miss not in signoff/pending fails.
-- Benches under benches/, run by signoff at tt, ss and ff: `ac` (differential loop gain by a
+- Testbenches under benches/, run by signoff at tt, ss and ff: `ac` (differential loop gain by a
   probe, supply current), `step` (the first integrator's 0.5 V step after a displaced
   common mode), `offset` (40 mismatch samples), `noise`, `cmfb` (common-mode loop gain by a
   probe) and `swing`; each with a hand or second-simulation check under tests/.
@@ -58,12 +60,13 @@ Everything built goes under build/KIT/ (git ignores build/).
   signoff/pending, and is not a sign-off.
 - ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, tclsh 8.6 with tcltest, GNU make,
   gnuplot (Debian's gnuplot-nox, for the charts).
-- The kits under $PDK_ROOT: sky130A and ihp-sg13g2.
+- The PDKs under $PDK_ROOT: sky130A and ihp-sg13g2.
 
 ## What is not done
 
 signoff/pending lists, one row each with its reason, every specification row not met and
-every part of the brief not built yet. CI (.ci/run) prints it at the end of each run.
+every block, view, testbench and fault not built yet. CI (.ci/run) prints it at the end of
+each run.
 
-doc/design_review.rst holds the findings of the reviews of the plan, each with the test or
+The *Design review table* holds the findings of the design reviews, each with the test or
 run that covers it.

@@ -2,23 +2,24 @@
 
 ## 1. The tables
 
-lubgm sizes every transistor from stored gm/ID tables, one per kit, corner and device. There
-are 18 tables, each with a small noise side table, under tests/cases/lut/KIT/CORNER/:
+lubgm sizes every transistor from stored gm/ID tables, one per PDK, corner and device. There
+are 18 tables, each with a small noise side table, under tests/cases/lut/KIT/CORNER/. The
+table below lists them.
 
 | kit | devices | corners | model lines |
 |---|---|---|---|
-| sky130 | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | tt, ss, ff | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER`, with the kit's ngspice start file (`set ngbehavior=hsa`) as .spiceinit |
-| ihp-sg13g2 | sg13_lv_nmos, sg13_lv_pmos | tt, ss, ff | `.lib cornerMOSlv.lib mos_CORNER`, with the kit's .spiceinit and PDK=ihp-sg13g2 |
+| sky130 | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | tt, ss, ff | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER`, with the PDK's ngspice start file (`set ngbehavior=hsa`) as .spiceinit |
+| ihp-sg13g2 | sg13_lv_nmos, sg13_lv_pmos | tt, ss, ff | `.lib cornerMOSlv.lib mos_CORNER`, with the PDK's .spiceinit and PDK=ihp-sg13g2 |
 
 All tables are at 27 C. They are written by `bin/lubgm char` (lib/lubgm/char.tcl) and say so
 in their header, which also names the kit, corner, model line, device, reference geometry and
-grid. With the VDS grid of section 2.1 the 18 tables take 9,528,183 bytes (from 388,977 bytes
-for sky130 ff pfet_01v8_lvt to 629,926 bytes for ihp-sg13g2 ss sg13_lv_nmos) and the noise
-tables 44,596 bytes. A rerun writes the same bytes. `make lut` rebuilds the whole set into
-build/lut/ in 26 s on this 8-core machine (run of 2026-12-22 with that grid; the three-value
-grid before it took 32 s, as the noise runs take most of the time); .ci/run prints the time it
-takes there, and two `[[rebuilt]]` entries in signoff/fc_ota_sky130.toml hold the committed
-set equal to the rebuilt one.
+grid. With the VDS grid of section 2.1 the 18 tables take 9,528,183 bytes, from 388,977 bytes
+(sky130 ff pfet_01v8_lvt) to 629,926 bytes (ihp-sg13g2 ss sg13_lv_nmos), and the noise tables
+take 44,596 bytes. A rerun writes the same bytes. In the run of 2026-12-22 with that grid,
+`make lut` rebuilt the whole set into build/lut/ in 26 s on this 8-core machine. The
+three-value grid before it took 32 s, as the noise runs take most of the time. .ci/run
+prints the time of the step, and two `[[rebuilt]]` entries in signoff/fc_ota_sky130.toml
+hold the committed set equal to the rebuilt one.
 
 ## 2. Method
 
@@ -38,9 +39,9 @@ source of a cascode above a folding node.
 | sky130 (pfet_01v8_lvt from 0.35 um) | 0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 | 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.9 1.2 1.6 | 0 0.6 |
 | ihp-sg13g2 | 0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 | 0.075 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.65 0.85 1.2 | 0 0.4 |
 
-Section 2.1 gives the reasons for the VDS grid. Each kit also names a reference VDS in the
-grid (char vds_ref: 0.6 V on SKY130, 0.3 V on SG13G2), the VDS of the noise table, of the
-charts and of a lookup that names none.
+Section 2.1 gives the reasons for the VDS grid. Each kit description also names a reference
+VDS on the grid (char vds_ref, 0.6 V on SKY130 and 0.3 V on SG13G2). It is the VDS of the
+noise table, of the charts and of a lookup that names none.
 
 Each sweep is resampled at gm/ID = 3, 4, 5 ... 1/V on the strong-inversion branch: from the
 top of the VGS sweep down to the first maximum of gm/ID, where gm/ID falls monotonically as
@@ -54,22 +55,23 @@ pfet_01v8 reaches gm/ID = 15 at L = 0.15 and 0.18 um and 17 at L = 1.5, 2 and 4 
 
 ### 2.1 The VDS grid
 
-Until 2026-12-22 each table held three VDS values (0.3, 0.6 and 1.2 V on SKY130; 0.15, 0.3
-and 0.7 V on SG13G2). check-lut then missed 18 times over the six kit and corner runs, each at
-a VDS between two grid values near the saturation edge: gm/gds up to 38 % off (sg13_lv_pmos,
-L 2 um, gm/ID 6.5, VDS 0.225 V: table 14.15, fresh .op 8.78) and Cdd up to 28 % off. Between
-VDS = VDSAT and about VDSAT + 0.1 V, gm/gds at a fixed gm/ID rises by a factor of 5 to 10
-(sg13_lv_pmos, L 1.5 um, gm/ID 22: 17 at 0.1 V, 73 at 0.15 V, 130 at 0.2 V), and a straight
-line across 150 mV or more of that cannot follow it. The devices of both fc_ota designs sit
-there: at tt the PMOS sources of the SG13G2 design run 43 mV past VDSAT, those of the SKY130
-design 147 mV past.
+Until 2026-12-22 each table held three VDS values, 0.3, 0.6 and 1.2 V on SKY130 and 0.15,
+0.3 and 0.7 V on SG13G2. check-lut then missed 18 times over the six runs, each time at a
+VDS between two grid values near the saturation edge. gm/gds was up to 38 % off (sg13_lv_pmos
+at L 2 um, gm/ID 6.5 and VDS 0.225 V gave 14.15 in the table and 8.78 in a fresh .op), and
+Cdd up to 28 %. Between VDS = VDSAT and about VDSAT + 0.1 V, gm/gds at a fixed gm/ID rises by
+a factor of 5 to 10 (17, 73 and 130 at VDS 0.1, 0.15 and 0.2 V for sg13_lv_pmos at L 1.5 um
+and gm/ID 22), and a straight line across 150 mV or more of that cannot follow it. The devices
+of both fc_ota designs sit there. At tt the PMOS sources of the SG13G2 design run 43 mV past
+VDSAT and those of the SKY130 design 147 mV past.
 
-The study (scripts in tests/cases/review/vds_grid/, run on 2026-12-22, not run by make or CI)
-characterised one table per device at tt on a 12.5 mV VDS grid with the characterisation's own
-code (fine.tcl), then predicted every row between the values of a candidate grid from the
-two rows around it and compared (eval.tcl). The rows are sorted by VDS - VDSAT of the fine row.
-The largest errors of the chosen grid, linear in VDS, for gm/ID 5 to 20 (every device of both
-designs but the cascode-bias diode runs inside it):
+A study chose the grid. The scripts are in tests/cases/review/vds_grid/ and were run on
+2026-12-22, not by make or CI. fine.tcl characterised one table per device at tt on a
+12.5 mV VDS grid with the characterisation code of lubgm, and eval.tcl predicted every row
+between the values of a candidate grid from the two rows around it and compared. The rows
+are sorted by VDS - VDSAT of the fine row. The table gives the largest errors of the chosen
+grid, linear in VDS, for gm/ID 5 to 20, the range in which every device of both designs runs
+except the cascode-bias diode.
 
 | device (tt) | quantity | VDS < VDSAT | 0 to 50 mV past | 50 to 150 mV past | over 150 mV past |
 |---|---|---|---|---|---|
@@ -80,29 +82,31 @@ designs but the cascode-bias diode runs inside it):
 | ihp-sg13g2 sg13_lv_nmos | gm/gds, Cdd | -21.3 %, -18.9 % | +10.4 %, -21.6 % | +3.2 %, -8.5 % | +1.0 %, -1.7 % |
 | ihp-sg13g2 sg13_lv_pmos | gm/gds, Cdd | -29.7 %, -19.1 % | -25.0 %, -18.8 % | -4.4 %, -8.8 % | +1.5 %, -3.9 % |
 
-ID at the looked-up VGS stays within 1 % in every region but the last of sky130 pfet_01v8,
-where -10.9 % comes from L 0.25 um at gm/ID 16 near the kink of that model's gm/ID curve
-(section 2), not from VDS. So the grid holds the check's 10 % from 50 mV past VDSAT up on
-SG13G2, and from 150 mV past VDSAT up on SKY130, with up to 13 % on gm/gds (always low, so a
-gain predicted low) between 50 and 150 mV on SKY130 PMOS. Closer to VDSAT it does not hold;
-25 mV steps at the bottom (tried: 0.15, 0.175, 0.2 V on SKY130 and 0.075 to 0.175 V on
-SG13G2) bring the largest error of the 0 to 50 mV band only to 6 to 22 %, for one to three
-more VDS values (about 45 kB each per table). Interpolating gm/gds, Cdd/W and ID/W in their logarithm was tried
-too: it halves the errors below VDSAT on SG13G2 but puts gm/gds 11 to 21 % high from 50 mV past
-VDSAT up, where the designs sit, so the lookup stays linear. Below gm/ID 5, VDSAT passes 0.4 V
-and the knee reaches the coarse part of the grid (sky130 pfet_01v8_lvt gm/gds -28 % and Cdd
--12 % over 150 mV past VDSAT at gm/ID 3 and 4), where only the diodes run.
+ID at the looked-up VGS stays within 1 % in every region except the last one of sky130
+pfet_01v8. There the -10.9 % comes from L 0.25 um at gm/ID 16, near the kink of that model's
+gm/ID curve (section 2), and not from VDS. The grid therefore holds the 10 % of check-lut from
+50 mV past VDSAT up on SG13G2 and from 150 mV past VDSAT up on SKY130. Between 50 and 150 mV
+past VDSAT, gm/gds of the SKY130 PMOS devices is up to 13 % off, always low, which predicts a
+gain on the low side. Closer to VDSAT the grid does not hold the check. Steps of 25 mV at the
+bottom were tried (0.15, 0.175 and 0.2 V on SKY130, 0.075 to 0.175 V on SG13G2). They bring
+the largest error between 0 and 50 mV past VDSAT only to 6 to 22 %, for one to three more VDS
+values of about 45 kB each per table. Interpolation of gm/gds, Cdd/W and ID/W in their
+logarithm was tried as well. It halves the errors below VDSAT on SG13G2 but puts gm/gds 11 to
+21 % high from 50 mV past VDSAT up, where the designs sit, and the lookup stays linear. Below
+gm/ID 5 VDSAT passes 0.4 V, and the knee reaches the coarse part of the grid, where only the
+diodes run (sky130 pfet_01v8_lvt at gm/ID 3 and 4 gives gm/gds -28 % and Cdd -12 % over
+150 mV past VDSAT).
 
-The grid therefore steps by 50 mV from the lowest VDS a design uses (0.217 V on SKY130 and
-0.084 V on SG13G2 in the operating points that `lubgm size` solves) to 0.6 V on SKY130 and
-0.5 V on SG13G2 (25 mV between 0.075 and 0.1 V), and by 0.15 to 0.4 V above, up to 1.6 V on
-SKY130 and the 1.2 V supply on SG13G2 (the highest VDS a design uses is 1.60 V and 0.93 V).
+The grid steps by 50 mV from the lowest VDS a design uses to 0.6 V on SKY130 and 0.5 V on
+SG13G2 (25 mV between 0.075 and 0.1 V), and by 0.15 to 0.4 V above. In the operating points
+that `lubgm size` solves, the lowest VDS is 0.217 V on SKY130 and 0.084 V on SG13G2, and the
+highest 1.60 V and 0.93 V. The grid ends at 1.6 V on SKY130 and at the 1.2 V supply on SG13G2.
 Each table grew about 4.3 times, to 389 to 630 kB.
 
 ## 3. Columns
 
 Voltages, currents and capacitances are magnitudes, so PMOS rows read like NMOS rows. The
-columns are:
+table below lists the columns.
 
 | column | unit | meaning |
 |---|---|---|
@@ -112,7 +116,7 @@ columns are:
 | gm/gds | 1 | intrinsic gain |
 | fT | GHz | gm / (2 pi Cgg) |
 | VGS, VTH, VDSAT | V | gate-source voltage, the model's threshold and saturation voltage |
-| Cgg/W | fF/um | the model's cgg plus the gate overlaps (cgso, cgdo, cgbo on SKY130; cgsol, cgdol on SG13G2) |
+| Cgg/W | fF/um | the model's cgg plus the gate overlaps (cgso, cgdo and cgbo on SKY130, cgsol and cgdol on SG13G2) |
 | Cdd/W | fF/um | the model's intrinsic cdd plus the drain overlap and the drain junction (capbd on SKY130, cjd on SG13G2) |
 | gmb/gm | 1 | body effect |
 
@@ -134,11 +138,11 @@ ID/W and gm/gds 10 to 15 % off, so any other L exits with status 2 and names its
 VDS and VSB are interpolated linearly inside the grid and never extrapolated. Within each
 (L, VSB, VDS) the columns are interpolated linearly in gm/ID, ID/W linearly in its logarithm.
 A gm/ID outside the range that all four surrounding (VDS, VSB) points reach exits with status
-2 and names that range. VDS defaults to the kit's reference VDS and VSB to 0. A missing,
+2 and names that range. VDS defaults to the reference VDS of the kit and VSB to 0. A missing,
 truncated or garbled table, an unknown kit, corner or device, and a VDS or VSB outside the grid
-also exit with status 2, as does a table whose L, VDS or VSB grid does not rise, or whose rows
-leave the grids' order (by L, then VSB, then VDS, each rising) or hold a value off the grid;
-the message names the row. Example, at tt:
+also exit with status 2. So does a table whose L, VDS or VSB grid does not rise, whose rows
+leave the order of the grids (by L, then VSB, then VDS, each rising) or whose rows hold a value
+off the grid, and the message names the row. An example at tt follows.
 
     $ bin/lubgm lookup --kit sky130 --corner tt --device nfet_01v8 --l 1 --gmid 10
     # nfet_01v8, tt, L 1 um, gm/ID 10 1/V, VDS 0.6 V, VSB 0 V
@@ -154,24 +158,27 @@ gnuplot (`make chart` for every table, into build/KIT/chart/CORNER/).
 ## 5. Check against a fresh operating point
 
 `bin/lubgm check-lut --kit K --corner C` (`make check-lut` for all six) takes the points of
-tests/cases/check_lut_points.txt, each line naming the corner it is checked at or * for every
-corner:
+tests/cases/check_lut_points.txt. Each line names the corner it is checked at, or * for every
+corner. The file holds three groups of points:
 
-- four per device at every corner, each at a grid L with gm/ID, VDS and VSB chosen between the
-  values of the three-value grid of before (section 2.1); some now fall on the denser grid;
-- one probe of the knee's low side at every corner: sg13_lv_nmos at L 2 um and gm/ID 14 (the
-  SG13G2 folding sink), VDS 0.175 V, about 25 mV past VDSAT;
-- seven per design and corner where the devices of fc_ota sit: the PMOS sources M7 and MT1,
-  the PMOS cascodes M9 and MT2, the folding sink M3, the boosted cascode M5 and the CMFB pair
-  device MC1, at the gm/ID, VDS, VSB and drain current of a `.op` of the schematic at that
-  corner (the ac bench's operating point). tests/cases/review/vds_grid/design_points.tcl
-  wrote them on 2026-12-22 from the sizes of that day; on SKY130 M5's VSB of 0.601 to 0.624 V
-  is held at the grid's top, 0.6 V, as `lubgm size` holds it.
+- Four points per device at every corner, each at a grid L, with gm/ID, VDS and VSB chosen
+  between the values of the earlier three-value grid (section 2.1). Some of them now fall on
+  the denser grid.
+- One probe of the low side of the knee at every corner, sg13_lv_nmos at L 2 um, gm/ID 14
+  (the SG13G2 folding sink) and VDS 0.175 V, about 25 mV past VDSAT.
+- Seven points per design and corner where the devices of fc_ota sit, at the gm/ID, VDS, VSB
+  and drain current of a `.op` of the schematic at that corner (the operating point of the
+  ac testbench). They are the PMOS sources M7 and MT1, the PMOS cascodes M9 and MT2, the
+  folding sink M3, the boosted cascode M5 and the CMFB pair device MC1.
+  tests/cases/review/vds_grid/design_points.tcl wrote them on 2026-12-22 from the sizes of
+  that day. On SKY130 the VSB of M5 (0.601 to 0.624 V) is held at the top of the grid,
+  0.6 V, as `lubgm size` holds it.
 
-Points are named p1, p2 ... over all lines of a kit. For each point the lookup gives ID/W for a target current, so a width,
-which is rounded to an even number of 5 um fingers (an even count keeps the drain area per
-width of the table). A fresh ngspice `.op` then biases that device at the looked-up VGS, VDS
-and VSB, and compares with the table:
+Points are named p1, p2 ... over all lines of a kit. For each point the lookup gives ID/W for a
+target current and so a width, which is rounded to an even number of 5 um fingers (an even
+count keeps the drain area per width of the table). A fresh ngspice `.op` then biases that
+device at the looked-up VGS, VDS and VSB, and the table below gives the quantities it
+compares with the table.
 
 | quantity | tolerance | reason |
 |---|---|---|
@@ -185,26 +192,28 @@ Misses are printed as a list and stand in signoff/pending as rows
 `lubgm:check-lut:KIT:CORNER:DEVICE:POINT:QUANTITY` with both figures. A miss that is not listed,
 and a listed row that passes, make check-lut exit with status 1.
 
-With the three-value VDS grid, the run of 2026-12-22 missed 18 times (section 2.1). With the
-grid of section 2.1, the run of 2026-12-22 (23 points per corner on SKY130, 16 on SG13G2)
-misses three times, all on the knee probe, in Cdd:
+With the three-value VDS grid, the run of 2026-12-22 missed 18 times (section 2.1). The run of
+2026-12-22 with the grid of section 2.1 (23 points per corner on SKY130, 16 on SG13G2) misses
+three times, all on the knee probe and in Cdd, as the table below gives.
 
 | kit | point | quantity | table | fresh .op | error |
 |---|---|---|---|---|---|
 | ihp-sg13g2 | p9, sg13_lv_nmos, L 2, gm/ID 14, VDS 0.175, VSB 0 | Cdd at tt, ss, ff | 61.49, 69.85, 62.00 fF | 52.74, 59.98, 52.94 fF | -14.2, -14.1, -14.6 % |
 
 Every design point passes on all five quantities at its corner. The largest error that passes
-is -9.6 % in gm/gds of sg13_lv_pmos at L 2 um, gm/ID 6.5, VDS 0.225 V, VSB 0.2 V (p8, at ff),
-a point below its VDSAT of about 0.26 V. tests/lut.test looks up four more points between grid
-values at tt through the same code, on both sides of the knee: sg13_lv_pmos at L 1.5 um, gm/ID
-22 and VDS 0.125 and 0.175 V (10 and 59 mV past VDSAT), and pfet_01v8 at L 1 um, gm/ID 10 and
-VDS 0.175 and 0.225 V (12 and 55 mV past VDSAT); all pass on all five quantities.
+is -9.6 % in gm/gds of sg13_lv_pmos at L 2 um, gm/ID 6.5, VDS 0.225 V and VSB 0.2 V (p8 at
+ff), a point below its VDSAT of about 0.26 V. tests/lut.test looks up four more points between
+grid values at tt through the same code, on both sides of the knee. They are sg13_lv_pmos at
+L 1.5 um and gm/ID 22 with VDS 0.125 and 0.175 V (10 and 59 mV past VDSAT), and pfet_01v8 at
+L 1 um and gm/ID 10 with VDS 0.175 and 0.225 V (12 and 55 mV past VDSAT). All four pass on
+all five quantities.
 
 ## 6. Hand calculations and second simulations
 
-The table figures that no later bench simulates again are compared at one point each
+The table figures that no later testbench simulates again are compared at one point each
 (tests/lut_hand.test, run by `make test`). The point is the sky130 tt nfet_01v8 row at L = 1 um,
-VDS = 0.6 V, VSB = 0, gm/ID = 10, so no interpolation enters.
+VDS = 0.6 V, VSB = 0 and gm/ID = 10, so no interpolation enters. The table below gives the
+comparisons.
 
 | figure | compared with | result (run of 2026-12-22) | limit |
 |---|---|---|---|

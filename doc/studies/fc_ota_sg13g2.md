@@ -1,0 +1,336 @@
+# fc_ota on SG13G2: studies
+
+This document holds the work behind the design of *fc_ota on SG13G2*. Sections 1 to 8 give the
+headroom and gain study that chose the arrangement, the levels and the roles before `lubgm
+size` had an SG13G2 entry. Section 9 gives the lengths then tried in ngspice, and section 10
+the changes made to `lubgm size` on the way. The study scripts were run on 2026-12-22 on the
+tables of commit 422a6e0, whose VDS grid held three values (0.15, 0.3 and 0.7 V). The tables
+have since moved to the 13-value grid (*gm/ID tables: characterisation, lookup and check*,
+section 2.1), and no figure here has been run again on them.
+
+## 1. Method
+
+### 1.1 Tables and scripts
+
+The figures of sections 2 to 6 come from the SG13G2 tables at tt, ss and ff (27 C) through
+`lubgm::lut::lookup` (*gm/ID tables: characterisation, lookup and check*, section 4), by the
+scripts under tests/cases/review/sg13_study/. study.tcl holds the procedures, attempts.tcl
+evaluates each arrangement of section 5 (`tclsh attempts.tcl NAME`), search2.tcl runs a grid of
+role choices from one of the grid_*.tcl files, and noboost.tcl, lever.tcl and biasdiodes.tcl
+give the figures of sections 4, 8 and 7. trade.sh and trade.tcl run the designs of section 9.
+
+### 1.2 Operating point
+
+Each device is held at the gm/ID of its role at every corner, and its gm/gds, VGS, VTH, VDSAT,
+Cgg/W, Cdd/W and gmb/gm are looked up at the VDS and VSB it sees, held inside the grid of the
+tables then (0.15 to 0.7 V and 0 to 0.4 V). Widths are fixed at tt from ID/W. The input
+transconductance is gm1 = 2 pi f_u C_out with f_u = 190 MHz, and C_out holds the 1 pF load,
+0.1 pF of sense capacitor, one transmission gate and the drains of M5 and M9. The cascode
+branch carries the current of one input device and a booster 10 uA. The supply current adds the
+core, the booster loads, 0.08 mA for IBIAS and its feeds and 0.36 mA for the CMFB, the SKY130
+figures of the last two.
+
+### 1.3 Ranges
+
+The rules are those of *fc_ota on SKY130*, section 4.1, step 9. A booster holds its cascode's
+source at its VGS, so X1 sits at VGS(MG5), and on a boosted PMOS side Y1 sits at VDD less the
+VSG of the PMOS booster. On an unboosted PMOS side the cascode bias PC holds Y1 at VDD -
+VDSAT(M7) - 0.05 V. The tail node sits at VDD - VDSAT(MT1) - 0.1 V, and with an NMOS pair the
+input limits are mirrored about the rails. The devices on the signal path, the tail and the
+booster loads keep 0.05 V of saturation margin. VCM is one value for the three corners, in the
+middle of the output window that the worst corner leaves on each side, and VCM_IN likewise in
+the input window, both on a 10 mV grid.
+
+### 1.4 Gain and phase margin
+
+The gain is A = gm1 (Ron || Rop) (reference thesis, sections 4.2 and 4.3), with
+
+    Ron = ro5 + (ro1 || ro3) (1 + ((1 + A_G5) gm5 + gmb5) ro5)
+    Rop = ro9 + ro7 (1 + ((1 + A_G9) gm9 + gmb9) ro9)
+    A_G = gmG / (gdsG + gdsGL)
+
+where A_G9 is zero on an unboosted PMOS side. The phase margin is the two-pole estimate PM =
+90 deg - atan(f_u / f_X) - atan(f_u / f_Y), which `lubgm size` used then and has since replaced
+(section 10). On SKY130 it read 12 deg below the ac testbench (67.7 against 80.2 deg at tt), so
+the study takes it as a bound from below.
+
+### 1.5 Targets
+
+An arrangement is judged at every corner against 0.25 V of room either way per output, 0.05 V
+of saturation margin, 1.2 mA, a phase-margin estimate of 60 deg and a DC gain of 74 dB. The
+static error of the step is about 1/(A beta) of the step, and A = 5000 at beta = 0.40 holds it
+to half the 0.5 mV band.
+
+## 2. Headroom stack
+
+At 1.2 V the output window is what the supply leaves after the bottom stack (booster VGS and
+VDSAT of M5) and the top stack (VDSAT of M7 with its margin and VDSAT of M9, or a PMOS
+booster's VSG and VDSAT of M9). The table gives each part for the devices of the kept
+arrangement and for a PMOS booster, from `tclsh tests/cases/review/sg13_study/attempts.tcl
+kept` and `attempts.tcl c` (V, 27 C).
+
+| part | device, L (um), gm/ID (1/V) | tt | ss | ff |
+|---|---|---|---|---|
+| V(X1), the NMOS booster's VGS | MG5 sg13_lv_nmos 1, 22 | 0.246 | 0.288 | 0.208 |
+| VDSAT of the NMOS cascode | M5 sg13_lv_nmos 0.5, 22 | 0.120 | 0.118 | 0.120 |
+| output low edge | | 0.366 | 0.406 | 0.328 |
+| VDS of the top source, VDSAT + 0.05 | M7 sg13_lv_pmos 1.5, 22 | 0.166 | 0.166 | 0.166 |
+| VDSAT of the PMOS cascode | M9 sg13_lv_pmos 0.35, 22 | 0.120 | 0.119 | 0.122 |
+| output high edge, PMOS side unboosted | | 0.914 | 0.915 | 0.913 |
+| VDD - V(Y1), a PMOS booster's VSG | MG9 sg13_lv_pmos 0.5, 26 | 0.345 | 0.393 | 0.296 |
+| output high edge, PMOS side boosted | | 0.731 | 0.686 | 0.779 |
+
+With the PMOS side unboosted the window runs from 0.406 V (ss) to 0.913 V (ff), 0.507 V wide,
+which gives 0.253 V either way about VCM = 0.66 V. With both sides boosted it runs from 0.407 V
+to 0.686 V (both ss), 0.279 V wide, or 0.14 V either way about 0.55 V. VDSAT stays near 0.12 V
+from gm/ID = 22 upward, so more gm/ID buys little room, and the large parts left are the
+boosters' VGS.
+
+## 3. Which cascodes can be boosted
+
+The NMOS cascodes can be boosted. An sg13_lv_nmos booster at L = 1 um and gm/ID = 22 holds X1
+at 0.21 to 0.29 V, which leaves the folding sink M3 (L = 1 um, gm/ID = 14) 0.056 V (ff) to
+0.138 V (ss) of saturation margin. A PMOS booster holds Y1 0.30 to 0.39 V below VDD, against
+0.166 V for an unboosted top source, and with both sides boosted the room falls 0.11 V short at
+ss, which no gm/ID choice recovers. Only one side can therefore be boosted at 1.2 V, and it is
+the NMOS side, whose booster needs the smaller VGS (0.25 against 0.35 V at tt) and whose
+devices have the lower intrinsic gain, so that its side gains most from a booster (section 4).
+
+## 4. Gain budget per side
+
+The table gives the intrinsic gain of each device of the kept arrangement at the VDS and VSB it
+sees, the booster gain and each side's output resistance times gm1, from `tclsh
+tests/cases/review/sg13_study/attempts.tcl kept` (27 C, 1.2 V, VCM 0.66 V, VCM_IN 0.14 V).
+
+| figure | device, L (um), gm/ID (1/V), VDS at tt (V) | tt | ss | ff |
+|---|---|---|---|---|
+| gm/gds | M1 sg13_lv_pmos 0.35, 22, 0.28 | 70.3 | 70.2 | 68.7 |
+| gm/gds | M3 sg13_lv_nmos 1, 14, 0.25 | 19.9 | 22.5 | 17.5 |
+| gm/gds | M5 sg13_lv_nmos 0.5, 22, 0.41 | 21.2 | 19.4 | 23.4 |
+| gm/gds | MG5 sg13_lv_nmos 1, 22, 0.55 | 33.6 | 36.1 | 31.5 |
+| gm/gds | MGL5 sg13_lv_pmos 2, 10, 0.65 | 241 | 196 | 265 |
+| gm/gds | M7 sg13_lv_pmos 1.5, 22, 0.17 | 88.2 | 88.3 | 88.7 |
+| gm/gds | M9 sg13_lv_pmos 0.35, 22, 0.37 | 86.9 | 84.9 | 88.8 |
+| booster gain A_G5 | | 31.6 | 33.3 | 29.9 |
+| gm1 Ron (dB) | | 79.0 | 79.5 | 78.4 |
+| gm1 Rop (dB) | | 79.2 | 79.0 | 79.5 |
+| gain (dB) | | 73.1 | 73.3 | 72.9 |
+
+With the booster factor dropped at the same operating point the gain falls to 50.2 to 50.3 dB
+(`tclsh tests/cases/review/sg13_study/noboost.tcl`), which agrees with the figure of about
+48 dB in the *Design review table*, row B5. The unboosted PMOS side gets its resistance from
+length, which fT bounds. The table gives the PMOS cascode at tt, gm/ID = 22, VDS = 0.374 V and
+VSB = 0.166 V (`bin/lubgm lookup --kit ihp-sg13g2 --corner tt --device sg13_lv_pmos --l L
+--gmid 22 --vds 0.374 --vsb 0.166`).
+
+| L (um) | 0.13 | 0.18 | 0.25 | 0.35 | 0.5 | 1 |
+|---|---|---|---|---|---|---|
+| gm/gds | 19.1 | 36.5 | 59.5 | 86.9 | 120.2 | 201.2 |
+| fT (GHz) | 2.32 | 1.36 | 0.84 | 0.50 | 0.28 | 0.08 |
+
+The pole at Y1 lies below the cascode's fT, as the drain of M7 loads that node as well, so the
+two-pole estimate keeps the cascode at 0.35 um or shorter with f_u at 190 MHz.
+
+## 5. Attempts
+
+### 5.1 Summary
+
+Each arrangement was evaluated at one choice of lengths and gm/ID (`tclsh
+tests/cases/review/sg13_study/attempts.tcl NAME`), then over a grid of its free choices with
+search2.tcl. The shared roles are the input pair sg13_lv_pmos at L = 0.5 um and gm/ID = 14
+(0.35 um and 22 in the kept form), folding sinks sg13_lv_nmos at 1 um and 14, NMOS cascodes at
+0.5 um and 22, NMOS boosters at 1 um and 22 with sg13_lv_pmos loads at 2 um and 10, PMOS top
+sources and cascodes at gm/ID 22, and a PMOS tail at 2 um and 16 with its cascode at 0.5 um and
+18. Attempt (d) has an NMOS tail (1 um at 14, cascode 0.5 um at 18) and NMOS bottom sources at
+1 um and 14. The table gives the worst corner of each figure (27 C, 1.2 V, 1 pF per output).
+
+| attempt | arrangement | VCM, VCM_IN (V) | room (V) | gain (dB) | PM estimate (deg) | supply (mA) |
+|---|---|---|---|---|---|---|
+| (a) | PMOS pair, NMOS side boosted, PMOS source 2 um, cascode 1 um | 0.66, 0.11 | 0.254 | 72.2 | 9.4 | 1.12 |
+| (b) | as (a), source 1.5 um, cascode 0.35 um | 0.66, 0.11 | 0.253 | 69.2 | 42.7 | 0.94 |
+| (b) | as (a), source 4 um, cascode 0.35 um at gm/ID 26 | 0.66, 0.11 | 0.254 | 72.0 | 22.6 | 1.10 |
+| (b) | as (a), source 1 um, cascode 0.18 um | 0.66, 0.11 | 0.244 | 63.3 | 57.6 | 0.90 |
+| (b), kept | as (b), input pair at 0.35 um, gm/ID 22 | 0.66, 0.14 | 0.253 | 72.9 | 41.8 | 0.74 |
+| (c) | PMOS pair, both sides boosted, source 1 um at 14, cascode 0.25 um, PMOS booster 0.5 um at 26 | 0.55, 0.11 | 0.136 | 73.4 | 63.0 | 0.94 |
+| (d) | NMOS pair at 1 um and 14, NMOS side boosted, PMOS folding side unboosted (2 um, 0.35 um) | 0.66, 1.04 | 0.253 | 62.5 | 28.2 | 0.94 |
+| (d) | NMOS pair, both sides boosted | 0.55, 0.97 | 0.136 | 79.4 | 62.3 | 0.94 |
+
+No arrangement meets the room, the 74 dB gain and the 60 deg estimate at all three corners. The
+room is met only with one boosted side, and the PMOS side then trades gain against the estimate
+(section 5.3).
+
+### 5.2 The attempts in turn
+
+In (a), with the starting lengths (top source 2 um, cascode 1 um), the 1 um cascode (fT
+0.08 GHz) and the 2,542 um top source put the pole at Y1 at 71 to 73 MHz, below f_u, and raise
+C_out to 1.93 pF. In (b) only the top source can be made longer, and its drain capacitance
+lowers the pole at Y1 as well. The pole at Y1 does not depend on the current of M7 and M9, so
+the kept form lowers the branch currents at the same gm1 with an input pair at gm/ID = 22 and L
+= 0.35 um (69 uA a side instead of 119 uA). The ro of every device of both sides rises, the
+gain reaches 72.9 to 73.3 dB at 41.8 to 42.6 deg, and the supply falls to 0.74 mA. The pair's
+gate adds 0.51 pF at the input, and the integrator's feedback factor falls from 0.41 to 0.40.
+In (c) a PMOS booster lets the PMOS cascode be short and the estimate reach 63 deg, but over
+150 grid points (grid_c.tcl) the room stayed at or below 0.161 V. In (d) the folding node
+carries the NMOS pair's low intrinsic gain (about 24) and a PMOS cascode bounded by fT, and
+over 144 points (grid_d1.tcl) the gain stayed at or below 64.2 dB. The pair's source there sits
+0.54 to 0.70 V above the substrate, beyond the tables' VSB grid, so the input floor of (d) is
+low by about gmb/gm (0.13) times the 0.14 to 0.30 V beyond the grid.
+
+### 5.3 Trade of the unboosted PMOS side
+
+Over the roles of the kept form, a grid of 216 points (top source 0.5 to 4 um at gm/ID 14 to
+22, PMOS cascode 0.13 to 0.5 um at gm/ID 14 to 22, M7 margin 0.05, 0.08 or 0.1 V), run by
+`tclsh tests/cases/review/sg13_study/search2.tcl tests/cases/review/sg13_study/grid_f.tcl`,
+gives the trade in the table. Every point with 0.25 V of room has the 0.05 V margin on M7.
+
+| top source, cascode (um, gm/ID 22) | room (V) | gain (dB) | PM estimate (deg) |
+|---|---|---|---|
+| 0.5, 0.35 | 0.250 | 70.2 | 50.4 |
+| 1, 0.35 | 0.252 | 72.0 | 46.0 |
+| 1.5, 0.35 (kept) | 0.253 | 72.9 | 41.8 |
+| 2, 0.35 | 0.253 | 73.5 | 37.9 |
+| 1.5, 0.5 | 0.254 | 74.1 | 32.5 |
+| 2, 0.5 | 0.254 | 74.6 | 29.6 |
+
+No point with 0.25 V of room reaches a 55 deg estimate, and with the estimate at 60 deg or more
+the room is at most 0.244 V. The estimate charged the longer PMOS devices with a phase that the
+circuit does not lose, and in ngspice the phase margin stayed at 60 to 64 deg over the PMOS
+lengths of section 9.
+
+## 6. Kept arrangement and levels
+
+The kept arrangement is the kept form of (b), a PMOS input pair with the NMOS cascodes boosted
+and the PMOS side unboosted, with a 1.5 um top source and a 0.35 um cascode. It falls short of
+the 74 dB gain by 0.7 to 1.1 dB and of the 60 deg estimate by 17 to 18 deg. The levels are VCM
+= 0.66 V and VCM_IN = 0.14 V. The table gives the margins from the tables (`tclsh
+tests/cases/review/sg13_study/attempts.tcl kept`, 27 C, 1.2 V) beside those of the operating
+point of section 7.
+
+| margin (V) | tt tables | tt .op | ss tables | ss .op | ff tables | ff .op |
+|---|---|---|---|---|---|---|
+| room below VCM | 0.294 | 0.294 | 0.254 | 0.254 | 0.332 | 0.333 |
+| room above VCM | 0.254 | 0.255 | 0.255 | 0.256 | 0.253 | 0.256 |
+| VCM_IN above the floor of the input range | 0.266 | 0.266 | 0.269 | 0.269 | 0.258 | 0.259 |
+| VCM_IN below the top of the input range | 0.310 | 0.316 | 0.263 | 0.267 | 0.359 | 0.367 |
+| saturation M3 | 0.096 | 0.097 | 0.138 | 0.140 | 0.056 | 0.057 |
+| saturation M7 | 0.050 | 0.049 | 0.050 | 0.049 | 0.050 | 0.048 |
+| saturation M1 | 0.157 | 0.156 | 0.165 | 0.163 | 0.145 | 0.146 |
+| saturation MGL5 | 0.462 | 0.463 | 0.364 | 0.363 | 0.552 | 0.557 |
+
+The input range runs from about -0.13 V to 0.41 V (ss) or 0.51 V (ff), so VCM_IN sits near the
+lower rail. The tightest margins are the room below VCM at ss, set by the booster's threshold,
+the room above VCM at every corner, set by the M7 margin, and M3 at ff.
+
+## 7. Operating point of the core
+
+The levels were checked once per corner with tests/cases/review/fc_sg13_levels_op.sp, a deck of
+the kept core at the widths of attempts.tcl on fingers of at most 5 um, with ideal bias
+currents into diodes (PC and the tail cascode gate from PMOS diodes sized by biasdiodes.tcl)
+and without the CMFB. A behavioural source drives the sink gate NS from the output common mode
+with a gain of 1000, clamped to the supply, as without the clamp NS settled at -9.7 V with the
+sink current carried by gate-induced drain leakage. The runs were made on 2026-12-22 with
+ngspice-45 by `ngspice -b levels_C.sp` in a scratch folder holding the PDK's start file, each
+levels_C.sp being the deck with the `.lib` line of `bin/lubgm header --kit ihp-sg13g2 --corner
+C`. Each run logged no warning besides the notes on gmin stepping.
+
+The ranges and margins agree with the tables within 8 mV (section 6), and X1 and Y1 lie within
+3 mV of the study's figures. M7, 0.05 V above its VDSAT, has 5 to 6 % more intrinsic gain in
+the simulation than in the tables, which interpolated between VDS = 0.15 and 0.3 V there. The
+gain of the operating point (the equations of section 1.4 on the simulated gm, gds and gmb) is
+73.7 to 73.8 dB against 72.9 to 73.3 dB from the tables. No AC analysis was run on this deck.
+
+## 8. Proposal for lubgm size
+
+The study proposed for the `ihp-sg13g2` entry of lib/lubgm/size.tcl the roles of the kept form
+(section 5.1), with top-source lengths of 0.5, 1, 1.5 and 2 um and PMOS-cascode lengths of
+0.25, 0.35 and 0.5 um as candidates of the length search. The roles finally taken (*fc_ota on
+SG13G2*, section 4.1) differ in three points. The folding sinks are 2 um long, the PMOS cascode
+takes lengths up to 1 um, and the booster loads, tail source and tail cascode stay in the
+families of the top sources and PMOS cascodes, as on SKY130, since each mirrors the IBIAS diode
+MB0.
+
+The M7 margin held by PC is 0.05 V (0.15 V on SKY130) and the tail source keeps 0.1 V. The bias
+diodes, the CMFB devices and the cascode-bias diode were not studied. The study also proposed
+the levels VCM = 0.66 V and VCM_IN = 0.14 V for specs/integrator.tcl and a gain target of 74 dB
+for SG13G2. It left open the phase margin on the ac testbench, the gain short of its target,
+the CMFB, bias chain and capacitor at these levels, offset, noise and temperature, as a higher
+threshold at -40 C takes room below VCM at ss (*Design review table*, row L4). *fc_ota on
+SG13G2* takes up these points. A cascode branch at two thirds of the input current gave the
+kept form 75.2 to 75.6 dB at 41.5 to 42.4 deg in the tables (`tclsh
+tests/cases/review/sg13_study/lever.tcl`). It was not kept, as the sizing holds a ratio of one
+so that a cascode keeps current through the step's slewing (*fc_ota on SKY130*, section 4.1,
+step 3).
+
+## 9. Lengths tried in ngspice
+
+Before the roles of *fc_ota on SG13G2*, section 4.1, were fixed, designs at other lengths were
+run through the ac and step testbenches at tt on the schematic by
+`tests/cases/review/sg13_study/trade.sh LP LC`, which sizes one design at PMOS source length LP
+and cascode length LC with the procedures of lib/lubgm/size.tcl (ROLES in the environment
+replaces role lengths), writes its schematic and netlist and runs `signoff sim
+signoff/fc_ota_sg13g2.toml ac` and `step`. The runs were made on 2026-12-22 with the procedures
+of commit 050eedd before its phase-margin estimate, which the table does not use. Two of them
+(the first and the 2 um booster over 0.75 um) were run again with the committed script and gave
+the same figures. The first line is the study's kept form (section 6) with a 1 um top source,
+and settling is given for the two step signs.
+
+| ROLES | LP, LC (um) | predicted gain (dB) | gain (dB) | UGB (MHz) | PM (deg) | settling (ns) | error at the end of phi2 (mV) |
+|---|---|---|---|---|---|---|---|
+| nsink 1 | 1, 0.35 | 71.8 | 71.96 | 202.4 | 62.1 | 17.2, 31.0 | 0.41 to 0.43 |
+| nsink 1 | 1, 0.5 | 73.2 | 73.34 | 199.6 | 62.8 | 20.8, 28.8 | 0.36 to 0.37 |
+| nsink 1 | 1.5, 0.35 | 72.9 | 73.00 | 198.8 | 62.4 | 20.8, 29.4 | 0.37 to 0.38 |
+| nsink 1 | 1.5, 0.5 | 74.1 | 74.26 | 196.5 | 63.0 | 22.9, 28.0 | 0.33 to 0.34 |
+| nsink 1 | 2, 0.35 | 73.6 | 73.72 | 196.2 | 62.8 | 22.2, 28.7 | 0.34 to 0.36 |
+| nsink 1 | 2, 0.5 | 74.7 | 74.85 | 193.4 | 63.5 | 23.5, 27.8 | 0.31 to 0.32 |
+| nsink 2 | 2, 0.75 | 76.7 | 76.86 | 198.5 | 60.6 | 24.4, 27.1 | 0.27 to 0.28 |
+| nsink 2 | 2, 1 | 77.2 | 77.40 | 196.8 | 61.3 | 25.8, 27.1 | 0.26 to 0.27 |
+| nsink 2, ncas 0.75 | 2, 1 | 77.8 | 78.01 | 178.6 | 55.9 | 25.8, 25.8 | 0.24 to 0.25 |
+| nsink 2, ncas 0.75 | 4, 0.75 | 78.4 | 78.59 | 176.0 | 57.2 | 24.5, 25.9 | 0.22 to 0.23 |
+| nsink 2, ncas 0.75, boost 2 | 2, 0.75 | 78.1 | 78.39 | 180.9 | 36.2 | 17.9, 27.3 | 0.22 to 0.23 |
+| nsink 2, boost 2 | 2, 0.75 | 77.6 | 77.88 | 218.8 | 34.7 | 24.1, 27.5 | 0.24 to 0.25 |
+| nsink 2, boost 2 | 2, 1 | 78.1 | 78.48 | 215.6 | 37.3 | 26.0, 27.9 | 0.23 to 0.24 |
+| nsink 2, ncas 0.75, boost 2 | 4, 0.75 | 79.4 | 79.70 | 172.6 | 42.7 | 20.4, 26.9 | 0.19 to 0.20 |
+| nsink 2 | 1.5, 1 (kept) | 76.7 | 76.92 | 199.1 | 60.7 | 24.9, 27.5 | 0.27 to 0.28 |
+
+The predicted gain lies 0.1 to 0.3 dB under ngspice on all designs. The phase margin does not
+follow the PMOS lengths, but it falls with a longer NMOS cascode and drops to 35 to 43 deg with
+a 2 um booster, whose larger gate capacitances lower the booster doublet. The booster and the
+NMOS cascode therefore keep 1 um and 0.5 um, and the longer sinks give gain at no cost in phase
+margin. A cascode branch at two thirds of the input current (nsink 1, 1 um over 0.35 um) gave
+74.3 dB and 57.0 deg and settled in 29.1 and 31.0 ns (17.2 and 31.0 ns without it), and a
+booster current of 20 uA (nsink 2, 2 um over 0.75 um) gave 58.96 deg and 24.7 and 28.0 ns, no
+better than 10 uA.
+
+Settling is set by the error left at the end of the step. Each output then sits 0.25 V from VCM
+near the edge of its range, where the gain is below its small-signal value, and the output
+settles toward a value short of the step by the loop's error there. At 72 dB that error is
+0.42 mV of the 0.5 mV band, and one step sign took 31.0 ns. Each added dB lowers it by about
+9 %, and at 77 dB it is 0.27 mV, which sets the gain target of 76 dB. The present estimate of
+`lubgm size` read 1.1 deg low on the first design of the table and 7.5 deg high on the design
+with 2 um boosters and a 2 um source over a 0.75 um cascode (42.2 against 34.7 deg).
+
+## 10. Changes to lubgm size for this design
+
+Three steps of `lubgm size` were changed while the SG13G2 design was sized, and each applies to
+both PDKs (*fc_ota on SKY130*, section 4.1, steps 4, 5 and 7).
+
+- **Finger grid of matched devices.** MC5 and MPC are sized at the operating point, and at
+  first they took two fingers of any width. On SG13G2 two fingers of 30 um carry 75 % more
+  current per um than twelve of 5 um at the same VGS (sg13_lv_nmos, L = 1 um, VGS = VDS =
+  0.344 V, tt, 247 against 141 uA at W = 59.24 um), so MC6 fed MC5 246 uA where 140 uA was
+  predicted and the CMFB held the outputs at 0.83 V instead of 0.66 V. Matched devices now keep
+  the finger grid of the other devices, each finger on a 0.01 um grid.
+- **Cascode bias at the operating point.** MPC carries what MNC sinks less what MB2 feeds, each
+  a mirror at its VDS, and on SG13G2 that is 24 uA, not 20 uA. Sized for 20 uA, MPC put PC
+  15 mV low and the room above VCM at 0.235 V. It is now sized for the current it carries.
+- **Phase-margin estimate.** The two-pole estimate of section 1.4 read 16 deg below the ac
+  testbench on the first design of section 9 (46.4 against 62.1 deg at tt) and 12 deg below on
+  SKY130. Current probes in the drains of M1, M5 and M9 showed that Y1 carries no signal
+  current, so its pole hardly moves the phase at f_u (0.25 deg on SG13G2 with its capacitances
+  removed), while the estimate charged it 32 deg. The estimate now sums the phases of the input
+  pair, the cascode M5 and the folding node X1 with the booster doublet, a complex pole pair at
+  f0 = sqrt(gm5 gmG / (CX CG)) / 2 pi. On that design f0 lies at 337 MHz (1.7 f_u) against
+  766 MHz (4.1 f_u) on SKY130, which is why SG13G2 has the lower phase margin. The estimate
+  read within 1.3 deg of the ac testbench on the first designs of both PDKs at tt, ss and ff.
+  The probe decks and the nodal model of the half circuit were run in a scratch folder on
+  2026-12-22 and are not committed.

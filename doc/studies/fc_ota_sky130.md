@@ -1,0 +1,142 @@
+# fc_ota on SKY130: studies
+
+These studies shaped the design of *fc_ota on SKY130*, which cites them from its section 11.
+Each ran once on the sizes of its day, and none is run by make or CI. Where a script ran a
+study it is named. The other runs were one-off ngspice or `signoff sim` runs outside the tree.
+
+## 1. CMFB current
+
+With 20 uA a side and a 1 um mirror (the design of commit 0452c1f) the common-mode loop had
+almost no phase margin. benches/cmfb.sp read +1.4 deg at tt on commit 0452c1f and -7.2 deg on
+the 190 MHz re-size (one-off runs with signoff's tt model lines). In the step testbench the
+output common mode rang by +-0.25 V through each PHI1 once the ties were lifted. The loop's
+crossing is set by the transconductance of the CMFB pair times the current ratio of M3 to MC5,
+so more CMFB current lowers that ratio and raises the poles at NS and CB. 60 uA a side gave 34
+deg. 120 uA a side with the mirror at L = 0.5 um gives 51.5 to 53.4 deg in the signoff run of
+*fc_ota on SKY130*, section 5.
+
+## 2. UGB target
+
+The UGB target was 150 MHz at first. The design of commit 0452c1f (146 MHz at tt in the ac
+testbench) then settled in 30.3 to 30.6 ns in the step testbench, with a time constant of
+3.9 ns, and on the 150 MHz design the error first grew to 0.62 V with the clock feedthrough at
+the edge. The target went up to 190 MHz.
+
+## 3. Levels at the operating point
+
+tests/cases/review/levels_op.sp runs the operating point of the ac testbench's circuit at one
+corner. The table gives its run at each corner on the schematic netlist of commit 078f79b
+(2026-12-22, 27 C, 1.8 V, the PDK's start file as .spiceinit), beside the prediction of `lubgm
+size` on the same commit (V). It has not been run on later sizes.
+
+| figure | tt predicted | tt | ss predicted | ss | ff predicted | ff |
+|---|---|---|---|---|---|---|
+| room below VCM | 0.288 | 0.283 | 0.264 | 0.257 | 0.312 | 0.308 |
+| room above VCM | 0.299 | 0.344 | 0.295 | 0.326 | 0.303 | 0.360 |
+| VCM_IN below the top of the input range | 0.238 | 0.296 | 0.148 | 0.192 | 0.327 | 0.399 |
+| VCM_IN above the floor of the input range | 0.315 | 0.299 | 0.391 | 0.375 | 0.238 | 0.224 |
+| saturation margin M7 | 0.152 | 0.115 | 0.153 | 0.128 | 0.151 | 0.103 |
+| saturation margin M5 | | 0.269 | | 0.248 | | 0.290 |
+| saturation margin MT2 | 0.238 | 0.295 | 0.148 | 0.190 | 0.327 | 0.398 |
+| V(X1) | 0.594 | 0.601 | 0.616 | 0.624 | 0.571 | 0.578 |
+| V(Y1) | 1.462 | 1.502 | 1.460 | 1.487 | 1.464 | 1.516 |
+| V(PC) | 0.245 | 0.296 | 0.228 | 0.262 | 0.263 | 0.329 |
+
+The rooms below VCM agreed within 7 mV and the input floor within 16 mV. PC sat 34 to 66 mV
+above its prediction, since MPC ran at the bottom of the tables' gm/ID range, so Y1 and the
+room above VCM were higher and M7's margin 25 to 48 mV smaller. Every device was saturated at
+every corner, the tightest being M7 with 0.10 V at ff. MPC has since been matched at the
+operating point (*fc_ota on SKY130*, section 4.1, step 5).
+
+At that operating point the output common mode was 13 mV (tt), 8 mV (ss) and 17 mV (ff) below
+VCM. The common-mode loop corrects a mismatch between the current of MC6 and the share of it
+that M3 needs through the CMFB pair. A second run of the deck with the currents printed, on the
+150 MHz design, found the top and tail currents about 5 % under the tables' prediction that
+sized MC5 (M7 104.5 against 109.7 uA at tt). MC5 has since been matched to M3 at the predicted
+operating point. The step testbench's vcm_err_mv read 4.0 to 23.7 mV on commit 078f79b, 11.4 to
+28.6 mV on commit 050eedd (MC5 from two fingers to four, MPC from 2 to 2.02 um) and 10.7 to
+27.4 mV on the present sizes. No run separates the share of each change.
+
+## 4. Phase-margin estimate
+
+Before commit 050eedd `lubgm size` estimated the phase margin by the two-pole form
+90 deg - atan(f_u / f_X) - atan(f_u / f_Y), which read 67.7 deg at tt on commit 078f79b, 12 deg
+below the ac testbench. Current probes in the drains of M1, M5 and M9 and a nodal model of the
+half circuit showed that Y1 carries no signal current. Removing its capacitances moved the
+phase at f_u by 0.04 deg, where the two-pole form charged 19.1 deg to its pole. The estimate
+now takes the three terms of *fc_ota on SKY130*, section 4.1, step 7. The probe study is given
+in *fc_ota on SG13G2: studies*, section 10. Its decks were not committed.
+
+## 5. Hand-sized first design
+
+The block was first sized by hand from one-off operating points. The table sets the ac
+testbench on its schematic (`signoff sim ... ac`, commit 1822d7c, signoff 1.6c) beside the
+signoff run of *fc_ota on SKY130*, section 5, on the present sizes.
+
+| figure | row | present tt | ss | ff | first design tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| dc_gain_db | >= 66 dB | 79.89 | 80.06 | 79.28 | 84.65 | 84.56 | 84.32 |
+| ugb_mhz | >= 100 MHz | 181.7 | 185.8 | 175.6 | 164.8 | 167.7 | 160.2 |
+| pm_deg | >= 55 deg | 80.34 | 80.34 | 80.25 | 81.95 | 81.95 | 81.87 |
+| idd_ma | <= 1.2 mA | 0.995 | 1.001 | 0.987 | 0.5525 | 0.5518 | 0.5529 |
+
+The first design's hand figures at tt were 83.7 dB, 167 MHz, 77 deg and 0.55 mA. The tool's
+design has 4.5 to 5.0 dB less gain, as its cascode branch carries the whole current of an input
+device (two thirds in the first design) and its PMOS sources are 1 um long (2 um). It draws
+0.44 mA more, 0.17 mA of it in the faster signal path and 0.22 mA in the CMFB.
+
+## 6. Common-mode refresh without the ties
+
+tests/cases/review/cmfb_refresh.sp asks whether the clocked refresh alone sets the output
+common mode once the testbench ties are lifted (*Design review table*, Case 1). The deck holds
+the amplifier in the ac testbench's unity-gain feedback with 1 pF per output and clocks PHI1
+and PHI2 at 1 MHz and 1.8 V. The 1 G-ohm ties open 10 ps after t = 0. At 100 ns, in the first
+PHI1, VCMS is held for 0.1 ns at its operating value (0.993 V) plus or minus 0.2 V, short
+enough that the outputs move only 18 mV through C1. It ran once at tt on 2026-12-22 on the
+netlist of the first design (commit a8c373b), in 16 s, and not on the design of `lubgm size`.
+
+The table gives the output common mode less VCM (mV) late in PHI1, N clock periods after the
+step of VCMS. With the ties it is -6.4 mV. "Held" means PHI1 high and PHI2 low throughout.
+
+| clocks, step of VCMS | N = 0 | N = 5 | N = 10 | N = 20 | within 50 mV of VCM |
+|---|---|---|---|---|---|
+| running, +0.2 V | -203.2 | -11.2 | -5.4 | -5.2 | 2.40 us (third PHI2) |
+| running, -0.2 V | +193.7 | +0.8 | -5.0 | -5.2 | 1.43 us (second PHI2) |
+| held, +0.2 V | -203.2 | -203.2 | -203.2 | -203.2 | not within 20 us |
+| held, -0.2 V | +193.7 | +193.7 | +193.7 | +193.7 | not within 20 us |
+
+With the clocks running the error about halves on each PHI2, as C2 equals C1 and takes half of
+the sense capacitor's charge error each time. Both signs settle at -5.2 mV. With the clocks
+held the outputs stay about 0.2 V from VCM. They moved 0.04 mV in 20 us, as the models let
+almost no current leak from VCMS, and junction leakage at temperature was not simulated. A dead
+refresh is therefore caught by the 50 mV rule, which the step testbench now carries.
+
+## 7. Current injection
+
+Writing tests/cmfb_hand.test showed that the ac testbench combined its current injection as
+(1 - IL)/(1 - 2 IL) instead of 1 - IL. The ac testbench's figures do not change, as its loaded
+side draws no current and IL = 1. The cmfb testbench, whose loaded side is the gate of MC2,
+read 63.6 deg with the wrong form where 34.4 deg was right (60 uA a side). Both now use 1 - IL.
+The offset and swing testbenches, whose loaded side also draws no current, keep the older form.
+
+## 8. Crossings
+
+The ac testbench ran once at each crossing the specification's ranges allow, outside CI, with
+`signoff sim` on a configuration of the same testbenches with four more corners
+(build/crossings/crossings.toml, not committed). The table gives that run on the tree of commit
+078f79b (2026-12-22), on sizes before the denser VDS grid.
+
+| crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma |
+|---|---|---|---|---|
+| ss, -40 C, 1.8 V, R and C high | 81.16 | 217.6 | 80.56 | 0.806 |
+| ff, 85 C, 1.62 V, R and C low | 69.37 | 150.2 | 79.28 | 0.814 |
+| ss devices, R and C low, 27 C | 79.98 | 189.5 | 79.90 | 0.821 |
+| ff devices, R and C high, 27 C | 77.96 | 170.1 | 80.37 | 0.809 |
+
+Every crossing met the ac rows, the tightest being the gain at ff, 85 C and 1.62 V with 3.4 dB
+to spare, so no crossing is kept as a corner of the configuration. The step testbench ran once
+at ss, -40 C, 1.8 V and at ff, 85 C, 1.62 V with the same configuration on the tree of commit
+050eedd. At ss and -40 C it settled in 22.8 and 22.9 ns. At ff, 85 C and 1.62 V neither step
+sign settled. The output ended phi2 1.43 to 1.70 mV from the value the step must reach, and the
+error 30 ns after the edge was 1.9 to 2.3 mV. The supply 10 % low takes about 0.18 V from the
+room above VCM, so the outputs end the step past the edge where the gain holds.
