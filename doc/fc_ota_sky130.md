@@ -184,8 +184,9 @@ The first integrator of Figure 5-3 (Cs = Ci = 1 pF, 2.2 us period) starts in fee
 ties, and both open by 50 ns. VCMS is then pulled 0.2 V up (first run) or down (second run),
 and five clocked warm-up periods must bring the output common mode within 50 mV of VCM or no
 figure is printed (*Design review table*, Case 1). The sixth phi2 gives a 0.5 V differential
-step, and settle_ns runs until the output stays within 0.5 mV of the held output plus 0.5 V
-(the same table, L1).
+step. settle_ns is the time from that phi2 edge to the last entry of the output into the
+0.5 mV band about the held output plus 0.5 V (the same table, L1), and it is printed only when
+the output ends phi2 inside the band.
 
 | figure, up and down | tt | ss | ff |
 |---|---|---|---|
@@ -279,5 +280,5 @@ been repeated on these sizes (*fc_ota on SKY130: studies*, section 8).
 ## 11. Studies
 
 *fc_ota on SKY130: studies* gives each study with its run. Its sections are 1 CMFB current,
-2 UGB target, 3 Levels at the operating point, 4 Phase-margin estimate, 5 Hand-sized first
-design, 6 Common-mode refresh without the ties, 7 Current injection and 8 Crossings.
+2 UGB target, 3 Levels at the operating point, 4 Phase-margin estimate, 5 First design (sized
+without the tool), 6 Common-mode refresh without the ties, 7 Current injection and 8 Crossings.

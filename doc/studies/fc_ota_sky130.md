@@ -67,11 +67,11 @@ phase at f_u by 0.04 deg, where the two-pole form charged 19.1 deg to its pole. 
 now takes the three terms of *fc_ota on SKY130*, section 4.1, step 7. The probe study is given
 in *fc_ota on SG13G2: studies*, section 10. Its decks were not committed.
 
-## 5. Hand-sized first design
+## 5. First design, sized without the tool
 
-The block was first sized by hand from one-off operating points. The table sets the ac
-testbench on its schematic (`signoff sim ... ac`, commit 1822d7c, signoff 1.6c) beside the
-signoff run of *fc_ota on SKY130*, section 5, on the present sizes.
+The block was first sized without `lubgm size`, from one-off operating points. The table sets
+the ac testbench on its schematic (`signoff sim ... ac`, commit 1822d7c, signoff 1.6c) beside
+the signoff run of *fc_ota on SKY130*, section 5, on the present sizes.
 
 | figure | row | present tt | ss | ff | first design tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -80,10 +80,11 @@ signoff run of *fc_ota on SKY130*, section 5, on the present sizes.
 | pm_deg | >= 55 deg | 80.34 | 80.34 | 80.25 | 81.95 | 81.95 | 81.87 |
 | idd_ma | <= 1.2 mA | 0.995 | 1.001 | 0.987 | 0.5525 | 0.5518 | 0.5529 |
 
-The first design's hand figures at tt were 83.7 dB, 167 MHz, 77 deg and 0.55 mA. The tool's
-design has 4.5 to 5.0 dB less gain, as its cascode branch carries the whole current of an input
-device (two thirds in the first design) and its PMOS sources are 1 um long (2 um). It draws
-0.44 mA more, 0.17 mA of it in the faster signal path and 0.22 mA in the CMFB.
+The estimates made for the first design at tt were 83.7 dB, 167 MHz, 77 deg and 0.55 mA. The
+design of `lubgm size` has 4.5 to 5.0 dB less gain, as its cascode branch carries the whole
+current of an input device (two thirds in the first design) and its PMOS sources are 1 um long
+(2 um). It draws 0.44 mA more, 0.17 mA of it in the faster signal path and 0.22 mA in the
+CMFB.
 
 ## 6. Common-mode refresh without the ties
 
