@@ -92,28 +92,32 @@ foreach sign 1 -1
   wrdata step_{$sign}.txt cm_mv v(vcms) vd
 
   * warm-up, then the error 30 ns after the edge and the settling to 0.1 %
+  meas tran e30 find e at=12.13u
+  meas tran e_end find e at=13.185u
+  meas tran cm_end find cm_mv at=13.185u
   let vcm_warmup_mv = abs(cm_before)
+  let err_30ns_mv = e30*1e3
+  let vcm_err_mv = abs(cm_end)
+  let final_err_mv = e_end*1e3
   print vcm_warmup_mv
+  print err_30ns_mv
+  print vcm_err_mv
+  print final_err_mv
+
+  * a sign that fails its warm-up or its band still prints settle_ns, as the whole
+  * phi2 length, so the settling row sees both signs
+  let settle_ns = 1088
   if vcm_warmup_mv gt 50
     echo "warm-up failed: output common mode more than 50 mV from VCM after five periods"
   else
-    meas tran e30 find e at=12.13u
-    meas tran e_end find e at=13.185u
-    meas tran cm_end find cm_mv at=13.185u
-    let err_30ns_mv = e30*1e3
-    let vcm_err_mv = abs(cm_end)
-    print err_30ns_mv
-    print vcm_err_mv
     if e_end lt 0.5m
       meas tran t_settle when e=0.5m cross=last from=12.1u to=13.185u
       let settle_ns = (t_settle - 12.1u)*1e9
-      print settle_ns
     else
-      let final_err_mv = e_end*1e3
-      print final_err_mv
       echo "not settled: the output ends phi2 more than 0.5 mV from the value the step must reach"
     end
   end
+  print settle_ns
 end
 .endc
 .end

@@ -4,7 +4,8 @@ Design review table
 
 The table below holds one row for each finding of the first design review (rows O, L and B,
 one round of three passes) and for each case of the second review (rows Case 1 and Case 2),
-and one row for a finding of the project's own check of its tables (Case 3). Each row names
+one row for a finding of the project's own check of its tables (Case 3), and one row for
+finding N3 of the second review round. Each row names
 the test or run of this project that covers it, or the step that will.
 
 Severity is high where the failing case would let a wrong figure or a dead circuit pass
@@ -207,3 +208,16 @@ pending, with the row of signoff/pending in parentheses.
        ``knee-sg13g2-high``, ``knee-sky130-low``, ``knee-sky130-high``,
        ``table-vds-out-of-order``, ``table-vds-grid-falls`` and ``table-vds-off-grid``
        (tests/lut.test).
+   * - N3
+     - The step bench printed no ``settle_ns`` for a sign whose warm-up failed or whose end
+       error lay outside the 0.5 mV band, and the settling row judges only what is printed,
+       so a run with one sign 70.8 mV off after warm-up read as met from the other sign.
+     - high
+     - The step bench prints ``settle_ns`` for both signs in every run, set to the phi2
+       length (1088 ns) where a sign fails its warm-up or ends outside the band, and prints
+       ``final_err_mv`` for both signs. The warm-up rule (output common mode within 50 mV of
+       VCM after five periods) is unchanged.
+     - Tests ``one-sign-clipped``, ``one-sign-worst``, ``clip-inside-band`` and
+       ``final-error-printed`` (tests/step_tail.test, a behavioural amplifier clipped 0.6 mV
+       and 0.3 mV short of the rising target). Faults ``step_one_sign_off`` of both signoff
+       configurations (the falling step's input 1 mV too large) must fail the settling row.

@@ -217,26 +217,26 @@ SKY130, holds here with 0.2 ns to spare, and no row of the SG13G2 specification 
 
 ## 9. Crossings
 
-The ac testbench was run once at each crossing that the specification's ranges allow, outside
-CI, by `signoff sim` on an uncommitted configuration with five more corners
-(build/crossings/crossings_sg13.toml) on the tree of commit 050eedd (2026-12-22), whose sizes
-came from the three-value VDS grid. Passives at wcs are the high-capacitance corner.
+The ac and step testbenches ran once at each crossing that the specification's ranges allow,
+outside CI, by `signoff sim tests/cases/crossings/fc_ota_sg13g2_crossings.toml BENCH --corner
+NAME`, a configuration with five more corners, on the present sizes (run of 2026-12-23).
+Passives at wcs are the high-capacitance corner.
 
-| crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma |
-|---|---|---|---|---|
-| ss, -40 C, 1.2 V, passives wcs | 78.08 | 239.0 | 59.08 | 0.824 |
-| ss, -40 C, 1.08 V, passives wcs | 75.48 | 236.3 | 59.55 | 0.817 |
-| ff, 85 C, 1.08 V, passives bcs | 69.80 | 165.6 | 58.83 | 0.887 |
-| ss devices, passives bcs, 27 C | 76.71 | 199.5 | 60.60 | 0.842 |
-| ff devices, passives wcs, 27 C | 77.03 | 199.1 | 60.61 | 0.879 |
+| crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma | settle_ns | final_err_mv |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.2 V, passives wcs | 77.91 | 239.9 | 59.11 | 0.834 | | |
+| ss, -40 C, 1.08 V, passives wcs | 75.27 | 237.1 | 59.58 | 0.827 | 28.95, 1088 | 0.48, 0.66 |
+| ff, 85 C, 1.08 V, passives bcs | 69.88 | 166.9 | 59.26 | 0.898 | 1088, 1088 | 1.42, 2.03 |
+| ss devices, passives bcs, 27 C | 76.56 | 200.3 | 60.64 | 0.853 | | |
+| ff devices, passives wcs, 27 C | 76.91 | 199.9 | 60.68 | 0.891 | | |
 
-All crossings meet the ac rows. The tightest is the gain at ff, 85 C and 1.08 V, 3.8 dB above
-the row (69.88 dB on the present sizes at that PVT point), so no crossing is kept as a corner.
-The step testbench, run once at the two low-supply crossings on the same tree, does not settle
-there. At ss and -40 C one step sign ends phi2 0.63 mV from the value it must reach (the other
-settles in 29.0 ns), and at ff and 85 C both end 1.38 to 1.95 mV from it, as the room above VCM
-drops by about 0.12 V with the supply and the outputs end where M9 leaves saturation. The
-specification holds settling at 1.2 V only. Neither run has been repeated on the present sizes.
+All crossings meet the ac rows. The tightest is the gain at ff, 85 C and 1.08 V, 3.9 dB above
+the row, so no crossing is kept as a corner. The step testbench does not settle at the two
+low-supply crossings. At ss and -40 C one step sign ends phi2 0.66 mV from the value it must
+reach and prints 1088 ns (the other settles in 28.95 ns), and at ff and 85 C both end 1.42 to
+2.03 mV from it, as the room above VCM drops by about 0.12 V with the supply and the outputs
+end where M9 leaves saturation. The specification holds settling at 1.2 V only, so both cases
+are listed in signoff/pending.
 
 ## 10. Open items
 

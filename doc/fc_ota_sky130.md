@@ -182,11 +182,13 @@ it to VCMS through 1 G-ohm (*Design review table*, O3). Its table comes from sec
 
 The first integrator of Figure 5-3 (Cs = Ci = 1 pF, 2.2 us period) starts in feedback with the
 ties, and both open by 50 ns. VCMS is then pulled 0.2 V up (first run) or down (second run),
-and five clocked warm-up periods must bring the output common mode within 50 mV of VCM or no
-figure is printed (*Design review table*, Case 1). The sixth phi2 gives a 0.5 V differential
-step. settle_ns is the time from that phi2 edge to the last entry of the output into the
-0.5 mV band about the held output plus 0.5 V (the same table, L1), and it is printed only when
-the output ends phi2 inside the band.
+and five clocked warm-up periods must bring the output common mode within 50 mV of VCM
+(*Design review table*, Case 1). The sixth phi2 gives a 0.5 V differential step. settle_ns is
+the time from that phi2 edge to the last entry of the output into the 0.5 mV band about the
+held output plus 0.5 V (the same table, L1). Both signs print settle_ns in every run. A sign
+that fails its warm-up, or ends phi2 outside the band, prints the phi2 length of 1088 ns, so
+the settling row fails on it (the same table, N3). final_err_mv is the distance from the
+target at the end of phi2.
 
 | figure, up and down | tt | ss | ff |
 |---|---|---|---|
@@ -194,8 +196,10 @@ the output ends phi2 inside the band.
 | vcm_warmup_mv | 27.4, 7.6 | 21.7, 3.3 | 34.4, 12.9 |
 
 tests/step_hand.test sets settle_ns beside a single-pole estimate (19.2 against 24.89 ns at
-tt), and tests/step_tail.test checks that a slow doublet in a behavioural amplifier fails the
-measure. The output common mode ends 10.7 to 27.4 mV below VCM, as the predicted currents that
+tt). tests/step_tail.test checks that a slow doublet in a behavioural amplifier fails the
+measure, and that an amplifier clipped 0.6 mV short of the rising target prints 1088 ns for
+that sign. The fault step_one_sign_off (section 8) makes one sign end about 1 mV off in the
+signoff run itself. The output common mode ends 10.7 to 27.4 mV below VCM, as the predicted currents that
 matched MC5 ran about 5 % above the simulated ones (section 11).
 
 ### 7.2 Offset (benches/offset.sp)
@@ -260,13 +264,25 @@ gain falls by 19 to 20 dB. tests/faults.test checks that each patch applies to t
 
 ## 9. Crossings
 
-The ac testbench ran once at each crossing the ranges allow, with an uncommitted configuration
-of four more corners on the earlier sizes of commit 078f79b. Every crossing met the ac rows.
-The least gain was 69.37 dB at ff, 85 C, 1.62 V with R and C low, and the least UGB 150.2 MHz
-at the same point. The step testbench on commit 050eedd settled at ss, -40 C and 1.8 V in 22.8
-and 22.9 ns. At ff, 85 C and 1.62 V it ended 1.43 to 1.70 mV off, as the low supply takes about
-0.18 V from the room above VCM. The specification holds settling at 1.8 V only. Neither run has
-been repeated on these sizes (*fc_ota on SKY130: studies*, section 8).
+The ac and step testbenches ran once at each crossing the ranges allow, outside CI, by
+`signoff sim tests/cases/crossings/fc_ota_sky130_crossings.toml BENCH --corner NAME`, a
+configuration with four more corners, on the present sizes (run of 2026-12-23). The ac
+testbench also runs the specification's PVT stretch points (-40 and 85 C, 1.62 and 1.98 V) at
+each of them.
+
+| crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma | settle_ns | final_err_mv |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.8 V, R and C high | 81.68 | 219.0 | 80.73 | 0.985 | 22.71, 22.77 | 0.13, 0.14 |
+| ff, 85 C, 1.62 V, R and C low | 69.57 | 150.9 | 79.45 | 0.991 | 1088, 1088 | 1.69, 1.99 |
+| ss devices, R and C low, 27 C | 80.06 | 190.5 | 80.06 | 1.001 | | |
+| ff devices, R and C high, 27 C | 79.28 | 171.3 | 80.51 | 0.987 | | |
+
+Every crossing meets the ac rows. The least gain of all these runs is 67.27 dB at ss, 85 C and
+1.62 V (a PVT stretch point), 1.3 dB above the row. At ff, 85 C and 1.62 V neither step sign
+settles. The output ends phi2 1.69 to 1.99 mV from the value the step must reach, as the supply
+10 % low takes about 0.18 V from the room above VCM. The specification holds settling at
+1.8 V only, so the case is listed in signoff/pending and not kept as a corner
+(*fc_ota on SKY130: studies*, section 8).
 
 ## 10. Open items
 

@@ -141,3 +141,9 @@ at ss, -40 C, 1.8 V and at ff, 85 C, 1.62 V with the same configuration on the t
 sign settled. The output ended phi2 1.43 to 1.70 mV from the value the step must reach, and the
 error 30 ns after the edge was 1.9 to 2.3 mV. The supply 10 % low takes about 0.18 V from the
 room above VCM, so the outputs end the step past the edge where the gain holds.
+
+Both testbenches ran again on the present sizes (run of 2026-12-23, with the committed
+configuration tests/cases/crossings/fc_ota_sky130_crossings.toml). The figures are in
+*fc_ota on SKY130*, section 9. The ac rows still hold at every crossing, the step settles at
+ss, -40 C and 1.8 V in 22.71 and 22.77 ns, and at ff, 85 C and 1.62 V both signs end 1.69 to
+1.99 mV off and print 1088 ns.
