@@ -200,7 +200,10 @@ no warning.
 ## 8. Planted faults
 
 The two sizing faults of the SKY130 block are planted as patches of sizes.tcl, each followed by
-`make netlist COMMIT=1`, and the load fault as a patch of the step testbench. The table gives
+`make netlist COMMIT=1`, and the load fault and step_one_sign_off (the falling step's input
+1 mV too large, so that sign alone ends outside the band) as patches of the step testbench. The
+step_one_sign_off row comes from `signoff run signoff/fc_ota_sg13g2.toml --only faults` (run of
+2026-12-23). The table gives
 the `faults` check of the signoff run of section 5, from the run logs of each patched copy,
 beside the predictions of `bin/lubgm size --kit ihp-sg13g2 --topology fc`.
 
@@ -210,6 +213,7 @@ beside the predictions of `bin/lubgm size --kit ihp-sg13g2 --topology fc`.
 | input_pair_w_halved | ugb (MHz) | 161.3 / 159.2 / 163.9 | 163.1 / 161.3 / 165.4 | no, listed |
 | input_pair_w_halved_settling | settling (ns) | | 15.39 to 29.77 | no, listed |
 | load_doubled | settling (ns) | | 31.34 to 39.04 | yes |
+| step_one_sign_off | settling (ns) | | 1088 falling at each corner, rising as without the fault (least 21.91) | yes |
 
 Halving the pair's width at the same tail current lowers gm1, and the UGB with it, by about a
 fifth, as the pair sits in moderate inversion. The settling row, which catches this fault on

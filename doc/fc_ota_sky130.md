@@ -257,8 +257,12 @@ predictions of section 4.2.
 | | pm_deg | 81.0 / 80.9 / 81.1 | 83.32 / 83.26 / 83.44 | |
 | load doubled in the step testbench | settle_ns | | 36.98 to 37.97 | load_doubled, caught |
 | CMFB clocks held in the step testbench | vcm_warmup_mv | | 300.6 to 342.8 | cmfb_clocks_held, caught |
+| | settle_ns | | 1088 (warm-up failed) | |
+| falling step's input 1 mV too large in the step testbench | settle_ns | | 1088 falling at each corner, rising as without the fault (least 24.87) | step_one_sign_off, caught |
 
-The halved pair keeps about 0.78 of gm1, so UGB stays above 100 MHz (*Design review table*,
+The fault step_one_sign_off and cmfb_clocks_held were run again by `signoff run
+signoff/fc_ota_sky130.toml --only faults` (run of 2026-12-23) after the step testbench began
+to print settle_ns for both signs. The halved pair keeps about 0.78 of gm1, so UGB stays above 100 MHz (*Design review table*,
 L3), and its offset sigma was 2.61 mV on the sizes of commit 078f79b. Without the boosters the
 gain falls by 19 to 20 dB. tests/faults.test checks that each patch applies to the tree.
 
