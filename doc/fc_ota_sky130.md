@@ -260,7 +260,7 @@ predictions of section 4.2.
 | | settle_ns | | 1088 (warm-up failed) | |
 | falling step's input 1 mV too large in the step testbench | settle_ns | | 1088 falling at each corner, rising as without the fault (least 24.87) | step_one_sign_off, caught |
 
-The fault step_one_sign_off and cmfb_clocks_held were run again by `signoff run
+The faults step_one_sign_off and cmfb_clocks_held were run again by `signoff run
 signoff/fc_ota_sky130.toml --only faults` (run of 2026-12-23) after the step testbench began
 to print settle_ns for both signs. The halved pair keeps about 0.78 of gm1, so UGB stays above 100 MHz (*Design review table*,
 L3), and its offset sigma was 2.61 mV on the sizes of commit 078f79b. Without the boosters the
