@@ -49,6 +49,7 @@ define netlist_kit
 	  test -s build/$(1)/netlist/$$c.spice || { echo "xschem wrote no netlist for $$c on $(1)"; exit 1; }; \
 	done
 	bin/lubgm levels --kit $(1) > build/$(1)/netlist/levels.spice
+	bin/lubgm switch --kit $(1) --out build/$(1)/netlist/switches.spice
 
 endef
 

@@ -10,11 +10,15 @@
 #
 # out_room_v: excursion of each output from VCM for the 0.5 V differential step
 #
+# cs_pf: sampling capacitor Cs of the first integrator, equal to Ci (reference thesis,
+# Figure 5-3), the capacitor of the kT/C testbench's hand figure
+#
 # kit_targets on SG13G2 at 1.2 V: 76 dB, as the step's static error at the edge of the
 # output range takes half the settling band at 74 dB, and the row's 55 deg, as no length
 # with that gain reaches a 60 deg estimate and the estimate reads low against ngspice.
 set spec [dict create \
     load_pf     1.0 \
+    cs_pf       1.0 \
     ibias_ua    20.0 \
     levels [dict create \
         sky130     [dict create vdd 1.8 vcm 1.0  vcm_in 0.5] \

@@ -327,17 +327,8 @@ proc lubgm::char::noise_rows {kit device points log} {
 # ----------------------------------------------------------------------------
 
 # one deck through ngspice in its own folder, to its log
-# The SG13G2 decks need the PDK's .spiceinit beside them and the PDK variable in the environment.
 proc lubgm::char::ngspice {kit dir name text} {
-    file mkdir $dir
-    set f [open [file join $dir $name.sp] w]
-    puts -nonewline $f $text
-    close $f
-    if {[dict get $kit spiceinit] ne ""} {
-        file copy -force [lubgm::kit::expand [dict get $kit spiceinit]] [file join $dir .spiceinit]
-    }
-    set env_args {}
-    foreach {key value} [dict get $kit env] { lappend env_args $key=$value }
+    set env_args [lubgm::kit::deck_dir $kit $dir $name $text]
     set here [pwd]
     cd $dir
     set status [catch {exec env {*}$env_args ngspice -b $name.sp 2> $name.err} log]

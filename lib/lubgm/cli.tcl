@@ -145,6 +145,44 @@ proc lubgm::cli::cmd_check-lut {argv} {
         [file join $root signoff pending] [file normalize $work]
 }
 
+# ktc --work DIR [--deck FILE] [--samples N] [--kit K] [--header FILE --netlist FILE]
+proc lubgm::cli::cmd_ktc {argv} {
+    set opts [options $argv {work deck samples kit header netlist}]
+    set deck  [optional $opts deck [file join $::lubgm::root benches ktc.sp]]
+    set count [optional $opts samples ""]
+    set kitname [optional $opts kit ""]
+    set header  [optional $opts header ""]
+    set netlist [optional $opts netlist ""]
+    if {($header eq "") != ($netlist eq "")} {
+        lubgm::kit::usage_error "--header and --netlist come together"
+    }
+    if {$count ne "" && (![string is integer -strict $count] || $count < 1)} {
+        lubgm::kit::usage_error "--samples takes a count of 1 or more, not '$count'"
+    }
+    if {$kitname ne ""} { lubgm::kit::load $kitname }
+    lubgm::ktc::check [need $opts work] $deck $count $kitname $header $netlist
+}
+
+# switch --kit K [--ron OHM] [--out FILE] [--work DIR]
+proc lubgm::cli::cmd_switch {argv} {
+    set opts [options $argv {kit ron out work}]
+    set kitname [need $opts kit]
+    lubgm::kit::load $kitname
+    # read --ron directly, as the expr of optional fails on the text nan
+    set ron $lubgm::switch::ron_default
+    if {[dict exists $opts ron]} { set ron [dict get $opts ron] }
+    if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $ron] || $ron <= 0} {
+        lubgm::kit::usage_error "--ron takes an on-resistance in ohm above 0, not '$ron'"
+    }
+    set out  [optional $opts out [file join build $kitname netlist switches.spice]]
+    set work [file normalize [optional $opts work build/switches]]
+    set roles $lubgm::switch::roles
+    set result [lubgm::switch::size $kitname $ron $work $roles]
+    lubgm::switch::report $kitname $ron $roles $result
+    lubgm::switch::write $out [lubgm::switch::file_text $kitname $ron $roles [dict get $result sizes]]
+    puts "\nwrote $out"
+}
+
 proc lubgm::cli::usage {} {
     return [join {
         "usage: lubgm kits"
@@ -157,7 +195,9 @@ proc lubgm::cli::usage {} {
         "       lubgm size --kit K --topology fc \[--out FILE\] \[--spec FILE\]"
         "       lubgm prove --config FILE \[--corner C\] \[--sizes FILE\] \[--values FILE\] \[--pending FILE\]"
         "       lubgm check-lut --kit K --corner C \[--lut DIR\] \[--points FILE\] \[--work DIR\]"
+        "       lubgm ktc --work DIR \[--deck FILE\] \[--samples N\] \[--kit K\] \[--header FILE --netlist FILE\]"
         "       lubgm chart --kit K --corner C --device D \[--vds V\] \[--vsb V\] \[--lut DIR\] \[--out DIR\]"
+        "       lubgm switch --kit K \[--ron OHM\] \[--out FILE\] \[--work DIR\]"
     } \n]
 }
 

@@ -59,3 +59,19 @@ proc lubgm::kit::device {name dev} {
     }
     return [dict get $kit devices $dev]
 }
+
+# deck TEXT written as NAME.sp in DIR with the kit's start file beside it, to the
+# environment ngspice needs
+# The SG13G2 decks need the PDK's .spiceinit beside them and the PDK variable in the environment.
+proc lubgm::kit::deck_dir {kit dir name text} {
+    file mkdir $dir
+    set f [open [file join $dir $name.sp] w]
+    puts -nonewline $f $text
+    close $f
+    if {[dict get $kit spiceinit] ne ""} {
+        file copy -force [expand [dict get $kit spiceinit]] [file join $dir .spiceinit]
+    }
+    set env_args {}
+    foreach {key value} [dict get $kit env] { lappend env_args $key=$value }
+    return $env_args
+}

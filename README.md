@@ -33,8 +33,15 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
   (3 dB, 25 %); a miss not in signoff/pending fails.
 - Testbenches under benches/, run by signoff at tt, ss and ff: `ac` (differential loop gain by a
   probe, supply current), `step` (the first integrator's 0.5 V step after a displaced
-  common mode), `offset` (40 mismatch samples), `noise`, `cmfb` (common-mode loop gain by a
-  probe) and `swing`; each with a hand or second-simulation check under tests/.
+  common mode, both step signs judged), `step_switches` (the same step through transmission
+  gates of the PDK), `offset` (40 mismatch samples), `noise`, `ktc` (kT/C of the sampling
+  network by trnoise against `.noise`, and the amplifier's noise on Cs), `cmfb` (common-mode
+  loop gain by a probe) and `swing`; each with a hand or second-simulation check under
+  tests/.
+- `bin/lubgm switch --kit KIT` sizes the integrator's transmission gates for a target
+  on-resistance at the worst input level and corner and writes their subcircuits, and
+  `bin/lubgm ktc --work DIR` runs the kT/C testbench and fails when its samples stray from
+  `.noise` or `.noise` from the hand kT/C.
 - The first laid-out cell, the input pair `fc_inpair` (layout/fc_inpair.tcl, Magic).
 - Kit descriptions kits/sky130.tcl and kits/ihp-sg13g2.tcl; an unknown kit is an error.
 

@@ -197,6 +197,68 @@ no warning.
 | cmfb | cmfb_gain_db | 72.17 | 72.28 | 70.97 |
 | cmfb | cmfb_ugb_mhz | 34.97 | 36.17 | 33.50 |
 
+### 7.7 kT/C (benches/ktc.sp)
+
+The testbench and its figures are those of *fc_ota on SKY130*, section 7.7, as its network
+contains no kit device. `bin/lubgm ktc --work DIR --kit ihp-sg13g2` runs it in the PDK's
+ngspice configuration, and tests/ktc.test finds the same `.noise` figures there (91.01 uV on
+Cs, 128.70 uV on the output step, against 91.04 and 128.75 uV by hand).
+
+The amplifier's part comes from benches/ktc_amp.sp, as in *fc_ota on SKY130*, section 7.7.
+An earlier form of that deck closed its DC feedback through 1 T-ohm, across which the gate
+current of the SG13G2 input pair lifted both inputs to 0.82 V, and it read 87.7 uV at a
+closed-loop bandwidth of 42.2 MHz at tt and 120.7 uV at 17.2 MHz at ss. With 1 G-ohm the inputs
+sit 26 mV above VCM_IN (0.166 V at ss, from a `.op` of the same deck). The table gives `signoff run signoff/fc_ota_sg13g2.toml --only spec` of
+2026-12-23 (27 C, 1.2 V, schematic netlist).
+
+| figure (uV rms unless given) | tt | ss | ff |
+|---|---|---|---|
+| ktc_noise_uv, phi1 kT/C on Cs | 91.0 | 91.0 | 91.0 |
+| ktc_phi2_uv, phi2 kT/C | 91.0 | 91.0 | 91.0 |
+| ktc_amp_uv, amplifier | 78.2 | 78.2 | 78.2 |
+| ktc_amp_onepole_uv | 78.8 | 78.8 | 78.6 |
+| ktc_amp_f3db_mhz (MHz) | 63.5 | 63.1 | 64.2 |
+| ktc_total_uv | 150.6 | 150.6 | 150.6 |
+| ktc_ratio, ktc_out_ratio | 1.023, 1.048 | 1.033, 1.004 | 0.963, 0.992 |
+
+### 7.8 Step with the kit's switches (benches/step_switches.sp)
+
+The testbench is that of *fc_ota on SKY130*, section 7.8. Its transmission gates are
+sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um, and every switch clock runs from 0 V to 1.2 V
+beside its complement, where the step testbench keeps 1.8 V. The gates come from
+`bin/lubgm switch --kit ihp-sg13g2 --out build/ihp-sg13g2/netlist/switches.spice`, which sizes
+S1, S2 and S4 for 100 ohm at their worst level and corner and gives S3 the least width of the
+PDK. The table gives them from `bin/lubgm switch --kit ihp-sg13g2` of 2026-12-23.
+
+| switch | connects | nmos W um (fingers) | pmos W um (fingers) | levels (V) | worst on-resistance tt / ss / ff (ohm) |
+|---|---|---|---|---|---|
+| S1 | input to the left plate | 19.88 (4) | 19.88 (4) | -0.11 to 0.39 | 82.0 / 100.0 / 68.0 |
+| S2 | left plate to vcm_in | 8.4 (2) | 8.4 (2) | 0.14 | 94.2 / 101.4 / 89.9 |
+| S3 | right plate to vcm_in | 0.15 (1) | 0.15 (1) | 0.14 | 3690 / 4298 / 3425 |
+| S4 | right plate to the amplifier input | 8.4 (2) | 8.4 (2) | 0.14 | 94.2 / 101.4 / 89.9 |
+
+The table gives the figures at tt, ss and ff (27 C, 1.2 V) from direct ngspice runs of
+`tclsh tests/cases/review/switches/study.tcl sg13g2` of 2026-12-23, with the PDK's
+cornerCAP.lib paired to the corner as signoff pairs it. `signoff run
+signoff/fc_ota_sg13g2.toml --only spec` of the same day printed the same settle_ns,
+end_error_mv and vcm_err_mv to the digits shown, its stretch row settling_switches reading
+29.09 ns at ss.
+
+| figure, up and down | tt | ss | ff |
+|---|---|---|---|
+| settle_ns (at most 30) | 24.22, 28.32 | 25.26, 29.09 | 22.17, 28.06 |
+| settle_own_ns | 25.24, 24.57 | 26.33, 25.33 | 23.26, 24.13 |
+| end_error_mv | -0.283, -0.293 | -0.289, -0.299 | -0.273, -0.291 |
+| err_30ns_mv | 0.31, 0.41 | 0.26, 0.45 | 0.34, 0.41 |
+| vcm_warmup_mv | 11.2, 18.5 | 3.4, 24.2 | 17.6, 14.9 |
+| vcm_err_mv | 10.8, 4.1 | 2.3, 11.4 | 18.0, 1.7 |
+
+Every step settles inside 30 ns, the falling step at ss with 0.9 ns to spare, and ends at least
+0.20 mV inside the 0.5 mV band. At tt the end error lies within 0.01 mV of that of ideal
+switches in the same testbench (-0.276 and -0.285 mV), which the amplifier's finite gain sets.
+The rising steps overshoot and near their end value from the side of the ideal value, so their
+settle_ns reads shorter than settle_own_ns (*fc_ota on SG13G2: studies*, section 11).
+
 ## 8. Planted faults
 
 The two sizing faults of the SKY130 block are planted as patches of sizes.tcl, each followed by
@@ -263,5 +325,5 @@ of this design. Its sections 1 to 4 give the method, the headroom stack at 1.2 V
 NMOS cascodes can be boosted and the gain of each side. Section 5 gives the arrangements tried,
 of which only those with one boosted side keep 0.25 V of room. Sections 6 to 8 give the kept
 arrangement, an operating point of its core and the roles proposed, section 9 the lengths tried
-in ngspice that set the 2 um sinks and the 76 dB gain target, and section 10 the changes made
-to `lubgm size` for this design.
+in ngspice that set the 2 um sinks and the 76 dB gain target, section 10 the changes made to
+`lubgm size` for this design, and section 11 the transmission gates of the step testbench.

@@ -241,6 +241,129 @@ A probe breaks the unity-gain feedback, and voltage and current injection give t
 read as dc_gain_db, ugb_mhz, pm_deg and idd_ma (section 5). tests/ac_bench.test checks it on an
 amplifier of known figures and on fc_ota at tt with no singular-matrix warning.
 
+### 7.7 kT/C (benches/ktc.sp)
+
+The testbench holds the switched network of the first integrator (Figure 5-3) on both sides,
+with Cs = Ci = 1 pF, 1 pF on each output and the ideal switches of section 7.1 (100 ohm on,
+1 T-ohm off). An ideal amplifier of gain 10^5 closes the loop, so the testbench contains no
+kit device and gives the same figures on both kits. A `.noise` run in each phase gives the
+density of one closed switch and the noise integrated from 100 kHz to 10 THz, of the
+differential voltage on Cs in phi1 and of the differential output in phi2. ngspice 45 loads a
+switch at its off resistance in `.ac` and `.noise` whatever its control voltage, so each run
+sets the off resistance of that phase's closed switches to 100 ohm. A transient of 1000
+periods of 4 ns then places a trnoise source in series with each switch. Each phase lasts
+1.6 ns, eight of the 200 ps time constants of two closed switches and Cs. Each source draws a
+sample of rms sqrt(S/(2 NT)) every NT = 5 ps, which gives the one-sided density S, and the
+control block takes S from the `.noise` run. The transient takes the differential voltage on
+Cs at the end of each phi1 and the step of the differential output across each phi2.
+
+`bin/lubgm ktc --work DIR` runs the testbench and passes when the rms of each set of samples
+lies within 22.8 % of its `.noise` figure and each `.noise` figure lies within 1 % of the
+hand kT/C of Cs = 1 pF. The tolerance is six standard deviations of the ratio, taken as the
+larger of sqrt(2/N)/2 (2.2 % at N = 1000, that of a variance halved for an rms) and the 3.8 %
+that sixteen runs showed (below). The
+differential voltage on Cs holds kT/C of two sides, sqrt(2 kT/Cs). The output step holds kT/C
+of both phases on both sides, 2 sqrt(kT/C) for Cs = Ci. The command runs ngspice without a
+start file, and `--kit K` runs it in a kit's configuration. The table gives `bin/lubgm ktc
+--work build/ktc/cli` of 2026-12-23 (ngspice 45, 27 C, 27 s).
+
+| figure | testbench | hand |
+|---|---|---|
+| ktc_density_nv, one switch (nV/sqrt(Hz)) | 1.287 | sqrt(4kT 100 ohm) = 1.287 |
+| ktc_noise_uv, Cs after phi1, `.noise` (uV rms) | 91.01 | 91.04 |
+| ktc_vrms_uv, Cs after phi1, 1000 samples (uV rms) | 84.92 (ratio 0.933) | |
+| ktc_out_noise_uv, output step, `.noise` (uV rms) | 128.70 | 128.75 |
+| ktc_out_vrms_uv, output step, 1000 samples (uV rms) | 124.36 (ratio 0.966) | |
+
+trnoise in ngspice 45 differs in every run whatever the seed. Over sixteen runs of the
+command the ratios averaged 0.985 (Cs) and 0.983 (output), each with a standard error under
+1 %, and their standard deviations were 3.8 % and 2.9 % against 2.2 % from the sample count
+alone, as trnoise's generator wanders more than counting allows. A tolerance of
+3 sqrt(2/N) (13.4 %) would then be about 3.5 standard deviations and fail a clean run now and
+then, so the measured 3.8 % sets it. The bias of about -1.5 % is a fifteenth of the
+tolerance. The interpolation of trnoise
+between its samples accounts for a computed -0.6 % (NT is a fortieth of the 200 ps time
+constant), and the finite gain for 0.002 %. The generator's variance also wanders over long
+runs. Two runs of 20000 periods read ratios of 0.72 and 1.17 in their last tenths, so the
+sample count stays at 1000. The integration range of `.noise` leaves out under 0.1 % of
+either figure. tests/ktc.test checks the arithmetic on fixed samples, both limits of each
+ratio and of each hand comparison, refusals of missing and garbled output, trnoise through an
+RC pole against NA sqrt(NT/(2RC)), the testbench in the configuration of each kit, and Cs
+doubled in a copy of the deck, which fails.
+
+The integrator's input-referred noise per sample adds the amplifier's noise to kT/C. With
+`--header` and `--netlist`, as signoff runs it at each corner, `bin/lubgm ktc` also runs
+benches/ktc_amp.sp, a `.noise` of fc_ota in the phi2 configuration (Cs, Ci, 1 pF loads,
+switches as noiseless 100 ohm, clocks held). It gives the noise of the differential voltage
+on Cs, the charge each phi2 leaves in the integrator, integrated from 227 kHz (half the
+2.2 us clock of section 7.1) to 100 GHz, as ktc_amp_uv. Its DC feedback runs through
+1 G-ohm, open from about 160 Hz up. The closed-loop bandwidth ktc_amp_f3db_mhz sets the one-pole
+estimate ktc_amp_onepole_uv (the density at a fifth of it over pi/2 times it), which
+tests/ktc.test holds within 15 % of ktc_amp_uv at tt. Flicker noise below 227 kHz and the
+output's own noise at the next stage's sampling instant are left out. ktc_phi2_uv is the
+phi2 kT/C referred to Cs through the charge gain of 0.99998, and ktc_total_uv the root sum of
+squares of the three parts. The table gives `signoff run signoff/fc_ota_sky130.toml --only
+spec` of 2026-12-23 (27 C, 1.8 V, schematic netlist), whose stretch row ktc_ratio prints the
+ratio of each run.
+
+| figure (uV rms unless given) | tt | ss | ff |
+|---|---|---|---|
+| ktc_noise_uv, phi1 kT/C on Cs | 91.0 | 91.0 | 91.0 |
+| ktc_phi2_uv, phi2 kT/C | 91.0 | 91.0 | 91.0 |
+| ktc_amp_uv, amplifier | 118.4 | 115.7 | 121.7 |
+| ktc_amp_onepole_uv | 127.5 | 124.2 | 131.7 |
+| ktc_amp_f3db_mhz (MHz) | 62.4 | 63.9 | 60.4 |
+| ktc_total_uv | 174.9 | 173.1 | 177.1 |
+| ktc_ratio, ktc_out_ratio | 0.989, 1.001 | 0.998, 0.981 | 1.042, 1.039 |
+
+### 7.8 Step with the kit's switches (benches/step_switches.sp)
+
+The testbench is the integrator step of section 7.1 with transmission gates of the PDK in place
+of the ideal 100 ohm switches S1 to S4 on both sides. The gates are the subcircuits sw_s1 to
+sw_s4 of an include file written by `bin/lubgm switch --kit sky130 --out
+build/sky130/netlist/switches.spice`. Each switch clock runs from 0 V to the supply beside its
+complement, and the right-plate switches S3 and S4 open 2 ns before S1 and S2. The warm-up, the
+displaced VCMS, the ties and the measures are those of section 7.1. For each sign the testbench
+also prints end_error_mv, the distance of the output from the ideal value at the end of phi2
+along the step (negative where the step falls short), and settle_own_ns, the time to the last
+entry into the 0.5 mV band about the output's own value at the end of phi2.
+
+`bin/lubgm switch` sizes S1, S2 and S4 for 100 ohm at their worst level and corner from the
+on-resistance of a unit gate at tt, ss and ff, and gives S3 the least width of the PDK. At
+100 ohm the channel charge of S3, shared between Cs and the level-dependent S1, moved the end
+value 0.34 mV further from the ideal one (*fc_ota on SKY130: studies*, section 9). The table
+gives the gates (nfet_01v8 and pfet_01v8, L = 0.15 um) from `bin/lubgm switch --kit sky130` of
+2026-12-23.
+
+| switch | connects | nfet W um (fingers) | pfet W um (fingers) | levels (V) | worst on-resistance tt / ss / ff (ohm) |
+|---|---|---|---|---|---|
+| S1 | input to the left plate | 34.51 (7) | 34.51 (7) | 0.25 to 0.75 | 79.9 / 98.8 / 63.2 |
+| S2 | left plate to vcm_in | 16.08 (4) | 16.08 (4) | 0.5 | 89.0 / 100.9 / 77.7 |
+| S3 | right plate to vcm_in | 0.42 (1) | 0.42 (1) | 0.5 | 4539 / 6166 / 3637 |
+| S4 | right plate to the amplifier input | 16.08 (4) | 16.08 (4) | 0.5 | 89.0 / 100.9 / 77.7 |
+
+The table gives the figures at tt, ss and ff (27 C, 1.8 V) from `signoff run
+signoff/fc_ota_sky130.toml --only spec` of 2026-12-23, whose stretch row settling_switches
+reads settle_ns. The direct ngspice runs of the study, which pair no resistor and capacitor
+corner with ss and ff, gave settle_ns of 25.97 to 26.30 ns there.
+
+| figure, up and down | tt | ss | ff |
+|---|---|---|---|
+| settle_ns (at most 30) | 25.71, 25.73 | 26.78, 26.68 | 25.76, 25.87 |
+| settle_own_ns | 24.50, 24.49 | 25.28, 25.21 | 24.57, 24.56 |
+| end_error_mv | -0.155, -0.158 | -0.176, -0.174 | -0.151, -0.166 |
+| err_30ns_mv | 0.25, 0.25 | 0.30, 0.30 | 0.25, 0.26 |
+| vcm_warmup_mv | 23.2, 3.7 | 18.2, 0.8 | 28.9, 7.2 |
+| vcm_err_mv | 20.2, 10.5 | 17.8, 8.3 | 24.0, 13.2 |
+
+Every step settles inside 30 ns and ends at least 0.32 mV inside the 0.5 mV band. At tt the
+end error lies within 0.005 mV of that of ideal switches in the same testbench (-0.151 and
+-0.154 mV), which the amplifier's finite loop gain sets. tests/step_switches.test checks the
+sizing (the worst on-resistance within 3 % of the target, a target beyond the widest gate
+refused, S2 against an ac analysis). It sets the end error that a 16.08 um S3 adds (-0.339 mV)
+beside a lumped model of its channel charge on Cs (-0.254 mV), and settle_ns beside
+settle_own_ns and the end error through a single pole.
+
 ## 8. Planted faults
 
 Each fault is a patch under tests/faults/ that a `[[fault]]` entry applies to a copy of the
@@ -301,4 +424,5 @@ settles. The output ends phi2 1.69 to 1.99 mV from the value the step must reach
 
 *fc_ota on SKY130: studies* gives each study with its run. Its sections are 1 CMFB current,
 2 UGB target, 3 Levels at the operating point, 4 Phase-margin estimate, 5 First design (sized
-without the tool), 6 Common-mode refresh without the ties, 7 Current injection and 8 Crossings.
+without the tool), 6 Common-mode refresh without the ties, 7 Current injection, 8 Crossings
+and 9 Transmission gates in the step testbench.

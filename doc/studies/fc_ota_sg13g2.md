@@ -334,3 +334,40 @@ both PDKs (*fc_ota on SKY130*, section 4.1, steps 4, 5 and 7).
   read within 1.3 deg of the ac testbench on the first designs of both PDKs at tt, ss and ff.
   The probe decks and the nodal model of the half circuit were run in a scratch folder on
   2026-12-22 and are not committed.
+
+## 11. Transmission gates in the step testbench
+
+The step testbench with the PDK's transmission gates (benches/step_switches.sp) and the options
+tried for its switches are described in *fc_ota on SKY130: studies*, section 9. On SG13G2 the
+kept arrangement ran at tt, ss and ff, and the options target, ideal switches and
+benches/step.sp at tt. The gates are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um, clocked from
+0 V to 1.2 V. Every figure comes from `tclsh tests/cases/review/switches/study.tcl sg13g2` of
+2026-12-23, whose decks add the PDK's cornerCAP.lib (cap_typ at tt, cap_wcs at ss, cap_bcs at
+ff) to the line of `bin/lubgm header`. A run of both step signs took 25 to 38 s per corner.
+
+S1 sees -0.11 to 0.39 V. Its on-resistance runs from 28 to 82 ohm over that range at tt and up
+to 100 ohm at ss, 0.39 V, where `bin/lubgm switch` sizes it (19.88 um, 4 fingers). S2 and S4
+are 8.4 um (2 fingers, 94 ohm at tt, 101 ohm at ss), and S3 has the least width, 0.15 um
+(3.7 kohm at tt, 4.3 kohm at ss).
+
+The table gives the runs. Sizes are nfet/pfet widths in um, and "+ / -" the rising and falling
+step.
+
+| option | sizes nfet/pfet um | end_error_mv + / - | settle_ns + / - | settle_own_ns + / - | corner | run | command |
+|---|---|---|---|---|---|---|---|
+| ideal 100 ohm switches | S1 to S4 ideal | -0.276 / -0.285 | 24.5 / 27.5 | 25.5 / 22.6 | tt | 2026-12-23 | study.tcl sg13g2 |
+| target | S1 19.88/19.88, S2 to S4 8.4/8.4 | -0.374 / -0.384 | 23.9 / 30.2 | 25.2 / 24.8 | tt | 2026-12-23 | study.tcl sg13g2 |
+| kept | S1 19.88/19.88, S2 8.4/8.4, S3 0.15/0.15, S4 8.4/8.4 | -0.283 / -0.293 | 24.2 / 28.3 | 25.2 / 24.6 | tt | 2026-12-23 | study.tcl sg13g2 |
+| kept | as above | -0.289 / -0.299 | 25.3 / 29.1 | 26.3 / 25.3 | ss | 2026-12-23 | study.tcl sg13g2 |
+| kept | as above | -0.273 / -0.291 | 22.2 / 28.1 | 23.3 / 24.1 | ff | 2026-12-23 | study.tcl sg13g2 |
+
+"study.tcl" stands for `tclsh tests/cases/review/switches/study.tcl`. benches/step.sp read 24.6
+and 27.6 ns at tt in the same stage, against 24.5 and 27.5 ns with ideal switches in the new
+testbench.
+
+As on SKY130, S3 at 100 ohm moves the end value by about 0.1 mV and the falling step misses the
+30 ns row by 0.2 ns at tt. With S3 at the least width the end value lies within 0.01 mV of that
+of ideal switches at tt, which the amplifier's finite gain sets (section 9), and every step
+settles in 29.1 ns or less. The falling step at ss leaves 0.9 ns to the row. The rising steps
+overshoot (by 22 mV at tt) and so near their end value from the side of the ideal value, which
+is why their settle_ns reads shorter than their settle_own_ns.

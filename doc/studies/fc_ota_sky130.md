@@ -147,3 +147,105 @@ configuration tests/cases/crossings/fc_ota_sky130_crossings.toml). The figures a
 *fc_ota on SKY130*, section 9. The ac rows still hold at every crossing, the step settles at
 ss, -40 C and 1.8 V in 22.71 and 22.77 ns, and at ff, 85 C and 1.62 V both signs end 1.69 to
 1.99 mV off and print 1088 ns.
+
+## 9. Transmission gates in the step testbench
+
+benches/step_switches.sp is the step testbench of *fc_ota on SKY130*, section 7.1, with
+transmission gates of the PDK (nfet_01v8 and pfet_01v8, L = 0.15 um) in place of its ideal
+100 ohm switches S1 to S4 on both sides. Every switch clock runs from 0 V to the supply beside
+its complement, and the right-plate switches S3 and S4 open 2 ns before S1 and S2. An earlier
+one-off run outside the tree, with an 8 um nfet and a 24 um pfet on every switch, settled to
+its own end value in 24.2 to 24.7 ns at tt, but that value lay 0.42 to 0.53 mV from the ideal
+one, so the testbench read 30.2 to 39.2 ns at tt and no settling at ss. This study looked for
+the cause and for an arrangement that keeps the end value inside the 0.5 mV band with margin.
+
+Every figure below comes from `tclsh tests/cases/review/switches/study.tcl` of 2026-12-23,
+which builds each deck from `bin/lubgm header` (SKY130 tt, ss or ff), `.temp 27`, vdd = 1.8 V,
+the levels, the fc_ota netlist (which holds fc_inpair), the option's switch file and the
+testbench, and runs up to four ngspice runs side by side. The script ran twice that day with
+the same figures, and a run of both step signs took 16 to 25 s per corner.
+
+### 9.1 On-resistance
+
+`bin/lubgm switch` measures each gate's small-signal on-resistance with 1 mV across it, at the
+levels its switch sees, at tt, ss and ff with the gates at 0 V and 1.8 V, and scales both
+widths to 100 ohm at the worst level and corner. The table gives S1 of 34.51 um (7 fingers)
+over its input range.
+
+| S1 level (V) | 0.25 | 0.35 | 0.45 | 0.50 | 0.55 | 0.65 | 0.75 |
+|---|---|---|---|---|---|---|---|
+| tt (ohm) | 31 | 34 | 38 | 41 | 45 | 56 | 80 |
+| ss (ohm) | 34 | 37 | 43 | 46 | 51 | 66 | 99 |
+| ff (ohm) | 27 | 29 | 32 | 34 | 37 | 46 | 63 |
+
+Only the nfet conducts in this range, as the pfet's source stays below its threshold. A pfet
+three times as wide as the nfet (option flat_s1) moved no value by more than 1 ohm, so a flat
+S1 cannot be reached with the n to p ratio, and the gates keep equal widths. A pfet at the
+least width on S1, S2 and S4 (option kept_pmin) changed settle_ns by 0.1 ns.
+
+### 9.2 Cause of the end error
+
+As S3 opens at the end of phi1, its channel charge leaves through both ends. What reaches the
+right plate and stays there is carried into Ci in phi2. From the plate the charge reaches the
+input source only through Cs and S1, whose on-resistance differs between the two sides of a
+step (31 against 80 ohm at tt). The two sides therefore keep different shares, and the
+difference is a differential error of the output. With S1 or S3 an ideal 100 ohm switch
+(options s1_ideal and s3_ideal) the end error returns to that of ideal switches, -0.151 to
+-0.160 mV, which the amplifier's finite loop gain sets.
+
+The S3 of the option target (16.08 um) holds W L Cox (VGS - VTH) = 8.0 fC, from an `.op` of the
+nfet at 0.5 V with its gate at 1.8 V (Cgg 16.0 fF without the overlaps, VTH 0.80 V at
+VSB = 0.5 V). A lumped model of the channel, which gives half of its charge to each end while
+its conductance falls with the overdrive over the 1 ns clock edge, puts -0.254 mV along the step
+on the output for 31 and 80 ohm of S1 and 89 ohm of S3. The simulated share of S3, the option
+target less the option kept, is -0.339 mV. tests/step_switches.test holds this comparison
+within a factor of 2 on the fixture tests/cases/switches/s3_charge.txt.
+
+### 9.3 Options
+
+The table gives each option at tt and the kept one at ss and ff. Sizes are nfet/pfet widths in
+um, and "+ / -" the rising and falling step. All options but oneoff take their widths from
+`bin/lubgm switch` at 100 ohm (S1 of wide_s1 at 40 ohm).
+
+| option | sizes nfet/pfet um | end_error_mv + / - | settle_ns + / - | settle_own_ns + / - | corner | run | command |
+|---|---|---|---|---|---|---|---|
+| ideal 100 ohm switches | S1 to S4 ideal | -0.151 / -0.154 | 24.9 / 24.9 | 23.7 / 23.7 | tt | 2026-12-23 | study.tcl options |
+| oneoff | S1 to S4 8/24 | -0.420 / -0.421 | 31.6 / 31.6 | 25.4 / 25.3 | tt | 2026-12-23 | study.tcl options |
+| target | S1 34.51/34.51, S2 to S4 16.08/16.08 | -0.493 / -0.497 | 37.8 / 39.2 | 24.7 / 24.7 | tt | 2026-12-23 | study.tcl options |
+| s1_ideal | as target, S1 ideal | -0.158 / -0.160 | 25.9 / 26.0 | 24.7 / 24.7 | tt | 2026-12-23 | study.tcl options |
+| s3_ideal | as target, S3 ideal | -0.156 / -0.158 | 25.7 / 25.8 | 24.5 / 24.5 | tt | 2026-12-23 | study.tcl options |
+| flat_s1 | as target, S1 34.44/103.32 | -0.498 / -0.476 | 37.4 / 34.3 | 24.6 / 24.7 | tt | 2026-12-23 | study.tcl options |
+| wide_s1 | as target, S1 86.4/86.4 (40 ohm) | -0.332 / -0.330 | 28.0 / 28.0 | 24.6 / 24.6 | tt | 2026-12-23 | study.tcl options |
+| pfet_s3 | as target, S3 16.08/48.3 | -0.422 / -0.405 | 30.9 / 30.1 | 24.8 / 24.7 | tt | 2026-12-23 | study.tcl options |
+| dummy_s3 | as target, half-size dummies on S3's plate side | -0.390 / -0.400 | 29.9 / 30.3 | 24.9 / 25.0 | tt | 2026-12-23 | study.tcl options |
+| kept | as target, S3 0.42/0.42 | -0.155 / -0.158 | 25.7 / 25.7 | 24.5 / 24.5 | tt | 2026-12-23 | study.tcl options |
+| kept_s3_only | as kept, S4 on the phi2 clock | -0.154 / -0.156 | 25.7 / 25.8 | 24.5 / 24.5 | tt | 2026-12-23 | study.tcl options |
+| kept_pmin | as kept, every pfet 0.42, S1 nfet 34.58 | -0.156 / -0.156 | 25.6 / 25.6 | 24.4 / 24.4 | tt | 2026-12-23 | study.tcl options |
+| kept | as above | -0.175 / -0.174 | 26.1 / 26.0 | 24.6 / 24.5 | ss | 2026-12-23 | study.tcl corners |
+| kept | as above | -0.151 / -0.165 | 26.2 / 26.3 | 25.0 / 25.0 | ff | 2026-12-23 | study.tcl corners |
+
+"study.tcl" stands for `tclsh tests/cases/review/switches/study.tcl` and the word after it for
+its stage. benches/step.sp, run beside the options in the same stage, read 24.9 ns for both
+signs, as the option with ideal switches does.
+
+The option target, every switch at 100 ohm, leaves the end value 0.49 mV short and misses the
+30 ns row. A wider S1 (40 ohm) narrows the difference between the sides and leaves 0.33 mV. A
+pfet three times the nfet on S3, whose gate swings against the nfet's, leaves 0.41 to 0.42 mV,
+and half-size dummies leave 0.39 to 0.40 mV. The charge does not divide evenly, as the far side
+of S3 is the ideal source at vcm_in, so a half-size dummy cannot cancel it. None of these keeps
+the end value clear of the band by more than 0.17 mV.
+
+S3 at the least width of the PDK (0.42 um, 38 times narrower than at 100 ohm) brings the end
+error down to that of ideal switches. Its on-resistance is 4.5 kohm at tt and 6.2 kohm at ss,
+so S1 and S3 charge Cs with a time constant of at most 6.3 ns in a phi1 of 1.09 us. This is the
+kept arrangement, and `bin/lubgm switch` writes it by default. It ends 0.15 to 0.18 mV short at
+tt, ss and ff, 0.32 mV inside the band, and settles in 25.7 to 26.3 ns.
+
+### 9.4 Which switches open early
+
+S3 opens 2 ns before S1 so that S1's charge reaches a plate whose other side floats (bottom-plate
+sampling). At the end of phi2 the same holds for S4 and S2. S4 opens first, while S2 still ties
+the left plate to vcm_in, so that part of S4's charge stays on Cs, which phi1 resets. S2 opening
+first would float the left plate and send all of S4's charge into Ci, so S2 keeps the phi2
+clock. The end of phi2 follows the testbench's last measure, and the option kept_s3_only, with
+S4 on the phi2 clock, reads the same figures within 3 uV and 0.1 ns.
