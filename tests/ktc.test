@@ -76,10 +76,10 @@ test ktc-rms-hand {rms of the Cs samples and the output increments, 6.5 and 13 u
             [lubgm::ktc::increments [dict get $hand_samples out]]] * 1e6}]]
 } -result {6.5000 13.0000}
 
-# hand.log: Cs variance 169e-12 V^2 (13 uV), charge gain 0.5, phi2 output variance
+# hand_log.txt: Cs variance 169e-12 V^2 (13 uV), charge gain 0.5, phi2 output variance
 # 126.75e-12 V^2, so the output figure is sqrt(0.25 * 169 + 126.75) = 13 uV
-test ktc-figures-hand {figures of hand.log and hand_samples.txt against hand values} -body {
-    set values [lubgm::ktc::deck_values [text_of [file join $cases hand.log]]]
+test ktc-figures-hand {figures of hand_log.txt and hand_samples.txt against hand values} -body {
+    set values [lubgm::ktc::deck_values [text_of [file join $cases hand_log.txt]]]
     set figures [lubgm::ktc::figures $values $hand_samples 1.0]
     set result {}
     foreach name {ktc_density_nv ktc_noise_uv ktc_vrms_uv ktc_ratio ktc_out_noise_uv
@@ -165,11 +165,11 @@ test ktc-samples-800 {800 samples pass} -body {
 # ----------------------------------------------------------------------------
 
 test ktc-log-unparsed {a nan in the ngspice log fails} -body {
-    message_of {lubgm::ktc::deck_values [text_of [file join $cases garbled.log]]}
+    message_of {lubgm::ktc::deck_values [text_of [file join $cases garbled_log.txt]]}
 } -match glob -result {unparsed line in the ngspice log: 'ktc_cs_var = nan'}
 
 test ktc-log-missing {a log without ktc_na fails} -body {
-    message_of {lubgm::ktc::deck_values [text_of [file join $cases missing.log]]}
+    message_of {lubgm::ktc::deck_values [text_of [file join $cases missing_log.txt]]}
 } -result {the ngspice log prints no ktc_na}
 
 test ktc-samples-none {a sample file with its header alone fails} -body {
