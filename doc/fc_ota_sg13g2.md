@@ -202,7 +202,7 @@ no warning.
 The testbench and its figures are those of *fc_ota on SKY130*, section 7.7, as its network
 contains no kit device. `bin/lubgm ktc --work DIR --kit ihp-sg13g2` runs it in the PDK's
 ngspice configuration, and tests/ktc.test finds the same `.noise` figures there (91.01 uV on
-Cs, 128.70 uV on the output step, against 91.04 and 128.75 uV by hand).
+Cs, 128.70 uV on the output step, against the hand figures 91.04 and 128.75 uV).
 
 The amplifier's part comes from benches/ktc_amp.sp, as in *fc_ota on SKY130*, section 7.7.
 An earlier form of that deck closed its DC feedback through 1 T-ohm, across which the gate
