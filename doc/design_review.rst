@@ -4,8 +4,8 @@ Design review table
 
 The table below holds one row for each finding of the first design review (rows O, L and B,
 one round of three passes) and for each case of the second review (rows Case 1 and Case 2),
-one row for a finding of the project's own check of its tables (Case 3), and one row for
-finding N3 of the second review round. Each row names
+one row for a finding of the project's own check of its tables (Case 3), and rows for
+findings N1 and N3 of the second review round. Each row names
 the test or run of this project that covers it, or the step that will.
 
 Severity is high where the failing case would let a wrong figure or a dead circuit pass
@@ -221,3 +221,21 @@ pending, with the row of signoff/pending in parentheses.
        ``final-error-printed`` (tests/step_tail.test, a behavioural amplifier clipped 0.6 mV
        and 0.3 mV short of the rising target). Faults ``step_one_sign_off`` of both signoff
        configurations (the falling step's input 1 mV too large) must fail the settling row.
+   * - N1
+     - Rounding the widths of a matched group to a layout unit broke its current ratios: a
+       unit of two 5 um fingers moved MB0 to MB2 from 15 to 20 um and MGL5/6 from 7.5 to
+       10 um, so M7, M8 and MT1 lost 25 % of their current, and rounding MC5 doubled the
+       CMFB error.
+     - high
+     - ``lubgm size`` draws each matched group (IBIAS mirrors, NMOS bias, CMFB loads, folding
+       sinks with MC5, the cascode bias diode) in whole units of one unit, picked so that every
+       current ratio stays within 1 % of the one the sizing wanted, and exits 2 writing
+       nothing when no unit of 1 to 32 does. Every prediction, sizes.tcl and the schematics
+       come from the rounded widths. The input pair keeps an even unit count with equal
+       centroids, and the W-halved fault halves the finger width.
+     - Tests ``units-ratio-just-inside``, ``units-ratio-just-past``,
+       ``units-worst-names-b-first``, ``units-worst-names-b-last``,
+       ``units-worst-either-order``, ``units-fewest-first``, ``units-fitted-reference``,
+       ``units-refused-run``, ``pair-pattern-odd``, ``pair-w-halved``, ``units-sizes-sky130``
+       and ``units-sizes-ihp-sg13g2`` (tests/size.test). Both designs were sized again with
+       units (run of 2026-12-23).

@@ -71,6 +71,15 @@ proc lubgm::cli::cmd_emit {argv} {
     puts "wrote [join $cells {, }] into [need $opts out]"
 }
 
+# wiring --kit K --sizes FILE [--out FILE]
+proc lubgm::cli::cmd_wiring {argv} {
+    set opts [options $argv {kit sizes out}]
+    set kitname [need $opts kit]
+    lubgm::kit::load $kitname
+    set out [optional $opts out [file join $::lubgm::root design $kitname fc wiring.tcl]]
+    lubgm::size::wiring_command $kitname [need $opts sizes] $out
+}
+
 # levels --kit K
 proc lubgm::cli::cmd_levels {argv} {
     set opts [options $argv kit]
@@ -192,7 +201,8 @@ proc lubgm::cli::usage {} {
         "       lubgm emit --kit K --sizes FILE --out DIR"
         "       lubgm char --kit K|all \[--corner C\] \[--device D\] \[--out DIR\] \[--work DIR\] \[--jobs N\]"
         "       lubgm lookup --kit K --corner C --device D --l L --gmid G \[--vds V\] \[--vsb V\] \[--lut DIR\]"
-        "       lubgm size --kit K --topology fc \[--out FILE\] \[--spec FILE\]"
+        "       lubgm size --kit K --topology fc \[--out FILE\] \[--spec FILE\] \[--wiring FILE\]"
+        "       lubgm wiring --kit K --sizes FILE \[--out FILE\]"
         "       lubgm prove --config FILE \[--corner C\] \[--sizes FILE\] \[--values FILE\] \[--pending FILE\]"
         "       lubgm check-lut --kit K --corner C \[--lut DIR\] \[--points FILE\] \[--work DIR\]"
         "       lubgm ktc --work DIR \[--deck FILE\] \[--samples N\] \[--kit K\] \[--header FILE --netlist FILE\]"

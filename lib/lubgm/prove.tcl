@@ -3,11 +3,35 @@
 # ----------------------------------------------------------------------------
 
 namespace eval lubgm::prove {
-    # tolerances: *_db figures in dB, the others relative to the simulated value
-    variable db_tolerance       3.0
-    variable relative_tolerance 0.25
-    variable bench              ac
-    variable values_header      row,where,value,unit,netlist
+    # predicted figures, their testbench and tolerance
+    # The error of a db figure is in dB, of a volt figure in V, of a relative figure over
+    # the simulated value.
+    # The noise tables hold the density at the kit's reference VDS and VSB 0, and the
+    # devices sit at their own VDS, where gamma and the flicker noise differ, so the noise
+    # takes 25 % of the simulated density, as the ac figures do.
+    # The swing is predicted at the VDSAT of M5 and M9, while the testbench puts its edges
+    # where the loop gain has fallen to 66 dB, a little way into the triode region, so the
+    # swing takes 0.15 V, the bound that the testbench's own hand test sets on its width
+    # against 4 times the room.
+    # figure      testbench  kind      tolerance
+    variable figures {
+        dc_gain_db  ac     db        3.0
+        ugb_mhz     ac     relative  0.25
+        pm_deg      ac     relative  0.25
+        idd_ma      ac     relative  0.25
+        vn_1mhz_nv  noise  relative  0.25
+        vpp_diff_v  swing  volt      0.15
+    }
+
+    # testbenches a kit's configuration lacks, with the reason printed when skipped
+    variable absent {
+        ihp-sg13g2 {swing "the SG13G2 specification has no swing row and its configuration no swing testbench"}
+    }
+
+    variable values_header row,where,value,unit,netlist
+
+    # cores of each signoff sim
+    variable cores 2
 }
 
 proc lubgm::prove::input_error {msg} {
@@ -34,6 +58,7 @@ proc lubgm::prove::toml {path} {
     close $f
     set top [dict create]
     set specs {}
+    set benches {}
     set section ""
     set n 0
     foreach line $lines {
@@ -42,20 +67,21 @@ proc lubgm::prove::toml {path} {
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
         if {[regexp {^\[\[\s*([\w.-]+)\s*\]\]} $line -> section]} {
             if {$section eq "spec"} { lappend specs [dict create] }
+            if {$section eq "bench"} { lappend benches [dict create] }
             continue
         }
         if {[regexp {^\[\s*([\w.-]+)\s*\]} $line -> section]} { continue }
-        if {$section ni {"" spec}} { continue }
+        if {$section ni {"" spec bench}} { continue }
         if {![regexp {^([\w-]+)\s*=\s*(.*)$} $line -> key value]} {
             input_error "$path:$n: cannot read '$line'"
         }
-        if {$section eq ""} {
-            dict set top $key $value
-        } else {
-            lset specs end [dict replace [lindex $specs end] $key $value]
+        switch -- $section {
+            ""    { dict set top $key $value }
+            spec  { lset specs end [dict replace [lindex $specs end] $key $value] }
+            bench { lset benches end [dict replace [lindex $benches end] $key $value] }
         }
     }
-    return [dict create top $top specs $specs]
+    return [dict create top $top specs $specs benches $benches]
 }
 
 # single quoted string of a value
@@ -65,12 +91,17 @@ proc lubgm::prove::single {path key value} {
     return [lindex $texts 0]
 }
 
-# name, kit and spec rows of a configuration
+# name, kit, testbench names and spec rows of a configuration
 # Read includes from the project root, where signoff runs.
 proc lubgm::prove::config {path} {
     if {![file readable $path]} { input_error "no configuration $path" }
     set main [toml $path]
     if {![dict exists $main top include]} { input_error "$path has no include line" }
+    set benches {}
+    foreach block [dict get $main benches] {
+        if {![dict exists $block name]} { input_error "$path: a \[\[bench\]\] block lacks its name" }
+        lappend benches [single $path name [dict get $block name]]
+    }
     set includes [quoted [dict get $main top include]]
     if {![llength $includes]} { input_error "$path: include names no file" }
 
@@ -98,7 +129,7 @@ proc lubgm::prove::config {path} {
             [single $path figure [dict get $block figure]]]
     }
     return [dict create name [file rootname [file tail $path]] kit [lindex $kits 0] \
-        specs $specs]
+        benches $benches specs $specs]
 }
 
 # ----------------------------------------------------------------------------
@@ -135,12 +166,53 @@ proc lubgm::prove::predicted {path kit corner} {
 }
 
 # ----------------------------------------------------------------------------
+# figures to compare
+# ----------------------------------------------------------------------------
+
+# {compared skipped}: compared {figure bench kind tolerance ...}, skipped {figure reason ...}
+# A figure whose testbench the configuration lacks is skipped only where the kit is
+# listed without it; anywhere else that is an input error.
+proc lubgm::prove::plan {setup path} {
+    variable figures
+    variable absent
+    set kit [dict get $setup kit]
+    set compared {}
+    set skipped {}
+    foreach {figure bench kind tolerance} $figures {
+        if {$bench in [dict get $setup benches]} {
+            lappend compared $figure $bench $kind $tolerance
+        } elseif {[dict exists $absent $kit $bench]} {
+            lappend skipped $figure [dict get $absent $kit $bench]
+        } else {
+            input_error "$path has no \[\[bench\]\] $bench, which measures $figure"
+        }
+    }
+    return [list $compared $skipped]
+}
+
+# every compared figure predicted, and nothing predicted that prove cannot compare
+proc lubgm::prove::check_predicted {predicted compared path corner} {
+    variable figures
+    foreach {figure bench kind tolerance} $compared {
+        if {![dict exists $predicted $figure]} {
+            input_error "$path has no predicted $figure at $corner"
+        }
+    }
+    set known [lmap {figure bench kind tolerance} $figures { set figure }]
+    foreach figure [dict keys $predicted] {
+        if {$figure ni $known} {
+            input_error "$path: predicted $figure at $corner has no testbench in prove"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
 # simulated figures
 # ----------------------------------------------------------------------------
 
-# signoff sim of the testbench at one corner, to its values.csv
-proc lubgm::prove::simulate {config name corner} {
-    variable bench
+# signoff sim of one testbench at one corner, to its values.csv
+proc lubgm::prove::simulate {config name bench corner} {
+    variable cores
     set root $::lubgm::root
     set values [file join $root build signoff $name.sim.$bench spec values.csv]
 
@@ -149,7 +221,7 @@ proc lubgm::prove::simulate {config name corner} {
     set here [pwd]
     cd $root
     set failed [catch {
-        exec signoff sim $config $bench --corner $corner --schematic 2>@1
+        exec signoff sim -j $cores $config $bench --corner $corner --schematic 2>@1
     } out]
     cd $here
     if {$failed} {
@@ -194,13 +266,32 @@ proc lubgm::prove::simulated {path corner} {
     return $values
 }
 
+# values of every compared testbench: one signoff sim each, one after the other, or
+# the rows of one given file
+proc lubgm::prove::collect {config name compared corner given} {
+    if {$given ne ""} {
+        return [list [simulated $given $corner] $given]
+    }
+    set values [dict create]
+    set paths {}
+    set benches [lsort -unique [lmap {figure bench kind tolerance} $compared { set bench }]]
+    foreach bench $benches {
+        set path [simulate $config $name $bench $corner]
+        lappend paths $path
+        dict for {row value} [simulated $path $corner] {
+            if {[dict exists $values $row]} { input_error "$path: second value of $row at $corner" }
+            dict set values $row $value
+        }
+    }
+    return [list $values [join $paths {, }]]
+}
+
 # ----------------------------------------------------------------------------
 # comparison
 # ----------------------------------------------------------------------------
 
 # spec row of a predicted figure
-proc lubgm::prove::spec_row {specs values figure corner path} {
-    variable bench
+proc lubgm::prove::spec_row {specs values bench figure corner path} {
     set measuring {}
     foreach spec $specs {
         lassign $spec name measured
@@ -218,31 +309,30 @@ proc lubgm::prove::spec_row {specs values figure corner path} {
     return [lindex $found 0]
 }
 
-# {error tolerance} of one figure
-proc lubgm::prove::judge {figure predicted simulated} {
-    variable db_tolerance
-    variable relative_tolerance
-    if {[string match *_db $figure]} {
-        return [list [expr {$predicted - $simulated}] $db_tolerance]
+# error of one figure, in dB, in V or relative to the simulated value
+proc lubgm::prove::judge {kind predicted simulated} {
+    switch -- $kind {
+        db - volt { return [expr {$predicted - $simulated}] }
+        relative {
+            # a zero simulated value has no relative error, so only a zero prediction meets it
+            if {$simulated == 0} { return [expr {$predicted == 0 ? 0.0 : Inf}] }
+            return [expr {($predicted - $simulated) / double(abs($simulated))}]
+        }
     }
-    # a zero simulated value has no relative error, so only a zero prediction meets it
-    if {$simulated == 0} {
-        return [list [expr {$predicted == 0 ? 0.0 : Inf}] $relative_tolerance]
-    }
-    return [list [expr {($predicted - $simulated) / double(abs($simulated))}] \
-        $relative_tolerance]
+    error "unknown kind of tolerance '$kind'"
 }
 
-# rows {key figure row predicted simulated error tolerance verdict}
-proc lubgm::prove::compare {kit corner specs predicted values path} {
+# rows {key figure row predicted simulated error tolerance kind verdict}
+proc lubgm::prove::compare {kit corner specs compared predicted values path} {
     set rows {}
-    dict for {figure want} $predicted {
-        set row [spec_row $specs $values $figure $corner $path]
+    foreach {figure bench kind tolerance} $compared {
+        set row [spec_row $specs $values $bench $figure $corner $path]
+        set want [dict get $predicted $figure]
         set got [dict get $values $row]
-        lassign [judge $figure $want $got] err tol
-        set verdict [expr {abs($err) <= $tol ? "pass" : "MISS"}]
+        set err [judge $kind $want $got]
+        set verdict [expr {abs($err) <= $tolerance ? "pass" : "MISS"}]
         lappend rows [list lubgm:prove:$kit:$corner:$figure $figure $row $want $got \
-            $err $tol $verdict]
+            $err $tolerance $kind $verdict]
     }
     return $rows
 }
@@ -255,13 +345,20 @@ proc lubgm::prove::table {rows} {
     set form "%-12s %-16s %10s %10s %10s %9s  %s"
     set lines [list [format $form figure "spec row" predicted simulated error tolerance verdict]]
     foreach row $rows {
-        lassign $row key figure name want got err tol verdict
-        if {[string match *_db $figure]} {
-            set err [format "%+.2f dB" $err]
-            set tol [format "%g dB" $tol]
-        } else {
-            set err [format "%+.1f %%" [expr {100 * $err}]]
-            set tol [format "%g %%" [expr {100 * $tol}]]
+        lassign $row key figure name want got err tol kind verdict
+        switch -- $kind {
+            db {
+                set err [format "%+.2f dB" $err]
+                set tol [format "%g dB" $tol]
+            }
+            volt {
+                set err [format "%+.3f V" $err]
+                set tol [format "%g V" $tol]
+            }
+            default {
+                set err [format "%+.1f %%" [expr {100 * $err}]]
+                set tol [format "%g %%" [expr {100 * $tol}]]
+            }
         }
         lappend lines [format $form $figure $name [format %.6g $want] [format %.6g $got] \
             $err $tol $verdict]
@@ -285,12 +382,18 @@ proc lubgm::prove::run {config corner sizes values pending} {
     }
     set keys [lubgm::pending::listed $pending "lubgm:prove:$kit:$corner:"]
 
-    # predicted and simulated figures
+    # predicted figures and the testbenches that measure them
     if {$sizes eq ""} { set sizes [sizes_path $name $kit] }
+    lassign [plan $setup $config] compared skipped
     set predicted [predicted $sizes $kit $corner]
-    if {$values eq ""} { set values [simulate $config $name $corner] }
-    set rows [compare $kit $corner [dict get $setup specs] $predicted \
-        [simulated $values $corner] $values]
+    check_predicted $predicted $compared $sizes $corner
+
+    # simulated figures
+    lassign [collect $config $name $compared $corner $values] simulated paths
+    set rows [compare $kit $corner [dict get $setup specs] $compared $predicted $simulated $paths]
+    foreach {figure reason} $skipped {
+        puts "$figure not compared: $reason"
+    }
     puts [table $rows]
 
     # misses against the pending list

@@ -59,9 +59,10 @@ namespace eval lubgm::size {
     # side of the sense and switched capacitors (um)
     variable cap_side 7
 
-    # margin of M7, capacitor and CMFB switches per kit
+    # margin of M7, capacitor, CMFB switches and currents that differ from fixed, per kit
     # The cascode bias PC holds M7 sat_margin above its VDSAT. At 1.2 V the output window
-    # leaves SG13G2 only 0.05 V of it.
+    # leaves SG13G2 only 0.05 V of it. SG13G2 runs its boosters at 20 uA, as at 10 uA the
+    # booster pole at G5 with the wiring allowance of X1 holds no length pair at 55 deg.
     variable kit_parts {
         sky130 {
             sat_margin 0.15
@@ -75,6 +76,7 @@ namespace eval lubgm::size {
         }
         ihp-sg13g2 {
             sat_margin 0.05
+            currents   {boost_ua 20}
             capacitor cap_cmim
             switch {
                 n     {model sg13_lv_nmos  w 1 l 0.13}
@@ -218,7 +220,7 @@ proc lubgm::size::round_w {kit model w} {
     return [list [lubgm::lut::num [expr {$nf * $each}]] $nf]
 }
 
-# W of a matched device, each finger on 0.01 um
+# W of a matched device or unit, each finger on 0.01 um
 # Keep the finger count of round_w: SG13G2 devices carry 75 % more current per um at 2
 # fingers of 30 um than at 12 of 5 um.
 proc lubgm::size::fine_w {kit model w} {
@@ -252,8 +254,191 @@ proc lubgm::size::device {kit corner name rolename l id vds vsb {vgs ""}} {
         set gmid [solve_gmid $kit $corner $name $model $l VGS $vgs $vds $vsb]
     }
     set idw [dict get [lubgm::lut::lookup $k $corner $model $l $gmid $cvds $cvsb] ID/W]
-    lassign [round_w $kit $model [expr {$id / ($idw * 1e-6)}]] w nf
-    return [dict create role $rolename model $model l $l w $w nf $nf]
+    set wanted [expr {$id / ($idw * 1e-6)}]
+    lassign [round_w $kit $model $wanted] w nf
+    return [dict create role $rolename model $model l $l w $w nf $nf wanted $wanted]
+}
+
+# ----------------------------------------------------------------------------
+# layout units of the matched groups
+# ----------------------------------------------------------------------------
+
+namespace eval lubgm::size {
+    # widest error of a current ratio that a matched group may set, and the most units of
+    # its reference tried
+    variable ratio_tolerance_pct 1
+    variable unit_max 32
+
+    # devices drawn like another, shown beside it in the group table
+    variable unit_twins {M7 M8 MGL5 MGL6 M3 M4 MC3 MC4}
+}
+
+# ratio tolerance as a fraction, the specification's ratio_tolerance_pct over the default
+proc lubgm::size::tolerance {spec} {
+    variable ratio_tolerance_pct
+    set pct $ratio_tolerance_pct
+    if {[dict exists $spec ratio_tolerance_pct]} {
+        set pct [dict get $spec ratio_tolerance_pct]
+        if {![string is double -strict $pct] || $pct <= 0} {
+            fail "the specification's ratio_tolerance_pct '$pct' is not a positive number"
+        }
+    }
+    return [expr {$pct / 100.0}]
+}
+
+# unit of a matched group: members {name width ratio ...}, the reference first
+# width is the W (um) the sizing wanted and ratio the current over the reference's that
+# it should carry. Try 1, 2, .. unit_max units of the reference, each unit its width over
+# that count in fingers as fine_w draws them, and take the first count at which every
+# member, rounded to whole units, carries its ratio within the tolerance.
+# A reference fitted to a current at the operating point (fitted 1) is held to its
+# wanted width as well, since its width then sets its own current.
+proc lubgm::size::pick_unit {kit model group members tolerance {fitted 0}} {
+    variable unit_max
+    set wmin [dict get $kit devices $model wmin]
+    lassign [lindex $members 0] reference wref
+    set best {}
+    for {set n 1} {$n <= $unit_max} {incr n} {
+        lassign [fine_w $kit $model [expr {double($wref) / $n}]] unit_w unit_nf
+        set finger [expr {round(double($unit_w) / $unit_nf / 0.01) * 0.01}]
+        if {$finger < $wmin} { break }
+        set unit_w [expr {$unit_nf * $finger}]
+
+        # units and ratios of each member
+        set rows {}
+        set worst 0.0
+        set worst_name $reference
+        foreach member $members {
+            lassign $member name w ratio
+            if {$name eq $reference} {
+                set units $n
+                set got [expr {$fitted ? $ratio * $n * $unit_w / $wref : $ratio}]
+            } else {
+                set units [expr {max(1, round($n * double($w) / $wref))}]
+                set got [expr {$ratio * (double($units) / $n) / (double($w) / $wref)}]
+            }
+            set error [expr {$got / $ratio - 1}]
+            dict set rows $name [dict create units $units target $ratio got $got error $error]
+            if {abs($error) > $worst} {
+                set worst [expr {abs($error)}]
+                set worst_name $name
+            }
+        }
+        if {$worst <= $tolerance + 1e-12} {
+            return [dict create group $group reference $reference model $model \
+                unit [dict create finger_w [lubgm::lut::num $finger] nf $unit_nf] \
+                rows $rows worst $worst]
+        }
+        if {$best eq "" || $worst < [lindex $best 0]} {
+            set best [list $worst $n $worst_name]
+        }
+    }
+    if {$best eq ""} {
+        fail "$group: $reference at [lubgm::lut::num $wref] um leaves no unit of fingers of\
+            [lubgm::lut::num $wmin] um or more"
+    }
+    lassign $best worst n name
+    fail [format "%s: no unit of 1 to %d units of %s holds every current ratio within %g %%;\
+        the best, %d units of %s, leaves %s %.2f %% off" $group $unit_max $reference \
+        [expr {100 * $tolerance}] $n $reference $name [expr {100 * $worst}]]
+}
+
+# devices of a group drawn in whole units of one unit, the record kept in d groups
+# members: {name width ratio ...}, the reference first, each of one model and L
+proc lubgm::size::match {kit spec d group members {fitted 0}} {
+    set first [dict get $d devices [lindex $members 0 0]]
+    set model [dict get $first model]
+    foreach member $members {
+        set x [dict get $d devices [lindex $member 0]]
+        if {[dict get $x model] ne $model || [dict get $x l] != [dict get $first l]} {
+            fail "$group: [lindex $member 0] is not of the model and L of [lindex $members 0 0]"
+        }
+    }
+    set pick [pick_unit $kit $model $group $members [tolerance $spec] $fitted]
+    set finger [dict get $pick unit finger_w]
+    set unit_nf [dict get $pick unit nf]
+    dict for {name row} [dict get $pick rows] {
+        set units [dict get $row units]
+        dict set d devices $name w [lubgm::lut::num [expr {$units * $unit_nf * $finger}]]
+        dict set d devices $name nf [expr {$units * $unit_nf}]
+        dict set d devices $name unit [dict get $pick unit]
+        dict set d devices $name units $units
+    }
+    dict set d groups $group $pick
+    return $d
+}
+
+# lines of the group table: unit, members, units each, current ratio wanted and got
+proc lubgm::size::unit_lines {d} {
+    variable unit_twins
+    set lines [list [format "%-19s %-15s %-9s %5s %7s %9s %9s %8s" group unit member units \
+        W/um "ratio" "got" "error %"]]
+    dict for {group pick} [dict get $d groups] {
+        set unit [dict get $pick unit]
+        set label [format "%s x %s um" [dict get $unit nf] [dict get $unit finger_w]]
+        dict for {name row} [dict get $pick rows] {
+            set shown $name
+            if {[dict exists $unit_twins $name]} { append shown /[dict get $unit_twins $name] }
+            lappend lines [format "%-19s %-15s %-9s %5d %7s %9.4f %9.4f %8.3f" $group $label \
+                $shown [dict get $row units] [dict get $d devices $name w] \
+                [dict get $row target] [dict get $row got] [expr {100 * [dict get $row error]}]]
+            set group ""
+            set label ""
+        }
+    }
+    return $lines
+}
+
+# common-centroid rows of the input pair: two rows of units, A for M1 and B for M2
+# Each row runs A B B A .. and the second row swaps A and B. The centroids of A and B
+# meet only with an even count of units per device.
+proc lubgm::size::pair_pattern {units} {
+    if {![string is integer -strict $units] || $units < 2} {
+        fail "input pair: $units units per device, 2 or more needed"
+    }
+    set rows {}
+    foreach swap {0 1} {
+        set row {}
+        for {set p 0} {$p < $units} {incr p} {
+            set a [expr {($p % 4 == 0 || $p % 4 == 3) != $swap}]
+            lappend row [expr {$a ? "A" : "B"}]
+        }
+        lappend rows $row
+    }
+
+    # centroids and counts of A and B
+    foreach side {A B} {
+        set count($side) 0
+        set x($side) 0.0
+        set y($side) 0.0
+    }
+    set r 0
+    foreach row $rows {
+        set p 0
+        foreach side $row {
+            incr count($side)
+            set x($side) [expr {$x($side) + $p}]
+            set y($side) [expr {$y($side) + $r}]
+            incr p
+        }
+        incr r
+    }
+    if {$count(A) != $units || $count(B) != $units
+            || abs($x(A) / $count(A) - $x(B) / $count(B)) > 1e-9
+            || abs($y(A) / $count(A) - $y(B) / $count(B)) > 1e-9} {
+        fail "input pair: $units units per device give no common centroid (rows\
+            [join [lmap row $rows {join $row {}}] { / }]); an even count is needed"
+    }
+    return $rows
+}
+
+# the input pair with half its finger width, for the planted W-halved fault
+# The units and fingers stay, so the common-centroid pattern stays whole.
+proc lubgm::size::halve_pair {m1} {
+    set finger [lubgm::lut::num [expr {[dict get $m1 finger_w] / 2.0}]]
+    dict set m1 finger_w $finger
+    dict set m1 w [lubgm::lut::num [expr {[dict get $m1 units] * [dict get $m1 nf] * $finger}]]
+    return $m1
 }
 
 # ----------------------------------------------------------------------------
@@ -355,6 +540,197 @@ proc lubgm::size::operate {kit spec d corner {boost 1} {g5 ""}} {
 }
 
 # ----------------------------------------------------------------------------
+# wiring allowance
+# ----------------------------------------------------------------------------
+
+namespace eval lubgm::size {
+    # Metal1 to substrate: aF/um2 over the area and aF/um along each edge
+    # Nominal metal1 areacap and perimeter of the extract section, style ngspice, of the
+    # kits' Magic technology files.
+    variable kit_metal {
+        sky130     {area 25.78  fringe 40.57}
+        ihp-sg13g2 {area 35.015 fringe 39.585}
+    }
+
+    # estimate wire: width, length per um of device width and per device (um)
+    # Count one um of Metal1 for every um of width at the node, for the contact stripes
+    # over half the width together with the strap across the fingers, and 10 um for the
+    # route from each device to the node.
+    variable wire {width 0.5 per_width 1.0 per_device 10}
+
+    # allowance nodes of one side and the net the estimate counts
+    variable wiring_nodes {X1 X1 Y1 Y1 G5 G5 VOUT VOUTN TAIL TAIL}
+
+    # allowance per node (F) and its file, set by load_wiring
+    variable wiring {}
+    variable wiring_file {}
+}
+
+# capacitance of one um of estimate wire, fF
+proc lubgm::size::wire_cap {kitname} {
+    variable kit_metal
+    variable wire
+    if {![dict exists $kit_metal $kitname]} {
+        fail "no metal capacitance of kit $kitname for the wiring estimate"
+    }
+    set m [dict get $kit_metal $kitname]
+    return [expr {([dict get $m area] * [dict get $wire width] \
+        + 2 * [dict get $m fringe]) * 1e-3}]
+}
+
+# device terminals per net of fc_ota: net -> {device width ...}
+# A device with two terminals on one net counts once.
+proc lubgm::size::net_widths {sizes} {
+    set cells [dict get $sizes cells]
+    set nets [dict create]
+    dict for {name x} [dict get $cells fc_ota devices] {
+        set seen {}
+        if {[dict exists $x cell]} {
+            set pins [dict get $x pins]
+            dict for {inner y} [dict get $cells [dict get $x cell] devices] {
+                set w [expr {[dict get $y w] * [dict get $y mult]}]
+                foreach term {d g s} {
+                    set net [dict get $pins [dict get $y $term]]
+                    if {"$inner $net" in $seen} { continue }
+                    lappend seen "$inner $net"
+                    dict lappend nets $net "$name.$inner" $w
+                }
+            }
+            continue
+        }
+        set terms [expr {[dict exists $x c0] ? {c0 c1} : {d g s}}]
+        foreach term $terms {
+            set net [dict get $x $term]
+            if {$net in $seen} { continue }
+            lappend seen $net
+            dict lappend nets $net $name [dict get $x w]
+        }
+    }
+    return $nets
+}
+
+# estimated allowance per node from a sizes dict: node -> {ff width devices}
+proc lubgm::size::wiring_estimate {kitname sizes} {
+    variable wire
+    variable wiring_nodes
+    set c [wire_cap $kitname]
+    set nets [net_widths $sizes]
+    set out [dict create]
+    foreach {node net} $wiring_nodes {
+        if {![dict exists $nets $net]} { fail "no device of fc_ota meets net $net" }
+        set width 0.0
+        set count 0
+        foreach {device w} [dict get $nets $net] {
+            set width [expr {$width + $w}]
+            incr count
+        }
+        set length [expr {[dict get $wire per_width] * $width \
+            + [dict get $wire per_device] * $count}]
+        dict set out $node [dict create ff [expr {$c * $length}] width $width devices $count]
+    }
+    return $out
+}
+
+# text of wiring.tcl from an estimate
+proc lubgm::size::wiring_text {kitname sizes_file estimate} {
+    variable wire
+    set rule "# [string repeat - 76]"
+    set out "$rule\n# wiring.tcl    wiring capacitance per node of fc_ota on $kitname\n$rule\n\n"
+    append out "# Generated by bin/lubgm wiring (lib/lubgm/size.tcl) from $sizes_file: an\n"
+    append out [format "# estimate of %.4f fF per um of Metal1, %g um of it per um of device width at\n" \
+        [wire_cap $kitname] [dict get $wire per_width]]
+    append out [format "# the node and %g um per device. fF per node, the same on X2, Y2, G6 and VOUTP.\n" \
+        [dict get $wire per_device]]
+    append out "set wiring \[dict create kit $kitname made estimate nodes {\n"
+    dict for {node e} $estimate {
+        append out [format "    %-5s %7.1f\n" $node [dict get $e ff]]
+    }
+    append out "}\]\n"
+    return $out
+}
+
+# allowance per node from a wiring file, into wiring (F); returns it in fF
+proc lubgm::size::load_wiring {path kitname} {
+    variable wiring
+    variable wiring_file
+    variable wiring_nodes
+    if {![file readable $path]} {
+        fail "no wiring allowance $path; write one with bin/lubgm wiring --kit $kitname\
+            --sizes FILE --out $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set reader [interp create -safe]
+    set status [catch {
+        $reader eval $text
+        $reader eval {set wiring}
+    } w]
+    interp delete $reader
+    if {$status} { fail "wiring allowance $path does not read as Tcl: $w" }
+    if {[catch {dict size $w}] || ![dict exists $w kit] || ![dict exists $w nodes]
+            || [catch {dict size [dict get $w nodes]}]} {
+        fail "wiring allowance $path holds no dict of kit and nodes"
+    }
+    if {[dict get $w kit] ne $kitname} {
+        fail "wiring allowance $path is for kit [dict get $w kit], not $kitname"
+    }
+    set nodes [dict get $w nodes]
+    set names [dict keys $wiring_nodes]
+    foreach node [dict keys $nodes] {
+        if {$node ni $names} {
+            fail "wiring allowance $path names node $node; nodes: [join $names {, }]"
+        }
+    }
+    set loaded [dict create]
+    set farad [dict create]
+    foreach node $names {
+        if {![dict exists $nodes $node]} {
+            fail "wiring allowance $path gives no value for node $node"
+        }
+        set v [dict get $nodes $node]
+        if {![string is double -strict $v] || !($v >= 0 && $v <= 1e5)} {
+            fail "wiring allowance $path gives node $node '$v', not a capacitance of 0 fF\
+                or more"
+        }
+        dict set loaded $node $v
+        dict set farad $node [expr {$v * 1e-15}]
+    }
+    set wiring $farad
+    set wiring_file $path
+    return $loaded
+}
+
+# allowance of one node, F
+proc lubgm::size::allowance {node} {
+    variable wiring
+    if {![dict exists $wiring $node]} {
+        fail "no wiring allowance loaded for node $node (lubgm::size::load_wiring)"
+    }
+    return [dict get $wiring $node]
+}
+
+# wiring --kit K --sizes FILE [--out FILE]: estimate written and printed
+proc lubgm::size::wiring_command {kitname file out} {
+    if {![file readable $file]} { fail "no design description $file" }
+    set sizes {}
+    source $file
+    if {![dict exists $sizes kit] || [dict get $sizes kit] ne $kitname} {
+        fail "$file does not describe fc_ota on kit $kitname"
+    }
+    set root [file normalize $::lubgm::root]
+    set relative [string map [list $root/ {}] [file normalize $file]]
+    set estimate [wiring_estimate $kitname $sizes]
+    write $out [wiring_text $kitname $relative $estimate]
+    puts [format "%-5s %9s %6s %7s" node W/um count C/fF]
+    dict for {node e} $estimate {
+        puts [format "%-5s %9.1f %6d %7.1f" $node [dict get $e width] [dict get $e devices] \
+            [dict get $e ff]]
+    }
+    puts "\nwrote $out"
+}
+
+# ----------------------------------------------------------------------------
 # figures
 # ----------------------------------------------------------------------------
 
@@ -406,7 +782,8 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
     set cg 0.0
     if {$boost} {
         set ag [expr {[dict get $MG5 gm] / ([dict get $MG5 gds] + [dict get $MGL5 gds])}]
-        set cg [expr {[dict get $M5 cgg] + [dict get $MG5 cdd] + [dict get $MGL5 cdd]}]
+        set cg [expr {[dict get $M5 cgg] + [dict get $MG5 cdd] + [dict get $MGL5 cdd] \
+            + [allowance G5]}]
     }
 
     # output resistance down and up
@@ -419,7 +796,7 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
     # output capacitance and unity-gain frequency
     set cl [expr {[dict get $spec load_pf] * 1e-12}]
     set cout [expr {$cl + [mimcap $kit $corner $cap_side] + [switch_cap $kit $corner] \
-        + [dict get $M5 cdd] + [dict get $M9 cdd]}]
+        + [dict get $M5 cdd] + [dict get $M9 cdd] + [allowance VOUT]}]
     set fu [expr {$gm1 / (2 * $pi * $cout)}]
 
     # phase at fu of the three factors past the input
@@ -439,7 +816,8 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
     # booster drive D = (vx - vg) / vx at fu, 1 without the booster
     # CGS5 carries X1 onto G5, so D tends to (CG - CGS5) / CG - j gmG / (w CG) and not to
     # 1 + |A_G|. X1 and G5 form the booster doublet, a complex pole pair at f0.
-    set cx [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M5 cdd]}]
+    set cx [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M5 cdd] \
+        + [allowance X1]}]
     set drive_real 1.0
     set drive_imag 0.0
     set f0 0.0
@@ -458,6 +836,8 @@ proc lubgm::size::figures {kit spec d corner op {boost 1}} {
         1 + $w * $cx * $y_imag / $y_squared)}]
 
     # Y1 carries no signal current, so its pole leaves the phase at fu alone
+    # The Y1 and TAIL allowances enter no figure: Y1 for that reason, and TAIL as the
+    # differential signal leaves it at ac ground.
     set pm [expr {90 - 180 / $pi * ($ph_pair + $ph_x + $ph_m5)}]
 
     # supply current
@@ -512,12 +892,190 @@ proc lubgm::size::ranges {kit spec op room {boost 1}} {
 }
 
 # ----------------------------------------------------------------------------
+# noise and swing
+# ----------------------------------------------------------------------------
+
+namespace eval lubgm::size {
+    # 4kT at 27 C, the temperature of the noise tables (J)
+    variable four_kt [expr {4 * 1.380649e-23 * 300.15}]
+
+    # devices that carry signal-band noise to the differential output
+    # name    pair    weight  the side's devices
+    # A pair's two devices are uncorrelated, so its input-referred power is twice one
+    # side's. The tail current splits equally between the two sides, so the tail's noise
+    # is common mode and the differential output rejects it (weight 0).
+    variable noise_devices {
+        M1    M1/M2   2
+        M3    M3/M4   2
+        M7    M7/M8   2
+        MT1   MT1     0
+    }
+
+    # noise tables by path, and gm/ID held at a table end: "name model L held" -> {low high}
+    variable noise_tables {}
+    variable noise_notes {}
+}
+
+# noise side table of a device: L -> rows {gm/ID ID/W vn_1M gamma_100M} with rising gm/ID
+proc lubgm::size::noise_table {kit corner model} {
+    variable noise_tables
+    set k [dict get $kit name]
+    set path [lubgm::lut::path [lubgm::lut::committed_dir] $k $corner $model noise.tsv]
+    if {[dict exists $noise_tables $path]} { return [dict get $noise_tables $path] }
+    set table [lubgm::lut::read $path $lubgm::lut::noise_columns]
+    foreach {key want} [list kit $k corner $corner] {
+        if {![dict exists $table header $key] || [dict get $table header $key] ne $want} {
+            fail "$path: header $key is not $want"
+        }
+    }
+    set by_l [dict create]
+    foreach row [dict get $table rows] {
+        lassign $row l vsb vds gmid idw vn_1k vn_1m gamma
+        dict lappend by_l [lubgm::lut::num $l] [list $gmid $idw $vn_1m $gamma]
+    }
+    dict for {l rows} $by_l {
+        dict set by_l $l [lsort -real -index 0 $rows]
+    }
+    dict set noise_tables $path $by_l
+    return $by_l
+}
+
+# gate-referred noise of a 1 um wide device at gm/ID, 1 MHz: {gamma flicker (V^2/Hz um)}
+# Split the table's density at each point into the thermal part 4kT gamma / gm of a 1 um
+# device and the flicker rest, and interpolate both in gm/ID. Past the table's first or
+# last gm/ID both are held at that point, where gamma and the flicker per area change
+# little, and the thermal part follows the device's own gm.
+proc lubgm::size::noise_point {kit corner name model l gmid} {
+    variable four_kt
+    variable noise_notes
+    set table [noise_table $kit $corner $model]
+    set key [lubgm::lut::num $l]
+    if {![dict exists $table $key]} {
+        fail "$name ($model) at $corner: L $l um is not in the noise table\
+            (L [join [dict keys $table] {, }] um)"
+    }
+    set points {}
+    foreach row [dict get $table $key] {
+        lassign $row g idw vn gamma
+        set thermal [expr {$four_kt * $gamma / ($g * $idw * 1e-6)}]
+        lappend points [list $g $gamma [expr {max(0.0, $vn * $vn * 1e-18 - $thermal)}]]
+    }
+    set first [lindex $points 0 0]
+    set last  [lindex $points end 0]
+    set at [expr {min(max($gmid, $first), $last)}]
+    if {abs($at - $gmid) > 1e-6} {
+        set key "$name $model $l $at"
+        if {[dict exists $noise_notes $key]} {
+            lassign [dict get $noise_notes $key] low high
+            dict set noise_notes $key [list [expr {min($low, $gmid)}] [expr {max($high, $gmid)}]]
+        } else {
+            dict set noise_notes $key [list $gmid $gmid]
+        }
+    }
+    if {[llength $points] == 1} { return [lrange [lindex $points 0] 1 2] }
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points $i-1] g0 gamma0 flicker0
+        lassign [lindex $points $i]   g1 gamma1 flicker1
+        if {$at <= $g1 + 1e-9} { break }
+    }
+    set t [expr {($at - $g0) / double($g1 - $g0)}]
+    return [list [expr {$gamma0 + $t * ($gamma1 - $gamma0)}] \
+                 [expr {$flicker0 + $t * ($flicker1 - $flicker0)}]]
+}
+
+# gate-referred noise of one device at its operating point, 1 MHz: {thermal flicker} (V^2/Hz)
+proc lubgm::size::gate_noise {kit corner name dev state} {
+    variable four_kt
+    lassign [noise_point $kit $corner $name [dict get $dev model] [dict get $dev l] \
+        [dict get $state gmid]] gamma flicker
+    return [list [expr {$four_kt * $gamma / [dict get $state gm]}] \
+                 [expr {$flicker / [dict get $dev w]}]]
+}
+
+# input-referred differential noise at 1 MHz of an operating point
+# equations of The Analysis and Design of Integrated Capacitive Displacement Sensors,
+# section 4.7, with the flicker noise kept: each device's gate noise reaches the input
+# through (gm / gm1)^2, the cascodes' through a further 1 / (gm ro)^2, left out.
+proc lubgm::size::noise {kit d corner op} {
+    variable noise_devices
+    set s [dict get $op s]
+    set gm1 [dict get $s M1 gm]
+    set rows {}
+    set total 0.0
+    set thermal_total 0.0
+    foreach {name pair weight} $noise_devices {
+        set state [dict get $s $name]
+        lassign [gate_noise $kit $corner $name [dict get $d devices $name] $state] thermal flicker
+        set gain [expr {$weight * ([dict get $state gm] / $gm1) ** 2}]
+        set power [expr {$gain * ($thermal + $flicker)}]
+        set total [expr {$total + $power}]
+        set thermal_total [expr {$thermal_total + $gain * $thermal}]
+        lappend rows [dict create name $pair power $power thermal [expr {$gain * $thermal}] \
+            flicker [expr {$gain * $flicker}] gate_thermal $thermal gate_flicker $flicker]
+    }
+    return [dict create vn_1mhz_nv [expr {sqrt($total) * 1e9}] \
+        thermal_nv [expr {sqrt($thermal_total) * 1e9}] contributors $rows]
+}
+
+# names of the n largest contributors, largest first
+proc lubgm::size::largest {contributors {n 3}} {
+    set order [lsort -real -decreasing -index 1 \
+        [lmap row $contributors { list [dict get $row name] [dict get $row power] }]]
+    return [lmap row [lrange $order 0 $n-1] { lindex $row 0 }]
+}
+
+# noise contributors per corner, the three largest named
+proc lubgm::size::noise_report {evaluation} {
+    variable noise_notes
+    set corners [dict keys $evaluation]
+    puts "\ninput-referred noise at 1 MHz per contributor (nV/sqrt(Hz)), thermal and flicker,"
+    puts "both devices of each pair; the tail's noise is common mode:"
+    puts [format "%-12s %9s %9s %9s" contributor {*}$corners]
+    set count [llength [dict get $evaluation [lindex $corners 0] noise contributors]]
+    for {set i 0} {$i < $count} {incr i} {
+        set name [dict get [lindex [dict get $evaluation [lindex $corners 0] noise contributors] $i] name]
+        set line [format "%-12s" $name]
+        foreach c $corners {
+            set power [dict get [lindex [dict get $evaluation $c noise contributors] $i] power]
+            append line [format " %9.2f" [expr {sqrt($power) * 1e9}]]
+        }
+        puts $line
+    }
+    set line [format "%-12s" "thermal only"]
+    foreach c $corners { append line [format " %9.2f" [dict get $evaluation $c noise thermal_nv]] }
+    puts $line
+    foreach c $corners {
+        puts "largest at $c: [join [largest [dict get $evaluation $c noise contributors]] {, }]"
+    }
+    foreach key [lsort [dict keys $noise_notes]] {
+        lassign $key name model l held
+        lassign [dict get $noise_notes $key] low high
+        puts [format "  %-5s gm/ID %.2f to %.2f past the noise table of %s at L %g um, gamma and\
+            flicker taken at %g" $name $low $high $model $l $held]
+    }
+}
+
+# differential output swing (V peak to peak)
+# Each output moves from VCM by half the differential voltage, so the swing testbench's
+# edges lie where the output with less room reaches X1 + VDSAT(M5) or Y1 - VDSAT(M9):
+# 4 times the smaller room. X1 is the booster's VGS.
+proc lubgm::size::swing {kit spec op} {
+    lassign [levels $kit $spec] vdd vcm vin
+    set v [dict get $op v]
+    set s [dict get $op s]
+    set below [expr {$vcm - [dict get $v X1] - [dict get $s M5 vdsat]}]
+    set above [expr {[dict get $v Y1] - [dict get $s M9 vdsat] - $vcm}]
+    return [expr {4 * min($below, $above)}]
+}
+
+# ----------------------------------------------------------------------------
 # sizing at tt
 # ----------------------------------------------------------------------------
 
 # one design at PMOS source length lp and cascode length lc, sized at tt
 proc lubgm::size::design {kit spec lp lc} {
     variable fixed
+    variable kit_parts
     variable fold_ratio
     variable sat_margin
     variable pair_units
@@ -527,9 +1085,13 @@ proc lubgm::size::design {kit spec lp lc} {
     lassign [levels $kit $spec] vdd vcm vin
     set k [dict get $kit name]
     set t [targets $kit $spec]
-    set ib [expr {[dict get $fixed ibias_branch_ua] * 1e-6}]
-    set ig [expr {[dict get $fixed boost_ua] * 1e-6}]
-    set icm [expr {[dict get $fixed cmfb_tail_ua] * 1e-6}]
+    set currents $fixed
+    if {[dict exists $kit_parts $k currents]} {
+        set currents [dict merge $currents [dict get $kit_parts $k currents]]
+    }
+    set ib [expr {[dict get $currents ibias_branch_ua] * 1e-6}]
+    set ig [expr {[dict get $currents boost_ua] * 1e-6}]
+    set icm [expr {[dict get $currents cmfb_tail_ua] * 1e-6}]
     set lengths [dict create]
     foreach r {pair nsink ncas boost nbias cpair cload} {
         dict set lengths $r [lindex [dict get [role $r] l] 0]
@@ -548,7 +1110,7 @@ proc lubgm::size::design {kit spec lp lc} {
 
     # input transconductance from the UGB target and the output capacitance
     set c_fixed [expr {[dict get $spec load_pf] * 1e-12 + [mimcap $kit $c $cap_side] \
-        + [switch_cap $kit $c]}]
+        + [switch_cap $kit $c] + [allowance VOUT]}]
     set q5 [at_role $kit $c ncas [dict get $lengths ncas] [expr {$vcm - $x1}] $x1]
     set q9 [at_role $kit $c pcas $lc [expr {$y1 - $vcm}] [expr {$vdd - $y1}]]
     set q1 [at_role $kit $c pair [dict get $lengths pair] $mid 0]
@@ -569,6 +1131,7 @@ proc lubgm::size::design {kit spec lp lc} {
     set unit_nf [expr {2 * max(1, int(ceil($w1 / ($pair_units * 2.0 * $finger_max) - 1e-9)))}]
     set finger [lubgm::lut::num [expr {round($w1 / ($pair_units * $unit_nf) * 4) / 4.0}]]
     set w1 [lubgm::lut::num [expr {$pair_units * $unit_nf * $finger}]]
+    pair_pattern $pair_units
     set d [dict create]
     dict set d devices M1 [dict create role pair model [dict get $pair_role model] \
         l [dict get $lengths pair] w $w1 nf $unit_nf units $pair_units finger_w $finger]
@@ -615,7 +1178,7 @@ proc lubgm::size::design {kit spec lp lc} {
     }
     if {$mpc eq ""} {
         fail "MPC (pfet cascode-bias diode) at tt cannot reach VSG [format %.3f $vsgpc] V at\
-            [dict get $fixed ibias_branch_ua] uA at any L of [dict get [role pcbias] l]"
+            [dict get $currents ibias_branch_ua] uA at any L of [dict get [role pcbias] l]"
     }
     dict set d devices MPC $mpc
 
@@ -632,6 +1195,45 @@ proc lubgm::size::design {kit spec lp lc} {
     dict set d devices MC5 [device $kit $c MC5 nsink [dict get $lengths nsink] [expr {$icm / 2}] \
         $vgs3 0 $vgs3]
 
+    # mirrors in whole units: reference first, current over the reference's
+    # Draw each member at its current ratio times the reference's width, as a mirror is laid
+    # out. Wanted widths that carry each member's own VDS give ratios such as 0.513 for 0.5,
+    # which only units of 0.52 um fingers meet, narrower than the tables' 5 um fingers. The
+    # operating point then carries the VDS of each member into every prediction.
+    foreach {group names ratios} [list \
+            "IBIAS mirrors" {MB0 MB1 MB2 MT1 M7 MGL5} \
+                [list 1 1 1 [expr {2 * $i1 / $ib}] [expr {$ic / $ib}] [expr {$ig / $ib}]] \
+            "NMOS bias"     {MN0 MNC MC0}  [list 1 2 [expr {$icm / $ib}]] \
+            "CMFB loads"    {MC3 MC6}      {1 1}] {
+        set reference [dict get $d devices [lindex $names 0] wanted]
+        set members [lmap name $names ratio $ratios {
+            list $name [expr {$ratio * $reference}] $ratio
+        }]
+        set d [match $kit $spec $d $group $members]
+    }
+
+    # IBIAS mirror ratios corrected for VDS
+    # The tail MT1 and the top sources M7, M8 sit at a lower VDS than the diode MB0 and
+    # carry a few per cent less than their ratio, which the UGB and the cascode currents
+    # feel, so raise their ratios by the shortfall that the operating point at tt shows and
+    # draw the group again. The booster loads keep 1:2.
+    set wanted [dict create MT1 [expr {2 * $i1}] M7 $ic]
+    set correction [dict create MB0 1.0 MB1 1.0 MB2 1.0 MT1 1.0 M7 1.0 MGL5 1.0]
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set s [dict get [operate $kit $spec $d $c] s]
+        dict for {name current} $wanted {
+            dict set correction $name [expr {[dict get $correction $name] * $current \
+                / [dict get $s $name id]}]
+        }
+        set reference [dict get $d devices MB0 wanted]
+        set members [lmap name {MB0 MB1 MB2 MT1 M7 MGL5} \
+                current [list $ib $ib $ib [expr {2 * $i1}] $ic $ig] {
+            set ratio [expr {$current / $ib * [dict get $correction $name]}]
+            list $name [expr {$ratio * $reference}] $ratio
+        }]
+        set d [match $kit $spec $d "IBIAS mirrors" $members]
+    }
+
     # MPC matched at the operating point
     # Size MPC for the current it carries, MNC's less MB2's, a few uA from the nominal
     # 20 uA. PC, and with it the margin of M7, moves by about 1/gm of MPC per uA.
@@ -647,33 +1249,38 @@ proc lubgm::size::design {kit spec lp lc} {
         set idw [dict get [lubgm::lut::lookup $k $c [dict get $mpc model] [dict get $mpc l] \
             $gmid $cvds $cvsb] ID/W]
         set impc [expr {[dict get $s MNC id] - [dict get $s MB2 id]}]
-        lassign [fine_w $kit [dict get $mpc model] [expr {$impc / ($idw * 1e-6)}]] w nf
-        dict set mpc w $w
-        dict set mpc nf $nf
-        dict set d devices MPC $mpc
+        set d [match $kit $spec $d "cascode bias diode" \
+            [list [list MPC [expr {$impc / ($idw * 1e-6)}] 1]] 1]
     }
 
-    # MC5 matched at the operating point
+    # MC5 matched at the operating point, in units shared with M3
     # Size MC5 for the current of MC6: the CMFB loop has little gain, and a few per cent
-    # between the two moves the output common mode by tens of mV.
-    set op [operate $kit $spec $d $c]
-    set vgs3 [dict get $op s M3 vgs]
+    # between the two moves the output common mode by tens of mV. Take the unit from M3,
+    # whose VGS MC5 copies: a unit taken from MC5 rounds M3 down, which raises VGS and
+    # shrinks MC5 again at the next fit.
     set mc5 [dict get $d devices MC5]
-    set gmid [solve_gmid $kit $c MC5 [dict get $mc5 model] [dict get $mc5 l] VGS $vgs3 $vgs3 0]
-    lassign [bounds $kit MC5 $c $vgs3 0] cvds cvsb
-    set idw [dict get [lubgm::lut::lookup $k $c [dict get $mc5 model] [dict get $mc5 l] $gmid \
-        $cvds $cvsb] ID/W]
-    lassign [fine_w $kit [dict get $mc5 model] [expr {[dict get $op s MC6 id] / ($idw * 1e-6)}]] w nf
-    dict set mc5 w $w
-    dict set mc5 nf $nf
-    dict set d devices MC5 $mc5
+    for {set i 0} {$i < 4} {incr i} {
+        set s [dict get [operate $kit $spec $d $c] s]
+        set vgs3 [dict get $s M3 vgs]
+        set gmid [solve_gmid $kit $c MC5 [dict get $mc5 model] [dict get $mc5 l] VGS $vgs3 \
+            $vgs3 0]
+        lassign [bounds $kit MC5 $c $vgs3 0] cvds cvsb
+        set idw [dict get [lubgm::lut::lookup $k $c [dict get $mc5 model] [dict get $mc5 l] \
+            $gmid $cvds $cvsb] ID/W]
+        set w3 [dict get $d devices M3 w]
+        set d [match $kit $spec $d "folding sinks" [list \
+            [list M3 $w3 1] \
+            [list MC5 [expr {[dict get $s MC6 id] / ($idw * 1e-6)}] \
+                [expr {[dict get $s MC6 id] / [dict get $s M3 id]}]]]]
+        if {[dict get $d devices M3 w] == $w3} { break }
+    }
 
     dict set d lp $lp
     dict set d lc $lc
     return $d
 }
 
-# op, figures and ranges per corner
+# op, figures, ranges and noise per corner
 # boost 0 removes the booster and holds G5 at the corner's value in g5.
 proc lubgm::size::evaluate {kit spec d {boost 1} {corners ""} {g5 {}}} {
     set room [dict get [targets $kit $spec] out_room_v]
@@ -685,9 +1292,12 @@ proc lubgm::size::evaluate {kit spec d {boost 1} {corners ""} {g5 {}}} {
         } else {
             set op [operate $kit $spec $d $corner 0 [dict get $g5 $corner]]
         }
-        dict set out $corner [dict create op $op \
-            figures [figures $kit $spec $d $corner $op $boost] \
-            ranges [ranges $kit $spec $op $room $boost]]
+        set figures [figures $kit $spec $d $corner $op $boost]
+        set noise [noise $kit $d $corner $op]
+        dict set figures vn_1mhz_nv [dict get $noise vn_1mhz_nv]
+        dict set figures vpp_diff_v [swing $kit $spec $op]
+        dict set out $corner [dict create op $op figures $figures \
+            ranges [ranges $kit $spec $op $room $boost] noise $noise]
     }
     return $out
 }
@@ -790,10 +1400,7 @@ proc lubgm::size::fc {kit spec} {
 # planted sizing faults, predicted
 proc lubgm::size::faults {kit spec d evaluation} {
     set half $d
-    set m1 [dict get $d devices M1]
-    dict set m1 w  [expr {[dict get $m1 w] / 2.0}]
-    dict set m1 nf [expr {[dict get $m1 nf] / 2}]
-    dict set half devices M1 $m1
+    dict set half devices M1 [halve_pair [dict get $d devices M1]]
     set g5 [dict create]
     dict for {corner e} $evaluation {
         dict set g5 $corner [dict get $e op v G5]
@@ -866,9 +1473,15 @@ namespace eval lubgm::size {
     }
 }
 
-proc lubgm::size::device_line {name role model d g s b w l nf} {
-    return [format "        %-5s {role %-28s model %-14s d %-5s g %-5s s %-5s b %-3s w %-5s l %-4s nf %s}" \
-        $name "\"$role\"" $model $d $g $s $b $w $l $nf]
+# unit is {} or {finger_w F nf N}, written with the device's units after nf
+proc lubgm::size::device_line {name role model d g s b w l nf {unit {}} {units {}}} {
+    set tail $nf
+    if {$unit ne ""} {
+        set tail [format "%-3s unit {finger_w %s nf %s} units %s" $nf \
+            [dict get $unit finger_w] [dict get $unit nf] $units]
+    }
+    return [format "        %-5s {role %-28s model %-14s d %-5s g %-5s s %-5s b %-3s w %-6s l %-4s nf %s}" \
+        $name "\"$role\"" $model $d $g $s $b $w $l $tail]
 }
 
 # text of sizes.tcl
@@ -883,7 +1496,7 @@ proc lubgm::size::fc_text {kit d evaluation} {
     set k [dict get $kit name]
     set dev [dict get $d devices]
     set m1 [dict get $dev M1]
-    set unit_w [lubgm::lut::num [expr {[dict get $m1 w] / [dict get $m1 units]}]]
+    set unit_w [lubgm::lut::num [expr {double([dict get $m1 w]) / [dict get $m1 units]}]]
     set rule "# [string repeat - 76]"
 
     set out "$rule\n# sizes.tcl     fc_ota on $k, written by lubgm size\n$rule\n\n"
@@ -891,7 +1504,9 @@ proc lubgm::size::fc_text {kit d evaluation} {
     append out "# the gm/ID tables and specs/integrator.tcl; do not edit by hand.\n"
     append out "# PMOS source L [dict get $d lp] um, PMOS cascode L [dict get $d lc] um.\n\n"
     append out "# w and l in um; w is the total width over all fingers and units of one device,\n"
-    append out "# and w = units * nf * finger width\n\n"
+    append out "# and w = units * nf * finger width; a matched device of fc_ota is drawn in units\n"
+    append out "# of its group, unit {finger_w F nf N} repeated units U times, so w = U * N * F\n"
+    append out "# and nf = U * N\n\n"
     append out "set sizes \[dict create kit $k topology fc vdd [dict get $kit vdd]\]\n\n"
 
     # input pair cell
@@ -924,8 +1539,10 @@ proc lubgm::size::fc_text {kit d evaluation} {
             continue
         }
         set x [dict get $dev $like]
+        set unit [expr {[dict exists $x unit] ? [dict get $x unit] : ""}]
+        set units [expr {[dict exists $x unit] ? [dict get $x units] : ""}]
         append out [device_line $name $role [dict get $x model] {*}$nets \
-            [dict get $x w] [dict get $x l] [dict get $x nf]]\n
+            [dict get $x w] [dict get $x l] [dict get $x nf] $unit $units]\n
     }
     foreach {name role nets} $fc_capacitors {
         append out [format "        %-5s {role %-28s model %-14s c0 %-5s c1 %-5s w %s l %s}\n" \
@@ -953,9 +1570,10 @@ proc lubgm::size::fc_text {kit d evaluation} {
     append out "dict set sizes predicted {\n"
     dict for {corner e} $evaluation {
         set f [dict get $e figures]
-        append out [format "    %-3s {dc_gain_db %.2f ugb_mhz %.1f pm_deg %.1f idd_ma %.4f}\n" \
+        append out [format "    %-3s {dc_gain_db %.2f ugb_mhz %.1f pm_deg %.1f idd_ma %.4f\
+            vn_1mhz_nv %.2f vpp_diff_v %.3f}\n" \
             $corner [dict get $f dc_gain_db] [dict get $f ugb_mhz] [dict get $f pm_deg] \
-            [dict get $f idd_ma]]
+            [dict get $f idd_ma] [dict get $f vn_1mhz_nv] [dict get $f vpp_diff_v]]
     }
     append out "}\n"
     return $out
@@ -964,6 +1582,52 @@ proc lubgm::size::fc_text {kit d evaluation} {
 # ----------------------------------------------------------------------------
 # report and command
 # ----------------------------------------------------------------------------
+
+# gate area of every transistor of fc_ota, um2
+proc lubgm::size::gate_area {d} {
+    variable fc_devices
+    variable fc_inverters
+    variable fc_gates
+    variable switch
+    set dev [dict get $d devices]
+    set area 0.0
+    foreach {name like role nets} $fc_devices {
+        if {$name eq "XP"} {
+            set x [dict get $dev M1]
+            set area [expr {$area + 2 * [dict get $x w] * [dict get $x l]}]
+            continue
+        }
+        set x [dict get $dev $like]
+        set area [expr {$area + [dict get $x w] * [dict get $x l]}]
+    }
+    foreach {name kind role nets} $fc_inverters {
+        set x [dict get $switch $kind]
+        set area [expr {$area + [dict get $x w] * [dict get $x l]}]
+    }
+    foreach {name phase role nets} $fc_gates {
+        foreach side {n p} {
+            set x [dict get $switch $side]
+            set area [expr {$area + [dict get $x w] * [dict get $x l]}]
+        }
+    }
+    return $area
+}
+
+# wiring allowance lines: node, fF, the capacitance it joins
+proc lubgm::size::allowance_lines {} {
+    variable wiring
+    variable wiring_file
+    set joins {X1 "CX of the folding node" Y1 "none (no signal current)" \
+        G5 "CG of the booster output" VOUT "Cout" TAIL "none (ac ground)"}
+    set root [file normalize $::lubgm::root]
+    set shown [string map [list $root/ {}] [file normalize $wiring_file]]
+    set lines [list "wiring allowance per node from $shown (the same on X2, Y2, G6, VOUTP):"]
+    dict for {node c} $wiring {
+        lappend lines [format "  %-5s %7.1f fF   joins %s" $node [expr {$c * 1e15}] \
+            [dict get $joins $node]]
+    }
+    return $lines
+}
 
 proc lubgm::size::report {kit spec result faults} {
     variable notes
@@ -977,6 +1641,10 @@ proc lubgm::size::report {kit spec result faults} {
         [dict get $t idd_ma] [dict get $t out_room_v]]
     foreach line [dict get $result tried] { puts "  not taken: $line" }
     puts "chosen: PMOS source L [dict get $d lp] um, PMOS cascode L [dict get $d lc] um\n"
+
+    puts [join [allowance_lines] \n]
+    puts [format "total gate area: %.1f um2 (W*L over every transistor of fc_ota)\n" \
+        [gate_area $d]]
 
     puts "devices at tt (one of each matched pair; M1 is the whole input device):"
     puts [format "%-5s %-14s %7s %5s %3s %8s %6s %7s %6s" \
@@ -995,13 +1663,19 @@ proc lubgm::size::report {kit spec result faults} {
         }
     }
 
+    puts "\nmatched groups in units (unit: fingers x finger width; ratio: current over the"
+    puts "reference's, the first of each group, as the widths set it at the sizing's bias):"
+    puts [join [unit_lines $d] \n]
+
     puts "\npredicted figures:"
     puts [format "%-12s %9s %9s %9s" figure {*}$corners]
-    foreach {f fmt} {dc_gain_db %9.2f ugb_mhz %9.1f pm_deg %9.1f idd_ma %9.4f} {
+    foreach {f fmt} {dc_gain_db %9.2f ugb_mhz %9.1f pm_deg %9.1f idd_ma %9.4f
+            vn_1mhz_nv %9.2f vpp_diff_v %9.3f} {
         set line [format "%-12s" $f]
         foreach c $corners { append line [format " $fmt" [dict get $evaluation $c figures $f]] }
         puts $line
     }
+    noise_report $evaluation
 
     puts "\nranges and saturation margins (V; each must reach its need):"
     puts [format "%-20s %7s %7s %7s %6s" range {*}$corners need]
@@ -1041,9 +1715,9 @@ proc lubgm::size::write {path text} {
     close $f
 }
 
-# size --kit K --topology fc [--out FILE] [--spec FILE]
+# size --kit K --topology fc [--out FILE] [--spec FILE] [--wiring FILE]
 proc lubgm::cli::cmd_size {argv} {
-    set opts [options $argv {kit topology out spec}]
+    set opts [options $argv {kit topology out spec wiring}]
     set kitname [need $opts kit]
     set kit [lubgm::kit::load $kitname]
     set topology [need $opts topology]
@@ -1057,6 +1731,8 @@ proc lubgm::cli::cmd_size {argv} {
     }
     set spec {}
     source $specfile
+    set wiring [optional $opts wiring [file join $::lubgm::root design $kitname fc wiring.tcl]]
+    lubgm::size::load_wiring $wiring $kitname
     set result [lubgm::size::fc $kit $spec]
     set faults [lubgm::size::faults $kit $spec [dict get $result design] [dict get $result eval]]
     lubgm::size::report $kit $spec $result $faults

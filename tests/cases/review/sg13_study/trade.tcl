@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # tclsh trade.tcl LP LC OUT: sizes at PMOS source L LP and cascode L LC into OUT, and one
-# line of predicted figures. ROLES in the environment ("role L ...") replaces role lengths,
+# line of predicted figures, with the committed wiring allowance. ROLES in the environment ("role L ...") replaces role lengths,
 # BOOST the booster current in uA.
 set root [file normalize [file join [file dirname [info script]] .. .. .. ..]]
 lappend auto_path [file join $root lib]
@@ -22,6 +22,7 @@ if {[info exists ::env(ROLES)]} {
     foreach {r l} $::env(ROLES) { dict set lubgm::size::roles $r l $l }
 }
 if {[info exists ::env(BOOST)]} { dict set lubgm::size::fixed boost_ua $::env(BOOST) }
+lubgm::size::load_wiring [file join design $k fc wiring.tcl] $k
 lassign $argv lp lc out
 
 set d [lubgm::size::design $kit $spec $lp $lc]

@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# wiring_none_sky130.tcl  no wiring allowance on sky130, for tests/size.test
+# ----------------------------------------------------------------------------
+
+# Written by hand: every node of fc_ota at 0 fF, so that the units tests size without
+# a wiring estimate.
+set wiring [dict create kit sky130 made none nodes {
+    X1      0
+    Y1      0
+    G5      0
+    VOUT    0
+    TAIL    0
+}]

@@ -21,16 +21,20 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
   `bin/lubgm chart`. The document *gm/ID tables: characterisation, lookup and check*
   describes them.
 - `bin/lubgm size --kit KIT --topology fc` (KIT sky130 or ihp-sg13g2): sizes the folded
-  cascode from the tables, prints the predicted gain, UGB, phase margin, current, output and
-  input ranges per corner and the figures under each planted fault, and writes
-  design/KIT/fc/sizes.tcl.
+  cascode from the tables, draws each matched group in whole layout units that keep its
+  current ratios within 1 %, takes a wiring capacitance per node from
+  design/KIT/fc/wiring.tcl (`bin/lubgm wiring` estimates it from the widths), prints the
+  predicted gain, UGB, phase margin, current, input-referred noise at 1 MHz with its largest
+  contributors, output swing, output and input ranges per corner, the total gate area and
+  the figures under each planted fault, and writes design/KIT/fc/sizes.tcl.
 - `fc_ota` on SKY130 at 1.8 V and on IHP SG13G2 at 1.2 V, with the same pins in the same
   order: schematic and symbol in design/KIT/fc/, written by `bin/lubgm emit` from that
   sizes.tcl. The design notes *fc_ota on SKY130* and *fc_ota on SG13G2* give each design
   and its figures, and the documents of both are under doc/.
 - `bin/lubgm prove --config signoff/fc_ota_sky130.toml` (or fc_ota_sg13g2.toml): runs
-  `signoff sim ... ac` at tt and sets the predicted figures beside the simulated ones
-  (3 dB, 25 %); a miss not in signoff/pending fails.
+  `signoff sim` of the ac, noise and swing testbenches at tt and sets the predicted figures
+  beside the simulated ones (3 dB for gain, 25 % for UGB, phase margin, current and noise,
+  0.15 V for swing); a miss not in signoff/pending fails.
 - Testbenches under benches/, run by signoff at tt, ss and ff: `ac` (differential loop gain by a
   probe, supply current), `step` (the first integrator's 0.5 V step after a displaced
   common mode, both step signs judged), `step_switches` (the same step through transmission
