@@ -103,7 +103,8 @@ test size-kit-targets-shared {SKY130 keeps the shared targets} -body {
 } -result {78 60}
 
 # SG13G2 gain: the most gain at the worst corner that any pair of lengths reaches lies
-# between 76.8 and 76.9 dB (PMOS source 1.5 um, cascode 1 um) with the committed tables
+# between 77.45 and 77.5 dB (PMOS source 2 um, cascode 1 um) with the committed tables and
+# wiring allowance
 test size-sg13g2-gain-inside {an SG13G2 gain target of 77.45 dB is met} -body {
     set out [file join $build sg_inside.tcl]
     lassign [size_run --kit ihp-sg13g2 --topology fc --spec [file join $cases sg13_gain_inside.tcl] \
@@ -347,7 +348,7 @@ test hand-catches-wrong-sink {M1 and M3 values swapped move the gain past 0.3 dB
 # estimate at X1 on SG13G2 from the committed sizes: Metal1 of 0.5 um at the nominal
 # 35.015 aF/um2 and 39.585 aF/um per edge, 1 um of it per um of width and 10 um per
 # device; X1 meets M1 (4 units of 63 um), M3 142.5 um, M5 90 um and MG5 19 um
-test wiring-estimate-hand {the X1 estimate on SG13G2 matches the rule worked by hand} -body {
+test wiring-estimate-hand {the X1 estimate on SG13G2 matches the rule worked out in the test} -body {
     set sizes {}
     source [file join $root design ihp-sg13g2 fc sizes.tcl]
     set e [dict get [lubgm::size::wiring_estimate ihp-sg13g2 $sizes] X1]
@@ -487,7 +488,7 @@ test gate-area-hand {the gate area equals W*L summed over the written sizes.tcl}
 
 set noise_kit [lubgm::kit::load sky130]
 
-# rows {gm/ID ID/W vn_1M gamma} of one L of a committed noise table, read by hand
+# rows {gm/ID ID/W vn_1M gamma} of one L of a committed noise table, copied into the test
 proc noise_rows {model l} {
     global root
     set rows {}
@@ -505,7 +506,7 @@ proc noise_rows {model l} {
 set four_kt [expr {4 * 1.380649e-23 * 300.15}]
 
 # input pair of the SKY130 design at tt: gm/ID 9.83 between the table's 6 and 10
-test noise-thermal-hand {M1's thermal term is 4kT gamma / gm with gamma interpolated by hand} -body {
+test noise-thermal-hand {M1's thermal term is 4kT gamma / gm with gamma interpolated in the test} -body {
     lassign [lindex [noise_rows pfet_01v8_lvt 0.5] 0] g0 idw0 vn0 gamma0
     lassign [lindex [noise_rows pfet_01v8_lvt 0.5] 1] g1 idw1 vn1 gamma1
     set gamma [expr {$gamma0 + (9.83 - $g0) / ($g1 - $g0) * ($gamma1 - $gamma0)}]

@@ -20,8 +20,9 @@ signoff/fc_ota_sg13g2.toml hold the committed sizes, schematics and symbols equa
 The circuit is that of *fc_ota on SKY130*, section 2, with the NMOS cascodes M5 and M6 boosted
 and the PMOS cascodes M9 and M10 not. With PMOS boosters as well, the output room at ss would
 fall 0.11 V short of the 0.25 V needed (*fc_ota on SG13G2: studies*, section 3). On SG13G2 all
-devices are sg13_lv_nmos or sg13_lv_pmos, the capacitors are cap_cmim, and the top sources M7
-and M8 are held 0.05 V above their VDSAT instead of 0.15 V. The table gives the pins, those of
+devices are sg13_lv_nmos or sg13_lv_pmos, the capacitors are cap_cmim, the top sources M7
+and M8 are held 0.05 V above their VDSAT instead of 0.15 V, and each booster runs at 20 uA
+instead of 10 uA (section 4.1). The table gives the pins, those of
 the SKY130 block in the same order (tests `same-subckt-fc_ota` and `same-subckt-fc_inpair` in
 tests/netlist.test).
 
@@ -36,53 +37,58 @@ tests/netlist.test).
 | PHI1, PHI2 | clock | non-overlapping CMFB clocks, 0 V to VDD |
 | VDD, VSS | supply | 1.2 V and ground |
 
-The table lists the devices of design/ihp-sg13g2/fc/sizes.tcl with the gm/ID of their sizing
-role and the drain currents at tt that `bin/lubgm size --kit ihp-sg13g2 --topology fc` prints
-(27 C, 1.2 V).
+The table lists the devices of design/ihp-sg13g2/fc/sizes.tcl, the sizes of 2026-12-23
+(layout units and wiring allowance), with the gm/ID of their sizing role and the drain currents
+at tt that `bin/lubgm size --kit ihp-sg13g2 --topology fc` prints (27 C, 1.2 V). A device of a
+matched group is drawn in whole units of its group's unit (*fc_ota on SKY130*, section 4.1,
+step 10), given in parentheses as units x fingers per unit x finger width. The other devices
+give their finger count.
 
-| function | devices | model, W/L (um), fingers | gm/ID (1/V) | current (uA) |
+| function | devices | model, W/L (um), fingers or units | gm/ID (1/V) | current (uA) |
 |---|---|---|---|---|
-| input pair (cell fc_inpair, common centroid) | M1, M2 | sg13_lv_pmos 252/0.35, 4 units of 14 fingers of 4.5 um | 22 | 82.4 each |
-| tail source, cascode | MT1, MT2 | sg13_lv_pmos 1770/1.5 (354), 1170/1 (234) | 22 | 164.9 |
-| top sources, PMOS cascodes (unboosted) | M7, M8, M9, M10 | sg13_lv_pmos 890/1.5 (178), 600/1 (120) | 22 | 82.9 |
-| folding sinks (CMFB-controlled) | M3, M4 | sg13_lv_nmos 142.5/2 (30) | 14 | 165.3 |
-| NMOS cascodes (boosted) | M5, M6 | sg13_lv_nmos 90/0.5 (20) | 22 | 82.9 |
-| boosters, booster loads | MG5, MG6, MGL5, MGL6 | sg13_lv_nmos 19/1 (4), sg13_lv_pmos 104.5/1.5 (22) | 22 | 10.2 |
-| IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | sg13_lv_pmos 209/1.5 (44), MB1 210/1.5 (42) | 22 | 20.0, 20.6, 20.25 |
-| NMOS bias diode, cascode bias sink | MN0, MNC | sg13_lv_nmos 9/1 (2), 17/1 (4) | 14 | 20.6, 44.55 |
-| PMOS cascode bias diode | MPC | sg13_lv_pmos 12.12/1 (4) | from its VSG | 24.3 |
-| CMFB tail, pair | MC0, MC1, MC2 | sg13_lv_nmos 130/1 (26), 54/1 (12) | 14 | 286.4, 143.2 each |
-| CMFB loads, mirror | MC3, MC4, MC6 | sg13_lv_pmos 27/0.5 (6) | 8 | 143.2, 146.5 |
-| sink reference diode | MC5 | sg13_lv_nmos 121.94/2 (26) | 14 | 146.5 |
+| input pair (cell fc_inpair, common centroid) | M1, M2 | sg13_lv_pmos 252/0.35, 4 units of 14 fingers of 4.5 um | 22 | 77.9 each |
+| tail source, cascode | MT1, MT2 | sg13_lv_pmos 1686.1/1.5 (8 x 44 x 4.79 um), 870/0.75 (174) | 22 | 155.7 |
+| top sources, PMOS cascodes (unboosted) | M7, M8, M9, M10 | sg13_lv_pmos 843.04/1.5 (4 x 44 x 4.79 um), 450/0.75 (90) | 22 | 77.9 |
+| folding sinks (CMFB-controlled) | M3, M4 | sg13_lv_nmos 140.08/2 (17 x 2 x 4.12 um) | 14 | 155.7 |
+| NMOS cascodes (boosted) | M5, M6 | sg13_lv_nmos 90/0.5 (20) | 22 | 77.9 |
+| boosters, booster loads | MG5, MG6, MGL5, MGL6 | sg13_lv_nmos 38/1 (8), sg13_lv_pmos 210.76/1.5 (1 x 44 x 4.79 um) | 22 | 20.3 |
+| IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | sg13_lv_pmos 210.76/1.5 (1 x 44 x 4.79 um) | 22 | 20.0, 20.5, 20.3 |
+| NMOS bias diode, cascode bias sink | MN0, MNC | sg13_lv_nmos 9.16/1 (1 x 2 x 4.58 um), 18.32/1 (2 x 2 x 4.58 um) | 14 | 20.5, 47.0 |
+| PMOS cascode bias diode | MPC | sg13_lv_pmos 13.2/1 (1 x 4 x 3.3 um) | from its VSG | 26.7 |
+| CMFB tail, pair | MC0, MC1, MC2 | sg13_lv_nmos 109.92/1 (12 x 2 x 4.58 um), 54/1 (12) | 14 | 238.8, 119.4 each |
+| CMFB loads, mirror | MC3, MC4, MC6 | sg13_lv_pmos 27.66/0.5 (1 x 6 x 4.61 um) | 8 | 119.4, 122.7 |
+| sink reference diode | MC5 | sg13_lv_nmos 107.12/2 (13 x 2 x 4.12 um, the unit of M3) | 14 | 122.7 |
 | sense and switched capacitors | C1A, C1B, C2A, C2B | cap_cmim 7 x 7 | | |
 | CMFB transmission gates, clock inverters | MS1N to MS8P, MI1N to MI2P | sg13_lv_nmos, sg13_lv_pmos 1/0.13, MI1P and MI2P 2/0.13 | | |
 
 The biases are mirrored from the diode MB0 on IBIAS. MPC carries what MNC sinks less what MB2
 feeds and is sized for that current, so that the source of M9 (Y1) sits VDSAT(M7) plus 0.05 V
 below VDD. In the common-mode loop the pair MC1, MC2 steers the current mirrored by MC4 and MC6
-into the diode MC5, which drives the sinks M3 and M4 and is matched to M3 at the predicted
-operating point.
+into the diode MC5, which drives the sinks M3 and M4. MC5 is drawn in the unit of M3 and sized
+for the current of MC6 at the VGS of M3 at the predicted operating point.
 
 ## 3. Levels and ranges
 
 The levels of specs/integrator.tcl are VCM = 0.66 V and VCM_IN = 0.14 V, each in the middle of
 the window that the worst corner leaves on each side (*fc_ota on SG13G2: studies*, sections
 1.3 and 6). The table gives the ranges and saturation margins that `bin/lubgm size --kit
-ihp-sg13g2 --topology fc` prints for the present sizes (V, 27 C, 1.2 V), by the rules of
-*fc_ota on SKY130*, section 4.1, step 9.
+ihp-sg13g2 --topology fc` prints for the sizes of 2026-12-23 (V, 27 C, 1.2 V), by the rules
+of *fc_ota on SKY130*, section 4.1, step 9.
 
 | range or margin | tt | ss | ff | need |
 |---|---|---|---|---|
-| room below VCM | 0.291 | 0.251 | 0.330 | 0.250 |
-| room above VCM | 0.256 | 0.262 | 0.250 | 0.250 |
-| VCM_IN below the top of the input range | 0.390 | 0.350 | 0.434 | 0 |
+| room below VCM | 0.291 | 0.251 | 0.331 | 0.250 |
+| room above VCM | 0.255 | 0.262 | 0.250 | 0.250 |
+| VCM_IN below the top of the input range | 0.393 | 0.353 | 0.437 | 0 |
 | VCM_IN above the floor of the input range | 0.263 | 0.266 | 0.256 | 0 |
-| saturation margin of M3 | 0.097 | 0.139 | 0.058 | 0 |
+| saturation margin of M3 | 0.098 | 0.141 | 0.059 | 0 |
 | saturation margin of M7 (MT1 within 1 mV) | 0.050 | 0.044 | 0.056 | 0 |
-| saturation margin of M1 | 0.156 | 0.162 | 0.145 | 0 |
-| saturation margin of MC0 | 0.123 | 0.086 | 0.160 | 0 |
+| saturation margin of M1 | 0.154 | 0.160 | 0.143 | 0 |
+| saturation margin of MC0 | 0.137 | 0.099 | 0.173 | 0 |
 
-MT2, MNC and MGL5 keep 0.35 V or more. A `.op` of the present schematic at each corner
+MT2, MNC and MGL5 keep 0.35 V or more. Four times the smaller room gives a predicted swing
+of 1.022, 1.004 and 1.001 V at tt, ss and ff, which no SG13G2 row holds. A `.op` of the
+schematic of 2026-12-22 at each corner
 (tests/cases/review/vds_grid/design_points.tcl, 2026-12-22, the operating point of the ac
 testbench) puts M7 and MT1 36, 43 and 49 mV past the VDSAT of the model at ss, tt and ff, and M3
 140, 98 and 59 mV past it. The ranges of the table were not compared with it. The operating
@@ -99,84 +105,138 @@ PMOS sources (MB0, MB1, MB2, MT1, M7, M8, MGL5, MGL6), tried at 0.5, 1, 1.5 and 
 cascodes (M9, M10, MT2), tried at 0.35, 0.5, 0.75 and 1 um, and MPC at 1, 2 or 4 um. The UGB
 (190 MHz at tt), supply (1.2 mA) and room (0.25 V) targets are shared with SKY130. Three of its
 steps were set on this design (*fc_ota on SG13G2: studies*, section 10). MC5 and MPC keep the
-finger grid of the other devices (step 4), MPC is sized for the 24 uA it carries (step 5), and
-the phase-margin estimate takes the booster doublet (step 7), which lay at 1.7 times the UGB on
-the first SG13G2 design against 4.1 times on SKY130.
+finger grid of the other devices (step 4), MPC is sized for the current it carries (step 5,
+26.7 uA at tt), and the phase-margin estimate takes the booster doublet (step 7), which lay at
+1.7 times the UGB on the first SG13G2 design against 4.1 times on SKY130.
+
+The layout units (step 10) keep the SKY130 rules. The booster loads MGL5 and MGL6 are drawn at
+1:1 of MB0, as each booster runs at 20 uA. The IBIAS mirrors take a unit of 44 fingers of
+4.79 um, and the ratios of MT1 and M7 are raised by 2.8 % and 2.1 % for their lower VDS. The
+wiring allowance (step 11) comes from design/ihp-sg13g2/fc/wiring.tcl, estimated with
+0.0967 fF per um of Metal1 from the PDK's Magic technology file. With it, 100 fF at X1 costs
+about 5 deg of predicted phase margin (0.05 deg per fF), and at 10 uA of booster current no
+pair of lengths held a 55 deg estimate. The boosters therefore run at 20 uA on SG13G2, the
+kit's entry of currents in lib/lubgm/size.tcl (*fc_ota on SG13G2: studies*, section 12).
 
 The SG13G2 entry of kit_targets in specs/integrator.tcl sets the gain target to 76 dB, as the
 static error at the end of the step took 0.42 mV of the 0.5 mV band at 72 dB and 0.27 mV at
 77 dB in ngspice. It sets the phase-margin target to the row's 55 deg, as no pair of lengths
 with 76 dB reaches a 60 deg estimate and the estimate read 1 to 5 deg below ngspice on the
-SG13G2 designs tried. The 2 um sinks gave gain at no cost in phase margin, while a longer NMOS
+SG13G2 designs tried before the wiring allowance. On the present design it reads 0.5 deg above
+(section 6). The 2 um sinks gave gain at no cost in phase margin, while a longer NMOS
 cascode or booster lowered it (*fc_ota on SG13G2: studies*, section 9). Tests
 `size-kit-targets`, `size-sg13g2-gain-inside` and `size-sg13g2-gain-past` (tests/size.test)
-hold the targets and the edge of the search, 76.8 dB at the worst corner.
+hold the targets and the edge of the search. A gain target of 77.45 dB is met with a 2 um
+source over a 1 um cascode, and 77.5 dB is refused.
 
 ### 4.2 The design
 
 The pairs of PMOS source and cascode lengths are tried in rising sum. The first to meet all
-targets at tt, ss and ff is a 1.5 um source over a 1 um cascode, and the pairs before it reach
-70.4 to 76.0 dB at tt or leave the room above VCM at ff just under 0.25 V. The table gives the
-figures that `bin/lubgm size --kit ihp-sg13g2 --topology fc` predicts (27 C, 1.2 V, 1 pF per
-output).
+targets at tt, ss and ff is a 1.5 um source over a 0.75 um cascode. The pairs before it reach
+70.7 to 75.7 dB at tt, or leave the room above VCM at 0.250 V or just under it (0.5 um over
+0.35 um at tt, 1 um over 1 um at ff). The table gives the figures that `bin/lubgm size --kit
+ihp-sg13g2 --topology fc` of 2026-12-23 predicts (27 C, 1.2 V, 1 pF per output), with the
+phases, f0 and the capacitances from lubgm::size::figures in the same evaluation.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| DC gain (dB) | 77.06 | 76.90 | 77.18 |
-| UGB (MHz) | 193.4 | 191.6 | 195.5 |
-| phase margin (deg) | 57.7 | 58.2 | 57.1 |
-| supply current (mA) | 0.8691 | 0.8425 | 0.8964 |
+| DC gain (dB) | 76.61 | 76.43 | 76.77 |
+| UGB (MHz) | 188.7 | 187.0 | 190.7 |
+| phase margin (deg) | 58.6 | 59.1 | 58.0 |
+| supply current (mA) | 0.8011 | 0.7779 | 0.8246 |
+| input-referred noise at 1 MHz (nV/sqrt(Hz)) | 9.27 | 9.31 | 9.21 |
+| swing (V) | 1.022 | 1.004 | 1.001 |
+| phase of the pair, X1 and M5 at f_u (deg) | 7.55, 20.96, 2.91 | 7.36, 20.70, 2.89 | 7.75, 21.27, 2.94 |
+| booster doublet f0 (MHz), f0 / f_u | 302, 1.60 | 301, 1.61 | 304, 1.59 |
+| C_out (pF), C_X (fF), C_G (fF) | 1.45, 527, 395 | 1.46, 521, 397 | 1.44, 537, 394 |
+
+The noise splits as follows (nV/sqrt(Hz) at 1 MHz, both devices of each pair, same run). The
+input pair gives the most at every corner, then M7/M8 and M3/M4. The noise tables of
+sg13_lv_pmos end at gm/ID 18, so M1 (gm/ID 18.5 to 22.2) and M7 take gamma and the flicker
+part at 18.
+
+| contributor | tt | ss | ff |
+|---|---|---|---|
+| M1/M2 | 6.14 | 6.23 | 6.05 |
+| M7/M8 | 5.21 | 5.18 | 5.22 |
+| M3/M4 | 4.59 | 4.59 | 4.58 |
+| thermal part of the total | 8.43 | 8.41 | 8.43 |
+
+The table gives the matched groups of the same run. The error is that of the current ratio
+the widths set, against its target.
+
+| group | unit | members, units | largest ratio error |
+|---|---|---|---|
+| IBIAS mirrors | 44 fingers of 4.79 um | MB0, MB1, MB2 1, MT1 8, M7/M8 4, MGL5/MGL6 1 | +0.63 % (M7) |
+| NMOS bias | 2 fingers of 4.58 um | MN0 1, MNC 2, MC0 12 | 0 |
+| CMFB loads | 6 fingers of 4.61 um | MC3/MC4 1, MC6 1 | 0 |
+| cascode bias diode | 4 fingers of 3.3 um | MPC 1 | -0.01 % |
+| folding sinks | 2 fingers of 4.12 um | M3/M4 17, MC5 13 | +0.52 % (MC5) |
+
+The wiring allowance (design/ihp-sg13g2/fc/wiring.tcl, same run) is 54.1 fF at X1, 126.9 fF
+at Y1, 35.7 fF at G5, 57.9 fF on each output and 135.7 fF at TAIL. The gate area of every
+transistor of fc_ota adds up to 9386.4 um2.
 
 ## 5. Figures over corners and mismatch
 
-`signoff run signoff/fc_ota_sg13g2.toml` of 2026-12-22 (signoff 1.6c) on the tree of commit
-5f32c19, which holds the present sizes, ran the ac, step, noise and cmfb testbenches at tt, ss
-and ff and the offset testbench over 40 mismatch samples with fixed seeds at tt, on the
-schematic netlist (27 C, 1.2 V, 1 pF on each output). The table gives each row of the
-specification from that run. The PVT stretch rows ran the ac testbench at -40 and 85 C and at
-1.08 and 1.32 V at each process corner, and the table gives the worst of those four points.
+`signoff run signoff/fc_ota_sg13g2.toml` of 2026-12-23 (signoff 1.6c) on the sizes of
+2026-12-23 (layout units and wiring allowance) ran the ac, step, step_switches, noise, ktc and
+cmfb testbenches at tt, ss and ff and the offset testbench over 40 mismatch samples with fixed
+seeds at tt, on the schematic netlist (27 C, 1.2 V, 1 pF on each output). The table gives each
+row of the specification from that run. The PVT stretch rows ran the ac testbench at -40 and
+85 C and at 1.08 and 1.32 V at each process corner, and the table gives the worst of those four
+points. The figures of the run of 2026-12-22 on the earlier sizes stand beside these in
+*fc_ota on SG13G2: studies*, section 12.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| dc_gain (dB) | >= 66 | 76.78 | 76.56 | 76.91 | met |
-| ugb (MHz) | >= 100 | 199.9 | 198.5 | 201.8 | met |
-| phase_margin (deg) | >= 55 | 60.70 | 60.97 | 60.33 | met |
-| settling (ns), step up and down | <= 30 | 24.58, 27.56 | 26.17, 28.41 | 21.91, 27.40 | met |
-| offset_sigma (mV), 40 samples | <= 3 | 0.567 | | | met |
-| supply_current (mA) | <= 1.2 | 0.872 | 0.853 | 0.891 | met |
-| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 8.99 | 9.03 | 8.95 | met |
-| cmfb_error (mV), step up and down, stretch | <= 10 | 12.16, 2.84 | 3.56, 10.29 | 19.34, 2.93 | missed |
-| cmfb_phase_margin (deg), stretch | >= 45 | 56.31 | 55.59 | 57.36 | met |
-| dc_gain_pvt (dB), 85 C and 1.08 V, stretch | >= 66 | 72.41 | 72.55 | 69.88 | met |
-| ugb_pvt (MHz), 85 C and 1.08 V, stretch | >= 100 | 170.4 | 169.8 | 166.9 | met |
-| phase_margin_pvt (deg), 1.32 V, stretch | >= 55 | 58.53 | 58.72 | 57.80 | met |
-| supply_current_pvt (mA), 85 C and 1.32 V, stretch | <= 1.2 | 0.889 | 0.871 | 0.907 | met |
+| dc_gain (dB) | >= 66 | 76.41 | 76.18 | 76.55 | met |
+| ugb (MHz) | >= 100 | 218.9 | 216.5 | 222.0 | met |
+| phase_margin (deg) | >= 55 | 58.08 | 58.64 | 57.46 | met |
+| settling (ns), step up and down | <= 30 | 27.10, 28.51 | 27.87, 29.29 | 26.93, 28.11 | met |
+| offset_sigma (mV), 40 samples | <= 3 | 0.563 | | | met |
+| supply_current (mA) | <= 1.2 | 0.801 | 0.784 | 0.819 | met |
+| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 9.08 | 9.12 | 9.04 | met |
+| cmfb_error (mV), step up and down, stretch | <= 10 | 5.51, 8.81 | 3.47, 16.67 | 13.13, 2.53 | missed |
+| cmfb_phase_margin (deg), stretch | >= 45 | 52.48 | 51.92 | 53.38 | met |
+| dc_gain_pvt (dB), 85 C and 1.08 V, stretch | >= 66 | 72.04 | 72.12 | 69.82 | met |
+| ugb_pvt (MHz), 85 C and 1.08 V, stretch | >= 100 | 187.3 | 185.3 | 186.9 | met |
+| phase_margin_pvt (deg), 1.32 V, stretch | >= 55 | 55.89 (-40 C) | 56.37 (-40 C) | 54.62 (85 C) | missed |
+| supply_current_pvt (mA), 85 C and 1.32 V, stretch | <= 1.2 | 0.817 | 0.801 | 0.834 | met |
+| settling_switches (ns), step up and down, stretch | <= 30 | 28.07, 28.94 | 29.02, 29.76 | 27.61, 28.55 | met |
+| ktc_ratio, stretch | 0.772 to 1.228 | 0.912 | 0.993 | 1.000 | met |
 
 The binding rows are met on the schematic and stay open in signoff/pending until an extracted
-netlist exists. The settling row holds with 1.6 ns to spare at ss. The common-mode error after
-the step misses its stretch row in three of six runs, and its cause has not been studied on
-SG13G2. The tables hold 27 C only, so no prediction stands beside the PVT points.
+netlist exists. The settling row holds with 0.71 ns to spare at ss, where the falling step ends
+phi2 0.31 mV from its target (step log, final_err_mv), as the outputs end the step at the edge
+of the 0.25 V room. The phase margin at ff, 85 C and 1.32 V falls 0.38 deg under its PVT
+stretch row, while the binding row holds 57.46 deg or more at 27 C and 1.2 V. The common-mode
+error after the step misses its stretch row in two of six runs, and its cause has not been
+studied on SG13G2. The tables hold 27 C only, so no prediction stands beside the PVT points.
 
 ## 6. Predicted against simulated
 
-`bin/lubgm prove --config signoff/fc_ota_sg13g2.toml` runs the ac testbench at tt through
-`signoff sim` and sets the predictions of sizes.tcl beside it. The table gives its run of
-2026-12-22 on the present sizes, and the errors of the run on commit 050eedd, whose sizes came
-from the three-value VDS grid (*gm/ID tables: characterisation, lookup and check*, section
-2.1).
+`bin/lubgm prove --config signoff/fc_ota_sg13g2.toml` runs the ac and noise testbenches at tt
+through `signoff sim` and sets the predictions of sizes.tcl beside them. The swing is not
+compared, as the SG13G2 specification has no swing row and its configuration no swing
+testbench. The table gives its run of 2026-12-23 on the sizes of 2026-12-23 (layout units and
+wiring allowance), and the errors of its run of 2026-12-22 on the sizes of commit 5f32c19,
+which predicted no noise.
 
-| figure | predicted | ngspice | error | error on 050eedd | tolerance |
+| figure | predicted | ngspice | error | error on 5f32c19 | tolerance |
 |---|---|---|---|---|---|
-| DC gain | 77.06 dB | 76.78 dB | +0.28 dB | -0.22 dB | 3 dB |
-| UGB | 193.4 MHz | 199.87 MHz | -3.2 % | -3.7 % | 25 % |
-| phase margin | 57.7 deg | 60.70 deg | -4.9 % | -6.2 % | 25 % |
-| supply current | 0.8691 mA | 0.8721 mA | -0.3 % | -0.5 % | 25 % |
+| DC gain | 76.61 dB | 76.41 dB | +0.20 dB | +0.28 dB | 3 dB |
+| UGB | 188.7 MHz | 218.86 MHz | -13.8 % | -3.2 % | 25 % |
+| phase margin | 58.6 deg | 58.08 deg | +0.9 % | -4.9 % | 25 % |
+| supply current | 0.8011 mA | 0.8013 mA | -0.0 % | -0.3 % | 25 % |
+| noise at 1 MHz | 9.27 nV/sqrt(Hz) | 9.08 nV/sqrt(Hz) | +2.1 % | | 25 % |
 
-No figure misses. The denser grid moved M7, M8, MT1, MT2, M9, M10, MC3, MC4 and the boosters by
-1 to 5 % in width and MC5 by 6 %, and kept the lengths. The phase margin is predicted 3.0 deg
-low (3.8 deg on 050eedd). The 2 um sinks add drain capacitance at X1, and the estimate takes
-the drain capacitance of M5 from Cdd/W, which holds the gate-drain overlap as well as the
-source junction that X1 sees.
+No figure misses. At ss and ff the predictions lie 0.25 and 0.22 dB, 0.5 and 0.5 deg and 2.1
+and 1.9 % above section 5 in gain, phase margin and noise, and 13.6 and 14.1 % below it in UGB.
+The UGB error grew from -3.2 to -13.8 % at tt. The prediction holds the wiring allowance, which
+the schematic netlist does not contain, but the 57.9 fF on each output is 4 % of the 1.45 pF of
+C_out (section 4.2), and the rest of the error has not been separated. The phase margin, which
+was predicted 3.0 deg low on the earlier sizes, is now predicted 0.5 deg high.
 
 ## 7. Testbenches
 
@@ -186,16 +246,17 @@ the PDK's libraries (cornerMOSlv.lib with the resistor, capacitor and HBT corner
 and bcs at ff, and the mismatch sections with seeds 1 to 40 for offset) and its start file with
 the OSDI models. The CMFB clocks swing from 0 V to 1.2 V, and the step testbench's switches
 keep 1.8 V clocks. The hand-check tests of *fc_ota on SKY130*, section 7, run on SKY130 only.
-The table gives the figures that section 5 does not, from the same signoff run, whose logs hold
-no warning.
+The table gives the figures that section 5 does not, from the same signoff run. Its logs hold
+no warning besides the failed gmin stepping of the operating point of the ac testbench at ss,
+85 C and 1.32 V, which source stepping then completed.
 
 | testbench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| step | err_30ns_mv, step up and down | 0.29, 0.39 | 0.20, 0.42 | 0.34, 0.38 |
-| step | vcm_warmup_mv, step up and down (at most 50) | 14.3, 15.7 | 5.5, 22.2 | 21.0, 11.8 |
-| offset | vos_mv of the 40 samples | -1.31 to +1.08, mean -0.08 | | |
-| cmfb | cmfb_gain_db | 72.17 | 72.28 | 70.97 |
-| cmfb | cmfb_ugb_mhz | 34.97 | 36.17 | 33.50 |
+| step | err_30ns_mv, step up and down | 0.41, 0.42 | 0.44, 0.46 | 0.39, 0.40 |
+| step | vcm_warmup_mv, step up and down (at most 50) | 7.4, 21.3 | 1.9, 28.3 | 14.8, 16.6 |
+| offset | vos_mv of the 40 samples | -1.31 to +1.07, mean -0.07 | | |
+| cmfb | cmfb_gain_db | 72.03 | 72.02 | 71.04 |
+| cmfb | cmfb_ugb_mhz | 35.83 | 36.86 | 34.54 |
 
 ### 7.7 kT/C (benches/ktc.sp)
 
@@ -208,18 +269,19 @@ The amplifier's part comes from benches/ktc_amp.sp, as in *fc_ota on SKY130*, se
 An earlier form of that deck closed its DC feedback through 1 T-ohm, across which the gate
 current of the SG13G2 input pair lifted both inputs to 0.82 V, and it read 87.7 uV at a
 closed-loop bandwidth of 42.2 MHz at tt and 120.7 uV at 17.2 MHz at ss. With 1 G-ohm the inputs
-sit 26 mV above VCM_IN (0.166 V at ss, from a `.op` of the same deck). The table gives `signoff run signoff/fc_ota_sg13g2.toml --only spec` of
-2026-12-23 (27 C, 1.2 V, schematic netlist).
+sit 26 mV above VCM_IN (0.166 V at ss, from a `.op` of the same deck on the earlier sizes).
+The table gives `signoff run signoff/fc_ota_sg13g2.toml` of 2026-12-23 on the sizes with
+layout units and wiring allowance (27 C, 1.2 V, schematic netlist).
 
 | figure (uV rms unless given) | tt | ss | ff |
 |---|---|---|---|
 | ktc_noise_uv, phi1 kT/C on Cs | 91.0 | 91.0 | 91.0 |
 | ktc_phi2_uv, phi2 kT/C | 91.0 | 91.0 | 91.0 |
-| ktc_amp_uv, amplifier | 78.2 | 78.2 | 78.2 |
-| ktc_amp_onepole_uv | 78.8 | 78.8 | 78.6 |
-| ktc_amp_f3db_mhz (MHz) | 63.5 | 63.1 | 64.2 |
-| ktc_total_uv | 150.6 | 150.6 | 150.6 |
-| ktc_ratio, ktc_out_ratio | 1.023, 1.048 | 1.033, 1.004 | 0.963, 0.992 |
+| ktc_amp_uv, amplifier | 79.3 | 79.2 | 79.3 |
+| ktc_amp_onepole_uv | 80.0 | 80.0 | 79.9 |
+| ktc_amp_f3db_mhz (MHz) | 64.0 | 63.5 | 64.7 |
+| ktc_total_uv | 151.2 | 151.1 | 151.2 |
+| ktc_ratio, ktc_out_ratio | 0.912, 0.901 | 0.994, 1.004 | 1.000, 1.024 |
 
 ### 7.8 Step with the kit's switches (benches/step_switches.sp)
 
@@ -237,70 +299,70 @@ PDK. The table gives them from `bin/lubgm switch --kit ihp-sg13g2` of 2026-12-23
 | S3 | right plate to vcm_in | 0.15 (1) | 0.15 (1) | 0.14 | 3690 / 4298 / 3425 |
 | S4 | right plate to the amplifier input | 8.4 (2) | 8.4 (2) | 0.14 | 94.2 / 101.4 / 89.9 |
 
-The table gives the figures at tt, ss and ff (27 C, 1.2 V) from direct ngspice runs of
-`tclsh tests/cases/review/switches/study.tcl sg13g2` of 2026-12-23, with the PDK's
-cornerCAP.lib paired to the corner as signoff pairs it. `signoff run
-signoff/fc_ota_sg13g2.toml --only spec` of the same day printed the same settle_ns,
-end_error_mv and vcm_err_mv to the digits shown, its stretch row settling_switches reading
-29.09 ns at ss.
+The table gives the figures at tt, ss and ff (27 C, 1.2 V) from `signoff run
+signoff/fc_ota_sg13g2.toml` of 2026-12-23 on the sizes with layout units and wiring allowance,
+whose stretch row settling_switches reads settle_ns. The switch sizes and the study of the
+switch arrangement (`tclsh tests/cases/review/switches/study.tcl sg13g2`) come from the earlier
+sizes of the same day, on which the step settled in 22.17 to 29.09 ns.
 
 | figure, up and down | tt | ss | ff |
 |---|---|---|---|
-| settle_ns (at most 30) | 24.22, 28.32 | 25.26, 29.09 | 22.17, 28.06 |
-| settle_own_ns | 25.24, 24.57 | 26.33, 25.33 | 23.26, 24.13 |
-| end_error_mv | -0.283, -0.293 | -0.289, -0.299 | -0.273, -0.291 |
-| err_30ns_mv | 0.31, 0.41 | 0.26, 0.45 | 0.34, 0.41 |
-| vcm_warmup_mv | 11.2, 18.5 | 3.4, 24.2 | 17.6, 14.9 |
-| vcm_err_mv | 10.8, 4.1 | 2.3, 11.4 | 18.0, 1.7 |
+| settle_ns (at most 30) | 28.07, 28.94 | 29.02, 29.76 | 27.61, 28.55 |
+| settle_own_ns | 23.50, 25.77 | 23.90, 26.60 | 23.58, 25.36 |
+| end_error_mv | -0.296, -0.307 | -0.302, -0.315 | -0.294, -0.304 |
+| err_30ns_mv | 0.43, 0.44 | 0.46, 0.48 | 0.41, 0.42 |
+| vcm_warmup_mv | 4.2, 24.2 | 4.1, 30.4 | 11.1, 20.0 |
+| vcm_err_mv | 4.0, 10.1 | 4.7, 17.9 | 11.7, 3.9 |
 
-Every step settles inside 30 ns, the falling step at ss with 0.9 ns to spare, and ends at least
-0.20 mV inside the 0.5 mV band. At tt the end error lies within 0.01 mV of that of ideal
-switches in the same testbench (-0.276 and -0.285 mV), which the amplifier's finite gain sets.
-The rising steps overshoot and near their end value from the side of the ideal value, so their
-settle_ns reads shorter than settle_own_ns (*fc_ota on SG13G2: studies*, section 11).
+Every step settles inside 30 ns, the falling step at ss with 0.24 ns to spare, and ends at
+least 0.18 mV inside the 0.5 mV band. On the earlier sizes the end error at tt lay within
+0.01 mV of that of ideal switches in the same testbench (-0.276 and -0.285 mV), which the
+amplifier's finite gain sets. The end error takes 0.30 mV of the 0.5 mV band, so settle_ns
+lies 3 to 5 ns past settle_own_ns (*fc_ota on SG13G2: studies*, section 11).
 
 ## 8. Planted faults
 
 The two sizing faults of the SKY130 block are planted as patches of sizes.tcl, each followed by
 `make netlist COMMIT=1`, and the load fault and step_one_sign_off (the falling step's input
-1 mV too large, so that sign alone ends outside the band) as patches of the step testbench. The
-step_one_sign_off row comes from `signoff run signoff/fc_ota_sg13g2.toml --only faults` (run of
-2026-12-23). The table gives
+1 mV too large, so that sign alone ends outside the band) as patches of the step testbench.
+The halved input pair keeps its units and fingers at half the finger width. The table gives
 the `faults` check of the signoff run of section 5, from the run logs of each patched copy,
-beside the predictions of `bin/lubgm size --kit ihp-sg13g2 --topology fc`.
+beside the predictions of `bin/lubgm size --kit ihp-sg13g2 --topology fc` of the same day.
 
 | fault | row aimed at | predicted tt / ss / ff | simulated tt / ss / ff | caught |
 |---|---|---|---|---|
-| gain_enhancement_removed | dc_gain (dB) | 52.09 / 51.72 / 52.43 | 50.81 / 50.55 / 51.32 | yes |
-| input_pair_w_halved | ugb (MHz) | 161.3 / 159.2 / 163.9 | 163.1 / 161.3 / 165.4 | no, listed |
-| input_pair_w_halved_settling | settling (ns) | | 15.39 to 29.77 | no, listed |
-| load_doubled | settling (ns) | | 31.34 to 39.04 | yes |
-| step_one_sign_off | settling (ns) | | 1088 falling at each corner, rising as without the fault (least 21.91) | yes |
+| gain_enhancement_removed | dc_gain (dB) | 52.14 / 51.75 / 52.50 | 50.83 / 50.58 / 51.31 | yes |
+| input_pair_w_halved | ugb (MHz) | 158.0 / 156.0 / 160.4 | 175.8 / 173.4 / 178.7 | no, listed |
+| input_pair_w_halved_settling | settling (ns) | | 28.01 to 30.00 | no, listed |
+| load_doubled | settling (ns) | | 39.04 to 40.65 | yes |
+| step_one_sign_off | settling (ns) | | 1088 falling at each corner, rising as without the fault (least 26.93) | yes |
 
 Halving the pair's width at the same tail current lowers gm1, and the UGB with it, by about a
-fifth, as the pair sits in moderate inversion. The settling row, which catches this fault on
-SKY130, holds here with 0.2 ns to spare, and no row of the SG13G2 specification catches it.
+fifth in simulation (a sixth predicted), as the pair sits in moderate inversion. The settling
+row, which catches this fault on SKY130, holds here at 30.00 ns for the falling step at ss, at
+the row itself, and no row of the SG13G2 specification catches it. Without the boosters the gain
+falls by 25.2 to 25.6 dB.
 
 ## 9. Crossings
 
 The ac and step testbenches ran once at each crossing that the specification's ranges allow,
 outside CI, by `signoff sim tests/cases/crossings/fc_ota_sg13g2_crossings.toml BENCH --corner
-NAME`, a configuration with five more corners, on the present sizes (run of 2026-12-23).
-Passives at wcs are the high-capacitance corner.
+NAME`, a configuration with five more corners, on the sizes of 2026-12-23 with layout units and
+wiring allowance (run of 2026-12-23). Passives at wcs are the high-capacitance corner.
 
 | crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma | settle_ns | final_err_mv |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.2 V, passives wcs | 77.91 | 239.9 | 59.11 | 0.834 | | |
-| ss, -40 C, 1.08 V, passives wcs | 75.27 | 237.1 | 59.58 | 0.827 | 28.95, 1088 | 0.48, 0.66 |
-| ff, 85 C, 1.08 V, passives bcs | 69.88 | 166.9 | 59.26 | 0.898 | 1088, 1088 | 1.42, 2.03 |
-| ss devices, passives bcs, 27 C | 76.56 | 200.3 | 60.64 | 0.853 | | |
-| ff devices, passives wcs, 27 C | 76.91 | 199.9 | 60.68 | 0.891 | | |
+| ss, -40 C, 1.2 V, passives wcs | 77.36 | 262.4 | 56.72 | 0.766 | | |
+| ss, -40 C, 1.08 V, passives wcs | 74.63 | 259.3 | 57.17 | 0.760 | 1088, 1088 | 0.58, 0.79 |
+| ff, 85 C, 1.08 V, passives bcs | 69.82 | 186.9 | 56.04 | 0.825 | 1088, 1088 | 1.59, 2.23 |
+| ss devices, passives bcs, 27 C | 76.18 | 218.8 | 58.15 | 0.784 | | |
+| ff devices, passives wcs, 27 C | 76.55 | 219.6 | 57.96 | 0.819 | | |
 
-All crossings meet the ac rows. The tightest is the gain at ff, 85 C and 1.08 V, 3.9 dB above
-the row, so no crossing is kept as a corner. The step testbench does not settle at the two
-low-supply crossings. At ss and -40 C one step sign ends phi2 0.66 mV from the value it must
-reach and prints 1088 ns (the other settles in 28.95 ns), and at ff and 85 C both end 1.42 to
-2.03 mV from it, as the room above VCM drops by about 0.12 V with the supply and the outputs
+All crossings meet the ac rows. The tightest is the phase margin at ff, 85 C and 1.08 V,
+1.04 deg above the row, and the gain there, 3.8 dB above it, so no crossing is kept as a
+corner. The step testbench does not settle at the two low-supply crossings. At ss and -40 C
+both step signs end phi2 0.58 to 0.79 mV from the value they must reach, and at ff and 85 C
+1.59 to 2.23 mV, as the room above VCM drops by about 0.12 V with the supply and the outputs
 end where M9 leaves saturation. The specification holds settling at 1.2 V only, so both cases
 are listed in signoff/pending.
 
@@ -313,6 +375,8 @@ The items below stand in signoff/pending for this design.
 - No row catches the halved input pair (fc_ota_sg13g2:faults:input_pair_w_halved and
   fc_ota_sg13g2:faults:input_pair_w_halved_settling).
 - The common-mode error misses its stretch row (lubgm:stretch:sg13g2:cmfb_error).
+- The phase margin at ff, 85 C and 1.32 V misses its PVT stretch row
+  (lubgm:stretch:sg13g2:phase_margin_pvt, section 5).
 - The step does not settle at 1.08 V (lubgm:crossing:sg13g2:step_low_supply).
 - Tables at -40 and 85 C for predictions at the PVT points (lubgm:char:temperature).
 - Cdd of sg13_lv_nmos at L = 2 um, gm/ID 14 and VDS 0.175 V is 14 % lower in a fresh operating
@@ -326,4 +390,5 @@ NMOS cascodes can be boosted and the gain of each side. Section 5 gives the arra
 of which only those with one boosted side keep 0.25 V of room. Sections 6 to 8 give the kept
 arrangement, an operating point of its core and the roles proposed, section 9 the lengths tried
 in ngspice that set the 2 um sinks and the 76 dB gain target, section 10 the changes made to
-`lubgm size` for this design, and section 11 the transmission gates of the step testbench.
+`lubgm size` for this design, section 11 the transmission gates of the step testbench, and
+section 12 the layout units, the wiring allowance and the re-size of 2026-12-23.

@@ -16,8 +16,8 @@ committed ones. Only the input-pair cell is laid out, so the rows of the specifi
 ## 2. Circuit
 
 The PMOS input pair M1, M2 folds into the sinks M3, M4 under the boosted NMOS cascodes M5, M6.
-The booster MG5 holds the folding node X1 at its VGS of about 0.60 V, so the outputs reach down
-to about 0.72 V. A PMOS booster would hold the PMOS cascode sources below the outputs
+The booster MG5 holds the folding node X1 at its VGS of about 0.59 V, so the outputs reach down
+to about 0.71 V. A PMOS booster would hold the PMOS cascode sources below the outputs
 (pfet_01v8) or leave 0.3 V of output range (pfet_01v8_lvt), so the PMOS cascodes M9, M10 take
 their resistance from length (section 4.1, step 6). The pin table is in symbol order.
 
@@ -32,20 +32,22 @@ their resistance from length (section 4.1, step 6). The pin table is in symbol o
 | PHI1, PHI2 | clock inputs | non-overlapping CMFB clocks from 0 V to VDD |
 | VDD, VSS | supply | 1.8 V and 0 V |
 
-The device table gives the present sizes and the drain currents that `lubgm size` predicts at
-tt (run of section 4.2).
+The device table gives the sizes of 2026-12-23 (layout units and wiring allowance) and the
+drain currents that `lubgm size` predicts at tt (run of section 4.2). A device of a matched
+group is drawn in whole units of its group's unit (section 4.1, step 10), given in parentheses
+as units x fingers per unit x finger width. The other devices give their finger count.
 
-| role | devices | type, W/L (um), fingers | current (uA) |
+| role | devices | type, W/L (um), fingers or units | current (uA) |
 |---|---|---|---|
-| input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 96/0.5, 4 units of 6 fingers of 4 um | 141 each |
-| tail source, cascode | MT1, MT2 | pfet_01v8 220/1 (44), 228/0.75 (48) | 283 |
-| top current sources, PMOS cascodes | M7, M8, M9, M10 | pfet_01v8 110/1 (22), 114/0.75 (24) | 141 |
-| folding sinks (CMFB-controlled), NMOS cascodes | M3, M4, M5, M6 | nfet_01v8 30/1 (8), 36/0.5 (8) | 283, 141 |
-| boosters, booster loads | MG5, MG6, MGL5, MGL6 | nfet_01v8_lvt 4/1 (2), pfet_01v8 7.5/1 (2) | 9.7 |
-| IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | pfet_01v8 15/1 (4) | 20 |
-| NMOS bias diode, cascode bias sink, PMOS cascode bias diode | MN0, MNC, MPC | nfet_01v8 4.5/1, 9.5/1 (2), pfet_01v8 1.89/1 (1) | 20, 39, 19 |
-| CMFB tail, pair | MC0, MC1, MC2 | nfet_01v8 57/1 (12), nfet_01v8_lvt 38/1 (8) | 242, 121 each |
-| CMFB loads, mirror, sink reference diode | MC3, MC4, MC6, MC5 | pfet_01v8_lvt 45/0.5 (10), MC6 40/0.5 (10), MC5 nfet_01v8 12.4/1 (4) | 121, 119, 119 |
+| input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 102/0.5, 4 units of 6 fingers of 4.25 um | 142.3 each |
+| tail source, cascode | MT1, MT2 | pfet_01v8 220.66/1 (118 x 1 x 1.87 um), 240/0.75 (48) | 284.5 |
+| top current sources, PMOS cascodes | M7, M8, M9, M10 | pfet_01v8 110.33/1 (59 x 1 x 1.87 um), 120/0.75 (24) | 142.3 |
+| folding sinks (CMFB-controlled), NMOS cascodes | M3, M4, M5, M6 | nfet_01v8 32.04/1 (9 x 2 x 1.78 um), 38/0.5 (8) | 284.5, 142.3 |
+| boosters, booster loads | MG5, MG6, MGL5, MGL6 | nfet_01v8_lvt 4/1 (2), pfet_01v8 7.48/1 (4 x 1 x 1.87 um) | 9.7 |
+| IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | pfet_01v8 14.96/1 (8 x 1 x 1.87 um) | 20.0, 19.9, 20.1 |
+| NMOS bias diode, cascode bias sink, PMOS cascode bias diode | MN0, MNC, MPC | nfet_01v8 4.5/1 (1 x 2 x 2.25 um), 9/1 (2 x 2 x 2.25 um), pfet_01v8 1.73/1 (1 x 1 x 1.73 um) | 19.9, 37.5, 17.3 |
+| CMFB tail, pair | MC0, MC1, MC2 | nfet_01v8 54/1 (12 x 2 x 2.25 um), nfet_01v8_lvt 38/1 (8) | 229.6, 114.8 each |
+| CMFB loads, mirror, sink reference diode | MC3, MC4, MC6, MC5 | pfet_01v8_lvt 44.8/0.5 (1 x 10 x 4.48 um), MC5 nfet_01v8 14.24/1 (4 x 2 x 1.78 um, the unit of M3) | 114.8, 128.3, 128.3 |
 | sense and switched capacitors (Figure 4-10) | C1A, C1B, C2A, C2B | cap_mim_m3_1 7 x 7 (about 0.1 pF) | |
 | CMFB switches (transmission gates), clock inverters | MS1-MS8 (N and P), MI1, MI2 | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 1/0.35, inverters nfet_01v8 1/0.15 and pfet_01v8 2/0.15 | |
 
@@ -55,11 +57,14 @@ sit across C1A and C1B. The pair MC1 (gate VCM) and MC2 (gate VCMC) steers the c
 and MC6 into the diode MC5, which sets the gates of M3 and M4 (Figure 4-11). VCMS and VCMC are
 separate pins for a loop probe (*Design review table*, O4). The switches are lvt transmission
 gates, as an nfet_01v8 switch at VCM has about 0.8 V of gate drive against a threshold of about
-0.75 V (the same table, Case 1). The CMFB runs at 120 uA a side (section 11).
+0.75 V (the same table, Case 1). The CMFB is set to 120 uA a side (section 11). MC0, drawn at
+twelve times MN0, carries 229.6 uA at tt, 4 % under twelve times the 19.9 uA of MN0, as its
+own VDS differs from that of the diode.
 
-`make layout` draws M1 and M2 in the cell fc_inpair as four units each of six 4 um fingers in
-the rows D A B B A D over D B A A B D (D a dummy on TAIL), ringed by n-tap on TAIL. It passes
-DRC and LVS in the signoff run of section 5 and takes 360.41 um2 with 125.05 fF of wiring.
+`make layout` draws M1 and M2 in the cell fc_inpair as four units each of six 4.25 um fingers
+in the rows D A B B A D over D B A A B D (D a dummy on TAIL), ringed by n-tap on TAIL. It
+passes DRC and LVS in the signoff run of section 5 and takes 373.99 um2 with 130.1 fF of
+wiring.
 Magic's own full-rule count of the lone cell, which the script prints, read 8 in `make layout`
 of 2026-12-22 and was not looked into.
 
@@ -70,17 +75,19 @@ The table gives the ranges and saturation margins (V) that `lubgm size` predicts
 
 | figure | tt | ss | ff | need |
 |---|---|---|---|---|
-| room below VCM, to V(X1) + VDSAT(M5) | 0.288 | 0.264 | 0.311 | 0.250 |
-| room above VCM, to V(Y1) - VDSAT(M9) | 0.297 | 0.297 | 0.298 | 0.250 |
-| VCM_IN below the top of the input range | 0.238 | 0.151 | 0.324 | 0 |
+| room below VCM, to V(X1) + VDSAT(M5) | 0.290 | 0.266 | 0.313 | 0.250 |
+| room above VCM, to V(Y1) - VDSAT(M9) | 0.301 | 0.302 | 0.303 | 0.250 |
+| VCM_IN below the top of the input range | 0.248 | 0.161 | 0.334 | 0 |
 | VCM_IN above the floor of the input range | 0.317 | 0.394 | 0.240 | 0 |
-| saturation margin of M7, MT2 | 0.150, 0.238 | 0.147, 0.151 | 0.153, 0.324 | 0 |
-| least saturation margin of the others (MNC) | 0.078 | 0.064 | 0.093 | 0 |
+| saturation margin of M7, MT1, MT2 | 0.149, 0.148, 0.248 | 0.145, 0.144, 0.161 | 0.151, 0.151, 0.334 | 0 |
+| least saturation margin of the others (MNC) | 0.083 | 0.069 | 0.099 | 0 |
 
-The `.op` of tests/swing_hand.test on the present netlist puts the output common mode 18, 15
-and 21 mV below VCM at tt, ss and ff (section 7.1). Counted from VCM, its room below lies 6 to
-10 mV under the prediction and its room above 1 to 23 mV over it. On earlier sizes
-tests/cases/review/levels_op.sp found every device saturated at every corner (section 11).
+The predicted swing, four times the smaller room (section 4.1, step 13), is 1.159, 1.064 and
+1.211 V at tt, ss and ff, against the 1.2 V stretch row. On the sizes of 2026-12-22 the `.op`
+of tests/swing_hand.test put the output common mode 18, 15 and 21 mV below VCM at tt, ss and
+ff (section 7.1). Counted from VCM, its room below lay 6 to 10 mV under the prediction of those
+sizes and its room above 1 to 23 mV over it. On earlier sizes tests/cases/review/levels_op.sp
+found every device saturated at every corner (section 11).
 
 ## 4. Sizing
 
@@ -88,90 +95,178 @@ tests/cases/review/levels_op.sp found every device saturated at every corner (se
 
 `lubgm size` sizes at tt and checks every corner against the targets of specs/integrator.tcl,
 UGB 190 MHz at tt, gain 78 dB (12 dB over its row, for the swing row), phase margin 60 deg, 1.2
-mA and 0.25 V of output room.
+mA and 0.25 V of output room. Steps 1 to 9 set the design. Step 10 draws the current mirrors
+in layout units and step 11 adds the wiring capacitance that steps 2 and 7 take in. Steps 12
+and 13 predict noise and swing, which set no size.
 
 1. **Roles.** Each role takes its model, L and gm/ID from size.tcl, pfet_01v8_lvt, 0.5 um and
    10 for the pair, nfet_01v8, 1 um and 7 for the sinks (little noise), nfet_01v8, 0.5 um and
    14 for the NMOS cascodes, nfet_01v8_lvt, 1 um and 13 for the boosters, and pfet_01v8 at
    9.5 and 11 for the PMOS sources and cascodes.
 2. **Input transconductance.** gm1 = 2 pi f_u C_out, C_out being the load, the sense
-   capacitor, one switch and the drains of M5 and M9, repeated until it settles (1.16 pF).
-3. **Currents and widths.** I1 = gm1 / (gm/ID)1 in each input device and cascode branch,
-   widths from ID/W, and each current source mirrors MB0 at its own VDS.
-4. **Finger grid.** Even counts of fingers of at most 5 um on a 0.25 um grid, or one under
-   2 um. MC5 and MPC, matched at the solved operating point, keep that count on a 0.01 um
-   grid, as the current per um changes with the finger width (*fc_ota on SG13G2: studies*,
-   section 10).
-5. **Bias levels.** PC puts Y1 at VDSAT(M7) + 0.15 V below VDD, and MPC takes 1.89 um for
-   the 19.31 uA (what MNC sinks less what MB2 feeds) it carries there at tt.
+   capacitor, one switch, the drains of M5 and M9 and the wiring allowance of the output
+   (step 11), repeated until it settles (1.18 pF at tt).
+3. **Currents and widths.** I1 = gm1 / (gm/ID)1 in each input device and cascode branch and
+   10 uA in each booster, and widths from ID/W. The current sources mirror MB0 and take their
+   widths in step 10.
+4. **Finger grid.** A device outside the matched groups of step 10 takes an even count of
+   fingers of at most 5 um on a 0.25 um grid, or one finger under 2 um. The input pair takes
+   four units per device, each of an even count of fingers of at most 5 um on a 0.25 um grid.
+   Its unit count must be even, so that M1 and M2 share one centroid in the rows of section 2,
+   and `lubgm size` refuses an odd one. The planted fault input_pair_w_halved halves the
+   finger width and keeps the units (section 8).
+5. **Bias levels.** PC puts Y1 at VDSAT(M7) + 0.15 V below VDD, and MPC takes 1.73 um for
+   the 17.3 uA (what MNC sinks less what MB2 feeds) it carries there at tt.
 6. **Gain.** A = gm1 (Ron || Rop), Ron = ro5 + (ro1 || ro3) (1 + ((1 + A_G) gm5 + gmb5) ro5),
    A_G = gmG / (gdsG + gdsGL), Rop = ro9 + ro7 (1 + (gm9 + gmb9) ro9). PMOS lengths go in
    rising sum, and the first pair that meets every target is kept.
 7. **Phase margin.** 90 deg less atan(w Cm1 / gm1) for the pair, atan(w Cm5 / gm5) for M5
    and the phase of i5 / i1 = 1 / (1 + jw CGS5 / gm5 + jw C_X / (gm5 D + gmb5)) at X1, with
    CGS = 2/3 Cgg, Cm = 1/3 Cgg and D the booster drive. X1 and G5 form the booster doublet
-   at f0 = sqrt(gm5 gmG / (C_X C_G)) / 2 pi. Y1 carries no signal current.
+   at f0 = sqrt(gm5 gmG / (C_X C_G)) / 2 pi, where C_X and C_G hold the wiring allowances of
+   X1 and G5 (step 11). Y1 carries no signal current.
 8. **Supply current.** The sum of the branch currents of the bias, core and CMFB.
 9. **Ranges.** Outputs from V(X1) + VDSAT(M5) to V(Y1) - |VDSAT(M9)|, VCM_IN between
    V(X1) - |VTH(M1)| and V(TS) - |VDSAT(MT2)| - VSG(M1), and the signal path and bias
    saturated. A shortfall exits 2, names its device and corner, and writes nothing.
+10. **Layout units.** Each matched group is drawn in whole units of one unit, a number of
+    fingers of one finger width. The groups are the IBIAS mirrors (MB0, MB1, MB2, MT1, M7, M8,
+    MGL5, MGL6), the NMOS bias (MN0, MNC, MC0), the CMFB loads (MC3, MC4, MC6), the cascode
+    bias diode MPC, and the folding sinks M3, M4 with MC5. The first device named is the
+    reference. For 1 to 32 units of the reference the unit is its width over that count,
+    drawn as in step 4 with each finger on a 0.01 um grid, and every member is rounded to
+    whole units. The first count at which every current ratio lies within 1 % of its target
+    is kept. If no count does, `lubgm size` exits 2 and writes nothing. A mirror member is
+    drawn at its current ratio times the width of the reference, as a mirror is laid out. MT1
+    and M7 sit at a lower VDS than the diode MB0, so their ratios are then raised by the
+    shortfall of current that the operating point at tt shows (3.3 % for MT1 and 4.1 % for
+    M7), and the group is drawn again. The booster loads keep 1:2 of MB0. MPC keeps the width
+    of step 5. MC5 takes the unit of M3 and is sized for the current of MC6 at the VGS of M3,
+    at a ratio of 0.451 of the current of M3 at tt. sizes.tcl gives each matched device as
+    `unit {finger_w F nf N} units U`, so that W = U N F (*fc_ota on SKY130: studies*,
+    section 10).
+11. **Wiring allowance.** A capacitance per node (X1, Y1, G5, the outputs and TAIL, the same on
+    X2, Y2 and G6) is read from design/sky130/fc/wiring.tcl. `bin/lubgm wiring --kit sky130
+    --sizes FILE` estimates it as C = c_wire (1 um x the sum of the widths at the node +
+    10 um x the number of devices at the node). c_wire is the capacitance of a 0.5 um wide
+    Metal1 wire from the areacap and perimeter capacitance of the PDK's Magic technology file,
+    0.0940 fF per um. The allowances of X1, G5 and the outputs join C_X, C_G and C_out. Y1
+    carries no signal current and TAIL lies at ac ground, so their allowances enter no figure.
+    The file and the sizes were written in turn until the estimate no longer changed.
+12. **Noise.** The input-referred density at 1 MHz sums, for each of the pairs M1/M2, M3/M4
+    and M7/M8, twice the gate-referred density of one device times (gm / gm1)^2 (reference
+    thesis, section 4.7, with the flicker noise kept). The gate-referred density is
+    4kT gamma / gm plus a flicker part per um of width. Both are interpolated in gm/ID from the
+    noise side table of the device at its L (*gm/ID tables: characterisation, lookup and
+    check*, section 3) and held at the table's end beyond it. The cascodes' noise, divided by
+    a further (gm ro)^2, is left out, and the tail's noise is common mode. The three largest
+    contributors are named at each corner.
+13. **Swing.** Each output moves from VCM by half the differential voltage, so the predicted
+    swing is 4 x min(room below, room above) of step 9.
 
 ### 4.2 The run
 
-The table gives `lubgm size` of 2026-12-23 on commit adcf678, which writes the sizes of commit
-5f32c19, with the phases of step 7 from lubgm::size::figures in the same evaluation. Cascodes
-of 0.35 and 0.5 um reach 72.1 and 76.4 dB at tt, so 1 um sources under 0.75 um cascodes are
-kept. Lookups at a grid edge are M5 at VSB 0.6 V and MB2, MPC at VDS 1.6 V.
+The tables give `bin/lubgm size --kit sky130 --topology fc` of 2026-12-23, which writes the
+sizes of 2026-12-23 (layout units and wiring allowance), with the phases of step 7, f0 and the
+capacitances from lubgm::size::figures in the same evaluation (27 C, 1.8 V). Cascodes of 0.35
+and 0.5 um reach 71.9 and 76.2 dB at tt, so 1 um sources under 0.75 um cascodes are kept. The
+only lookup held at a grid edge is M5, at VSB 0.612 to 0.617 V looked up at 0.6 V.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| dc_gain_db, ugb_mhz | 80.25, 190.6 | 80.34, 193.1 | 79.86, 186.6 |
-| pm_deg, idd_ma | 81.3, 1.0259 | 81.2, 1.0202 | 81.5, 1.0327 |
-| phase of the pair, X1 and M5 at f_u (deg) | 3.2, 4.2, 1.3 | 3.1, 4.4, 1.3 | 3.4, 3.9, 1.2 |
-| booster doublet f0 (MHz), f0 / f_u | 792, 4.2 | 767, 4.0 | 817, 4.4 |
+| dc_gain_db, ugb_mhz | 80.54, 191.3 | 80.64, 193.7 | 80.11, 187.3 |
+| pm_deg, idd_ma | 80.3, 1.0237 | 80.1, 1.0172 | 80.5, 1.0300 |
+| vn_1mhz_nv (nV/sqrt(Hz)), vpp_diff_v (V) | 22.19, 1.159 | 21.41, 1.064 | 23.19, 1.211 |
+| phase of the pair, X1 and M5 at f_u (deg) | 3.32, 5.08, 1.32 | 3.16, 5.38, 1.35 | 3.51, 4.74, 1.28 |
+| booster doublet f0 (MHz), f0 / f_u | 670, 3.5 | 652, 3.4 | 689, 3.7 |
+| C_out (pF), C_X (fF), C_G (fF) | 1.18, 112, 127 | 1.20, 116, 127 | 1.17, 109, 127 |
+
+The noise of step 12 splits as follows (nV/sqrt(Hz) at 1 MHz, both devices of each pair,
+same run). The folding sinks give most of it at every corner, mostly as flicker noise, and
+the thermal part of the whole is about 11 nV/sqrt(Hz).
+
+| contributor | tt | ss | ff |
+|---|---|---|---|
+| M3/M4 | 20.97 | 20.19 | 21.95 |
+| M7/M8 | 5.16 | 5.00 | 5.37 |
+| M1/M2 | 5.12 | 5.07 | 5.21 |
+| thermal part of the total | 10.84 | 10.50 | 11.28 |
+
+The table gives the matched groups of step 10 from the same run. The error is that of the
+current ratio the widths set, against its target.
+
+| group | unit | members, units | largest ratio error |
+|---|---|---|---|
+| IBIAS mirrors | 1 finger of 1.87 um | MB0, MB1, MB2 8, MT1 118, M7/M8 59, MGL5/MGL6 4 | -0.44 % (M7) |
+| NMOS bias | 2 fingers of 2.25 um | MN0 1, MNC 2, MC0 12 | 0 |
+| CMFB loads | 10 fingers of 4.48 um | MC3/MC4 1, MC6 1 | 0 |
+| cascode bias diode | 1 finger of 1.73 um | MPC 1 | -0.02 % |
+| folding sinks | 2 fingers of 1.78 um | M3/M4 9, MC5 4 | +0.24 % (MC5) |
+
+The wiring allowance of step 11 (design/sky130/fc/wiring.tcl, same run) is 20.3 fF at X1,
+23.5 fF at Y1, 7.5 fF at G5, 20.4 fF on each output and 44.6 fF at TAIL. The gate area of every
+transistor of fc_ota adds up to 1304.8 um2.
 
 tests/size.test recomputes gain and UGB at tt within 0.3 dB and 2 %, at an operating point of
 earlier sizes written into the test (M5 38 um, M9 120 um), and runs the command's refusals.
 
 ## 5. Figures over corners and mismatch
 
-The table gives `signoff run signoff/fc_ota_sky130.toml` of 2026-12-22 on commit 5f32c19
-(signoff 1.6c, schematic, 27 C, 1.8 V). A stretch row does not fail the check. Each PVT row
-gives the worst of the ac testbench at -40 and 85 C and at 1.62 and 1.98 V at that corner.
+The table gives `signoff run signoff/fc_ota_sky130.toml` of 2026-12-23 on the sizes of
+2026-12-23 (layout units and wiring allowance), with signoff 1.6c on the schematic netlist at
+27 C and 1.8 V. A stretch row does not fail the check. Each PVT row gives the worst of the ac
+testbench at -40 and 85 C and at 1.62 and 1.98 V at that corner. The figures of the run of
+2026-12-22 on the earlier sizes stand beside these in *fc_ota on SKY130: studies*, section 10.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| dc_gain (dB) | >= 66 | 79.89 | 80.06 | 79.28 | met |
-| ugb (MHz) | >= 100 | 181.7 | 185.8 | 175.6 | met |
-| phase_margin (deg) | >= 55 | 80.34 | 80.34 | 80.25 | met |
-| settling (ns), two step signs | <= 30 | 24.87, 24.89 | 25.78, 25.68 | 25.03, 25.14 | met |
-| offset_sigma (mV), 40 fixed-seed samples | <= 3 | 2.00 | | | met |
-| supply_current (mA) | <= 1.2 | 0.995 | 1.001 | 0.987 | met |
-| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 23.21 | 22.42 | 24.26 | missed |
-| swing (V), stretch | >= 1.2 | 1.092 | 1.011 | 1.153 | missed |
-| cmfb_error (mV), two step signs, stretch | <= 10 | 23.6, 13.7 | 19.9, 10.7 | 27.4, 16.7 | missed |
-| cmfb_phase_margin (deg), stretch | >= 45 | 52.39 | 51.55 | 53.37 | met |
-| dc_gain_pvt (dB), stretch | >= 66 | 68.85 | 67.27 | 69.57 | met |
-| ugb_pvt (MHz), stretch | >= 100 | 158.3 | 162.5 | 150.9 | met |
-| phase_margin_pvt (deg), stretch | >= 55 | 79.60 | 79.77 | 79.17 | met |
-| supply_current_pvt (mA), stretch | <= 1.2 | 1.010 | 1.016 | 1.004 | met |
+| dc_gain (dB) | >= 66 | 79.23 | 79.37 | 78.70 | met |
+| ugb (MHz) | >= 100 | 192.5 | 196.5 | 186.4 | met |
+| phase_margin (deg) | >= 55 | 79.42 | 79.42 | 79.34 | met |
+| settling (ns), two step signs | <= 30 | 23.60, 23.67 | 24.47, 24.51 | 23.72, 23.85 | met |
+| offset_sigma (mV), 40 fixed-seed samples | <= 3 | 1.93 | | | met |
+| supply_current (mA) | <= 1.2 | 1.018 | 1.019 | 1.016 | met |
+| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 22.55 | 21.78 | 23.55 | missed |
+| swing (V), stretch | >= 1.2 | 1.130 | 1.064 | 1.180 | missed |
+| cmfb_error (mV), two step signs, stretch | <= 10 | 0.6, 9.1 | 6.0, 15.1 | 7.3, 3.2 | missed |
+| cmfb_phase_margin (deg), stretch | >= 45 | 53.13 | 52.65 | 53.80 | met |
+| dc_gain_pvt (dB), stretch | >= 66 | 67.57 | 65.86 | 68.52 | missed |
+| ugb_pvt (MHz), stretch | >= 100 | 166.4 | 170.4 | 158.9 | met |
+| phase_margin_pvt (deg), stretch | >= 55 | 78.67 | 78.83 | 78.24 | met |
+| supply_current_pvt (mA), stretch | <= 1.2 | 1.028 | 1.029 | 1.027 | met |
+| settling_switches (ns), two step signs, stretch | <= 30 | 24.42, 24.49 | 25.47, 25.49 | 24.42, 24.55 | met |
+| ktc_ratio, stretch | 0.772 to 1.228 | 1.005 | 1.019 | 0.970 | met |
+
+Every binding row is met on the schematic. The gain at ss and 1.62 V falls under the
+dc_gain_pvt stretch row at both temperatures (65.86 dB at 85 C, 65.94 dB at -40 C), while the
+other ten PVT points keep 67.57 dB or more. At 1.62 V the room above VCM is about 0.18 V
+smaller (section 9), and the cause at these two points was not studied further. The
+common-mode error after the step misses its stretch row in one of six runs (15.1 mV at ss),
+against all six on the earlier sizes.
 
 ## 6. Predicted against simulated
 
-`bin/lubgm prove --config signoff/fc_ota_sky130.toml` runs the ac testbench at tt through
-`signoff sim` beside the predictions of sizes.tcl. The table gives its run of 2026-12-22 on the
-sizes of commit 5f32c19, with the errors of its run on the earlier sizes of commit 050eedd
-(*gm/ID tables: characterisation, lookup and check*, section 2.1).
+`bin/lubgm prove --config signoff/fc_ota_sky130.toml` runs the ac, noise and swing testbenches
+at tt through `signoff sim` beside the predictions of sizes.tcl. The table gives its run of
+2026-12-23 on the sizes of 2026-12-23 (layout units and wiring allowance), with the errors of
+its run of 2026-12-22 on the sizes of commit 5f32c19, which predicted neither noise nor swing.
 
-| figure | predicted | simulated | error | on 050eedd | tolerance | verdict |
+| figure | predicted | simulated | error | on 5f32c19 | tolerance | verdict |
 |---|---|---|---|---|---|---|
-| dc_gain_db | 80.25 | 79.885 | +0.36 dB | +0.53 dB | 3 dB | pass |
-| ugb_mhz | 190.6 | 181.674 | +4.9 % | +4.0 % | 25 % | pass |
-| pm_deg | 81.3 | 80.338 | +1.2 % | +1.1 % | 25 % | pass |
-| idd_ma | 1.0259 | 0.9945 | +3.2 % | +3.2 % | 25 % | pass |
+| dc_gain_db | 80.54 | 79.228 | +1.31 dB | +0.36 dB | 3 dB | pass |
+| ugb_mhz | 191.3 | 192.486 | -0.6 % | +4.9 % | 25 % | pass |
+| pm_deg | 80.3 | 79.415 | +1.1 % | +1.2 % | 25 % | pass |
+| idd_ma | 1.0237 | 1.0180 | +0.6 % | +3.2 % | 25 % | pass |
+| vn_1mhz_nv | 22.19 | 22.547 | -1.6 % | | 25 % | pass |
+| vpp_diff_v | 1.159 | 1.130 | +0.029 V | | 0.15 V | pass |
 
-At ss and ff the predictions lie 0.28 and 0.58 dB, 3.9 and 6.3 % and 0.9 and 1.3 deg above
-section 5. tests/prove.test checks the tolerances, pending list and refusals of the command.
+At ss and ff the predictions lie 1.27 and 1.41 dB above section 5 in gain, -1.4 and +0.5 % from
+it in UGB, 0.7 and 1.2 deg above it in phase margin, -1.7 and -1.5 % from it in noise and 0.000
+and +0.031 V from it in swing. The gain error grew from +0.36 to +1.31 dB at tt. The IBIAS
+mirrors are drawn in fingers of 1.87 um, and the tables are characterised at fingers of 5 um
+(*gm/ID tables: characterisation, lookup and check*, section 2). A first form of the units
+with fingers of 0.52 um read +2.3 dB at tt (*fc_ota on SKY130: studies*, section 10).
+tests/prove.test checks the tolerances, pending list and refusals of the command.
 
 ## 7. Testbenches
 
@@ -192,29 +287,32 @@ target at the end of phi2.
 
 | figure, up and down | tt | ss | ff |
 |---|---|---|---|
-| err_30ns_mv | 0.22, 0.22 | 0.27, 0.26 | 0.22, 0.23 |
-| vcm_warmup_mv | 27.4, 7.6 | 21.7, 3.3 | 34.4, 12.9 |
+| err_30ns_mv | 0.20, 0.21 | 0.23, 0.23 | 0.20, 0.21 |
+| vcm_warmup_mv | 4.9, 14.6 | 3.7, 21.9 | 14.7, 6.4 |
 
-tests/step_hand.test sets settle_ns beside a single-pole estimate (19.2 against 24.89 ns at
+tests/step_hand.test sets settle_ns beside a single-pole estimate (18.2 against 23.67 ns at
 tt). tests/step_tail.test checks that a slow doublet in a behavioural amplifier fails the
 measure, and that an amplifier clipped 0.6 mV short of the rising target prints 1088 ns for
 that sign. The fault step_one_sign_off (section 8) makes one sign end about 1 mV off in the
-signoff run itself. The output common mode ends 10.7 to 27.4 mV below VCM, as the predicted currents that
-matched MC5 ran about 5 % above the simulated ones (section 11).
+signoff run itself. The output common mode ends 0.6 to 15.1 mV from VCM (section 5), past the
+10 mV stretch row at ss, which the CMFB pair corrects from the MC6 to MC5 branch (*fc_ota on
+SKY130: studies*, section 1).
 
 ### 7.2 Offset (benches/offset.sp)
 
 vos_mv is the differential output in the ac testbench's feedback times (1 + T) / T, over 40
 seeds at tt with the PDK's mismatch switch, which varies each threshold. The samples lie from
--4.50 to +3.57 mV about a mean of +0.12 mV. Seeds 1 to 200 gave 2.38 mV on the sizes of commit
-078f79b. tests/offset_hand.test sets a Pelgrom estimate of 2.54 mV beside the sigma.
+-4.32 to +3.43 mV about a mean of +0.11 mV (run of 2026-12-23 on the sizes with layout units and wiring allowance). Seeds 1 to 200 gave
+2.38 mV on the sizes of commit 078f79b. tests/offset_hand.test sets a Pelgrom estimate of
+2.45 mV beside the sigma of 1.93 mV.
 
 ### 7.3 Noise (benches/noise.sp)
 
 `.noise` on the ac testbench's feedback gives the input-referred density at 1 MHz (section 5).
-On an earlier 190 MHz sizing (23.23 nV/sqrt(Hz) at tt) each folding sink gave 15.5 nV/sqrt(Hz),
-14.2 of it flicker noise, and each input device and top source 3.7. tests/noise_hand.test
-rebuilds each part from 4kT gamma/gm and the noise tables.
+`lubgm size` predicts it from the noise tables (section 4.2), 22.19 nV/sqrt(Hz) at tt against
+22.55 simulated, and names the folding sinks the largest contributor (20.9 nV/sqrt(Hz) of the
+pair M3, M4, mostly flicker noise). tests/noise_hand.test rebuilds each part from 4kT gamma/gm
+and the noise tables.
 
 ### 7.4 Common-mode loop (benches/cmfb.sp)
 
@@ -224,16 +322,16 @@ hand estimate and checks its arithmetic on a loop of known gain.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cmfb_ugb_mhz | 121.1 | 125.1 | 116.3 |
-| cmfb_gain_db | 82.49 | 82.37 | 82.46 |
+| cmfb_ugb_mhz | 122.3 | 125.0 | 118.7 |
+| cmfb_gain_db | 80.99 | 80.70 | 81.14 |
 
 ### 7.5 Swing (benches/swing.sp)
 
 The probe's DC value steps from -1.75 to +1.75 V, and vpp_diff_v is the width about zero output
 where the loop gain at 1 Hz stays at or above 66 dB (*Design review table*, O6).
 tests/swing_hand.test sets it beside four times the room below the output common mode from its
-`.op`, 1.049, 0.959 and 1.138 V at tt, ss and ff, so M5 sets the edge 15 to 52 mV beyond that
-room.
+`.op`, 1.138, 1.061 and 1.215 V at tt, ss and ff against 1.130, 1.064 and 1.180 V from the
+testbench (run of 2026-12-23 on the sizes with layout units and wiring allowance).
 
 ### 7.6 Loop gain (benches/ac.sp)
 
@@ -302,19 +400,19 @@ estimate ktc_amp_onepole_uv (the density at a fifth of it over pi/2 times it), w
 tests/ktc.test holds within 15 % of ktc_amp_uv at tt. Flicker noise below 227 kHz and the
 output's own noise at the next stage's sampling instant are left out. ktc_phi2_uv is the
 phi2 kT/C referred to Cs through the charge gain of 0.99998, and ktc_total_uv the root sum of
-squares of the three parts. The table gives `signoff run signoff/fc_ota_sky130.toml --only
-spec` of 2026-12-23 (27 C, 1.8 V, schematic netlist), whose stretch row ktc_ratio prints the
-ratio of each run.
+squares of the three parts. The table gives `signoff run signoff/fc_ota_sky130.toml` of
+2026-12-23 on the sizes with layout units and wiring allowance (27 C, 1.8 V, schematic
+netlist), whose stretch row ktc_ratio prints the ratio of each run.
 
 | figure (uV rms unless given) | tt | ss | ff |
 |---|---|---|---|
 | ktc_noise_uv, phi1 kT/C on Cs | 91.0 | 91.0 | 91.0 |
 | ktc_phi2_uv, phi2 kT/C | 91.0 | 91.0 | 91.0 |
-| ktc_amp_uv, amplifier | 118.4 | 115.7 | 121.7 |
-| ktc_amp_onepole_uv | 127.5 | 124.2 | 131.7 |
-| ktc_amp_f3db_mhz (MHz) | 62.4 | 63.9 | 60.4 |
-| ktc_total_uv | 174.9 | 173.1 | 177.1 |
-| ktc_ratio, ktc_out_ratio | 0.989, 1.001 | 0.998, 0.981 | 1.042, 1.039 |
+| ktc_amp_uv, amplifier | 116.8 | 113.9 | 120.3 |
+| ktc_amp_onepole_uv | 125.7 | 122.2 | 130.2 |
+| ktc_amp_f3db_mhz (MHz) | 66.0 | 67.4 | 64.0 |
+| ktc_total_uv | 173.8 | 171.9 | 176.2 |
+| ktc_ratio, ktc_out_ratio | 1.005, 1.014 | 1.019, 1.005 | 0.970, 0.976 |
 
 ### 7.8 Step with the kit's switches (benches/step_switches.sp)
 
@@ -343,22 +441,23 @@ gives the gates (nfet_01v8 and pfet_01v8, L = 0.15 um) from `bin/lubgm switch --
 | S4 | right plate to the amplifier input | 16.08 (4) | 16.08 (4) | 0.5 | 89.0 / 100.9 / 77.7 |
 
 The table gives the figures at tt, ss and ff (27 C, 1.8 V) from `signoff run
-signoff/fc_ota_sky130.toml --only spec` of 2026-12-23, whose stretch row settling_switches
-reads settle_ns. The direct ngspice runs of the study, which pair no resistor and capacitor
-corner with ss and ff, gave settle_ns of 25.97 to 26.30 ns there.
+signoff/fc_ota_sky130.toml` of 2026-12-23 on the sizes with layout units and wiring allowance,
+whose stretch row settling_switches reads settle_ns. The switch sizes and the study of the
+switch arrangement come from the earlier sizes of the same day, on which the step settled in
+25.71 to 26.78 ns.
 
 | figure, up and down | tt | ss | ff |
 |---|---|---|---|
-| settle_ns (at most 30) | 25.71, 25.73 | 26.78, 26.68 | 25.76, 25.87 |
-| settle_own_ns | 24.50, 24.49 | 25.28, 25.21 | 24.57, 24.56 |
-| end_error_mv | -0.155, -0.158 | -0.176, -0.174 | -0.151, -0.166 |
-| err_30ns_mv | 0.25, 0.25 | 0.30, 0.30 | 0.25, 0.26 |
-| vcm_warmup_mv | 23.2, 3.7 | 18.2, 0.8 | 28.9, 7.2 |
-| vcm_err_mv | 20.2, 10.5 | 17.8, 8.3 | 24.0, 13.2 |
+| settle_ns (at most 30) | 24.42, 24.49 | 25.47, 25.49 | 24.42, 24.55 |
+| settle_own_ns | 23.22, 23.24 | 24.07, 24.06 | 23.24, 23.24 |
+| end_error_mv | -0.161, -0.166 | -0.172, -0.176 | -0.160, -0.176 |
+| err_30ns_mv | 0.22, 0.22 | 0.26, 0.26 | 0.22, 0.23 |
+| vcm_warmup_mv | 0.8, 18.5 | 7.2, 25.9 | 8.4, 12.1 |
+| vcm_err_mv | 2.7, 12.3 | 8.0, 17.4 | 3.5, 6.8 |
 
-Every step settles inside 30 ns and ends at least 0.32 mV inside the 0.5 mV band. At tt the
-end error lies within 0.005 mV of that of ideal switches in the same testbench (-0.151 and
--0.154 mV), which the amplifier's finite loop gain sets. tests/step_switches.test checks the
+Every step settles inside 30 ns and ends at least 0.32 mV inside the 0.5 mV band. On the
+earlier sizes, the end error at tt lay within 0.005 mV of that of ideal switches in the same
+testbench (-0.151 and -0.154 mV), which the amplifier's finite loop gain sets. tests/step_switches.test checks the
 sizing (the worst on-resistance within 3 % of the target, a target beyond the widest gate
 refused, S2 against an ac analysis). It sets the end error that a 16.08 um S3 adds (-0.339 mV)
 beside a lumped model of its channel charge on Cs (-0.254 mV), and settle_ns beside
@@ -372,57 +471,62 @@ predictions of section 4.2.
 
 | fault | figure | predicted tt / ss / ff | simulated tt / ss / ff | entry, verdict |
 |---|---|---|---|---|
-| input pair W halved, same tail current | ugb_mhz | 149.1 / 151.2 / 145.7 | 140.9 / 144.2 / 136.2 | input_pair_w_halved, listed |
-| | settle_ns | | 30.26 to 31.06 | input_pair_w_halved_settling, caught |
-| | dc_gain_db | 78.39 / 78.49 / 77.99 | 78.04 / 78.25 / 77.43 | |
-| | pm_deg | 84.4 / 84.3 / 84.5 | 83.46 / 83.45 / 83.44 | |
-| gain enhancement removed | dc_gain_db | 61.29 / 62.01 / 59.99 | 60.25 / 60.84 / 58.99 | gain_enhancement_removed, caught |
-| | pm_deg | 81.0 / 80.9 / 81.1 | 83.32 / 83.26 / 83.44 | |
-| load doubled in the step testbench | settle_ns | | 36.98 to 37.97 | load_doubled, caught |
-| CMFB clocks held in the step testbench | vcm_warmup_mv | | 300.6 to 342.8 | cmfb_clocks_held, caught |
+| input pair W halved (finger width halved, units kept), same tail current | ugb_mhz | 150.0 / 152.3 / 146.6 | 146.0 / 149.2 / 140.9 | input_pair_w_halved, listed |
+| | settle_ns | | 29.26 to 30.02 | input_pair_w_halved_settling, caught |
+| | dc_gain_db | 78.69 / 78.83 / 78.27 | 77.13 / 77.35 / 76.53 | |
+| | pm_deg | 83.8 / 83.7 / 83.9 | 82.95 / 82.99 / 82.86 | |
+| gain enhancement removed | dc_gain_db | 61.48 / 62.21 / 60.15 | 60.16 / 60.92 / 58.79 | gain_enhancement_removed, caught |
+| | pm_deg | 80.1 / 80.0 / 80.2 | 82.96 / 82.89 / 83.07 | |
+| load doubled in the step testbench | settle_ns | | 35.03 to 35.98 | load_doubled, caught |
+| CMFB clocks held in the step testbench | vcm_warmup_mv | | 269.8 to 357.3 | cmfb_clocks_held, caught |
 | | settle_ns | | 1088 (warm-up failed) | |
-| falling step's input 1 mV too large in the step testbench | settle_ns | | 1088 falling at each corner, rising as without the fault (least 24.87) | step_one_sign_off, caught |
+| falling step's input 1 mV too large in the step testbench | settle_ns | | 1088 falling at each corner, rising as without the fault (least 23.60) | step_one_sign_off, caught |
 
-The faults step_one_sign_off and cmfb_clocks_held were run again by `signoff run
-signoff/fc_ota_sky130.toml --only faults` (run of 2026-12-23) after the step testbench began
-to print settle_ns for both signs. The halved pair keeps about 0.78 of gm1, so UGB stays above 100 MHz (*Design review table*,
-L3), and its offset sigma was 2.61 mV on the sizes of commit 078f79b. Without the boosters the
-gain falls by 19 to 20 dB. tests/faults.test checks that each patch applies to the tree.
+The halved pair keeps about 0.76 of the UGB in simulation (0.78 predicted), so UGB stays
+above 100 MHz (*Design review table*, L3), and its offset sigma was 2.61 mV on the sizes of
+commit 078f79b. The settling row catches it by one step sign at ss only (30.02 ns), 0.02 ns
+past the row. Without the boosters the gain falls by 18.4 to 19.9 dB. tests/faults.test checks
+that each patch applies to the tree.
 
 ## 9. Crossings
 
 The ac and step testbenches ran once at each crossing the ranges allow, outside CI, by
 `signoff sim tests/cases/crossings/fc_ota_sky130_crossings.toml BENCH --corner NAME`, a
-configuration with four more corners, on the present sizes (run of 2026-12-23). The ac
-testbench also runs the specification's PVT stretch points (-40 and 85 C, 1.62 and 1.98 V) at
-each of them.
+configuration with four more corners, on the sizes of 2026-12-23 with layout units and wiring
+allowance (run of 2026-12-23). The ac testbench also runs the specification's PVT stretch
+points (-40 and 85 C, 1.62 and 1.98 V) at each of them, and the table gives the crossing
+itself.
 
 | crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma | settle_ns | final_err_mv |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.8 V, R and C high | 81.68 | 219.0 | 80.73 | 0.985 | 22.71, 22.77 | 0.13, 0.14 |
-| ff, 85 C, 1.62 V, R and C low | 69.57 | 150.9 | 79.45 | 0.991 | 1088, 1088 | 1.69, 1.99 |
-| ss devices, R and C low, 27 C | 80.06 | 190.5 | 80.06 | 1.001 | | |
-| ff devices, R and C high, 27 C | 79.28 | 171.3 | 80.51 | 0.987 | | |
+| ss, -40 C, 1.8 V, R and C high | 80.41 | 234.5 | 79.77 | 1.012 | 21.47, 21.53 | 0.14, 0.14 |
+| ff, 85 C, 1.62 V, R and C low | 68.52 | 158.9 | 78.57 | 1.014 | 1088, 1088 | 2.09, 2.49 |
+| ss devices, R and C low, 27 C | 79.37 | 201.5 | 79.11 | 1.019 | | |
+| ff devices, R and C high, 27 C | 78.70 | 181.8 | 79.62 | 1.016 | | |
 
-Every crossing meets the ac rows. The least gain of all these runs is 67.27 dB at ss, 85 C and
-1.62 V (a PVT stretch point), 1.3 dB above the row. At ff, 85 C and 1.62 V neither step sign
-settles. The output ends phi2 1.69 to 1.99 mV from the value the step must reach, as the supply
-10 % low takes about 0.18 V from the room above VCM. The specification holds settling at
-1.8 V only, so the case is listed in signoff/pending and not kept as a corner
-(*fc_ota on SKY130: studies*, section 8).
+Every crossing meets the ac rows. The least gain of these runs and of the PVT stretch points
+of section 5 is 65.86 dB at ss, 85 C and 1.62 V, a PVT stretch point 0.14 dB under its row
+(listed in signoff/pending). At ff, 85 C and 1.62 V neither step sign settles. The output ends
+phi2 2.09 to 2.49 mV from the value the step must reach, as the supply 10 % low takes about
+0.18 V from the room above VCM. The specification holds settling at 1.8 V only, so the case
+is listed in signoff/pending and not kept as a corner (*fc_ota on SKY130: studies*, section 8).
 
 ## 10. Open items
 
 - fc_ota_sky130:spec, six rows met on the schematic with no extracted netlist yet.
 - lubgm:layout:fc_ota_sky130, lubgm:layout:ring_rule and lubgm:fault:ring_gap, not built.
-- lubgm:stretch:sky130, cmfb_error, noise_1mhz and swing missed (sections 7.1, 7.3, 7.5).
-- lubgm:size:noise, as `lubgm size` predicts neither noise nor swing yet.
+- lubgm:stretch:sky130:cmfb_error, lubgm:stretch:sky130:noise_1mhz and
+  lubgm:stretch:sky130:swing, missed (sections 5, 7.1, 7.3 and 7.5). `lubgm size` predicts the
+  noise and the swing (section 4.2) but does not size for them.
+- lubgm:stretch:sky130:dc_gain_pvt, missed at ss and 1.62 V (section 5).
 - fc_ota_sky130:faults:input_pair_w_halved (section 8), lubgm:crossing:sky130:step_low_supply
-  (section 9), lubgm:bench:ktc, lubgm:char:temperature and the views, not built or not met.
+  (section 9), lubgm:char:temperature and the views (lubgm:views:lef,
+  lubgm:views:verilog_a and lubgm:views:datasheet), not built or not met.
 
 ## 11. Studies
 
 *fc_ota on SKY130: studies* gives each study with its run. Its sections are 1 CMFB current,
 2 UGB target, 3 Levels at the operating point, 4 Phase-margin estimate, 5 First design (sized
-without the tool), 6 Common-mode refresh without the ties, 7 Current injection, 8 Crossings
-and 9 Transmission gates in the step testbench.
+without the tool), 6 Common-mode refresh without the ties, 7 Current injection, 8 Crossings,
+9 Transmission gates in the step testbench and 10 Layout units, wiring allowance and the
+re-size of 2026-12-23.

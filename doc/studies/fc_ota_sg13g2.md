@@ -371,3 +371,75 @@ of ideal switches at tt, which the amplifier's finite gain sets (section 9), and
 settles in 29.1 ns or less. The falling step at ss leaves 0.9 ns to the row. The rising steps
 overshoot (by 22 mV at tt) and so near their end value from the side of the ideal value, which
 is why their settle_ns reads shorter than their settle_own_ns.
+
+## 12. Layout units, wiring allowance and the re-size of 2026-12-23
+
+On 2026-12-23 `lubgm size` gained layout units for the matched groups, a wiring allowance per
+node and predictions of noise and swing (*fc_ota on SKY130*, section 4.1, steps 10 to 13), and
+both fc_ota designs were sized again. The procedure and its first form, tried on SKY130, are
+given in *fc_ota on SKY130: studies*, section 10. The sizes of 2026-12-23 (layout units and
+wiring allowance) come from `bin/lubgm size --kit ihp-sg13g2 --topology fc`, and their
+figures from `signoff run signoff/fc_ota_sg13g2.toml` and `bin/lubgm prove --config
+signoff/fc_ota_sg13g2.toml` of the same day.
+
+### 12.1 Units and wiring allowance on SG13G2
+
+The IBIAS mirrors take a unit of 44 fingers of 4.79 um, the NMOS bias 2 of 4.58 um, the CMFB
+loads 6 of 4.61 um, MPC 4 of 3.3 um and the folding sinks with MC5 2 of 4.12 um, and every
+current ratio lies within 0.63 % of its target. The booster loads are drawn at 1:1 of MB0. The
+wiring allowance, estimated with 0.0967 fF per um of Metal1, is 54.1 fF at X1, 126.9 fF at Y1,
+35.7 fF at G5, 57.9 fF on each output and 135.7 fF at TAIL. With it, 100 fF at X1 costs about
+5 deg of predicted phase margin (0.05 deg per fF), and at 10 uA of booster current no pair of
+lengths held a 55 deg estimate. The boosters therefore run at 20 uA on SG13G2 (the kit's
+currents in lib/lubgm/size.tcl).
+
+### 12.2 Trials
+
+Each trial is a design that differs from the kept one in the point named, run through `signoff
+sim` on 2026-12-23 (schematic, 27 C, 1.2 V). The kept design is the last line.
+
+| trial | predicted PM (deg) | falling step at ss (ns) | PVT stretch rows |
+|---|---|---|---|
+| NMOS cascode L 0.35 um instead of 0.5 um | 64 | 30.32 | |
+| UGB target 210 MHz | | 31.47 | |
+| gain target 76.8 dB (PMOS 1.5 um source, 1 um cascode) | | 29.65 | all met |
+| kept: booster 20 uA, NMOS cascode 0.5 um, gain target 76 dB (PMOS 1.5 um source, 0.75 um cascode) | 58.6 (tt) | 29.29 | phase_margin_pvt missed at ff, 85 C, 1.32 V (54.62 deg) |
+
+The shorter NMOS cascode held the predicted phase margin but settled past the 30 ns row, and so
+did the faster UGB target. The 76.8 dB target met every PVT stretch row and settled 0.36 ns
+slower than the kept design, which settles 0.71 ns inside the row and misses the
+phase_margin_pvt stretch row at one point. The settling at ss is limited by the error at the
+end of the step, 0.30 and 0.31 mV of the 0.5 mV band for the two signs (step log of the
+signoff run, final_err_mv), as the outputs end the step at the edge of the 0.25 V room.
+
+### 12.3 Old and new figures
+
+The table sets the figures of 2026-12-22 (sizes of commit 5f32c19) beside those of 2026-12-23
+(sizes of 2026-12-23) at tt, ss and ff (27 C, 1.2 V, schematic). The rows marked predicted come
+from `bin/lubgm size`, the others from `signoff run signoff/fc_ota_sg13g2.toml`.
+
+| figure | 2026-12-22 tt / ss / ff | 2026-12-23 tt / ss / ff |
+|---|---|---|
+| dc_gain (dB), predicted | 77.06 / 76.90 / 77.18 | 76.61 / 76.43 / 76.77 |
+| dc_gain (dB) | 76.78 / 76.56 / 76.91 | 76.41 / 76.18 / 76.55 |
+| ugb (MHz), predicted | 193.4 / 191.6 / 195.5 | 188.7 / 187.0 / 190.7 |
+| ugb (MHz) | 199.9 / 198.5 / 201.8 | 218.9 / 216.5 / 222.0 |
+| phase_margin (deg), predicted | 57.7 / 58.2 / 57.1 | 58.6 / 59.1 / 58.0 |
+| phase_margin (deg) | 60.70 / 60.97 / 60.33 | 58.08 / 58.64 / 57.46 |
+| supply_current (mA), predicted | 0.8691 / 0.8425 / 0.8964 | 0.8011 / 0.7779 / 0.8246 |
+| supply_current (mA) | 0.872 / 0.853 / 0.891 | 0.801 / 0.784 / 0.819 |
+| settling (ns), up and down | 24.58, 27.56 / 26.17, 28.41 / 21.91, 27.40 | 27.10, 28.51 / 27.87, 29.29 / 26.93, 28.11 |
+| offset_sigma (mV), tt | 0.567 | 0.563 |
+| noise_1mhz (nV/sqrt(Hz)), predicted | | 9.27 / 9.31 / 9.21 |
+| noise_1mhz (nV/sqrt(Hz)) | 8.99 / 9.03 / 8.95 | 9.08 / 9.12 / 9.04 |
+| cmfb_error (mV), up and down | 12.16, 2.84 / 3.56, 10.29 / 19.34, 2.93 | 5.51, 8.81 / 3.47, 16.67 / 13.13, 2.53 |
+| cmfb_phase_margin (deg) | 56.31 / 55.59 / 57.36 | 52.48 / 51.92 / 53.38 |
+| dc_gain_pvt (dB), worst point | 72.41 / 72.55 / 69.88 | 72.04 / 72.12 / 69.82 |
+| ugb_pvt (MHz), worst point | 170.4 / 169.8 / 166.9 | 187.3 / 185.3 / 186.9 |
+| phase_margin_pvt (deg), worst point | 58.53 / 58.72 / 57.80 | 55.89 / 56.37 / 54.62 |
+| supply_current_pvt (mA), worst point | 0.889 / 0.871 / 0.907 | 0.817 / 0.801 / 0.834 |
+
+The binding rows stay met. The UGB rose by about 10 %, the phase margin fell by 2.3 to 2.9 deg
+and the supply current fell by 0.07 mA, and the settling at ss kept 0.71 ns to the row against
+1.59 ns before. The predicted UGB now lies 13.6 to 14.1 % under the simulation, against 3.1 to
+3.5 % before (*fc_ota on SG13G2*, section 6).

@@ -54,8 +54,9 @@ that M3 needs through the CMFB pair. A second run of the deck with the currents 
 150 MHz design, found the top and tail currents about 5 % under the tables' prediction that
 sized MC5 (M7 104.5 against 109.7 uA at tt). MC5 has since been matched to M3 at the predicted
 operating point. The step testbench's vcm_err_mv read 4.0 to 23.7 mV on commit 078f79b, 11.4 to
-28.6 mV on commit 050eedd (MC5 from two fingers to four, MPC from 2 to 2.02 um) and 10.7 to
-27.4 mV on the present sizes. No run separates the share of each change.
+28.6 mV on commit 050eedd (MC5 from two fingers to four, MPC from 2 to 2.02 um), 10.7 to
+27.4 mV on the sizes of commit 5f32c19 and 0.6 to 15.1 mV on the sizes of 2026-12-23
+(section 10). No run separates the share of each change.
 
 ## 4. Phase-margin estimate
 
@@ -71,9 +72,9 @@ in *fc_ota on SG13G2: studies*, section 10. Its decks were not committed.
 
 The block was first sized without `lubgm size`, from one-off operating points. The table sets
 the ac testbench on its schematic (`signoff sim ... ac`, commit 1822d7c, signoff 1.6c) beside
-the signoff run of *fc_ota on SKY130*, section 5, on the present sizes.
+the signoff run of 2026-12-22 on the sizes of commit 5f32c19 (section 10).
 
-| figure | row | present tt | ss | ff | first design tt | ss | ff |
+| figure | row | 5f32c19 tt | ss | ff | first design tt | ss | ff |
 |---|---|---|---|---|---|---|---|
 | dc_gain_db | >= 66 dB | 79.89 | 80.06 | 79.28 | 84.65 | 84.56 | 84.32 |
 | ugb_mhz | >= 100 MHz | 181.7 | 185.8 | 175.6 | 164.8 | 167.7 | 160.2 |
@@ -142,11 +143,13 @@ sign settled. The output ended phi2 1.43 to 1.70 mV from the value the step must
 error 30 ns after the edge was 1.9 to 2.3 mV. The supply 10 % low takes about 0.18 V from the
 room above VCM, so the outputs end the step past the edge where the gain holds.
 
-Both testbenches ran again on the present sizes (run of 2026-12-23, with the committed
-configuration tests/cases/crossings/fc_ota_sky130_crossings.toml). The figures are in
-*fc_ota on SKY130*, section 9. The ac rows still hold at every crossing, the step settles at
-ss, -40 C and 1.8 V in 22.71 and 22.77 ns, and at ff, 85 C and 1.62 V both signs end 1.69 to
-1.99 mV off and print 1088 ns.
+Both testbenches ran again twice on 2026-12-23 with the committed configuration
+tests/cases/crossings/fc_ota_sky130_crossings.toml, on the sizes from the VDS grid and then on
+the sizes with layout units and wiring allowance. The figures of the second run are in
+*fc_ota on SKY130*, section 9. In both, the ac rows hold at every crossing and the step settles
+at ss, -40 C and 1.8 V (22.71 and 22.77 ns, then 21.47 and 21.53 ns). At ff, 85 C and 1.62 V
+both signs end outside the band and print 1088 ns (1.69 to 1.99 mV off, then 2.09 to
+2.49 mV).
 
 ## 9. Transmission gates in the step testbench
 
@@ -249,3 +252,75 @@ the left plate to vcm_in, so that part of S4's charge stays on Cs, which phi1 re
 first would float the left plate and send all of S4's charge into Ci, so S2 keeps the phi2
 clock. The end of phi2 follows the testbench's last measure, and the option kept_s3_only, with
 S4 on the phi2 clock, reads the same figures within 3 uV and 0.1 ns.
+
+## 10. Layout units, wiring allowance and the re-size of 2026-12-23
+
+On 2026-12-23 `lubgm size` gained layout units for the matched groups, a wiring allowance per
+node and predictions of noise and swing (*fc_ota on SKY130*, section 4.1, steps 10 to 13), and
+both fc_ota designs were sized again. The sizes of 2026-12-23 (layout units and wiring
+allowance) come from `bin/lubgm size --kit sky130 --topology fc`, and their figures from
+`signoff run signoff/fc_ota_sky130.toml` and `bin/lubgm prove --config
+signoff/fc_ota_sky130.toml` of the same day.
+
+### 10.1 Procedure
+
+Each matched group is drawn in whole units of one unit (finger width, fingers per unit),
+picked so that every current ratio stays within 1 % of its target. `lubgm size` exits 2 and
+writes nothing when no count of 1 to 32 units of the reference does. A first form took as
+target the width each member wanted at its own VDS. Its ratios (0.513 where 0.5 was meant) were
+met only by units of 0.52 um fingers on SKY130 (MB0 29 units, MT1 427 fingers). Its signoff run
+of 2026-12-23 gave a dc_gain of 77.56 to 78.40 dB against a prediction of 80.11 to 80.64 dB
+(+2.3 dB at tt), as the tables are characterised at fingers of 5 um (*gm/ID tables:
+characterisation, lookup and check*, section 2). The kept form draws each mirror member at its
+current ratio times the width of the reference, as a mirror is laid out, and then raises the
+ratios of MT1 and M7, whose VDS lies below that of the diode MB0, by the shortfall of current
+that the operating point at tt shows. The booster loads keep 1:2. Its IBIAS group takes one
+finger of 1.87 um per unit, and its run gave 78.70 to 79.37 dB.
+
+The wiring allowance is a capacitance per node (X1, Y1, G5, the outputs and TAIL) read from
+design/sky130/fc/wiring.tcl, which `bin/lubgm wiring --kit sky130 --sizes FILE` estimates from
+the widths meeting at each node, C = c_wire (1 um x sum W + 10 um x devices). c_wire is
+0.0940 fF per um of a 0.5 um Metal1 wire, from the areacap and perimeter capacitance of the
+PDK's Magic technology file. The allowances join C_out, C_X and C_G in the UGB and
+phase-margin predictions, and those of Y1 and TAIL enter no figure. The wiring file and the
+sizes were written in turn until the estimate no longer changed, at 20.3 fF (X1), 23.5 fF (Y1),
+7.5 fF (G5), 20.4 fF (each output) and 44.6 fF (TAIL).
+
+Noise at 1 MHz is predicted per corner from the noise side tables (reference thesis, section
+4.7), with M1/M2, M3/M4 and M7/M8 as contributors, and swing as four times the smaller room.
+`lubgm prove` compares noise (25 %) and swing (0.15 V) as well.
+
+### 10.2 Old and new figures
+
+The table sets the figures of 2026-12-22 (sizes of commit 5f32c19) beside those of 2026-12-23
+(sizes of 2026-12-23) at tt, ss and ff (27 C, 1.8 V, schematic). The rows marked predicted come
+from `bin/lubgm size`, the others from `signoff run signoff/fc_ota_sky130.toml`.
+
+| figure | 2026-12-22 tt / ss / ff | 2026-12-23 tt / ss / ff |
+|---|---|---|
+| dc_gain (dB), predicted | 80.25 / 80.34 / 79.86 | 80.54 / 80.64 / 80.11 |
+| dc_gain (dB) | 79.89 / 80.06 / 79.28 | 79.23 / 79.37 / 78.70 |
+| ugb (MHz), predicted | 190.6 / 193.1 / 186.6 | 191.3 / 193.7 / 187.3 |
+| ugb (MHz) | 181.7 / 185.8 / 175.6 | 192.5 / 196.5 / 186.4 |
+| phase_margin (deg), predicted | 81.3 / 81.2 / 81.5 | 80.3 / 80.1 / 80.5 |
+| phase_margin (deg) | 80.34 / 80.34 / 80.25 | 79.42 / 79.42 / 79.34 |
+| supply_current (mA), predicted | 1.0259 / 1.0202 / 1.0327 | 1.0237 / 1.0172 / 1.0300 |
+| supply_current (mA) | 0.995 / 1.001 / 0.987 | 1.018 / 1.019 / 1.016 |
+| settling (ns), up and down | 24.87, 24.89 / 25.78, 25.68 / 25.03, 25.14 | 23.60, 23.67 / 24.47, 24.51 / 23.72, 23.85 |
+| offset_sigma (mV), tt | 2.00 | 1.93 |
+| noise_1mhz (nV/sqrt(Hz)), predicted | | 22.19 / 21.41 / 23.19 |
+| noise_1mhz (nV/sqrt(Hz)) | 23.21 / 22.42 / 24.26 | 22.55 / 21.78 / 23.55 |
+| swing (V), predicted | | 1.159 / 1.064 / 1.211 |
+| swing (V) | 1.092 / 1.011 / 1.153 | 1.130 / 1.064 / 1.180 |
+| cmfb_error (mV), up and down | 23.6, 13.7 / 19.9, 10.7 / 27.4, 16.7 | 0.6, 9.1 / 6.0, 15.1 / 7.3, 3.2 |
+| cmfb_phase_margin (deg) | 52.39 / 51.55 / 53.37 | 53.13 / 52.65 / 53.80 |
+| dc_gain_pvt (dB), worst point | 68.85 / 67.27 / 69.57 | 67.57 / 65.86 / 68.52 |
+| ugb_pvt (MHz), worst point | 158.3 / 162.5 / 150.9 | 166.4 / 170.4 / 158.9 |
+| phase_margin_pvt (deg), worst point | 79.60 / 79.77 / 79.17 | 78.67 / 78.83 / 78.24 |
+| supply_current_pvt (mA), worst point | 1.010 / 1.016 / 1.004 | 1.028 / 1.029 / 1.027 |
+
+The binding rows stay met. The gain fell by 0.6 to 0.7 dB and the UGB rose by about 6 %, and the
+common-mode error after the step fell below 10 mV in five of six runs. No run separates the
+share of each change in it. The gain at ss and 1.62 V now falls under the dc_gain_pvt stretch
+row (65.86 dB at 85 C, 65.94 dB at -40 C). The prediction of gain lies 1.27 to 1.41 dB above
+the simulation against 0.28 to 0.58 dB before (*fc_ota on SKY130*, section 6).
