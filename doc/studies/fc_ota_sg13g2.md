@@ -443,3 +443,219 @@ The binding rows stay met. The UGB rose by about 10 %, the phase margin fell by 
 and the supply current fell by 0.07 mA, and the settling at ss kept 0.71 ns to the row against
 1.59 ns before. The predicted UGB now lies 13.6 to 14.1 % under the simulation, against 3.1 to
 3.5 % before (*fc_ota on SG13G2*, section 6).
+
+## 13. Headroom of the step at 1.08 V
+
+This section follows the step at the crossings ss, -40 C and ff, 85 C, both at 1.08 V, where
+neither step sign settles (*fc_ota on SG13G2*, section 6). The scripts are those of
+tests/cases/review/swing (*fc_ota on SKY130: studies*, section 12), run on 2026-12-23 with
+ngspice, `set num_threads=1`, the PDK's .spiceinit, PDK=ihp-sg13g2 and the MIM library at
+cap_typ, cap_wcs or cap_bcs with the corner.
+
+### 13.1 Cause
+
+The table gives the least margin (VDS minus VDSAT, mV) of each pair with each output 0.25 V
+from VCM, and the DC loop gain there, on the committed netlist (`tclsh
+tests/cases/review/swing/margins.tcl --brief ihp-sg13g2 build/ihp-sg13g2/netlist base`).
+
+| corner | M3/M4 | M5/M6 | M7/M8 | M9/M10 | MG5/MG6 | loop gain (dB) | X1 (V) | Y1 (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 99 | 55 | 44 | -5 | 430 | 69.55 | 0.250 | 1.036 |
+| ss, 27 C, 1.2 V | 141 | 13 | 38 | 2 | 529 | 69.92 | 0.292 | 1.042 |
+| ff, 27 C, 1.2 V | 60 | 111 | 48 | -26 | 337 | 65.86 | 0.211 | 1.031 |
+| ss, -40 C, 1.08 V | 213 | -4 | 19 | -58 | 644 | 48.77 | 0.333 | 0.955 |
+| ff, 85 C, 1.08 V | -7 | 144 | -29 | -149 | 225 | 30.80 | 0.172 | 0.900 |
+
+At 1.2 V the PMOS cascodes M9/M10 on the high output already sit at the edge of saturation. At
+ss, -40 C the booster's VGS raises X1 to 0.333 V, and M5 on the low output and M9 on the high
+output both leave saturation. At ff, 85 C X1 falls under the VDSAT of M3/M4 (0.172 against
+0.178 V), and M7/M8 and M9/M10 run into triode on the high output. The stack of saturation
+voltages at ff, 85 C (M3 0.178, M5 0.142, M9 0.137, M7 0.136 V) and the 0.5 V the two outputs
+take from VCM add up to 1.09 V before any margin, so no choice of VCM, booster or gm/ID of
+this arrangement keeps every device saturated there at 1.08 V. At ss, -40 C the same stack
+is 0.91 V, and the excess lies in X1, which the booster's VGS holds 0.21 V above the VDSAT of
+M3.
+
+### 13.2 Options
+
+The predictions of `lubgm size` at ss/tt/ff (27 C, 1.2 V) come from option.tcl.
+
+| option | change | swing (V) | gain (dB) | PM (deg) | room below / above at ss (V) |
+|---|---|---|---|---|---|
+| g_base | none | 1.004/1.022/1.001 | 76.43/76.61/76.77 | 59.1/58.6/58.0 | 0.251 / 0.262 |
+| g_margin02 | sat_margin 0.05 to 0.02 V | 1.004/1.146/1.128 | 76.13/76.49/76.71 | 58.0/57.6/57.0 | 0.251 / 0.292 |
+| g_psrc26 | psrc and pcas gm/ID 22 to 26 | 1.002/1.070/1.050 | 76.04/76.28/76.44 | 59.4/59.1/58.6 | 0.250 / 0.273 |
+| g_comb_b | g_psrc26 and g_margin02 | 1.003/1.165/1.183 | 76.34/76.62/76.80 | 56.9/56.5/55.9 | 0.251 / 0.304 |
+| g_vcm062 | VCM 0.66 to 0.62 V | no design: room below VCM 0.211 V at ss | | | |
+| g_ncas26 | ncas gm/ID 22 to 26 | no design: phase margin 45 to 50 deg | | | |
+| g_boost26 | boost gm/ID 22 to 26 | no design: phase margin 54.0 to 54.6 deg | | | |
+| g_comb_a | ncas 26, sat_margin 0.02 V, VCM 0.63 V | no design: phase margin 45 to 46 deg | | | |
+| g_comb_c | g_comb_b, boost 24, VCM 0.64 V | no design | | | |
+
+The margins at the step's end points (margins.tcl --brief, mV, loop gain in dB) are:
+
+| option | tt M5 / M9, gain | ss M5 / M9, gain | ff M5 / M9, gain | ss, -40 C, 1.08 V: M5 / M9, gain | ff, 85 C, 1.08 V: M3 / M7 / M9, gain |
+|---|---|---|---|---|---|
+| g_base | 55 / -5, 69.55 | 13 / 2, 69.92 | 111 / -26, 65.86 | -4 / -58, 48.77 | -7 / -29 / -149, 30.80 |
+| g_margin02 | 53 / 24, 71.45 | 11 / 30, 70.98 | 109 / 4, 69.72 | -6 / -38, 51.39 | -7 / -34 / -129, 30.64 |
+| g_psrc26 | 55 / 5, 69.97 | 13 / 12, 70.37 | 112 / -17, 66.20 | -5 / -48, 49.67 | -7 / -25 / -138, 31.38 |
+| g_comb_b | 56 / 34, 72.56 | 14 / 40, 72.23 | 112 / 14, 71.15 | -4 / -29, 55.83 | -8 / -28 / -121, 32.07 |
+
+batch.sh ran the ac and step testbenches on g_comb_b and g_margin02 (step figures for the
+rising and the falling step).
+
+| figure | g_base (signoff runs of 2026-12-23) | g_margin02 | g_comb_b |
+|---|---|---|---|
+| dc_gain (dB), ss/tt/ff | 76.18 to 76.55 | 75.47/75.97/76.30 | 75.91/76.25/76.47 |
+| ugb (MHz), ss/tt/ff | 216.5 to 222.0 | 211.1/213.5/216.4 | 206.1/208.3/210.9 |
+| phase_margin (deg), ss/tt/ff | 57.46 to 58.64 | 59.14/58.60/57.99 | 59.82/59.37/58.84 |
+| settling (ns), tt / ss / ff | 26.93 to 29.29 | 18.21, 28.36 / not run / not run | 23.58, 29.33 / 25.70, 29.99 / 21.18, 29.05 |
+| end error (mV), ss, -40 C, 1.08 V | 0.58 to 0.79 | 0.501, 0.654 | 0.457, 0.541 |
+| end error (mV), ff, 85 C, 1.08 V | 1.59 to 2.23 | 1.415, 2.057 | 1.264, 1.797 |
+
+Neither option settles at the crossings. g_comb_b settles the rising step at ss, -40 C
+(33.03 ns) and brings the falling step to 0.54 mV, but its falling step at ss and 27 C takes
+29.99 ns, 0.01 ns inside the settling row, against 29.29 ns on the committed sizes. The
+dc_gain row (66 dB) holds in every run.
+
+### 13.3 Recommendation
+
+The step at 1.08 V is a limit of the arrangement on SG13G2 at ff, 85 C, not of its sizing,
+and should stay in signoff/pending as such with the stack of section 13.1 as its reason.
+`lubgm size` should not change its SG13G2 roles or levels for it. sat_margin 0.02 V
+(g_margin02) lifts M9/M10 into saturation at 1.2 V at all three corners (4 to 30 mV against -26
+to 2 mV) at 1 to 2 deg of phase margin, and is worth carrying only if the settling at ss and the
+phase margin at ff, 85 C, 1.32 V (54.62 deg, pending) are run on it first. The settling at ss
+and the PVT rows were not run on it here. At ss, -40 C the room lies in X1: a booster whose VGS
+tracks the VDSAT of M3 (a level shift between X1 and the booster's gate, or a gm/ID of M3 that
+takes X1 as its VDS) would be needed, which the role table of `lubgm size` cannot express yet.
+
+## 14. Output common-mode error of the step testbench
+
+The stretch row cmfb_error asks for the output common mode within 10 mV of VCM at the end of the
+step's PHI2 (13.185 us). The signoff run of 2026-12-23 read 2.5 to 16.7 mV. The error is the sum
+of a residue of the 0.2 V displacement of VCMS that the refresh has not yet removed and a static
+level that the refresh settles to. The method and scripts are those of *fc_ota on SKY130:
+studies*, section 13 (tests/cases/review/cmfb/), run on 2026-12-23 on the committed netlist
+build/ihp-sg13g2/netlist/fc_ota.spice (sizes with layout units and wiring allowance), at 27 C
+and 1.2 V, with the model lines of `lubgm header`, the MIM corner of cornerCAP.lib (cap_typ,
+cap_wcs, cap_bcs at tt, ss, ff), the PDK's .spiceinit, seed 1 and one thread per run.
+
+### 14.1 Residue per refresh
+
+C1 (C1A, C1B) and C2 (C2A, C2B) are all 7 um x 7 um cap_cmim capacitors, so C2/C1 = 1. C2 enters
+each PHI2 empty (both plates at VCM in PHI1) and should leave half the residue. The table gives
+the residue (displaced run less the undisplaced run, mV) at the end of the first and sixth PHI2,
+the ratio of the sixth to the fifth, and the first PHI2 at which the residue, continued at that
+ratio, falls under 1 mV (probe.tcl, residue.tcl).
+
+| corner, step sign | residue, 1st PHI2 | residue, 6th PHI2 | ratio | under 1 mV from PHI2 |
+|---|---|---|---|---|
+| tt, rising | -244.2 | -7.1 | 0.493 | 9 |
+| tt, falling | +242.7 | +7.2 | 0.493 | 9 |
+| ss, rising | -227.3 | -6.6 | 0.491 | 9 |
+| ss, falling | +227.3 | +6.6 | 0.492 | 9 |
+| ff, rising | -264.8 | -7.8 | 0.494 | 9 |
+| ff, falling | +261.3 | +7.8 | 0.494 | 9 |
+
+At 13.185 us, the sixth PHI2, 6.6 to 7.8 mV of the displacement is left. At ff it reaches 0.94
+mV at the ninth PHI2, so the patched testbench reads the eleventh.
+
+### 14.2 Patched step testbench
+
+tests/cases/review/cmfb/step.sp (*fc_ota on SKY130: studies*, section 13.2) returns the input to
+zero after the step's PHI2, runs to 24.19 us and reads vcm_err_mv at 24.185 us, eleven refreshes
+after the displacement. The other figures keep their times. The table gives it on the committed
+netlist (bench.tcl committed), rising and falling step.
+
+| corner | vcm_warmup_mv | vcm_err_mv | settle_ns | final_err_mv |
+|---|---|---|---|---|
+| tt | 7.37, 21.27 | 1.21, 1.67 | 27.10, 28.51 | 0.29, 0.30 |
+| ss | 1.85, 28.26 | 9.50, 9.91 | 27.87, 29.29 | 0.30, 0.31 |
+| ff | 14.75, 16.59 | 5.96, 5.45 | 26.93, 28.11 | 0.28, 0.30 |
+
+The row then passes on the committed netlist, by 0.09 mV at ss.
+
+### 14.3 Cause of the static level
+
+The candidates were run as on SKY130 (probe.tcl): signed output common mode less VCM (mV) at
+13.185 us, rising and falling step.
+
+| corner | committed | undisplaced | ideal switches | ties open | operating point |
+|---|---|---|---|---|---|
+| tt | -5.51, +8.81 | +1.62 | -5.49, +9.60 | +9.84, +24.91 | +1.43 |
+| ss | +3.47, +16.67 | +10.02 | +2.87, +16.96 | +19.00, +32.88 | +9.70 |
+| ff | -13.13, +2.53 | -5.30 | -12.53, +3.78 | +1.64, +18.19 | -6.18 |
+
+The static level is the systematic offset of the pair MC1/MC2, as on SKY130. The undisplaced run
+comes within 0.9 mV of the operating point's level, charge injection of MS1 to MS8 moves the
+result by 1.3 mV at most, and the ties set only the operating point. The currents at the
+operating point (uA) show a different mechanism from SKY130.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| MC3, reference side | 118.0 | 106.0 | 130.1 |
+| MC4, sense side | 120.2 | 120.3 | 120.1 |
+| MC6, mirror (and MC5) | 123.4 | 122.5 | 124.4 |
+| M3, folding sink | 155.7 | 154.9 | 156.6 |
+| MC0 = MC3 + MC4, CMFB tail | 238.3 | 226.3 | 250.2 |
+| gm of MC2 (mS) | 1.67 | 1.65 | 1.69 |
+
+The sinks need the same current at every corner, and MC6 copies MC4 within 2 to 4 %. The tail
+MC0, a mirror of MN0 at L = 1 um, moves by -5 % at ss and +5 % at ff, as its drain CS follows
+the threshold of the pair. The pair must give MC4 the needed 120 uA out of half the tail, so it
+runs 14.3 uA unbalanced at ss and -10.0 uA at ff. By dI / gm (1.65 and 1.69 mS) that is +8.7 and
+-5.9 mV, against +9.7 and -6.2 mV at the operating point, as the pair is not linear over 14 uA.
+The offset is again (I(MC4) - I(MC3)) / gm of MC2.
+
+### 14.4 Remedies
+
+static.tcl and bench.tcl ran the options of *fc_ota on SKY130: studies*, section 13.4, with the
+split sink's fixed sinks 34.8 um at L = 1 um and the replica's feed a copy of MB1 at 31 uA. Four
+and two times the width of MC1, MC2 raise gm/ID of the pair from 13.9 to 21.5 and 17.6.
+
+| option | static tt/ss/ff | cmfb phase margin | patched vcm_err_mv, tt/ss/ff | patched settle_ns, worst |
+|---|---|---|---|---|
+| committed | +1.43/+9.70/-6.18 | 51.9 to 53.4 | 1.21, 1.67/9.50, 9.91/5.96, 5.45 | 29.29 |
+| MC5 x 0.975 | -3.41/+4.54/-10.72 | 50.6 to 52.2 | not run | |
+| MC5 x 0.99 | -0.57/+7.57/-8.06 | 51.4 to 52.9 | not run | |
+| MC1, MC2 x 2 | -2.46/+3.89/-8.29 | 56.4 to 58.7 | not run | |
+| MC1, MC2 x 2, MC5 x 1.01 | -0.92/+5.53/-6.84 | 56.9 to 59.1 | not run | |
+| MC1, MC2 x 2, MC5 x 1.015 | not run | not run | 0.48, 0.14/5.88, 6.45/5.88, 5.15 | 29.66 |
+| MC1, MC2 x 4 | -4.64/+0.42/-9.27 | 62.7 to 65.2 | 5.30, 4.36/0.51, 0.35/9.23, 8.20 | 30.10 |
+| MC1, MC2 x 4, MC5 x 1.02 | -2.07/+3.16/-6.86 | 63.6 to 66.0 | not run | |
+| MC1, MC2 x 4, MC5 x 1.035 | not run | not run | 0.52, 0.44/4.60, 5.46/4.70, 3.67 | 30.29 |
+| split sink | -56.97/-54.04/-59.77 | 75.7 to 75.8 | not run | |
+| MC3, MC4, MC6 at 1 um (W x 2) | +2.82/+10.64/-4.35 | 43.7 to 45.7 | not run | |
+| MC3, MC4, MC6 at 1.5 um (W x 3) | +3.40/+11.05/-3.59 | 32.6 to 34.9 | not run | |
+| `lubgm size`, cpair gmid 17.5 (MC1, MC2 110 um, MC5 108.92 um) | +0.09/+6.56/-5.87 | 57.4 to 59.6 | 0.18, 0.47/6.16, 6.74/5.52, 4.82 | 29.68 |
+| switched-capacitor form | see text | 90.6 to 90.9 | warm-up fails | 1088 |
+
+The wider pair narrows the spread from 15.9 mV to 12.2 mV (x 2) and 9.7 mV (x 4), and raises the
+phase margin. It also moves the level down (-4 mV at tt for x 2, -6 mV for x 4), so MC5 must be
+re-centred. Centred, both pass the patched row (worst 6.45 and 5.46 mV), but the falling step of
+the x 4 pair settles in 30.10 and 30.29 ns at ss, past the 30 ns row, and the x 2 pair takes
+0.37 ns of the 0.71 ns that the settling row had to spare (29.66 ns). The split sink as sized
+sinks too much current (its fixed sinks at 1 um against the 2 um of M3), and the CMFB cannot
+correct it. Longer loads lower the phase margin to or under 45 deg without narrowing the spread.
+The switched-capacitor form fails the 50 mV warm-up rule (202 to 606 mV), as its operating point
+lies 296 to 375 mV under VCM and the displacement of the sink gates drives the outputs to a
+rail. The offset, noise, swing and PVT testbenches were not run on the options.
+
+### 14.5 Recommendation
+
+With the patched step testbench the committed netlist meets the row by 0.09 mV. For margin,
+`lubgm size` should carry a CMFB pair of higher gm/ID: in the ihp-sg13g2 entry of kit_roles of
+lib/lubgm/size.tcl, cpair becomes `{model sg13_lv_nmos l {1} gmid 17.5}`. resize.tcl ran `lubgm
+size` with that one change on 2026-12-23
+(build/study_cmfb/resize/ihp-sg13g2/cpair_17.5/sizes.tcl): MC1 and MC2 go from 54 to 110 um, MC5
+from 107.12 to 108.92 um by its own match at the operating point, and M3, M4 from 140.08 to
+140.04 um. The option row "`lubgm size`, cpair gmid 17.5" is the committed netlist with the
+widths of that re-size (finger counts kept), and it gives 0.18 to 6.74 mV in the patched
+testbench over tt, ss, ff and both signs, 57.4 to 59.6 deg of CMFB phase margin, the same supply
+current and settling of 23.43 to 29.68 ns. The settling row then keeps 0.32 ns to spare at ss
+(0.71 ns committed), which the lead should weigh before taking it. A gm/ID near 21 (MC1, MC2
+four times wider) is not recommended on SG13G2, as it costs the settling row. The swing, noise,
+offset and PVT testbenches should be run on the re-size before it is committed. A tail MC0 whose
+current does not follow V(CS) (a longer MC0, or a cascode) would remove the mechanism itself and
+was not run.
