@@ -5,6 +5,9 @@
 # levels: vcm the output level the CMFB holds, vcm_in the input level the integrator's
 # switches set
 #
+# vcm on SKY130: 0.95 V, which passes output room from below VCM, widened by the booster's
+# low VGS, to above it, which a supply 10 % low narrows
+#
 # targets: the locked rows with margin for the corners and for the swing row, where the
 # gain falls as an output nears the edge of its range
 #
@@ -21,7 +24,7 @@ set spec [dict create \
     cs_pf       1.0 \
     ibias_ua    20.0 \
     levels [dict create \
-        sky130     [dict create vdd 1.8 vcm 1.0  vcm_in 0.5] \
+        sky130     [dict create vdd 1.8 vcm 0.95 vcm_in 0.5] \
         ihp-sg13g2 [dict create vdd 1.2 vcm 0.66 vcm_in 0.14] \
     ] \
     targets [dict create \

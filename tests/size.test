@@ -42,14 +42,14 @@ foreach kit {sky130 ihp-sg13g2} {
 
 # ranges: the most room below VCM at ss that any pair of lengths reaches lies between
 # 0.268 and 0.269 V with the committed tables
-test size-room-just-inside {a room target of 0.266 V is met} -body {
+test size-room-just-inside {a room target of 0.353 V is met} -body {
     set out [file join $build inside.tcl]
     lassign [size_run --kit sky130 --topology fc --spec [file join $cases room_just_inside.tcl] \
         --out $out] code text
     list $code [file exists $out]
 } -result {0 1}
 
-test size-room-just-past {a room target of 0.267 V exits 2, names M5 at ss, writes nothing} -body {
+test size-room-just-past {a room target of 0.354 V exits 2, names M5 at ss, writes nothing} -body {
     set out [file join $build past.tcl]
     lassign [size_run --kit sky130 --topology fc --spec [file join $cases room_just_past.tcl] \
         --out $out] code text
@@ -255,13 +255,13 @@ foreach kit {sky130 ihp-sg13g2} {
 # operating point at tt as lubgm size prints it, W (um) from sizes.tcl
 # The small-signal values come from the tables, and the equations are written out again.
 set op {
-    M1   {model pfet_01v8_lvt l 0.5  w 96   id 141.2 gmid 9.753  vds 0.467 vsb 0}
-    M3   {model nfet_01v8     l 1    w 30   id 282.3 gmid 6.842  vds 0.594 vsb 0}
-    M5   {model nfet_01v8     l 0.5  w 38   id 141.2 gmid 14.014 vds 0.406 vsb 0.594}
-    M7   {model pfet_01v8     l 1    w 110  id 141.2 gmid 9.422  vds 0.338 vsb 0}
-    M9   {model pfet_01v8     l 0.75 w 120  id 141.2 gmid 11.030 vds 0.462 vsb 0.338}
-    MG5  {model nfet_01v8_lvt l 1    w 4    id 9.646 gmid 13.108 vds 1.2   vsb 0}
-    MGL5 {model pfet_01v8     l 1    w 7.5  id 9.646 gmid 9.431  vds 0.364 vsb 0}
+    M1   {model pfet_01v8_lvt l 0.5  w 108   id 155.1 gmid 9.951  vds 0.563 vsb 0}
+    M3   {model nfet_01v8     l 1    w 34    id 312.6 gmid 6.886  vds 0.489 vsb 0}
+    M5   {model nfet_01v8     l 0.5  w 104.5 id 157.5 gmid 17.926 vds 0.461 vsb 0.489}
+    M7   {model pfet_01v8     l 1    w 237.6 id 157.5 gmid 11.884 vds 0.241 vsb 0}
+    M9   {model pfet_01v8     l 0.75 w 290   id 157.5 gmid 13.935 vds 0.609 vsb 0.241}
+    MG5  {model nfet_01v8_lvt l 1    w 22.5  id 9.8   gmid 20.013 vds 1.254 vsb 0}
+    MGL5 {model pfet_01v8     l 1    w 14.4  id 9.8   gmid 11.998 vds 0.546 vsb 0}
 }
 
 proc small {name} {
@@ -299,10 +299,12 @@ proc hand_gain_db {{scale 1} {swap {}}} {
 }
 
 # UGB gm1 / (2 pi Cout): 1 pF load, the 7 um x 7 um sense capacitor at the typical
-# 2.00 fF/um2 and 0.19 fF/um, drains of M5 and M9 and one transmission gate
+# 2.00 fF/um2 and 0.19 fF/um, drains of M5 and M9, one transmission gate and the output's
+# wiring allowance
 proc hand_ugb_mhz {{scale 1}} {
-    global pi
-    set c [expr {1e-12 + (2.00 * 49 + 0.19 * 28) * 1e-15 \
+    global pi root
+    set wiring [lubgm::size::load_wiring [file join $root design sky130 fc wiring.tcl] sky130]
+    set c [expr {1e-12 + (2.00 * 49 + 0.19 * 28) * 1e-15 + [dict get $wiring VOUT] * 1e-15 \
         + [dict get [small M5] cdd] + [dict get [small M9] cdd]}]
     foreach {model l} {nfet_01v8_lvt 0.15 pfet_01v8_lvt 0.35} {
         set q [lubgm::lut::lookup sky130 tt $model $l 10 0.6 0]
@@ -579,7 +581,7 @@ test noise-held-past-end {gm/ID past the table's last point takes gamma and flic
     list [expr {$at_end eq $past}] [dict get $lubgm::size::noise_notes "M1 pfet_01v8_lvt 0.5 18"]
 } -result {1 {21.5 21.5}}
 
-# swing: 4 times the smaller room, VCM 1.0 V on SKY130
+# swing: 4 times the smaller room, VCM 0.95 V on SKY130
 proc swing_of {x1 vdsat5 y1 vdsat9} {
     global root
     set spec {}
@@ -591,10 +593,10 @@ proc swing_of {x1 vdsat5 y1 vdsat9} {
 
 test swing-room-below {less room below VCM sets the swing} -body {
     swing_of 0.6 0.12 1.45 0.15
-} -result 1.1200
+} -result 0.9200
 
 test swing-room-above {less room above VCM sets the swing} -body {
-    swing_of 0.55 0.12 1.40 0.15
+    swing_of 0.55 0.12 1.35 0.15
 } -result 1.0000
 
 test swing-written {sizes.tcl predicts the noise and the swing at every corner} -body {

@@ -6,15 +6,19 @@ namespace eval lubgm::size {
     variable pi 3.14159265358979
 
     # roles of the folded cascode per kit
+    # On SKY130 the booster at gm/ID 20 lowers X1 and the NMOS cascodes at 18 their VDSAT,
+    # which widens the room below VCM. VCM at 0.95 V and the PMOS side at 12 and 14 pass
+    # part of it above VCM, so each output keeps 0.35 V or more each way for the swing row
+    # and M9 stays saturated at 1.62 V.
     # role    model           L (um), in the order tried       gm/ID (1/V)
     variable kit_roles {
         sky130 {
             pair    {model pfet_01v8_lvt  l {0.5}                gmid 10}
-            psrc    {model pfet_01v8      l {1 1.5 2 4}          gmid 9.5}
-            pcas    {model pfet_01v8      l {0.35 0.5 0.75 1}    gmid 11}
+            psrc    {model pfet_01v8      l {1 1.5 2 4}          gmid 12}
+            pcas    {model pfet_01v8      l {0.35 0.5 0.75 1}    gmid 14}
             nsink   {model nfet_01v8      l {1}                  gmid 7}
-            ncas    {model nfet_01v8      l {0.5}                gmid 14}
-            boost   {model nfet_01v8_lvt  l {1}                  gmid 13}
+            ncas    {model nfet_01v8      l {0.5}                gmid 18}
+            boost   {model nfet_01v8_lvt  l {1}                  gmid 20}
             nbias   {model nfet_01v8      l {1}                  gmid 10}
             cpair   {model nfet_01v8_lvt  l {1}                  gmid 12}
             cload   {model pfet_01v8_lvt  l {0.5}                gmid 8}
@@ -65,7 +69,7 @@ namespace eval lubgm::size {
     # booster pole at G5 with the wiring allowance of X1 holds no length pair at 55 deg.
     variable kit_parts {
         sky130 {
-            sat_margin 0.15
+            sat_margin 0.10
             capacitor cap_mim_m3_1
             switch {
                 n     {model nfet_01v8_lvt w 1 l 0.15}

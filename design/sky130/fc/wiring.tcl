@@ -6,9 +6,9 @@
 # estimate of 0.0940 fF per um of Metal1, 1 um of it per um of device width at
 # the node and 10 um per device. fF per node, the same on X2, Y2, G6 and VOUTP.
 set wiring [dict create kit sky130 made estimate nodes {
-    X1       20.3
-    Y1       23.5
-    G5        7.5
-    VOUT     20.4
-    TAIL     44.6
+    X1       29.1
+    Y1       51.0
+    G5       16.1
+    VOUT     42.2
+    TAIL     78.6
 }]

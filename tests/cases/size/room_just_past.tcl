@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
-# room_just_past.tcl  the specification with out_room_v 0.267, for tests/size.test
+# room_just_past.tcl  the specification with out_room_v 0.354, for tests/size.test
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. specs integrator.tcl]
-dict set spec targets out_room_v 0.267
+dict set spec targets out_room_v 0.354

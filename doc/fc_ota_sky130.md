@@ -7,47 +7,55 @@ thesis (S. Wong, *The Analysis and Design of Integrated Capacitive Displacement 
 Figure 5-3), a fully differential folded cascode (section 4.2, Figure 4-1) with
 single-transistor gain enhancement (section 4.3, Figures 4-6 and 4-7) and switched-capacitor
 output common-mode feedback (section 4.4, Figures 4-10 and 4-11). It runs on the SKY130 PDK at
-1.8 V with 1 pF on each output. `bin/lubgm size --kit sky130 --topology fc` writes its sizes to
-design/sky130/fc/sizes.tcl and `bin/lubgm emit` the schematic and symbol (`make size
-schematic`), which `[[rebuilt]]` entries of signoff/fc_ota_sky130.toml hold equal to the
-committed ones. Only the input-pair cell is laid out, so the rows of the specification
+1.8 V with 1 pF on each output and its outputs held at 0.95 V. `bin/lubgm size --kit sky130
+--topology fc` writes its sizes to design/sky130/fc/sizes.tcl and `bin/lubgm emit` the
+schematic and symbol (`make size schematic`), which `[[rebuilt]]` entries of
+signoff/fc_ota_sky130.toml hold equal to the committed ones. The sizes given here are those of
+the second re-size of 2026-12-23, which set the roles of `lubgm size` and the output level for
+the swing stretch row (section 4.1, *fc_ota on SKY130: studies*, section 12). Only the
+input-pair cell is laid out, so the rows of the specification
 (signoff/fc_ota_sky130.limits.toml) are met on the schematic only.
 
 ## 2. Circuit
 
 The PMOS input pair M1, M2 folds into the sinks M3, M4 under the boosted NMOS cascodes M5, M6.
-The booster MG5 holds the folding node X1 at its VGS of about 0.59 V, so the outputs reach down
-to about 0.71 V. A PMOS booster would hold the PMOS cascode sources below the outputs
-(pfet_01v8) or leave 0.3 V of output range (pfet_01v8_lvt), so the PMOS cascodes M9, M10 take
-their resistance from length (section 4.1, step 6). The pin table is in symbol order.
+The booster MG5 (nfet_01v8_lvt at gm/ID 20) holds the folding node X1 at its VGS of about
+0.49 V at tt, and with the 85 mV VDSAT of M5 the outputs reach down to about 0.57 V. They reach
+up to about 1.44 V, where the PMOS cascode M9 leaves saturation (section 3). A PMOS booster
+would hold the PMOS cascode sources below the outputs (pfet_01v8) or leave 0.3 V of output
+range (pfet_01v8_lvt), so the PMOS cascodes M9, M10 take their resistance from length (section
+4.1, step 6). The pin table is in symbol order.
 
 | pin | kind | function |
 |---|---|---|
 | VINP, VINN | input | differential input at the common mode VCM_IN = 0.5 V |
 | VOUTP, VOUTN | output | differential output, common mode held at VCM |
-| VCM | reference input | output common-mode level, 1.0 V |
+| VCM | reference input | output common-mode level, 0.95 V |
 | VCMS | sense node | mean of the outputs on the sense capacitors C1A and C1B |
 | VCMC | input | gate of the sense side MC2 of the CMFB pair, wired to VCMS in use |
 | IBIAS | bias input | 20 uA sunk from the pin, into the diode MB0 |
 | PHI1, PHI2 | clock inputs | non-overlapping CMFB clocks from 0 V to VDD |
 | VDD, VSS | supply | 1.8 V and 0 V |
 
-The device table gives the sizes of 2026-12-23 (layout units and wiring allowance) and the
-drain currents that `lubgm size` predicts at tt (run of section 4.2). A device of a matched
-group is drawn in whole units of its group's unit (section 4.1, step 10), given in parentheses
-as units x fingers per unit x finger width. The other devices give their finger count.
+The device table gives the sizes that `make size COMMIT=1` wrote to
+design/sky130/fc/sizes.tcl in the second re-size of 2026-12-23 (called the present sizes
+below), and the drain currents that `lubgm size` predicts at tt (run of section 4.2). A device
+of a matched group is drawn in whole units of its group's unit (section 4.1, step 10), given in
+parentheses as units x fingers per unit x finger width. The other devices give their finger
+count. The earlier sizes named below are those of the first re-size of the same day (layout
+units and wiring allowance, VCM 1.0 V).
 
 | role | devices | type, W/L (um), fingers or units | current (uA) |
 |---|---|---|---|
-| input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 102/0.5, 4 units of 6 fingers of 4.25 um | 142.3 each |
-| tail source, cascode | MT1, MT2 | pfet_01v8 220.66/1 (118 x 1 x 1.87 um), 240/0.75 (48) | 284.5 |
-| top current sources, PMOS cascodes | M7, M8, M9, M10 | pfet_01v8 110.33/1 (59 x 1 x 1.87 um), 120/0.75 (24) | 142.3 |
-| folding sinks (CMFB-controlled), NMOS cascodes | M3, M4, M5, M6 | nfet_01v8 32.04/1 (9 x 2 x 1.78 um), 38/0.5 (8) | 284.5, 142.3 |
-| boosters, booster loads | MG5, MG6, MGL5, MGL6 | nfet_01v8_lvt 4/1 (2), pfet_01v8 7.48/1 (4 x 1 x 1.87 um) | 9.7 |
-| IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | pfet_01v8 14.96/1 (8 x 1 x 1.87 um) | 20.0, 19.9, 20.1 |
-| NMOS bias diode, cascode bias sink, PMOS cascode bias diode | MN0, MNC, MPC | nfet_01v8 4.5/1 (1 x 2 x 2.25 um), 9/1 (2 x 2 x 2.25 um), pfet_01v8 1.73/1 (1 x 1 x 1.73 um) | 19.9, 37.5, 17.3 |
-| CMFB tail, pair | MC0, MC1, MC2 | nfet_01v8 54/1 (12 x 2 x 2.25 um), nfet_01v8_lvt 38/1 (8) | 229.6, 114.8 each |
-| CMFB loads, mirror, sink reference diode | MC3, MC4, MC6, MC5 | pfet_01v8_lvt 44.8/0.5 (1 x 10 x 4.48 um), MC5 nfet_01v8 14.24/1 (4 x 2 x 1.78 um, the unit of M3) | 114.8, 128.3, 128.3 |
+| input pair (cell fc_inpair, common centroid, well on TAIL) | M1, M2 | pfet_01v8_lvt 108/0.5, 4 units of 6 fingers of 4.5 um | 155.2 each |
+| tail source, cascode | MT1, MT2 | pfet_01v8 468/1 (65 x 2 x 3.6 um), 590/0.75 (118) | 310.3 |
+| top current sources, PMOS cascodes | M7, M8, M9, M10 | pfet_01v8 237.6/1 (33 x 2 x 3.6 um), 290/0.75 (58) | 157.4 |
+| folding sinks (CMFB-controlled), NMOS cascodes | M3, M4, M5, M6 | nfet_01v8 34/1 (5 x 2 x 3.4 um), 104.5/0.5 (22) | 312.6, 157.4 |
+| boosters, booster loads | MG5, MG6, MGL5, MGL6 | nfet_01v8_lvt 22.5/1 (6), pfet_01v8 14.4/1 (2 x 2 x 3.6 um) | 9.8 |
+| IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | pfet_01v8 28.8/1 (4 x 2 x 3.6 um) | 20.0, 20.0, 20.1 |
+| NMOS bias diode, cascode bias sink, PMOS cascode bias diode | MN0, MNC, MPC | nfet_01v8 4.5/1 (1 x 2 x 2.25 um), 9/1 (2 x 2 x 2.25 um), pfet_01v8 3.88/1 (1 x 2 x 1.94 um) | 20.0, 38.8, 18.7 |
+| CMFB tail, pair | MC0, MC1, MC2 | nfet_01v8 54/1 (12 x 2 x 2.25 um), nfet_01v8_lvt 38/1 (8) | 228.0, 114.0 each |
+| CMFB loads, mirror, sink reference diode | MC3, MC4, MC6, MC5 | pfet_01v8_lvt 44.8/0.5 (1 x 10 x 4.48 um), MC5 nfet_01v8 13.6/1 (2 x 2 x 3.4 um, the unit of M3) | 114.0, 127.3, 127.3 |
 | sense and switched capacitors (Figure 4-10) | C1A, C1B, C2A, C2B | cap_mim_m3_1 7 x 7 (about 0.1 pF) | |
 | CMFB switches (transmission gates), clock inverters | MS1-MS8 (N and P), MI1, MI2 | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 1/0.35, inverters nfet_01v8 1/0.15 and pfet_01v8 2/0.15 | |
 
@@ -58,36 +66,41 @@ and MC6 into the diode MC5, which sets the gates of M3 and M4 (Figure 4-11). VCM
 separate pins for a loop probe (*Design review table*, O4). The switches are lvt transmission
 gates, as an nfet_01v8 switch at VCM has about 0.8 V of gate drive against a threshold of about
 0.75 V (the same table, Case 1). The CMFB is set to 120 uA a side (section 11). MC0, drawn at
-twelve times MN0, carries 229.6 uA at tt, 4 % under twelve times the 19.9 uA of MN0, as its
+twelve times MN0, carries 228.0 uA at tt, 4.8 % under twelve times the 20.0 uA of MN0, as its
 own VDS differs from that of the diode.
 
-`make layout` draws M1 and M2 in the cell fc_inpair as four units each of six 4.25 um fingers
-in the rows D A B B A D over D B A A B D (D a dummy on TAIL), ringed by n-tap on TAIL. It
-passes DRC and LVS in the signoff run of section 5 and takes 373.99 um2 with 130.1 fF of
-wiring.
+`make layout` draws M1 and M2 in the cell fc_inpair as four units each of six 4.5 um fingers in
+the rows D A B B A D over D B A A B D (D a dummy on TAIL), ringed by n-tap on TAIL. It passes
+DRC and LVS in the signoff run of section 5 and takes 387.57 um2 with 135.5 fF of wiring.
 Magic's own full-rule count of the lone cell, which the script prints, read 8 in `make layout`
 of 2026-12-22 and was not looked into.
 
 ## 3. Levels and ranges
 
 The table gives the ranges and saturation margins (V) that `lubgm size` predicts at 27 C and
-1.8 V (run of section 4.2). Each output needs 0.25 V either way from VCM for the step.
+1.8 V with VCM = 0.95 V (run of section 4.2). Each output needs 0.25 V either way from VCM for
+the step.
 
 | figure | tt | ss | ff | need |
 |---|---|---|---|---|
-| room below VCM, to V(X1) + VDSAT(M5) | 0.290 | 0.266 | 0.313 | 0.250 |
-| room above VCM, to V(Y1) - VDSAT(M9) | 0.301 | 0.302 | 0.303 | 0.250 |
-| VCM_IN below the top of the input range | 0.248 | 0.161 | 0.334 | 0 |
-| VCM_IN above the floor of the input range | 0.317 | 0.394 | 0.240 | 0 |
-| saturation margin of M7, MT1, MT2 | 0.149, 0.148, 0.248 | 0.145, 0.144, 0.161 | 0.151, 0.151, 0.334 | 0 |
-| least saturation margin of the others (MNC) | 0.083 | 0.069 | 0.099 | 0 |
+| room below VCM, to V(X1) + VDSAT(M5) | 0.375 | 0.353 | 0.398 | 0.250 |
+| room above VCM, to V(Y1) - VDSAT(M9) | 0.490 | 0.488 | 0.491 | 0.250 |
+| VCM_IN below the top of the input range | 0.387 | 0.299 | 0.474 | 0 |
+| VCM_IN above the floor of the input range | 0.419 | 0.496 | 0.342 | 0 |
+| saturation margin of M7, MT1, MT2 | 0.100, 0.102, 0.387 | 0.099, 0.101, 0.299 | 0.100, 0.103, 0.474 | 0 |
+| least saturation margin of the others (MC0) | 0.126 | 0.105 | 0.148 | 0 |
 
-The predicted swing, four times the smaller room (section 4.1, step 13), is 1.159, 1.064 and
-1.211 V at tt, ss and ff, against the 1.2 V stretch row. On the sizes of 2026-12-22 the `.op`
-of tests/swing_hand.test put the output common mode 18, 15 and 21 mV below VCM at tt, ss and
-ff (section 7.1). Counted from VCM, its room below lay 6 to 10 mV under the prediction of those
-sizes and its room above 1 to 23 mV over it. On earlier sizes tests/cases/review/levels_op.sp
-found every device saturated at every corner (section 11).
+The predicted swing, four times the smaller room (section 4.1, step 13), is 1.501, 1.410 and
+1.591 V at tt, ss and ff, against the 1.2 V stretch row. Against the earlier sizes (section 2)
+the room below VCM grew from 0.266 to 0.313 V to 0.353 to 0.398 V. The booster at gm/ID 20
+lowers X1 and the NMOS cascodes at gm/ID 18 have a smaller VDSAT, and VCM 0.05 V lower takes
+that much of the gain back. The room above VCM grew by about 0.19 V, from the PMOS roles at
+higher gm/ID, the smaller sat_margin of M7 and the lower VCM, and now exceeds the room below by
+0.09 to 0.14 V. On the earlier sizes a supply 10 % low lowered Y1 by 0.17 V at ff and 85 C
+(*fc_ota on SKY130: studies*, section 12.1), and on the present sizes the step at ff, 85 C and
+1.62 V settles (section 9). The folding sinks M3, M4 keep 0.24 to 0.28 V above their VDSAT. On
+older sizes tests/cases/review/levels_op.sp found every device saturated at every corner
+(*fc_ota on SKY130: studies*, section 3).
 
 ## 4. Sizing
 
@@ -101,11 +114,14 @@ and 13 predict noise and swing, which set no size.
 
 1. **Roles.** Each role takes its model, L and gm/ID from size.tcl, pfet_01v8_lvt, 0.5 um and
    10 for the pair, nfet_01v8, 1 um and 7 for the sinks (little noise), nfet_01v8, 0.5 um and
-   14 for the NMOS cascodes, nfet_01v8_lvt, 1 um and 13 for the boosters, and pfet_01v8 at
-   9.5 and 11 for the PMOS sources and cascodes.
+   18 for the NMOS cascodes, nfet_01v8_lvt, 1 um and 20 for the boosters, and pfet_01v8 at
+   12 and 14 for the PMOS sources and cascodes. The boosters, the NMOS cascodes and the PMOS
+   roles took these values in the second re-size of 2026-12-23 (13, 14, 9.5 and 11 before),
+   with VCM 0.95 V in place of 1.0 V (*fc_ota on SKY130: studies*, section 12, option
+   s_comb_e).
 2. **Input transconductance.** gm1 = 2 pi f_u C_out, C_out being the load, the sense
    capacitor, one switch, the drains of M5 and M9 and the wiring allowance of the output
-   (step 11), repeated until it settles (1.18 pF at tt).
+   (step 11), repeated until it settles (1.29 pF at tt).
 3. **Currents and widths.** I1 = gm1 / (gm/ID)1 in each input device and cascode branch and
    10 uA in each booster, and widths from ID/W. The current sources mirror MB0 and take their
    widths in step 10.
@@ -115,8 +131,9 @@ and 13 predict noise and swing, which set no size.
    Its unit count must be even, so that M1 and M2 share one centroid in the rows of section 2,
    and `lubgm size` refuses an odd one. The planted fault input_pair_w_halved halves the
    finger width and keeps the units (section 8).
-5. **Bias levels.** PC puts Y1 at VDSAT(M7) + 0.15 V below VDD, and MPC takes 1.73 um for
-   the 17.3 uA (what MNC sinks less what MB2 feeds) it carries there at tt.
+5. **Bias levels.** PC puts Y1 at VDSAT(M7) + 0.10 V (sat_margin, 0.15 V before the second
+   re-size) below VDD, and MPC takes 3.88 um for the 18.7 uA (what MNC sinks less what MB2
+   feeds) it carries there at tt.
 6. **Gain.** A = gm1 (Ron || Rop), Ron = ro5 + (ro1 || ro3) (1 + ((1 + A_G) gm5 + gmb5) ro5),
    A_G = gmG / (gdsG + gdsGL), Rop = ro9 + ro7 (1 + (gm9 + gmb9) ro9). PMOS lengths go in
    rising sum, and the first pair that meets every target is kept.
@@ -139,10 +156,10 @@ and 13 predict noise and swing, which set no size.
     is kept. If no count does, `lubgm size` exits 2 and writes nothing. A mirror member is
     drawn at its current ratio times the width of the reference, as a mirror is laid out. MT1
     and M7 sit at a lower VDS than the diode MB0, so their ratios are then raised by the
-    shortfall of current that the operating point at tt shows (3.3 % for MT1 and 4.1 % for
+    shortfall of current that the operating point at tt shows (5.8 % for MT1 and 5.9 % for
     M7), and the group is drawn again. The booster loads keep 1:2 of MB0. MPC keeps the width
     of step 5. MC5 takes the unit of M3 and is sized for the current of MC6 at the VGS of M3,
-    at a ratio of 0.451 of the current of M3 at tt. sizes.tcl gives each matched device as
+    at a ratio of 0.407 of the current of M3 at tt. sizes.tcl gives each matched device as
     `unit {finger_w F nf N} units U`, so that W = U N F (*fc_ota on SKY130: studies*,
     section 10).
 11. **Wiring allowance.** A capacitance per node (X1, Y1, G5, the outputs and TAIL, the same on
@@ -152,7 +169,8 @@ and 13 predict noise and swing, which set no size.
     Metal1 wire from the areacap and perimeter capacitance of the PDK's Magic technology file,
     0.0940 fF per um. The allowances of X1, G5 and the outputs join C_X, C_G and C_out. Y1
     carries no signal current and TAIL lies at ac ground, so their allowances enter no figure.
-    The file and the sizes were written in turn until the estimate no longer changed.
+    The file and the sizes are written in turn until the estimate no longer changes. For the
+    present sizes the last step of that loop was not closed (section 4.2).
 12. **Noise.** The input-referred density at 1 MHz sums, for each of the pairs M1/M2, M3/M4
     and M7/M8, twice the gate-referred density of one device times (gm / gm1)^2 (reference
     thesis, section 4.7, with the flicker noise kept). The gate-referred density is
@@ -166,106 +184,118 @@ and 13 predict noise and swing, which set no size.
 
 ### 4.2 The run
 
-The tables give `bin/lubgm size --kit sky130 --topology fc` of 2026-12-23, which writes the
-sizes of 2026-12-23 (layout units and wiring allowance), with the phases of step 7, f0 and the
-capacitances from lubgm::size::figures in the same evaluation (27 C, 1.8 V). Cascodes of 0.35
-and 0.5 um reach 71.9 and 76.2 dB at tt, so 1 um sources under 0.75 um cascodes are kept. The
-only lookup held at a grid edge is M5, at VSB 0.612 to 0.617 V looked up at 0.6 V.
+The tables give `bin/lubgm size --kit sky130 --topology fc` of 2026-12-23, run after the second
+re-size on the committed roles, specification and wiring allowance, with the phases of step 7,
+f0 and the capacitances from lubgm::size::figures in the same evaluation (27 C, 1.8 V).
+Cascodes of 0.35 and 0.5 um reach 70.2 and 75.5 dB at tt, so 1 um sources under 0.75 um
+cascodes are kept. No lookup is held at an edge of the tables' VDS and VSB grid.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| dc_gain_db, ugb_mhz | 80.54, 191.3 | 80.64, 193.7 | 80.11, 187.3 |
-| pm_deg, idd_ma | 80.3, 1.0237 | 80.1, 1.0172 | 80.5, 1.0300 |
-| vn_1mhz_nv (nV/sqrt(Hz)), vpp_diff_v (V) | 22.19, 1.159 | 21.41, 1.064 | 23.19, 1.211 |
-| phase of the pair, X1 and M5 at f_u (deg) | 3.32, 5.08, 1.32 | 3.16, 5.38, 1.35 | 3.51, 4.74, 1.28 |
-| booster doublet f0 (MHz), f0 / f_u | 670, 3.5 | 652, 3.4 | 689, 3.7 |
-| C_out (pF), C_X (fF), C_G (fF) | 1.18, 112, 127 | 1.20, 116, 127 | 1.17, 109, 127 |
+| dc_gain_db, ugb_mhz | 81.31, 189.8 | 81.77, 191.6 | 80.73, 187.4 |
+| pm_deg, idd_ma | 72.6, 1.0789 | 72.3, 1.0722 | 72.9, 1.0863 |
+| vn_1mhz_nv (nV/sqrt(Hz)), vpp_diff_v (V) | 21.40, 1.501 | 20.70, 1.410 | 22.24, 1.591 |
+| phase of the pair, X1 and M5 at f_u (deg) | 3.20, 11.80, 2.42 | 3.04, 12.22, 2.45 | 3.38, 11.31, 2.38 |
+| booster doublet f0 (MHz), f0 / f_u | 412, 2.2 | 405, 2.1 | 419, 2.2 |
+| C_out (pF), C_X (fF), C_G (fF) | 1.29, 251, 331 | 1.32, 256, 331 | 1.27, 245, 332 |
+
+The predicted phase margin fell from 80.3 to 72.6 deg at tt against the earlier sizes (section
+2), mostly at X1 (5.08 deg before). The wider NMOS cascodes at gm/ID 18 and the larger wiring
+allowances raise C_X and C_G, so the booster doublet moved from 3.5 to 2.2 times f_u.
 
 The noise of step 12 splits as follows (nV/sqrt(Hz) at 1 MHz, both devices of each pair,
 same run). The folding sinks give most of it at every corner, mostly as flicker noise, and
-the thermal part of the whole is about 11 nV/sqrt(Hz).
+the thermal part of the whole is about 10.6 nV/sqrt(Hz). The tail MT1 adds nothing, as its
+noise is common mode.
 
 | contributor | tt | ss | ff |
 |---|---|---|---|
-| M3/M4 | 20.97 | 20.19 | 21.95 |
-| M7/M8 | 5.16 | 5.00 | 5.37 |
-| M1/M2 | 5.12 | 5.07 | 5.21 |
-| thermal part of the total | 10.84 | 10.50 | 11.28 |
+| M3/M4 | 20.14 | 19.44 | 20.96 |
+| M7/M8 | 5.29 | 5.14 | 5.48 |
+| M1/M2 | 4.94 | 4.89 | 5.01 |
+| thermal part of the total | 10.58 | 10.26 | 10.94 |
 
 The table gives the matched groups of step 10 from the same run. The error is that of the
 current ratio the widths set, against its target.
 
 | group | unit | members, units | largest ratio error |
 |---|---|---|---|
-| IBIAS mirrors | 1 finger of 1.87 um | MB0, MB1, MB2 8, MT1 118, M7/M8 59, MGL5/MGL6 4 | -0.44 % (M7) |
+| IBIAS mirrors | 2 fingers of 3.6 um | MB0, MB1, MB2 4, MT1 65, M7/M8 33, MGL5/MGL6 2 | +0.77 % (M7) |
 | NMOS bias | 2 fingers of 2.25 um | MN0 1, MNC 2, MC0 12 | 0 |
 | CMFB loads | 10 fingers of 4.48 um | MC3/MC4 1, MC6 1 | 0 |
-| cascode bias diode | 1 finger of 1.73 um | MPC 1 | -0.02 % |
-| folding sinks | 2 fingers of 1.78 um | M3/M4 9, MC5 4 | +0.24 % (MC5) |
+| cascode bias diode | 2 fingers of 1.93 um | MPC 1 | +0.26 % |
+| folding sinks | 2 fingers of 3.4 um | M3/M4 5, MC5 2 | +0.81 % (MC5) |
 
-The wiring allowance of step 11 (design/sky130/fc/wiring.tcl, same run) is 20.3 fF at X1,
-23.5 fF at Y1, 7.5 fF at G5, 20.4 fF on each output and 44.6 fF at TAIL. The gate area of every
-transistor of fc_ota adds up to 1304.8 um2.
+The wiring allowance of step 11 (design/sky130/fc/wiring.tcl) is 29.1 fF at X1, 51.0 fF at
+Y1, 16.1 fF at G5, 42.2 fF on each output and 78.6 fF at TAIL. The estimate and the sizes did
+not settle on one pair: sizing on the estimate from sizes with M9, M10 at 290 um gives 285 um,
+and the estimate from those gives 290 um again. The committed file holds the estimate from the
+285 um sizes, on which `lubgm size` writes sizes.tcl with 290 um byte for byte. The gate area
+of every transistor of fc_ota adds up to 2494.5 um2. The phases, f0 and capacitances of the
+table come from lubgm::size::fc on the same inputs, called in tclsh.
 
-tests/size.test recomputes gain and UGB at tt within 0.3 dB and 2 %, at an operating point of
-earlier sizes written into the test (M5 38 um, M9 120 um), and runs the command's refusals.
+tests/size.test recomputes gain and UGB at tt within 0.3 dB and 2 % from the operating point
+of these sizes written into the test (M5 104.5 um, M9 290 um) and the output's wiring
+allowance, and runs the command's refusals.
 
 ## 5. Figures over corners and mismatch
 
-The table gives `signoff run signoff/fc_ota_sky130.toml` of 2026-12-23 on the sizes of
-2026-12-23 (layout units and wiring allowance), with signoff 1.6c on the schematic netlist at
-27 C and 1.8 V. A stretch row does not fail the check. Each PVT row gives the worst of the ac
-testbench at -40 and 85 C and at 1.62 and 1.98 V at that corner. The figures of the run of
-2026-12-22 on the earlier sizes stand beside these in *fc_ota on SKY130: studies*, section 10.
+The table gives `signoff run signoff/fc_ota_sky130.toml` of 2026-12-23 on the present sizes,
+with signoff 1.6c on the schematic netlist at 27 C and 1.8 V. A stretch row does not fail the
+check. Each PVT row gives the worst of the ac testbench at -40 and 85 C and at 1.62 and 1.98 V
+at that corner. The figures of the run of the same day on the earlier sizes (section 2)
+stand in *fc_ota on SKY130: studies*, section 10.2.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| dc_gain (dB) | >= 66 | 79.23 | 79.37 | 78.70 | met |
-| ugb (MHz) | >= 100 | 192.5 | 196.5 | 186.4 | met |
-| phase_margin (deg) | >= 55 | 79.42 | 79.42 | 79.34 | met |
-| settling (ns), two step signs | <= 30 | 23.60, 23.67 | 24.47, 24.51 | 23.72, 23.85 | met |
-| offset_sigma (mV), 40 fixed-seed samples | <= 3 | 1.93 | | | met |
-| supply_current (mA) | <= 1.2 | 1.018 | 1.019 | 1.016 | met |
-| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 22.55 | 21.78 | 23.55 | missed |
-| swing (V), stretch | >= 1.2 | 1.130 | 1.064 | 1.180 | missed |
-| cmfb_error (mV), two step signs, stretch | <= 10 | 0.6, 9.1 | 6.0, 15.1 | 7.3, 3.2 | missed |
-| cmfb_phase_margin (deg), stretch | >= 45 | 53.13 | 52.65 | 53.80 | met |
-| dc_gain_pvt (dB), stretch | >= 66 | 67.57 | 65.86 | 68.52 | missed |
-| ugb_pvt (MHz), stretch | >= 100 | 166.4 | 170.4 | 158.9 | met |
-| phase_margin_pvt (deg), stretch | >= 55 | 78.67 | 78.83 | 78.24 | met |
-| supply_current_pvt (mA), stretch | <= 1.2 | 1.028 | 1.029 | 1.027 | met |
-| settling_switches (ns), two step signs, stretch | <= 30 | 24.42, 24.49 | 25.47, 25.49 | 24.42, 24.55 | met |
-| ktc_ratio, stretch | 0.772 to 1.228 | 1.005 | 1.019 | 0.970 | met |
+| dc_gain (dB) | >= 66 | 79.31 | 80.07 | 78.44 | met |
+| ugb (MHz) | >= 100 | 198.8 | 202.9 | 193.4 | met |
+| phase_margin (deg) | >= 55 | 72.27 | 71.80 | 72.77 | met |
+| settling (ns), two step signs | <= 30 | 21.98, 22.07 | 22.45, 22.52 | 22.19, 22.30 | met |
+| offset_sigma (mV), 40 fixed-seed samples | <= 3 | 1.81 | | | met |
+| supply_current (mA) | <= 1.2 | 1.072 | 1.074 | 1.071 | met |
+| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 21.23 | 20.60 | 22.01 | missed |
+| swing (V), stretch | >= 1.2 | 1.585 | 1.534 | 1.622 | met |
+| cmfb_error (mV), two step signs, stretch | <= 10 | 1.1, 10.9 | 7.9, 17.0 | 5.6, 5.0 | missed |
+| cmfb_phase_margin (deg), stretch | >= 45 | 47.64 | 47.07 | 48.43 | met |
+| dc_gain_pvt (dB), stretch | >= 66 | 74.35 | 74.77 | 73.79 | met |
+| ugb_pvt (MHz), stretch | >= 100 | 174.1 | 178.2 | 168.4 | met |
+| phase_margin_pvt (deg), stretch | >= 55 | 71.26 | 70.67 | 71.95 | met |
+| supply_current_pvt (mA), stretch | <= 1.2 | 1.084 | 1.084 | 1.083 | met |
+| settling_switches (ns), two step signs, stretch | <= 30 | 22.83, 22.89 | 23.43, 23.47 | 22.92, 23.02 | met |
+| ktc_ratio, stretch | 0.772 to 1.228 | 1.045 | 1.013 | 0.971 | met |
 
-Every binding row is met on the schematic. The gain at ss and 1.62 V falls under the
-dc_gain_pvt stretch row at both temperatures (65.86 dB at 85 C, 65.94 dB at -40 C), while the
-other ten PVT points keep 67.57 dB or more. At 1.62 V the room above VCM is about 0.18 V
-smaller (section 9), and the cause at these two points was not studied further. The
-common-mode error after the step misses its stretch row in one of six runs (15.1 mV at ss),
-against all six on the earlier sizes.
+Every binding row is met on the schematic. The swing and dc_gain_pvt stretch rows, which the
+earlier sizes (section 2) missed (1.064 to 1.180 V, and 65.86 dB at ss, 85 C and 1.62 V), are
+met. The least PVT gain is 73.79 dB at ff, 85 C and 1.62 V. Against the earlier sizes the phase
+margin fell by 6.6 to 7.6 deg (section 4.2), the UGB rose by 3 to 4 %, the settling time fell by 1.5 to 2.0 ns and the supply current rose by 0.05 to
+0.06 mA. The common-mode loop keeps 47.07 to 48.43 deg of phase margin against 52.65 to 53.80
+deg before. The noise row stays missed, and the common-mode error after the step misses its
+stretch row in two of six runs (10.9 mV at tt, 17.0 mV at ss), against one of six on the
+earlier sizes.
 
 ## 6. Predicted against simulated
 
 `bin/lubgm prove --config signoff/fc_ota_sky130.toml` runs the ac, noise and swing testbenches
 at tt through `signoff sim` beside the predictions of sizes.tcl. The table gives its run of
-2026-12-23 on the sizes of 2026-12-23 (layout units and wiring allowance), with the errors of
-its run of 2026-12-22 on the sizes of commit 5f32c19, which predicted neither noise nor swing.
+2026-12-23 on the present sizes, with the errors of its run of the same day on the earlier
+sizes (section 2). The command exits 0 with no listed miss.
 
-| figure | predicted | simulated | error | on 5f32c19 | tolerance | verdict |
+| figure | predicted | simulated | error | earlier sizes | tolerance | verdict |
 |---|---|---|---|---|---|---|
-| dc_gain_db | 80.54 | 79.228 | +1.31 dB | +0.36 dB | 3 dB | pass |
-| ugb_mhz | 191.3 | 192.486 | -0.6 % | +4.9 % | 25 % | pass |
-| pm_deg | 80.3 | 79.415 | +1.1 % | +1.2 % | 25 % | pass |
-| idd_ma | 1.0237 | 1.0180 | +0.6 % | +3.2 % | 25 % | pass |
-| vn_1mhz_nv | 22.19 | 22.547 | -1.6 % | | 25 % | pass |
-| vpp_diff_v | 1.159 | 1.130 | +0.029 V | | 0.15 V | pass |
+| dc_gain_db | 81.31 | 79.307 | +2.00 dB | +1.31 dB | 3 dB | pass |
+| ugb_mhz | 189.8 | 198.784 | -4.5 % | -0.6 % | 25 % | pass |
+| pm_deg | 72.6 | 72.270 | +0.5 % | +1.1 % | 25 % | pass |
+| idd_ma | 1.0789 | 1.0725 | +0.6 % | +0.6 % | 25 % | pass |
+| vn_1mhz_nv | 21.40 | 21.231 | +0.8 % | -1.6 % | 25 % | pass |
+| vpp_diff_v | 1.501 | 1.585 | -0.084 V | +0.029 V | 0.15 V | pass |
 
-At ss and ff the predictions lie 1.27 and 1.41 dB above section 5 in gain, -1.4 and +0.5 % from
-it in UGB, 0.7 and 1.2 deg above it in phase margin, -1.7 and -1.5 % from it in noise and 0.000
-and +0.031 V from it in swing. The gain error grew from +0.36 to +1.31 dB at tt. The IBIAS
-mirrors are drawn in fingers of 1.87 um, and the tables are characterised at fingers of 5 um
-(*gm/ID tables: characterisation, lookup and check*, section 2). A first form of the units
-with fingers of 0.52 um read +2.3 dB at tt (*fc_ota on SKY130: studies*, section 10).
+At ss and ff the predictions of sizes.tcl lie 1.70 and 2.29 dB above section 5 in gain, -5.6
+and -3.1 % from it in UGB, 0.5 and 0.1 deg above it in phase margin, -0.1 and +1.4 % from it in
+supply current, +0.5 and +1.0 % from it in noise and -0.124 and -0.031 V from it in swing. The
+gain error grew from +1.31 to +2.00 dB at tt, and its cause was not studied. The swing
+testbench places its edge where the gain falls to 66 dB, past the VDSAT edge that `lubgm size`
+takes, so the prediction reads low (*fc_ota on SKY130: studies*, section 12.3).
 tests/prove.test checks the tolerances, pending list and refusals of the command.
 
 ## 7. Testbenches
@@ -287,32 +317,43 @@ target at the end of phi2.
 
 | figure, up and down | tt | ss | ff |
 |---|---|---|---|
-| err_30ns_mv | 0.20, 0.21 | 0.23, 0.23 | 0.20, 0.21 |
-| vcm_warmup_mv | 4.9, 14.6 | 3.7, 21.9 | 14.7, 6.4 |
+| err_30ns_mv | 0.15, 0.15 | 0.15, 0.15 | 0.16, 0.17 |
+| vcm_warmup_mv | 2.0, 17.6 | 6.5, 24.9 | 11.6, 9.7 |
 
-tests/step_hand.test sets settle_ns beside a single-pole estimate (18.2 against 23.67 ns at
-tt). tests/step_tail.test checks that a slow doublet in a behavioural amplifier fails the
-measure, and that an amplifier clipped 0.6 mV short of the rising target prints 1088 ns for
-that sign. The fault step_one_sign_off (section 8) makes one sign end about 1 mV off in the
-signoff run itself. The output common mode ends 0.6 to 15.1 mV from VCM (section 5), past the
-10 mV stretch row at ss, which the CMFB pair corrects from the MC6 to MC5 branch (*fc_ota on
-SKY130: studies*, section 1).
+tests/step_hand.test sets settle_ns beside a single-pole estimate. On the earlier sizes
+(section 2) it gave 18.2 against 23.67 ns at tt, and it has not been run on the present sizes.
+tests/step_tail.test checks that a slow doublet in a behavioural amplifier fails the measure,
+and that an amplifier clipped 0.6 mV short of the rising target prints 1088 ns for that sign.
+The fault step_one_sign_off (section 8) makes one sign end about 1 mV off in the signoff run
+itself. The output common mode ends 1.1 to 17.0 mV from VCM (section 5), past the 10 mV stretch
+row at tt (10.9 mV) and ss (17.0 mV), which the CMFB pair corrects from the MC6 to MC5 branch
+(*fc_ota on SKY130: studies*, section 1).
 
 ### 7.2 Offset (benches/offset.sp)
 
 vos_mv is the differential output in the ac testbench's feedback times (1 + T) / T, over 40
-seeds at tt with the PDK's mismatch switch, which varies each threshold. The samples lie from
--4.32 to +3.43 mV about a mean of +0.11 mV (run of 2026-12-23 on the sizes with layout units and wiring allowance). Seeds 1 to 200 gave
-2.38 mV on the sizes of commit 078f79b. tests/offset_hand.test sets a Pelgrom estimate of
-2.45 mV beside the sigma of 1.93 mV.
+seeds at tt with the PDK's mismatch switch, which varies each threshold. The samples of the
+run of section 5 lie from -4.12 to +3.24 mV about a mean of +0.16 mV, with a sigma of 1.81 mV
+(1.93 mV on the earlier sizes of section 2). Seeds 1 to 200 gave 2.38 mV on the sizes of
+commit 078f79b. tests/offset_hand.test sets a Pelgrom estimate beside the sigma of the 40
+samples. It gave 2.45 mV beside 1.93 mV on the earlier sizes and has not been run on the
+present sizes.
 
 ### 7.3 Noise (benches/noise.sp)
 
 `.noise` on the ac testbench's feedback gives the input-referred density at 1 MHz (section 5).
-`lubgm size` predicts it from the noise tables (section 4.2), 22.19 nV/sqrt(Hz) at tt against
-22.55 simulated, and names the folding sinks the largest contributor (20.9 nV/sqrt(Hz) of the
+`lubgm size` predicts it from the noise tables (section 4.2), 21.40 nV/sqrt(Hz) at tt against
+21.23 simulated, and names the folding sinks the largest contributor (20.14 nV/sqrt(Hz) of the
 pair M3, M4, mostly flicker noise). tests/noise_hand.test rebuilds each part from 4kT gamma/gm
 and the noise tables.
+
+*fc_ota on SKY130: studies*, section 11, traces the missed stretch row to the sinks and
+proposes sinks of L 4 um at gm/ID 4 with the pair at gm/ID 14. A trial of 2026-12-23 sized
+fc_ota with those two roles added to the roles of section 4.1 and ran the testbenches on it.
+The noise read 8.71 to 9.08 nV/sqrt(Hz), within the row, but the common-mode loop kept 21.5 deg
+of phase margin against the 45 deg of the cmfb_phase_margin stretch row, and the PVT phase
+margin fell to 52.93 deg at ss, 85 C and 1.98 V, under its 55 deg row. The noise roles were
+therefore not carried, and the noise row stays listed (section 10).
 
 ### 7.4 Common-mode loop (benches/cmfb.sp)
 
@@ -322,16 +363,22 @@ hand estimate and checks its arithmetic on a loop of known gain.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cmfb_ugb_mhz | 122.3 | 125.0 | 118.7 |
-| cmfb_gain_db | 80.99 | 80.70 | 81.14 |
+| cmfb_ugb_mhz | 124.5 | 127.7 | 120.6 |
+| cmfb_gain_db | 80.48 | 80.74 | 80.18 |
+| cmfb_phase_margin (deg) | 47.64 | 47.07 | 48.43 |
 
 ### 7.5 Swing (benches/swing.sp)
 
 The probe's DC value steps from -1.75 to +1.75 V, and vpp_diff_v is the width about zero output
-where the loop gain at 1 Hz stays at or above 66 dB (*Design review table*, O6).
-tests/swing_hand.test sets it beside four times the room below the output common mode from its
-`.op`, 1.138, 1.061 and 1.215 V at tt, ss and ff against 1.130, 1.064 and 1.180 V from the
-testbench (run of 2026-12-23 on the sizes with layout units and wiring allowance).
+where the loop gain at 1 Hz stays at or above 66 dB (*Design review table*, O6). The run of
+section 5 reads 1.585, 1.534 and 1.622 V at tt, ss and ff, with its edges at plus and minus
+0.793, 0.767 and 0.811 V. tests/swing_hand.test sets the width
+beside four times the smaller room of one output from the output common mode in its `.op`,
+and its fixture holds the figures of the run of section 5. On the earlier sizes
+(section 2) it gave 1.138, 1.061 and 1.215 V against 1.130,
+1.064 and 1.180 V from the testbench. It has not been run on the present sizes. There the
+prediction of `lubgm size` (1.501, 1.410 and 1.591 V) lies 0.03 to 0.12 V under the testbench
+(section 6).
 
 ### 7.6 Loop gain (benches/ac.sp)
 
@@ -401,18 +448,18 @@ tests/ktc.test holds within 15 % of ktc_amp_uv at tt. Flicker noise below 227 kH
 output's own noise at the next stage's sampling instant are left out. ktc_phi2_uv is the
 phi2 kT/C referred to Cs through the charge gain of 0.99998, and ktc_total_uv the root sum of
 squares of the three parts. The table gives `signoff run signoff/fc_ota_sky130.toml` of
-2026-12-23 on the sizes with layout units and wiring allowance (27 C, 1.8 V, schematic
-netlist), whose stretch row ktc_ratio prints the ratio of each run.
+2026-12-23 on the present sizes (27 C, 1.8 V, schematic netlist), whose stretch row ktc_ratio
+prints the ratio of each run.
 
 | figure (uV rms unless given) | tt | ss | ff |
 |---|---|---|---|
 | ktc_noise_uv, phi1 kT/C on Cs | 91.0 | 91.0 | 91.0 |
 | ktc_phi2_uv, phi2 kT/C | 91.0 | 91.0 | 91.0 |
-| ktc_amp_uv, amplifier | 116.8 | 113.9 | 120.3 |
-| ktc_amp_onepole_uv | 125.7 | 122.2 | 130.2 |
-| ktc_amp_f3db_mhz (MHz) | 66.0 | 67.4 | 64.0 |
-| ktc_total_uv | 173.8 | 171.9 | 176.2 |
-| ktc_ratio, ktc_out_ratio | 1.005, 1.014 | 1.019, 1.005 | 0.970, 0.976 |
+| ktc_amp_uv, amplifier | 117.0 | 114.8 | 119.4 |
+| ktc_amp_onepole_uv | 123.6 | 120.7 | 126.9 |
+| ktc_amp_f3db_mhz (MHz) | 70.6 | 72.0 | 68.7 |
+| ktc_total_uv | 173.9 | 172.5 | 175.6 |
+| ktc_ratio, ktc_out_ratio | 1.045, 1.003 | 1.013, 1.041 | 0.971, 0.988 |
 
 ### 7.8 Step with the kit's switches (benches/step_switches.sp)
 
@@ -441,27 +488,28 @@ gives the gates (nfet_01v8 and pfet_01v8, L = 0.15 um) from `bin/lubgm switch --
 | S4 | right plate to the amplifier input | 16.08 (4) | 16.08 (4) | 0.5 | 89.0 / 100.9 / 77.7 |
 
 The table gives the figures at tt, ss and ff (27 C, 1.8 V) from `signoff run
-signoff/fc_ota_sky130.toml` of 2026-12-23 on the sizes with layout units and wiring allowance,
-whose stretch row settling_switches reads settle_ns. The switch sizes and the study of the
-switch arrangement come from the earlier sizes of the same day, on which the step settled in
-25.71 to 26.78 ns.
+signoff/fc_ota_sky130.toml` of 2026-12-23 on the present sizes, whose stretch row
+settling_switches reads settle_ns. `bin/lubgm switch` takes the supply and VCM_IN of the
+specification and not the amplifier's sizes, and VCM_IN stays 0.5 V. The study of the switch
+arrangement was made on sizes older than the earlier sizes of section 2, on which the step
+settled in 25.71 to 26.78 ns.
 
 | figure, up and down | tt | ss | ff |
 |---|---|---|---|
-| settle_ns (at most 30) | 24.42, 24.49 | 25.47, 25.49 | 24.42, 24.55 |
-| settle_own_ns | 23.22, 23.24 | 24.07, 24.06 | 23.24, 23.24 |
-| end_error_mv | -0.161, -0.166 | -0.172, -0.176 | -0.160, -0.176 |
-| err_30ns_mv | 0.22, 0.22 | 0.26, 0.26 | 0.22, 0.23 |
-| vcm_warmup_mv | 0.8, 18.5 | 7.2, 25.9 | 8.4, 12.1 |
-| vcm_err_mv | 2.7, 12.3 | 8.0, 17.4 | 3.5, 6.8 |
+| settle_ns (at most 30) | 22.83, 22.89 | 23.43, 23.47 | 22.92, 23.02 |
+| settle_own_ns | 21.95, 22.00 | 22.58, 22.61 | 21.93, 21.96 |
+| end_error_mv | -0.131, -0.133 | -0.122, -0.122 | -0.144, -0.153 |
+| err_30ns_mv | 0.16, 0.17 | 0.17, 0.17 | 0.18, 0.18 |
+| vcm_warmup_mv | 1.8, 20.0 | 9.5, 27.7 | 5.6, 14.8 |
+| vcm_err_mv | 3.8, 12.8 | 9.6, 18.7 | 2.0, 8.2 |
 
-Every step settles inside 30 ns and ends at least 0.32 mV inside the 0.5 mV band. On the
-earlier sizes, the end error at tt lay within 0.005 mV of that of ideal switches in the same
-testbench (-0.151 and -0.154 mV), which the amplifier's finite loop gain sets. tests/step_switches.test checks the
-sizing (the worst on-resistance within 3 % of the target, a target beyond the widest gate
-refused, S2 against an ac analysis). It sets the end error that a 16.08 um S3 adds (-0.339 mV)
-beside a lumped model of its channel charge on Cs (-0.254 mV), and settle_ns beside
-settle_own_ns and the end error through a single pole.
+Every step settles inside 30 ns and ends at least 0.34 mV inside the 0.5 mV band. At tt the end
+error lies within 0.004 mV of the final error of the step with ideal switches in the same run
+(0.127 and 0.130 mV, section 7.1), which the amplifier's finite loop gain sets.
+tests/step_switches.test checks the sizing (the worst on-resistance within 3 % of the target, a
+target beyond the widest gate refused, S2 against an ac analysis). It sets the end error that a
+16.08 um S3 adds (-0.339 mV) beside a lumped model of its channel charge on Cs (-0.254 mV), and
+settle_ns beside settle_own_ns and the end error through a single pole.
 
 ## 8. Planted faults
 
@@ -471,62 +519,78 @@ predictions of section 4.2.
 
 | fault | figure | predicted tt / ss / ff | simulated tt / ss / ff | entry, verdict |
 |---|---|---|---|---|
-| input pair W halved (finger width halved, units kept), same tail current | ugb_mhz | 150.0 / 152.3 / 146.6 | 146.0 / 149.2 / 140.9 | input_pair_w_halved, listed |
-| | settle_ns | | 29.26 to 30.02 | input_pair_w_halved_settling, caught |
-| | dc_gain_db | 78.69 / 78.83 / 78.27 | 77.13 / 77.35 / 76.53 | |
-| | pm_deg | 83.8 / 83.7 / 83.9 | 82.95 / 82.99 / 82.86 | |
-| gain enhancement removed | dc_gain_db | 61.48 / 62.21 / 60.15 | 60.16 / 60.92 / 58.79 | gain_enhancement_removed, caught |
-| | pm_deg | 80.1 / 80.0 / 80.2 | 82.96 / 82.89 / 83.07 | |
-| load doubled in the step testbench | settle_ns | | 35.03 to 35.98 | load_doubled, caught |
-| CMFB clocks held in the step testbench | vcm_warmup_mv | | 269.8 to 357.3 | cmfb_clocks_held, caught |
+| input pair W halved (finger width halved, units kept), same tail current | ugb_mhz | 149.0 / 150.6 / 146.7 | 150.8 / 153.8 / 146.5 | input_pair_w_halved, listed |
+| | settle_ns | | 27.28 to 27.84 | input_pair_w_halved_settling, listed |
+| | dc_gain_db | 79.27 / 79.74 / 78.70 | 77.14 / 77.92 / 76.23 | |
+| | pm_deg | 78.4 / 78.2 / 78.7 | 78.36 / 78.16 / 78.60 | |
+| gain enhancement removed | dc_gain_db | 63.69 / 64.58 / 62.42 | 62.32 / 63.54 / 60.73 | gain_enhancement_removed, caught |
+| | pm_deg | 76.8 / 76.7 / 76.9 | 80.67 / 80.59 / 80.79 | |
+| load doubled in the step testbench | settle_ns | | 32.25 to 33.37 | load_doubled, caught |
+| CMFB clocks held in the step testbench | vcm_warmup_mv | | 270.7 to 361.5 | cmfb_clocks_held, caught |
 | | settle_ns | | 1088 (warm-up failed) | |
-| falling step's input 1 mV too large in the step testbench | settle_ns | | 1088 falling at each corner, rising as without the fault (least 23.60) | step_one_sign_off, caught |
+| falling step's input 1 mV too large in the step testbench | settle_ns | | 1088 falling at each corner, rising as without the fault (least 21.98) | step_one_sign_off, caught |
 
-The halved pair keeps about 0.76 of the UGB in simulation (0.78 predicted), so UGB stays
-above 100 MHz (*Design review table*, L3), and its offset sigma was 2.61 mV on the sizes of
-commit 078f79b. The settling row catches it by one step sign at ss only (30.02 ns), 0.02 ns
-past the row. Without the boosters the gain falls by 18.4 to 19.9 dB. tests/faults.test checks
-that each patch applies to the tree.
+The halved pair keeps about 0.76 of the UGB in simulation (0.78 predicted), so UGB stays above
+100 MHz (*Design review table*, L3), and its offset sigma was 2.61 mV on the sizes of commit
+078f79b. On the earlier sizes (section 2) the settling row caught it by one step sign at ss
+(30.02 ns). On the present sizes the halved pair settles in 27.28 to 27.84 ns against 21.98 to
+22.52 ns without the fault, so the settling row no longer catches it, and no other row of the
+SKY130 specification does. The faults check of the run of section 5 passed 4 of its 6 entries
+and failed on the two input_pair_w_halved entries, which catch nothing. The run printed SIGNOFF
+FAIL for this reason, with the spec check open. When it ran, signoff/pending held an entry for
+input_pair_w_halved but none for input_pair_w_halved_settling, which it holds now (section 10).
+Without the boosters the gain falls by 16.5 to 17.7 dB. tests/faults.test checks that each
+patch applies to the tree.
 
 ## 9. Crossings
 
 The ac and step testbenches ran once at each crossing the ranges allow, outside CI, by
 `signoff sim tests/cases/crossings/fc_ota_sky130_crossings.toml BENCH --corner NAME`, a
-configuration with four more corners, on the sizes of 2026-12-23 with layout units and wiring
-allowance (run of 2026-12-23). The ac testbench also runs the specification's PVT stretch
-points (-40 and 85 C, 1.62 and 1.98 V) at each of them, and the table gives the crossing
-itself.
+configuration with four more corners, on the present sizes (run of 2026-12-23). The ac
+testbench also runs the specification's PVT stretch points (-40 and 85 C, 1.62 and 1.98 V) at
+each of them, and the table gives the crossing itself. Settling and the final error are given
+as the range over both step signs.
 
 | crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma | settle_ns | final_err_mv |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.8 V, R and C high | 80.41 | 234.5 | 79.77 | 1.012 | 21.47, 21.53 | 0.14, 0.14 |
-| ff, 85 C, 1.62 V, R and C low | 68.52 | 158.9 | 78.57 | 1.014 | 1088, 1088 | 2.09, 2.49 |
-| ss devices, R and C low, 27 C | 79.37 | 201.5 | 79.11 | 1.019 | | |
-| ff devices, R and C high, 27 C | 78.70 | 181.8 | 79.62 | 1.016 | | |
+| ss, -40 C, 1.8 V, R and C high | 80.45 | 243.9 | 70.77 | 1.063 | 19.78 to 19.97 | 0.107 to 0.109 |
+| ff, 85 C, 1.62 V, R and C low | 73.79 | 168.4 | 72.60 | 1.075 | 27.46 to 28.22 | 0.303 to 0.327 |
+| ss devices, R and C low, 27 C | 80.07 | 207.7 | 71.24 | 1.074 | | |
+| ff devices, R and C high, 27 C | 78.44 | 188.9 | 73.27 | 1.071 | | |
 
-Every crossing meets the ac rows. The least gain of these runs and of the PVT stretch points
-of section 5 is 65.86 dB at ss, 85 C and 1.62 V, a PVT stretch point 0.14 dB under its row
-(listed in signoff/pending). At ff, 85 C and 1.62 V neither step sign settles. The output ends
-phi2 2.09 to 2.49 mV from the value the step must reach, as the supply 10 % low takes about
-0.18 V from the room above VCM. The specification holds settling at 1.8 V only, so the case
-is listed in signoff/pending and not kept as a corner (*fc_ota on SKY130: studies*, section 8).
+Every crossing meets the ac rows. The least gain of these runs and of the PVT stretch points of
+section 5 is 73.79 dB at ff, 85 C and 1.62 V. At ff, 85 C and 1.62 V both step signs now settle
+inside 30 ns and end phi2 0.30 to 0.33 mV from the value the step must reach. On the earlier
+sizes (section 2) neither sign settled there (2.09 to 2.49 mV at the end of phi2), as the
+supply 10 % low took the room above VCM (*fc_ota on SKY130: studies*, sections 8 and 12). The
+specification holds the settling row at 1.8 V only, and at this crossing the present sizes
+leave 1.78 ns to its 30 ns.
 
 ## 10. Open items
 
+signoff/pending lists the following items of fc_ota on SKY130.
+
 - fc_ota_sky130:spec, six rows met on the schematic with no extracted netlist yet.
 - lubgm:layout:fc_ota_sky130, lubgm:layout:ring_rule and lubgm:fault:ring_gap, not built.
-- lubgm:stretch:sky130:cmfb_error, lubgm:stretch:sky130:noise_1mhz and
-  lubgm:stretch:sky130:swing, missed (sections 5, 7.1, 7.3 and 7.5). `lubgm size` predicts the
-  noise and the swing (section 4.2) but does not size for them.
-- lubgm:stretch:sky130:dc_gain_pvt, missed at ss and 1.62 V (section 5).
-- fc_ota_sky130:faults:input_pair_w_halved (section 8), lubgm:crossing:sky130:step_low_supply
-  (section 9), lubgm:char:temperature and the views (lubgm:views:lef,
-  lubgm:views:verilog_a and lubgm:views:datasheet), not built or not met.
+- lubgm:stretch:sky130:cmfb_error and lubgm:stretch:sky130:noise_1mhz, missed (sections 5,
+  7.1 and 7.3). `lubgm size` predicts the noise (section 4.2) but does not size for it, and the
+  roles of the noise study were not carried (section 7.3).
+- fc_ota_sky130:faults:input_pair_w_halved and
+  fc_ota_sky130:faults:input_pair_w_halved_settling, a fault that no row of the specification
+  catches (section 8).
+- lubgm:crossing:sky130:step_low_supply, whose text still gives the figures of the earlier
+  sizes (section 2). On the present sizes the crossing settles (section 9).
+- lubgm:char:temperature and the views (lubgm:views:lef, lubgm:views:verilog_a and
+  lubgm:views:datasheet), not built.
+
+The stretch rows swing and dc_gain_pvt are met on the present sizes and no longer listed.
 
 ## 11. Studies
 
 *fc_ota on SKY130: studies* gives each study with its run. Its sections are 1 CMFB current,
 2 UGB target, 3 Levels at the operating point, 4 Phase-margin estimate, 5 First design (sized
 without the tool), 6 Common-mode refresh without the ties, 7 Current injection, 8 Crossings,
-9 Transmission gates in the step testbench and 10 Layout units, wiring allowance and the
-re-size of 2026-12-23.
+9 Transmission gates in the step testbench, 10 Layout units, wiring allowance and the re-size
+of 2026-12-23, 11 Input-referred noise at 1 MHz and 12 Output swing and the step at 1.62 V.
+Section 12 compares the options s_comb_b, s_comb_d and s_comb_e in simulation, and the present
+sizes carry s_comb_e.
