@@ -581,6 +581,21 @@ swing prediction of `lubgm size` (proc swing) should also be checked at the low 
 above VCM at 1.8 V that exceeds the room below by the supply's fall (0.18 V) is what the
 crossing needs, and `lubgm size` has no row for it yet.
 
+### 12.5 The option carried
+
+s_comb_e is carried by `lubgm size` (roles of kit_roles sky130, sat_margin 0.10 V) and by
+specs/integrator.tcl (VCM 0.95 V). `signoff run signoff/fc_ota_sky130.toml` of 2026-12-23 on
+the sizes it writes gives swing 1.534 to 1.622 V, gain 78.44 to 80.07 dB, UGB 193.4 to
+202.9 MHz, phase margin 71.80 to 72.77 deg, settling 21.98 to 22.52 ns, offset sigma 1.81 mV
+and 1.071 to 1.074 mA, and the PVT gain holds at 73.79 dB or more. The step at ff, 85 C and
+1.62 V settles in 27.46 and 28.22 ns (`signoff sim tests/cases/crossings/fc_ota_sky130_crossings.toml
+step --corner ff_hot_low`). The noise roles of section 11.5 were tried on top of these roles in
+the same kind of run: the noise read 8.71 to 9.08 nV/sqrt(Hz) and the swing 1.554 to 1.643 V,
+but the common-mode loop kept 21.5 to 22.7 deg of phase margin against the 45 deg stretch row
+(the 4 um sinks and MC5 load the node NS) and the PVT phase margin fell to 52.93 deg at ss,
+85 C, 1.98 V, so they are not carried and the noise row stays listed. *fc_ota on SKY130*
+gives the figures of the carried sizes.
+
 ## 13. Output common-mode error of the step testbench
 
 The stretch row cmfb_error asks for the output common mode within 10 mV of VCM at the end of the
