@@ -125,6 +125,17 @@ proc lubgm::size::fail {msg} {
 # device states from the tables
 # ----------------------------------------------------------------------------
 
+# NOTES with the range {least greatest} under KEY widened to hold x
+proc lubgm::size::widen {notes key x} {
+    if {[dict exists $notes $key]} {
+        lassign [dict get $notes $key] least greatest
+        dict set notes $key [list [expr {min($least, $x)}] [expr {max($greatest, $x)}]]
+    } else {
+        dict set notes $key [list $x $x]
+    }
+    return $notes
+}
+
 # VDS or VSB held inside the table's grid, each clamp noted
 proc lubgm::size::clamp {kit name corner what x grid} {
     variable notes
@@ -132,13 +143,7 @@ proc lubgm::size::clamp {kit name corner what x grid} {
     set hi [lindex $grid end]
     set y [expr {min(max($x, $lo), $hi)}]
     if {abs($y - $x) > 1e-3} {
-        set key "$name $what $y"
-        if {[dict exists $notes $key]} {
-            lassign [dict get $notes $key] a b
-            dict set notes $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        } else {
-            dict set notes $key [list $x $x]
-        }
+        set notes [widen $notes "$name $what $y" $x]
     }
     return $y
 }
@@ -968,13 +973,7 @@ proc lubgm::size::noise_point {kit corner name model l gmid} {
     set last  [lindex $points end 0]
     set at [expr {min(max($gmid, $first), $last)}]
     if {abs($at - $gmid) > 1e-6} {
-        set key "$name $model $l $at"
-        if {[dict exists $noise_notes $key]} {
-            lassign [dict get $noise_notes $key] low high
-            dict set noise_notes $key [list [expr {min($low, $gmid)}] [expr {max($high, $gmid)}]]
-        } else {
-            dict set noise_notes $key [list $gmid $gmid]
-        }
+        set noise_notes [widen $noise_notes "$name $model $l $at" $gmid]
     }
     if {[llength $points] == 1} { return [lrange [lindex $points 0] 1 2] }
     for {set i 1} {$i < [llength $points]} {incr i} {
