@@ -1,6 +1,6 @@
 step: 0.5 V output step of the first integrator (Figure 5-3), after a displaced VCMS
 * ----------------------------------------------------------------------------
-* step.sp       integrator settling, common-mode refresh
+* step.sp       integrator settling, settled common-mode error
 * ----------------------------------------------------------------------------
 
 Xdut VINP VINN VOUTP VOUTN VCM VCMS VCMS IBIAS PHI1 PHI2 VDD VSS fc_ota
@@ -20,9 +20,11 @@ VQ2   Q2    0  PULSE(0   1.8 1.1u  1n 1n 1.088u 2.2u)
 VPHI1 PHI1  0  PULSE({vdd} 0   1.09u 1n 1n 1.108u 2.2u)
 VPHI2 PHI2  0  PULSE(0   {vdd} 1.1u  1n 1n 1.088u 2.2u)
 
-* ---- input: zero, then +-0.25 V per side from 10.993 us --------------------
+* ---- input: zero, +-0.25 V per side from 10.993 us, zero from 13.193 us ----
+* The input returns to zero after the step's phi2, so the later periods integrate
+* nothing: the output holds the step while the common-mode refresh goes on.
 VSGN  SGN   0  1
-VSTEP STEP  0  PWL(0 0 10.993u 0 10.994u 1)
+VSTEP STEP  0  PWL(0 0 10.993u 0 10.994u 1 13.193u 1 13.194u 0)
 BINP  INP   0  V = v(vcmi) + 0.25*v(step)*v(sgn)
 BINN  INN   0  V = v(vcmi) - 0.25*v(step)*v(sgn)
 
@@ -80,7 +82,7 @@ foreach sign 1 -1
   else
     alter vshift dc = $shift_down
   end
-  tran 0.2n 13.19u 0 0.5n
+  tran 0.2n 24.19u 0 0.5n
 
   * value the step must reach: the output before it plus the sampled input
   let vd = v(voutp) - v(voutn)
@@ -94,7 +96,11 @@ foreach sign 1 -1
   * warm-up, then the error 30 ns after the edge and the settling to 0.1 %
   meas tran e30 find e at=12.13u
   meas tran e_end find e at=13.185u
-  meas tran cm_end find cm_mv at=13.185u
+  * The common-mode error is read after settling: at the end of the eleventh phi2
+  * after the displacement (24.185 us). C2 enters each phi2 empty and shares the
+  * charge of C1 with it; C2/C1 = 1, so each refresh leaves half the residue, and
+  * eleven leave under 0.3 mV of the 0.3 V the displacement puts on the output.
+  meas tran cm_end find cm_mv at=24.185u
   let vcm_warmup_mv = abs(cm_before)
   let err_30ns_mv = e30*1e3
   let vcm_err_mv = abs(cm_end)

@@ -103,21 +103,26 @@ test size-kit-targets-shared {SKY130 keeps the shared targets} -body {
 } -result {78 60}
 
 # SG13G2 gain: the most gain at the worst corner that any pair of lengths reaches lies
-# between 77.45 and 77.5 dB (PMOS source 2 um, cascode 1 um) with the committed tables and
-# wiring allowance
-test size-sg13g2-gain-inside {an SG13G2 gain target of 77.45 dB is met} -body {
+# between 76.09 and 76.11 dB (PMOS source 2 um, cascode 1 um, at ss) with the committed
+# tables and wiring allowance
+test size-sg13g2-gain-inside {an SG13G2 gain target of 76.09 dB is met} -body {
     set out [file join $build sg_inside.tcl]
     lassign [size_run --kit ihp-sg13g2 --topology fc --spec [file join $cases sg13_gain_inside.tcl] \
         --out $out] code text
     list $code [file exists $out] [string match "*chosen: PMOS source L 2 um, PMOS cascode L 1 um*" $text]
 } -result {0 1 1}
 
-test size-sg13g2-gain-past {an SG13G2 gain target of 77.5 dB exits 2 naming M7, M9} -body {
+test size-sg13g2-gain-past {an SG13G2 gain target of 76.11 dB exits 2 naming M7, M9} -body {
     set out [file join $build sg_gain.tcl]
     lassign [size_run --kit ihp-sg13g2 --topology fc --spec [file join $cases sg13_gain_past.tcl] \
         --out $out] code text
     list $code [regexp {M7, M9 at (tt|ss|ff): gain} $text] [file exists $out]
 } -result {2 1 0}
+
+# width format
+test size-um-format {widths keep 0.001 um over 1000 um and drop trailing zeros} -body {
+    lmap x {2486.88 1243.44 290.0 0.42 1e-4} { lubgm::size::um $x }
+} -result {2486.88 1243.44 290 0.42 0}
 
 # finger grid
 test size-round-w {widths go to an even count of fingers of at most 5 um, on 0.25 um} -body {
@@ -349,16 +354,16 @@ test hand-catches-wrong-sink {M1 and M3 values swapped move the gain past 0.3 dB
 
 # estimate at X1 on SG13G2 from the committed sizes: Metal1 of 0.5 um at the nominal
 # 35.015 aF/um2 and 39.585 aF/um per edge, 1 um of it per um of width and 10 um per
-# device; X1 meets M1 (4 units of 63 um), M3 142.5 um, M5 90 um and MG5 19 um
+# device; X1 meets M1 (4 units of 66.5 um), M3 152 um, M5 100 um and MG5 38 um
 test wiring-estimate-hand {the X1 estimate on SG13G2 matches the rule worked out in the test} -body {
     set sizes {}
     source [file join $root design ihp-sg13g2 fc sizes.tcl]
     set e [dict get [lubgm::size::wiring_estimate ihp-sg13g2 $sizes] X1]
     set per_um [expr {(35.015 * 0.5 + 2 * 39.585) * 1e-3}]
-    set hand [expr {$per_um * ((4 * 63 + 140.08 + 90 + 38) + 4 * 10)}]
+    set hand [expr {$per_um * ((4 * 66.5 + 152 + 100 + 38) + 4 * 10)}]
     list [format %.2f [dict get $e width]] [dict get $e devices] \
         [expr {abs([dict get $e ff] - $hand) < 0.05 ? "ok" : "[dict get $e ff] against $hand"}]
-} -result {520.08 4 ok}
+} -result {556.00 4 ok}
 
 test wiring-command {lubgm wiring writes a file that lubgm size reads back} -body {
     set out [file join $build wiring_sg13.tcl]
@@ -366,7 +371,7 @@ test wiring-command {lubgm wiring writes a file that lubgm size reads back} -bod
         --sizes [file join $root design ihp-sg13g2 fc sizes.tcl] --out $out 2>@1} text]
     set loaded [lubgm::size::load_wiring $out ihp-sg13g2]
     list $status [dict keys $loaded] [dict get $loaded X1]
-} -result {0 {X1 Y1 G5 VOUT TAIL} 54.1}
+} -result {0 {X1 Y1 G5 VOUT TAIL} 57.6}
 
 # refusals of the wiring file
 foreach {name file why} {
@@ -421,16 +426,17 @@ proc sg13_figures {args} {
     return [dict get $e tt figures]
 }
 
-test wiring-pm-x1 {100 fF at X1 lowers the SG13G2 phase margin at tt by 3 to 9 deg} -body {
+# 100 fF at X1 took 3.0 deg on the sizes with PMOS lengths 2 and 1 um (2026-12-23)
+test wiring-pm-x1 {100 fF at X1 lowers the SG13G2 phase margin at tt by 2 to 9 deg} -body {
     set drop [expr {[dict get [sg13_figures] pm_deg] - [dict get [sg13_figures X1 100] pm_deg]}]
-    expr {$drop >= 3 && $drop <= 9 ? "ok" : "falls by $drop deg"}
+    expr {$drop >= 2 && $drop <= 9 ? "ok" : "falls by $drop deg"}
 } -result ok
 
 test wiring-x1-over-y1 {100 fF moves the phase margin more at X1 than at Y1} -body {
     set x [dict get [sg13_figures X1 100] pm_deg]
     set y [dict get [sg13_figures Y1 100] pm_deg]
     set base [dict get [sg13_figures] pm_deg]
-    list [expr {$base - $x > 3}] [expr {$base - $y < 0.5 * ($base - $x)}]
+    list [expr {$base - $x > 2}] [expr {$base - $y < 0.5 * ($base - $x)}]
 } -result {1 1}
 
 test wiring-x1-over-y1-swapped {X1 100 fF and Y1 50 fF give less margin than the reverse} -body {

@@ -10,6 +10,10 @@ namespace eval lubgm::size {
     # which widens the room below VCM. VCM at 0.95 V and the PMOS side at 12 and 14 pass
     # part of it above VCM, so each output keeps 0.35 V or more each way for the swing row
     # and M9 stays saturated at 1.62 V.
+    # The output common-mode error settles to the current error of the CMFB mirror (or
+    # tail) over gm of MC2, so the pair MC1/MC2 runs at a higher gm/ID than the other NMOS
+    # to narrow its spread over the corners. A wider pair loads VCMS and slows the
+    # common-mode loop, which lengthened the SG13G2 step at ss at 17.5.
     # role    model           L (um), in the order tried       gm/ID (1/V)
     variable kit_roles {
         sky130 {
@@ -20,7 +24,7 @@ namespace eval lubgm::size {
             ncas    {model nfet_01v8      l {0.5}                gmid 18}
             boost   {model nfet_01v8_lvt  l {1}                  gmid 20}
             nbias   {model nfet_01v8      l {1}                  gmid 10}
-            cpair   {model nfet_01v8_lvt  l {1}                  gmid 12}
+            cpair   {model nfet_01v8_lvt  l {1}                  gmid 18}
             cload   {model pfet_01v8_lvt  l {0.5}                gmid 8}
             pcbias  {model pfet_01v8      l {1 2 4}}
         }
@@ -32,7 +36,7 @@ namespace eval lubgm::size {
             ncas    {model sg13_lv_nmos   l {0.5}                gmid 22}
             boost   {model sg13_lv_nmos   l {1}                  gmid 22}
             nbias   {model sg13_lv_nmos   l {1}                  gmid 14}
-            cpair   {model sg13_lv_nmos   l {1}                  gmid 14}
+            cpair   {model sg13_lv_nmos   l {1}                  gmid 16}
             cload   {model sg13_lv_pmos   l {0.5}                gmid 8}
             pcbias  {model sg13_lv_pmos   l {1 2 4}}
         }
@@ -65,7 +69,7 @@ namespace eval lubgm::size {
 
     # margin of M7, capacitor, CMFB switches and currents that differ from fixed, per kit
     # The cascode bias PC holds M7 sat_margin above its VDSAT. At 1.2 V the output window
-    # leaves SG13G2 only 0.05 V of it. SG13G2 runs its boosters at 20 uA, as at 10 uA the
+    # leaves SG13G2 only 0.02 V of it, which keeps M9 and M10 saturated at the step's ends. SG13G2 runs its boosters at 20 uA, as at 10 uA the
     # booster pole at G5 with the wiring allowance of X1 holds no length pair at 55 deg.
     variable kit_parts {
         sky130 {
@@ -79,7 +83,7 @@ namespace eval lubgm::size {
             }
         }
         ihp-sg13g2 {
-            sat_margin 0.05
+            sat_margin 0.02
             currents   {boost_ua 20}
             capacitor cap_cmim
             switch {
@@ -214,6 +218,16 @@ proc lubgm::size::state_at {kit corner name dev gmid id vds vsb} {
 # widths
 # ----------------------------------------------------------------------------
 
+# width in um to 0.001 um, trailing zeros dropped
+# Five significant digits, as the tables write, would round a width of over 1000 um off
+# its own finger grid (2486.88 written as 2486.9).
+proc lubgm::size::um {x} {
+    set s [string trimright [format %.3f $x] 0]
+    set s [string trimright $s .]
+    if {$s in {-0 ""}} { set s 0 }
+    return $s
+}
+
 # W on the finger grid: even fingers of at most the finger width on 0.25 um, one finger
 # under 2 um
 # An even finger count gives the drain area per width of the tables.
@@ -222,11 +236,11 @@ proc lubgm::size::round_w {kit model w} {
     set wmin [dict get $kit devices $model wmin]
     if {$w < 2} {
         set w [expr {max(ceil($wmin * 4) / 4.0, round($w * 4) / 4.0)}]
-        return [list [lubgm::lut::num $w] 1]
+        return [list [lubgm::size::um $w] 1]
     }
     set nf [expr {2 * int(ceil($w / (2.0 * $finger) - 1e-9))}]
     set each [expr {round(double($w) / $nf * 4) / 4.0}]
-    return [list [lubgm::lut::num [expr {$nf * $each}]] $nf]
+    return [list [lubgm::size::um [expr {$nf * $each}]] $nf]
 }
 
 # W of a matched device or unit, each finger on 0.01 um
@@ -235,7 +249,7 @@ proc lubgm::size::round_w {kit model w} {
 proc lubgm::size::fine_w {kit model w} {
     set finger [dict get $kit devices $model finger_w]
     set nf [expr {$w < 2 ? 1 : 2 * int(ceil($w / (2.0 * $finger) - 1e-9))}]
-    return [list [lubgm::lut::num [expr {$nf * round($w / $nf / 0.01) * 0.01}]] $nf]
+    return [list [lubgm::size::um [expr {$nf * round($w / $nf / 0.01) * 0.01}]] $nf]
 }
 
 proc lubgm::size::role {name} {
@@ -368,7 +382,7 @@ proc lubgm::size::match {kit spec d group members {fitted 0}} {
     set unit_nf [dict get $pick unit nf]
     dict for {name row} [dict get $pick rows] {
         set units [dict get $row units]
-        dict set d devices $name w [lubgm::lut::num [expr {$units * $unit_nf * $finger}]]
+        dict set d devices $name w [lubgm::size::um [expr {$units * $unit_nf * $finger}]]
         dict set d devices $name nf [expr {$units * $unit_nf}]
         dict set d devices $name unit [dict get $pick unit]
         dict set d devices $name units $units
@@ -446,7 +460,7 @@ proc lubgm::size::pair_pattern {units} {
 proc lubgm::size::halve_pair {m1} {
     set finger [lubgm::lut::num [expr {[dict get $m1 finger_w] / 2.0}]]
     dict set m1 finger_w $finger
-    dict set m1 w [lubgm::lut::num [expr {[dict get $m1 units] * [dict get $m1 nf] * $finger}]]
+    dict set m1 w [lubgm::size::um [expr {[dict get $m1 units] * [dict get $m1 nf] * $finger}]]
     return $m1
 }
 
@@ -1133,7 +1147,7 @@ proc lubgm::size::design {kit spec lp lc} {
     set w1 [expr {$i1 / ([dict get $q1 ID/W] * 1e-6)}]
     set unit_nf [expr {2 * max(1, int(ceil($w1 / ($pair_units * 2.0 * $finger_max) - 1e-9)))}]
     set finger [lubgm::lut::num [expr {round($w1 / ($pair_units * $unit_nf) * 4) / 4.0}]]
-    set w1 [lubgm::lut::num [expr {$pair_units * $unit_nf * $finger}]]
+    set w1 [lubgm::size::um [expr {$pair_units * $unit_nf * $finger}]]
     pair_pattern $pair_units
     set d [dict create]
     dict set d devices M1 [dict create role pair model [dict get $pair_role model] \
@@ -1483,7 +1497,7 @@ proc lubgm::size::device_line {name role model d g s b w l nf {unit {}} {units {
         set tail [format "%-3s unit {finger_w %s nf %s} units %s" $nf \
             [dict get $unit finger_w] [dict get $unit nf] $units]
     }
-    return [format "        %-5s {role %-28s model %-14s d %-5s g %-5s s %-5s b %-3s w %-6s l %-4s nf %s}" \
+    return [format "        %-5s {role %-28s model %-14s d %-5s g %-5s s %-5s b %-3s w %-7s l %-4s nf %s}" \
         $name "\"$role\"" $model $d $g $s $b $w $l $tail]
 }
 

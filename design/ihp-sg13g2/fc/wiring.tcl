@@ -6,9 +6,9 @@
 # estimate of 0.0967 fF per um of Metal1, 1 um of it per um of device width at
 # the node and 10 um per device. fF per node, the same on X2, Y2, G6 and VOUTP.
 set wiring [dict create kit ihp-sg13g2 made estimate nodes {
-    X1       54.1
-    Y1      126.9
-    G5       35.7
-    VOUT     57.9
-    TAIL    135.7
+    X1       57.6
+    Y1      184.0
+    G5       43.6
+    VOUT     77.2
+    TAIL    174.2
 }]

@@ -31,64 +31,64 @@ dict set sizes cells fc_inpair {
 dict set sizes cells fc_ota {
     ports {VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS}
     devices {
-        MB0   {role "IBIAS reference diode"      model pfet_01v8      d IBIAS g IBIAS s VDD   b VDD w 28.8   l 1    nf 8   unit {finger_w 3.6 nf 2} units 4}
-        MB1   {role "NMOS bias feed"             model pfet_01v8      d NB    g IBIAS s VDD   b VDD w 28.8   l 1    nf 8   unit {finger_w 3.6 nf 2} units 4}
-        MN0   {role "NMOS bias diode"            model nfet_01v8      d NB    g NB    s VSS   b VSS w 4.5    l 1    nf 2   unit {finger_w 2.25 nf 2} units 1}
-        MB2   {role "cascode bias feed"          model pfet_01v8      d PC    g IBIAS s VDD   b VDD w 28.8   l 1    nf 8   unit {finger_w 3.6 nf 2} units 4}
-        MNC   {role "cascode bias sink"          model nfet_01v8      d PC    g NB    s VSS   b VSS w 9      l 1    nf 4   unit {finger_w 2.25 nf 2} units 2}
-        MPC   {role "PMOS cascode bias diode"    model pfet_01v8      d PC    g PC    s VDD   b VDD w 3.88   l 1    nf 2   unit {finger_w 1.94 nf 2} units 1}
-        MT1   {role "tail source"                model pfet_01v8      d TS    g IBIAS s VDD   b VDD w 468    l 1    nf 130 unit {finger_w 3.6 nf 2} units 65}
-        MT2   {role "tail cascode"               model pfet_01v8      d TAIL  g PC    s TS    b VDD w 590    l 0.75 nf 118}
+        MB0   {role "IBIAS reference diode"      model pfet_01v8      d IBIAS g IBIAS s VDD   b VDD w 28.8    l 1    nf 8   unit {finger_w 3.6 nf 2} units 4}
+        MB1   {role "NMOS bias feed"             model pfet_01v8      d NB    g IBIAS s VDD   b VDD w 28.8    l 1    nf 8   unit {finger_w 3.6 nf 2} units 4}
+        MN0   {role "NMOS bias diode"            model nfet_01v8      d NB    g NB    s VSS   b VSS w 4.5     l 1    nf 2   unit {finger_w 2.25 nf 2} units 1}
+        MB2   {role "cascode bias feed"          model pfet_01v8      d PC    g IBIAS s VDD   b VDD w 28.8    l 1    nf 8   unit {finger_w 3.6 nf 2} units 4}
+        MNC   {role "cascode bias sink"          model nfet_01v8      d PC    g NB    s VSS   b VSS w 9       l 1    nf 4   unit {finger_w 2.25 nf 2} units 2}
+        MPC   {role "PMOS cascode bias diode"    model pfet_01v8      d PC    g PC    s VDD   b VDD w 3.88    l 1    nf 2   unit {finger_w 1.94 nf 2} units 1}
+        MT1   {role "tail source"                model pfet_01v8      d TS    g IBIAS s VDD   b VDD w 468     l 1    nf 130 unit {finger_w 3.6 nf 2} units 65}
+        MT2   {role "tail cascode"               model pfet_01v8      d TAIL  g PC    s TS    b VDD w 590     l 0.75 nf 118}
         XP    {role "input pair"                 cell fc_inpair pins {VINP VINP VINN VINN D1 X1 D2 X2 TAIL TAIL}}
-        M7    {role "top current source"         model pfet_01v8      d Y1    g IBIAS s VDD   b VDD w 237.6  l 1    nf 66  unit {finger_w 3.6 nf 2} units 33}
-        M8    {role "top current source"         model pfet_01v8      d Y2    g IBIAS s VDD   b VDD w 237.6  l 1    nf 66  unit {finger_w 3.6 nf 2} units 33}
-        M9    {role "PMOS cascode"               model pfet_01v8      d VOUTN g PC    s Y1    b VDD w 290    l 0.75 nf 58}
-        M10   {role "PMOS cascode"               model pfet_01v8      d VOUTP g PC    s Y2    b VDD w 290    l 0.75 nf 58}
-        M3    {role "folding sink"               model nfet_01v8      d X1    g NS    s VSS   b VSS w 34     l 1    nf 10  unit {finger_w 3.4 nf 2} units 5}
-        M4    {role "folding sink"               model nfet_01v8      d X2    g NS    s VSS   b VSS w 34     l 1    nf 10  unit {finger_w 3.4 nf 2} units 5}
-        M5    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTN g G5    s X1    b VSS w 104.5  l 0.5  nf 22}
-        M6    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTP g G6    s X2    b VSS w 104.5  l 0.5  nf 22}
-        MG5   {role "booster"                    model nfet_01v8_lvt  d G5    g X1    s VSS   b VSS w 22.5   l 1    nf 6}
-        MG6   {role "booster"                    model nfet_01v8_lvt  d G6    g X2    s VSS   b VSS w 22.5   l 1    nf 6}
-        MGL5  {role "booster load"               model pfet_01v8      d G5    g IBIAS s VDD   b VDD w 14.4   l 1    nf 4   unit {finger_w 3.6 nf 2} units 2}
-        MGL6  {role "booster load"               model pfet_01v8      d G6    g IBIAS s VDD   b VDD w 14.4   l 1    nf 4   unit {finger_w 3.6 nf 2} units 2}
-        MC0   {role "CMFB tail"                  model nfet_01v8      d CS    g NB    s VSS   b VSS w 54     l 1    nf 24  unit {finger_w 2.25 nf 2} units 12}
-        MC1   {role "CMFB pair, reference side"  model nfet_01v8_lvt  d CA    g VCM   s CS    b VSS w 38     l 1    nf 8}
-        MC2   {role "CMFB pair, sense side"      model nfet_01v8_lvt  d CB    g VCMC  s CS    b VSS w 38     l 1    nf 8}
-        MC3   {role "CMFB load"                  model pfet_01v8_lvt  d CA    g CA    s VDD   b VDD w 44.8   l 0.5  nf 10  unit {finger_w 4.48 nf 10} units 1}
-        MC4   {role "CMFB load"                  model pfet_01v8_lvt  d CB    g CB    s VDD   b VDD w 44.8   l 0.5  nf 10  unit {finger_w 4.48 nf 10} units 1}
-        MC6   {role "CMFB mirror"                model pfet_01v8_lvt  d NS    g CB    s VDD   b VDD w 44.8   l 0.5  nf 10  unit {finger_w 4.48 nf 10} units 1}
-        MC5   {role "sink reference diode"       model nfet_01v8      d NS    g NS    s VSS   b VSS w 13.6   l 1    nf 4   unit {finger_w 3.4 nf 2} units 2}
+        M7    {role "top current source"         model pfet_01v8      d Y1    g IBIAS s VDD   b VDD w 237.6   l 1    nf 66  unit {finger_w 3.6 nf 2} units 33}
+        M8    {role "top current source"         model pfet_01v8      d Y2    g IBIAS s VDD   b VDD w 237.6   l 1    nf 66  unit {finger_w 3.6 nf 2} units 33}
+        M9    {role "PMOS cascode"               model pfet_01v8      d VOUTN g PC    s Y1    b VDD w 290     l 0.75 nf 58}
+        M10   {role "PMOS cascode"               model pfet_01v8      d VOUTP g PC    s Y2    b VDD w 290     l 0.75 nf 58}
+        M3    {role "folding sink"               model nfet_01v8      d X1    g NS    s VSS   b VSS w 34      l 1    nf 10  unit {finger_w 3.4 nf 2} units 5}
+        M4    {role "folding sink"               model nfet_01v8      d X2    g NS    s VSS   b VSS w 34      l 1    nf 10  unit {finger_w 3.4 nf 2} units 5}
+        M5    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTN g G5    s X1    b VSS w 104.5   l 0.5  nf 22}
+        M6    {role "NMOS cascode, boosted"      model nfet_01v8      d VOUTP g G6    s X2    b VSS w 104.5   l 0.5  nf 22}
+        MG5   {role "booster"                    model nfet_01v8_lvt  d G5    g X1    s VSS   b VSS w 22.5    l 1    nf 6}
+        MG6   {role "booster"                    model nfet_01v8_lvt  d G6    g X2    s VSS   b VSS w 22.5    l 1    nf 6}
+        MGL5  {role "booster load"               model pfet_01v8      d G5    g IBIAS s VDD   b VDD w 14.4    l 1    nf 4   unit {finger_w 3.6 nf 2} units 2}
+        MGL6  {role "booster load"               model pfet_01v8      d G6    g IBIAS s VDD   b VDD w 14.4    l 1    nf 4   unit {finger_w 3.6 nf 2} units 2}
+        MC0   {role "CMFB tail"                  model nfet_01v8      d CS    g NB    s VSS   b VSS w 54      l 1    nf 24  unit {finger_w 2.25 nf 2} units 12}
+        MC1   {role "CMFB pair, reference side"  model nfet_01v8_lvt  d CA    g VCM   s CS    b VSS w 140     l 1    nf 28}
+        MC2   {role "CMFB pair, sense side"      model nfet_01v8_lvt  d CB    g VCMC  s CS    b VSS w 140     l 1    nf 28}
+        MC3   {role "CMFB load"                  model pfet_01v8_lvt  d CA    g CA    s VDD   b VDD w 44.8    l 0.5  nf 10  unit {finger_w 4.48 nf 10} units 1}
+        MC4   {role "CMFB load"                  model pfet_01v8_lvt  d CB    g CB    s VDD   b VDD w 44.8    l 0.5  nf 10  unit {finger_w 4.48 nf 10} units 1}
+        MC6   {role "CMFB mirror"                model pfet_01v8_lvt  d NS    g CB    s VDD   b VDD w 44.8    l 0.5  nf 10  unit {finger_w 4.48 nf 10} units 1}
+        MC5   {role "sink reference diode"       model nfet_01v8      d NS    g NS    s VSS   b VSS w 13.6    l 1    nf 4   unit {finger_w 3.4 nf 2} units 2}
         C1A   {role "CMFB sense capacitor"       model cap_mim_m3_1   c0 VOUTP c1 VCMS  w 7 l 7}
         C1B   {role "CMFB sense capacitor"       model cap_mim_m3_1   c0 VOUTN c1 VCMS  w 7 l 7}
         C2A   {role "CMFB switched capacitor"    model cap_mim_m3_1   c0 T1A   c1 T2A   w 7 l 7}
         C2B   {role "CMFB switched capacitor"    model cap_mim_m3_1   c0 T1B   c1 T2B   w 7 l 7}
-        MI1N  {role "PHI1 inverter"              model nfet_01v8      d PHI1B g PHI1  s VSS   b VSS w 1      l 0.15 nf 1}
-        MI1P  {role "PHI1 inverter"              model pfet_01v8      d PHI1B g PHI1  s VDD   b VDD w 2      l 0.15 nf 1}
-        MI2N  {role "PHI2 inverter"              model nfet_01v8      d PHI2B g PHI2  s VSS   b VSS w 1      l 0.15 nf 1}
-        MI2P  {role "PHI2 inverter"              model pfet_01v8      d PHI2B g PHI2  s VDD   b VDD w 2      l 0.15 nf 1}
-        MS1N  {role "phi2: C2A to VOUTP"         model nfet_01v8_lvt  d T1A   g PHI2  s VOUTP b VSS w 1      l 0.15 nf 1}
-        MS1P  {role "phi2: C2A to VOUTP"         model pfet_01v8_lvt  d T1A   g PHI2B s VOUTP b VDD w 1      l 0.35 nf 1}
-        MS2N  {role "phi2: C2A to VCMS"          model nfet_01v8_lvt  d T2A   g PHI2  s VCMS  b VSS w 1      l 0.15 nf 1}
-        MS2P  {role "phi2: C2A to VCMS"          model pfet_01v8_lvt  d T2A   g PHI2B s VCMS  b VDD w 1      l 0.35 nf 1}
-        MS3N  {role "phi1: C2A to VCM"           model nfet_01v8_lvt  d T1A   g PHI1  s VCM   b VSS w 1      l 0.15 nf 1}
-        MS3P  {role "phi1: C2A to VCM"           model pfet_01v8_lvt  d T1A   g PHI1B s VCM   b VDD w 1      l 0.35 nf 1}
-        MS4N  {role "phi1: C2A to VCM"           model nfet_01v8_lvt  d T2A   g PHI1  s VCM   b VSS w 1      l 0.15 nf 1}
-        MS4P  {role "phi1: C2A to VCM"           model pfet_01v8_lvt  d T2A   g PHI1B s VCM   b VDD w 1      l 0.35 nf 1}
-        MS5N  {role "phi2: C2B to VOUTN"         model nfet_01v8_lvt  d T1B   g PHI2  s VOUTN b VSS w 1      l 0.15 nf 1}
-        MS5P  {role "phi2: C2B to VOUTN"         model pfet_01v8_lvt  d T1B   g PHI2B s VOUTN b VDD w 1      l 0.35 nf 1}
-        MS6N  {role "phi2: C2B to VCMS"          model nfet_01v8_lvt  d T2B   g PHI2  s VCMS  b VSS w 1      l 0.15 nf 1}
-        MS6P  {role "phi2: C2B to VCMS"          model pfet_01v8_lvt  d T2B   g PHI2B s VCMS  b VDD w 1      l 0.35 nf 1}
-        MS7N  {role "phi1: C2B to VCM"           model nfet_01v8_lvt  d T1B   g PHI1  s VCM   b VSS w 1      l 0.15 nf 1}
-        MS7P  {role "phi1: C2B to VCM"           model pfet_01v8_lvt  d T1B   g PHI1B s VCM   b VDD w 1      l 0.35 nf 1}
-        MS8N  {role "phi1: C2B to VCM"           model nfet_01v8_lvt  d T2B   g PHI1  s VCM   b VSS w 1      l 0.15 nf 1}
-        MS8P  {role "phi1: C2B to VCM"           model pfet_01v8_lvt  d T2B   g PHI1B s VCM   b VDD w 1      l 0.35 nf 1}
+        MI1N  {role "PHI1 inverter"              model nfet_01v8      d PHI1B g PHI1  s VSS   b VSS w 1       l 0.15 nf 1}
+        MI1P  {role "PHI1 inverter"              model pfet_01v8      d PHI1B g PHI1  s VDD   b VDD w 2       l 0.15 nf 1}
+        MI2N  {role "PHI2 inverter"              model nfet_01v8      d PHI2B g PHI2  s VSS   b VSS w 1       l 0.15 nf 1}
+        MI2P  {role "PHI2 inverter"              model pfet_01v8      d PHI2B g PHI2  s VDD   b VDD w 2       l 0.15 nf 1}
+        MS1N  {role "phi2: C2A to VOUTP"         model nfet_01v8_lvt  d T1A   g PHI2  s VOUTP b VSS w 1       l 0.15 nf 1}
+        MS1P  {role "phi2: C2A to VOUTP"         model pfet_01v8_lvt  d T1A   g PHI2B s VOUTP b VDD w 1       l 0.35 nf 1}
+        MS2N  {role "phi2: C2A to VCMS"          model nfet_01v8_lvt  d T2A   g PHI2  s VCMS  b VSS w 1       l 0.15 nf 1}
+        MS2P  {role "phi2: C2A to VCMS"          model pfet_01v8_lvt  d T2A   g PHI2B s VCMS  b VDD w 1       l 0.35 nf 1}
+        MS3N  {role "phi1: C2A to VCM"           model nfet_01v8_lvt  d T1A   g PHI1  s VCM   b VSS w 1       l 0.15 nf 1}
+        MS3P  {role "phi1: C2A to VCM"           model pfet_01v8_lvt  d T1A   g PHI1B s VCM   b VDD w 1       l 0.35 nf 1}
+        MS4N  {role "phi1: C2A to VCM"           model nfet_01v8_lvt  d T2A   g PHI1  s VCM   b VSS w 1       l 0.15 nf 1}
+        MS4P  {role "phi1: C2A to VCM"           model pfet_01v8_lvt  d T2A   g PHI1B s VCM   b VDD w 1       l 0.35 nf 1}
+        MS5N  {role "phi2: C2B to VOUTN"         model nfet_01v8_lvt  d T1B   g PHI2  s VOUTN b VSS w 1       l 0.15 nf 1}
+        MS5P  {role "phi2: C2B to VOUTN"         model pfet_01v8_lvt  d T1B   g PHI2B s VOUTN b VDD w 1       l 0.35 nf 1}
+        MS6N  {role "phi2: C2B to VCMS"          model nfet_01v8_lvt  d T2B   g PHI2  s VCMS  b VSS w 1       l 0.15 nf 1}
+        MS6P  {role "phi2: C2B to VCMS"          model pfet_01v8_lvt  d T2B   g PHI2B s VCMS  b VDD w 1       l 0.35 nf 1}
+        MS7N  {role "phi1: C2B to VCM"           model nfet_01v8_lvt  d T1B   g PHI1  s VCM   b VSS w 1       l 0.15 nf 1}
+        MS7P  {role "phi1: C2B to VCM"           model pfet_01v8_lvt  d T1B   g PHI1B s VCM   b VDD w 1       l 0.35 nf 1}
+        MS8N  {role "phi1: C2B to VCM"           model nfet_01v8_lvt  d T2B   g PHI1  s VCM   b VSS w 1       l 0.15 nf 1}
+        MS8P  {role "phi1: C2B to VCM"           model pfet_01v8_lvt  d T2B   g PHI1B s VCM   b VDD w 1       l 0.35 nf 1}
     }
 }
 
 # figures predicted by lubgm size at each corner (27 C, nominal supply)
 dict set sizes predicted {
-    tt  {dc_gain_db 81.31 ugb_mhz 189.8 pm_deg 72.6 idd_ma 1.0789 vn_1mhz_nv 21.40 vpp_diff_v 1.501}
-    ss  {dc_gain_db 81.77 ugb_mhz 191.6 pm_deg 72.3 idd_ma 1.0722 vn_1mhz_nv 20.70 vpp_diff_v 1.410}
-    ff  {dc_gain_db 80.73 ugb_mhz 187.4 pm_deg 72.9 idd_ma 1.0863 vn_1mhz_nv 22.24 vpp_diff_v 1.591}
+    tt  {dc_gain_db 81.31 ugb_mhz 189.8 pm_deg 72.6 idd_ma 1.0832 vn_1mhz_nv 21.40 vpp_diff_v 1.501}
+    ss  {dc_gain_db 81.77 ugb_mhz 191.6 pm_deg 72.3 idd_ma 1.0779 vn_1mhz_nv 20.70 vpp_diff_v 1.410}
+    ff  {dc_gain_db 80.73 ugb_mhz 187.4 pm_deg 72.9 idd_ma 1.0904 vn_1mhz_nv 22.24 vpp_diff_v 1.591}
 }

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
-# sg13_gain_inside.tcl  SG13G2 gain target of 77.45 dB, for tests/size.test
+# sg13_gain_inside.tcl  SG13G2 gain target of 76.09 dB, for tests/size.test
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. specs integrator.tcl]
-dict set spec kit_targets ihp-sg13g2 dc_gain_db 77.45
+dict set spec kit_targets ihp-sg13g2 dc_gain_db 76.09

@@ -21,7 +21,7 @@ The circuit is that of *fc_ota on SKY130*, section 2, with the NMOS cascodes M5 
 and the PMOS cascodes M9 and M10 not. With PMOS boosters as well, the output room at ss would
 fall 0.11 V short of the 0.25 V needed (*fc_ota on SG13G2: studies*, section 3). On SG13G2 all
 devices are sg13_lv_nmos or sg13_lv_pmos, the capacitors are cap_cmim, the top sources M7
-and M8 are held 0.05 V above their VDSAT instead of 0.15 V, and each booster runs at 20 uA
+and M8 are held 0.02 V above their VDSAT instead of 0.10 V, and each booster runs at 20 uA
 instead of 10 uA (section 4.1). The table gives the pins, those of
 the SKY130 block in the same order (tests `same-subckt-fc_ota` and `same-subckt-fc_inpair` in
 tests/netlist.test).
@@ -37,8 +37,9 @@ tests/netlist.test).
 | PHI1, PHI2 | clock | non-overlapping CMFB clocks, 0 V to VDD |
 | VDD, VSS | supply | 1.2 V and ground |
 
-The table lists the devices of design/ihp-sg13g2/fc/sizes.tcl, the sizes of 2026-12-23
-(layout units and wiring allowance), with the gm/ID of their sizing role and the drain currents
+The table lists the devices of design/ihp-sg13g2/fc/sizes.tcl, the sizes of the second
+re-size of 2026-12-23 (called the present sizes below: M7 held 0.02 V above its VDSAT and the
+CMFB pair at gm/ID 16, section 4.1), with the gm/ID of their sizing role and the drain currents
 at tt that `bin/lubgm size --kit ihp-sg13g2 --topology fc` prints (27 C, 1.2 V). A device of a
 matched group is drawn in whole units of its group's unit (*fc_ota on SKY130*, section 4.1,
 step 10), given in parentheses as units x fingers per unit x finger width. The other devices
@@ -46,23 +47,23 @@ give their finger count.
 
 | function | devices | model, W/L (um), fingers or units | gm/ID (1/V) | current (uA) |
 |---|---|---|---|---|
-| input pair (cell fc_inpair, common centroid) | M1, M2 | sg13_lv_pmos 252/0.35, 4 units of 14 fingers of 4.5 um | 22 | 77.9 each |
-| tail source, cascode | MT1, MT2 | sg13_lv_pmos 1686.1/1.5 (8 x 44 x 4.79 um), 870/0.75 (174) | 22 | 155.7 |
-| top sources, PMOS cascodes (unboosted) | M7, M8, M9, M10 | sg13_lv_pmos 843.04/1.5 (4 x 44 x 4.79 um), 450/0.75 (90) | 22 | 77.9 |
-| folding sinks (CMFB-controlled) | M3, M4 | sg13_lv_nmos 140.08/2 (17 x 2 x 4.12 um) | 14 | 155.7 |
-| NMOS cascodes (boosted) | M5, M6 | sg13_lv_nmos 90/0.5 (20) | 22 | 77.9 |
-| boosters, booster loads | MG5, MG6, MGL5, MGL6 | sg13_lv_nmos 38/1 (8), sg13_lv_pmos 210.76/1.5 (1 x 44 x 4.79 um) | 22 | 20.3 |
-| IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | sg13_lv_pmos 210.76/1.5 (1 x 44 x 4.79 um) | 22 | 20.0, 20.5, 20.3 |
-| NMOS bias diode, cascode bias sink | MN0, MNC | sg13_lv_nmos 9.16/1 (1 x 2 x 4.58 um), 18.32/1 (2 x 2 x 4.58 um) | 14 | 20.5, 47.0 |
-| PMOS cascode bias diode | MPC | sg13_lv_pmos 13.2/1 (1 x 4 x 3.3 um) | from its VSG | 26.7 |
-| CMFB tail, pair | MC0, MC1, MC2 | sg13_lv_nmos 109.92/1 (12 x 2 x 4.58 um), 54/1 (12) | 14 | 238.8, 119.4 each |
-| CMFB loads, mirror | MC3, MC4, MC6 | sg13_lv_pmos 27.66/0.5 (1 x 6 x 4.61 um) | 8 | 119.4, 122.7 |
-| sink reference diode | MC5 | sg13_lv_nmos 107.12/2 (13 x 2 x 4.12 um, the unit of M3) | 14 | 122.7 |
+| input pair (cell fc_inpair, common centroid) | M1, M2 | sg13_lv_pmos 266/0.35, 4 units of 14 fingers of 4.75 um | 22 | 85.0 each |
+| tail source, cascode | MT1, MT2 | sg13_lv_pmos 2486.88/2 (44 x 12 x 4.71 um), 1240/1 (248) | 22 | 169.9 |
+| top sources, PMOS cascodes (unboosted) | M7, M8, M9, M10 | sg13_lv_pmos 1243.44/2 (22 x 12 x 4.71 um), 640/1 (128) | 22 | 85.0 |
+| folding sinks (CMFB-controlled) | M3, M4 | sg13_lv_nmos 152/2 (10 x 4 x 3.8 um) | 14 | 170.0 |
+| NMOS cascodes (boosted) | M5, M6 | sg13_lv_nmos 100/0.5 (20) | 22 | 85.0 |
+| boosters, booster loads | MG5, MG6, MGL5, MGL6 | sg13_lv_nmos 38/1 (8), sg13_lv_pmos 282.6/2 (5 x 12 x 4.71 um) | 22 | 20.3 |
+| IBIAS diode, NMOS and cascode bias feeds | MB0, MB1, MB2 | sg13_lv_pmos 282.6/2 (5 x 12 x 4.71 um) | 22 | 20.0, 20.4, 20.2 |
+| NMOS bias diode, cascode bias sink | MN0, MNC | sg13_lv_nmos 9.16/1 (1 x 2 x 4.58 um), 18.32/1 (2 x 2 x 4.58 um) | 14 | 20.4, 47.5 |
+| PMOS cascode bias diode | MPC | sg13_lv_pmos 19.16/1 (1 x 4 x 4.79 um) | from its VSG | 27.3 |
+| CMFB tail, pair | MC0, MC1, MC2 | sg13_lv_nmos 109.92/1 (12 x 2 x 4.58 um), 81/1 (18) | 14, 16 | 241.2, 120.6 each |
+| CMFB loads, mirror | MC3, MC4, MC6 | sg13_lv_pmos 27.66/0.5 (1 x 6 x 4.61 um) | 8 | 120.6, 123.8 |
+| sink reference diode | MC5 | sg13_lv_nmos 106.4/2 (7 x 4 x 3.8 um, the unit of M3) | 14 | 123.8 |
 | sense and switched capacitors | C1A, C1B, C2A, C2B | cap_cmim 7 x 7 | | |
 | CMFB transmission gates, clock inverters | MS1N to MS8P, MI1N to MI2P | sg13_lv_nmos, sg13_lv_pmos 1/0.13, MI1P and MI2P 2/0.13 | | |
 
 The biases are mirrored from the diode MB0 on IBIAS. MPC carries what MNC sinks less what MB2
-feeds and is sized for that current, so that the source of M9 (Y1) sits VDSAT(M7) plus 0.05 V
+feeds and is sized for that current, so that the source of M9 (Y1) sits VDSAT(M7) plus 0.02 V
 below VDD. In the common-mode loop the pair MC1, MC2 steers the current mirrored by MC4 and MC6
 into the diode MC5, which drives the sinks M3 and M4. MC5 is drawn in the unit of M3 and sized
 for the current of MC6 at the VGS of M3 at the predicted operating point.
@@ -72,22 +73,24 @@ for the current of MC6 at the VGS of M3 at the predicted operating point.
 The levels of specs/integrator.tcl are VCM = 0.66 V and VCM_IN = 0.14 V, each in the middle of
 the window that the worst corner leaves on each side (*fc_ota on SG13G2: studies*, sections
 1.3 and 6). The table gives the ranges and saturation margins that `bin/lubgm size --kit
-ihp-sg13g2 --topology fc` prints for the sizes of 2026-12-23 (V, 27 C, 1.2 V), by the rules
+ihp-sg13g2 --topology fc` prints for the present sizes (V, 27 C, 1.2 V), by the rules
 of *fc_ota on SKY130*, section 4.1, step 9.
 
 | range or margin | tt | ss | ff | need |
 |---|---|---|---|---|
-| room below VCM | 0.291 | 0.251 | 0.331 | 0.250 |
-| room above VCM | 0.255 | 0.262 | 0.250 | 0.250 |
-| VCM_IN below the top of the input range | 0.393 | 0.353 | 0.437 | 0 |
+| room below VCM | 0.292 | 0.251 | 0.331 | 0.250 |
+| room above VCM | 0.286 | 0.292 | 0.282 | 0.250 |
+| VCM_IN below the top of the input range | 0.423 | 0.381 | 0.467 | 0 |
 | VCM_IN above the floor of the input range | 0.263 | 0.266 | 0.256 | 0 |
-| saturation margin of M3 | 0.098 | 0.141 | 0.059 | 0 |
-| saturation margin of M7 (MT1 within 1 mV) | 0.050 | 0.044 | 0.056 | 0 |
-| saturation margin of M1 | 0.154 | 0.160 | 0.143 | 0 |
-| saturation margin of MC0 | 0.137 | 0.099 | 0.173 | 0 |
+| saturation margin of M3 | 0.098 | 0.140 | 0.059 | 0 |
+| saturation margin of M7 (MT1 within 1 mV) | 0.020 | 0.015 | 0.025 | 0 |
+| saturation margin of M1 | 0.155 | 0.162 | 0.144 | 0 |
+| saturation margin of MC0 | 0.160 | 0.122 | 0.196 | 0 |
 
-MT2, MNC and MGL5 keep 0.35 V or more. Four times the smaller room gives a predicted swing
-of 1.022, 1.004 and 1.001 V at tt, ss and ff, which no SG13G2 row holds. A `.op` of the
+MT2, MNC and MGL5 keep 0.38 V or more. Four times the smaller room gives a predicted swing
+of 1.146, 1.005 and 1.128 V at tt, ss and ff, which no SG13G2 row holds. M7 and MT1 sit at a
+VDS of 0.051 to 0.069 V, under the lowest VDS of the tables (0.075 V), where `lubgm size`
+holds their lookups and says so. A `.op` of the
 schematic of 2026-12-22 at each corner
 (tests/cases/review/vds_grid/design_points.tcl, 2026-12-22, the operating point of the ac
 testbench) puts M7 and MT1 36, 43 and 49 mV past the VDSAT of the model at ss, tt and ff, and M3
@@ -110,45 +113,53 @@ finger grid of the other devices (step 4), MPC is sized for the current it carri
 1.7 times the UGB on the first SG13G2 design against 4.1 times on SKY130.
 
 The layout units (step 10) keep the SKY130 rules. The booster loads MGL5 and MGL6 are drawn at
-1:1 of MB0, as each booster runs at 20 uA. The IBIAS mirrors take a unit of 44 fingers of
-4.79 um, and the ratios of MT1 and M7 are raised by 2.8 % and 2.1 % for their lower VDS. The
+1:1 of MB0, as each booster runs at 20 uA. The IBIAS mirrors take a unit of 12 fingers of
+4.71 um, and the ratios of MT1 and M7 are raised by 3.6 % and 3.5 % for their lower VDS. The
 wiring allowance (step 11) comes from design/ihp-sg13g2/fc/wiring.tcl, estimated with
 0.0967 fF per um of Metal1 from the PDK's Magic technology file. With it, 100 fF at X1 costs
-about 5 deg of predicted phase margin (0.05 deg per fF), and at 10 uA of booster current no
-pair of lengths held a 55 deg estimate. The boosters therefore run at 20 uA on SG13G2, the
+3.0 deg of predicted phase margin on the present sizes (tests/size.test), and at 10 uA of
+booster current no pair of lengths held a 55 deg estimate on the sizes of that study. The boosters therefore run at 20 uA on SG13G2, the
 kit's entry of currents in lib/lubgm/size.tcl (*fc_ota on SG13G2: studies*, section 12).
+
+The second re-size of 2026-12-23 set two inputs of `lubgm size` for the stretch rows. The cascode
+bias PC holds M7 0.02 V above its VDSAT (sat_margin of kit_parts, 0.05 V before), which keeps
+the PMOS cascodes M9, M10 saturated at the ends of the step and lifts the phase margin at ff,
+85 C and 1.32 V over its PVT row. The CMFB pair MC1, MC2 runs at gm/ID 16 (14 before), which
+narrows the spread of the output common-mode error. M7 then has less VDS, its output
+resistance falls, and the 76 dB gain target takes 2 um sources under 1 um cascodes (1.5 and
+0.75 um before), which raises the gate area from 9386.4 to 16839.4 um2 (*fc_ota on SG13G2:
+studies*, section 15).
 
 The SG13G2 entry of kit_targets in specs/integrator.tcl sets the gain target to 76 dB, as the
 static error at the end of the step took 0.42 mV of the 0.5 mV band at 72 dB and 0.27 mV at
 77 dB in ngspice. It sets the phase-margin target to the row's 55 deg, as no pair of lengths
 with 76 dB reaches a 60 deg estimate and the estimate read 1 to 5 deg below ngspice on the
-SG13G2 designs tried before the wiring allowance. On the present design it reads 0.5 deg above
+SG13G2 designs tried before the wiring allowance. On the present design it reads 1.3 deg below
 (section 6). The 2 um sinks gave gain at no cost in phase margin, while a longer NMOS
 cascode or booster lowered it (*fc_ota on SG13G2: studies*, section 9). Tests
 `size-kit-targets`, `size-sg13g2-gain-inside` and `size-sg13g2-gain-past` (tests/size.test)
-hold the targets and the edge of the search. A gain target of 77.45 dB is met with a 2 um
-source over a 1 um cascode, and 77.5 dB is refused.
+hold the targets and the edge of the search. A gain target of 76.09 dB is met with a 2 um
+source over a 1 um cascode, and 76.11 dB is refused.
 
 ### 4.2 The design
 
 The pairs of PMOS source and cascode lengths are tried in rising sum. The first to meet all
-targets at tt, ss and ff is a 1.5 um source over a 0.75 um cascode. The pairs before it reach
-70.7 to 75.7 dB at tt, or leave the room above VCM at 0.250 V or just under it (0.5 um over
-0.35 um at tt, 1 um over 1 um at ff). The table gives the figures that `bin/lubgm size --kit
-ihp-sg13g2 --topology fc` of 2026-12-23 predicts (27 C, 1.2 V, 1 pF per output), with the
+targets at tt, ss and ff is a 2 um source over a 1 um cascode. The pairs before it reach 69.1
+to 76.0 dB at tt, under the 76 dB target. The table gives the figures that `bin/lubgm size
+--kit ihp-sg13g2 --topology fc` of 2026-12-23 predicts for the present sizes (27 C, 1.2 V, 1 pF per output), with the
 phases, f0 and the capacitances from lubgm::size::figures in the same evaluation.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| DC gain (dB) | 76.61 | 76.43 | 76.77 |
-| UGB (MHz) | 188.7 | 187.0 | 190.7 |
-| phase margin (deg) | 58.6 | 59.1 | 58.0 |
-| supply current (mA) | 0.8011 | 0.7779 | 0.8246 |
-| input-referred noise at 1 MHz (nV/sqrt(Hz)) | 9.27 | 9.31 | 9.21 |
-| swing (V) | 1.022 | 1.004 | 1.001 |
-| phase of the pair, X1 and M5 at f_u (deg) | 7.55, 20.96, 2.91 | 7.36, 20.70, 2.89 | 7.75, 21.27, 2.94 |
-| booster doublet f0 (MHz), f0 / f_u | 302, 1.60 | 301, 1.61 | 304, 1.59 |
-| C_out (pF), C_X (fF), C_G (fF) | 1.45, 527, 395 | 1.46, 521, 397 | 1.44, 537, 394 |
+| DC gain (dB) | 76.46 | 76.10 | 76.69 |
+| UGB (MHz) | 187.2 | 186.1 | 189.4 |
+| phase margin (deg) | 57.4 | 57.8 | 56.8 |
+| supply current (mA) | 0.8335 | 0.8115 | 0.8569 |
+| input-referred noise at 1 MHz (nV/sqrt(Hz)) | 9.16 | 9.19 | 9.11 |
+| swing (V) | 1.146 | 1.005 | 1.128 |
+| phase of the pair, X1 and M5 at f_u (deg) | 7.34, 22.37, 2.92 | 7.16, 22.15, 2.89 | 7.54, 22.73, 2.95 |
+| booster doublet f0 (MHz), f0 / f_u | 284, 1.52 | 284, 1.52 | 286, 1.51 |
+| C_out (pF), C_X (fF), C_G (fF) | 1.58, 553, 465 | 1.59, 547, 469 | 1.57, 563, 464 |
 
 The noise splits as follows (nV/sqrt(Hz) at 1 MHz, both devices of each pair, same run). The
 input pair gives the most at every corner, then M7/M8 and M3/M4. The noise tables of
@@ -157,30 +168,33 @@ part at 18.
 
 | contributor | tt | ss | ff |
 |---|---|---|---|
-| M1/M2 | 6.14 | 6.23 | 6.05 |
-| M7/M8 | 5.21 | 5.18 | 5.22 |
-| M3/M4 | 4.59 | 4.59 | 4.58 |
-| thermal part of the total | 8.43 | 8.41 | 8.43 |
+| M1/M2 | 5.92 | 6.00 | 5.84 |
+| M7/M8 | 5.41 | 5.37 | 5.42 |
+| M3/M4 | 4.42 | 4.42 | 4.42 |
+| thermal part of the total | 8.36 | 8.33 | 8.36 |
 
 The table gives the matched groups of the same run. The error is that of the current ratio
 the widths set, against its target.
 
 | group | unit | members, units | largest ratio error |
 |---|---|---|---|
-| IBIAS mirrors | 44 fingers of 4.79 um | MB0, MB1, MB2 1, MT1 8, M7/M8 4, MGL5/MGL6 1 | +0.63 % (M7) |
+| IBIAS mirrors | 12 fingers of 4.71 um | MB0, MB1, MB2 5, MT1 44, M7/M8 22, MGL5/MGL6 5 | -0.04 % (MT1) |
 | NMOS bias | 2 fingers of 4.58 um | MN0 1, MNC 2, MC0 12 | 0 |
 | CMFB loads | 6 fingers of 4.61 um | MC3/MC4 1, MC6 1 | 0 |
-| cascode bias diode | 4 fingers of 3.3 um | MPC 1 | -0.01 % |
-| folding sinks | 2 fingers of 4.12 um | M3/M4 17, MC5 13 | +0.52 % (MC5) |
+| cascode bias diode | 4 fingers of 4.79 um | MPC 1 | +0.02 % |
+| folding sinks | 4 fingers of 3.8 um | M3/M4 10, MC5 7 | -0.53 % (MC5) |
 
-The wiring allowance (design/ihp-sg13g2/fc/wiring.tcl, same run) is 54.1 fF at X1, 126.9 fF
-at Y1, 35.7 fF at G5, 57.9 fF on each output and 135.7 fF at TAIL. The gate area of every
-transistor of fc_ota adds up to 9386.4 um2.
+The wiring allowance (design/ihp-sg13g2/fc/wiring.tcl, same run) is 57.6 fF at X1, 184.0 fF
+at Y1, 43.6 fF at G5, 77.2 fF on each output and 174.2 fF at TAIL. The gate area of every
+transistor of fc_ota adds up to 16839.4 um2. Widths are written to 0.001 um since this
+re-size, as five significant digits had written MT1 as 2486.9 um against the 2486.88 um of its
+units (tests/size.test, size-um-format).
 
 ## 5. Figures over corners and mismatch
 
-`signoff run signoff/fc_ota_sg13g2.toml` of 2026-12-23 (signoff 1.6c) on the sizes of
-2026-12-23 (layout units and wiring allowance) ran the ac, step, step_switches, noise, ktc and
+`signoff run signoff/fc_ota_sg13g2.toml` of 2026-12-23 (signoff 1.6c) on the present sizes,
+with the step testbench reading the common mode after settling (*fc_ota on SKY130*, section
+7.1), ran the ac, step, step_switches, noise, ktc and
 cmfb testbenches at tt, ss and ff and the offset testbench over 40 mismatch samples with fixed
 seeds at tt, on the schematic netlist (27 C, 1.2 V, 1 pF on each output). The table gives each
 row of the specification from that run. The PVT stretch rows ran the ac testbench at -40 and
@@ -190,53 +204,64 @@ points. The figures of the run of 2026-12-22 on the earlier sizes stand beside t
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| dc_gain (dB) | >= 66 | 76.41 | 76.18 | 76.55 | met |
-| ugb (MHz) | >= 100 | 218.9 | 216.5 | 222.0 | met |
-| phase_margin (deg) | >= 55 | 58.08 | 58.64 | 57.46 | met |
-| settling (ns), step up and down | <= 30 | 27.10, 28.51 | 27.87, 29.29 | 26.93, 28.11 | met |
-| offset_sigma (mV), 40 samples | <= 3 | 0.563 | | | met |
-| supply_current (mA) | <= 1.2 | 0.801 | 0.784 | 0.819 | met |
-| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 9.08 | 9.12 | 9.04 | met |
-| cmfb_error (mV), step up and down, stretch | <= 10 | 5.51, 8.81 | 3.47, 16.67 | 13.13, 2.53 | missed |
-| cmfb_phase_margin (deg), stretch | >= 45 | 52.48 | 51.92 | 53.38 | met |
-| dc_gain_pvt (dB), 85 C and 1.08 V, stretch | >= 66 | 72.04 | 72.12 | 69.82 | met |
-| ugb_pvt (MHz), 85 C and 1.08 V, stretch | >= 100 | 187.3 | 185.3 | 186.9 | met |
-| phase_margin_pvt (deg), 1.32 V, stretch | >= 55 | 55.89 (-40 C) | 56.37 (-40 C) | 54.62 (85 C) | missed |
-| supply_current_pvt (mA), 85 C and 1.32 V, stretch | <= 1.2 | 0.817 | 0.801 | 0.834 | met |
-| settling_switches (ns), step up and down, stretch | <= 30 | 28.07, 28.94 | 29.02, 29.76 | 27.61, 28.55 | met |
-| ktc_ratio, stretch | 0.772 to 1.228 | 0.912 | 0.993 | 1.000 | met |
+| dc_gain (dB) | >= 66 | 75.94 | 75.45 | 76.27 | met |
+| ugb (MHz) | >= 100 | 213.4 | 211.1 | 216.4 | met |
+| phase_margin (deg) | >= 55 | 58.69 | 59.21 | 58.09 | met |
+| settling (ns), step up and down | <= 30 | 16.37, 28.39 | 19.25, 29.43 | 21.93, 27.96 | met |
+| offset_sigma (mV), 40 samples | <= 3 | 0.549 | | | met |
+| supply_current (mA) | <= 1.2 | 0.834 | 0.817 | 0.851 | met |
+| noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 8.74 | 8.77 | 8.69 | met |
+| cmfb_error (mV), step up and down, stretch | <= 10 | 0.44, 1.00 | 7.46, 7.96 | 5.52, 4.92 | met |
+| cmfb_phase_margin (deg), stretch | >= 45 | 54.15 | 53.46 | 55.18 | met |
+| dc_gain_pvt (dB), 85 C and 1.08 V, stretch | >= 66 | 71.11 | 70.84 | 69.38 | met |
+| ugb_pvt (MHz), 85 C and 1.08 V, stretch | >= 100 | 182.3 | 180.5 | 181.3 | met |
+| phase_margin_pvt (deg), stretch | >= 55 | 56.53 (-40 C, 1.32 V) | 56.97 (-40 C, 1.32 V) | 55.48 (85 C, 1.32 V) | met |
+| supply_current_pvt (mA), 85 C and 1.32 V, stretch | <= 1.2 | 0.850 | 0.834 | 0.866 | met |
+| settling_switches (ns), step up and down, stretch | <= 30 | 18.28, 28.83 | 16.82, 29.81 | 22.24, 28.45 | met |
+| ktc_ratio, stretch | 0.772 to 1.228 | 0.952 | 1.023 | 1.001 | met |
 
 The binding rows are met on the schematic and stay open in signoff/pending until an extracted
-netlist exists. The settling row holds with 0.71 ns to spare at ss, where the falling step ends
-phi2 0.31 mV from its target (step log, final_err_mv), as the outputs end the step at the edge
-of the 0.25 V room. The phase margin at ff, 85 C and 1.32 V falls 0.38 deg under its PVT
-stretch row, while the binding row holds 57.46 deg or more at 27 C and 1.2 V. The common-mode
-error after the step misses its stretch row in two of six runs, and its cause has not been
-studied on SG13G2. The tables hold 27 C only, so no prediction stands beside the PVT points.
+netlist exists. Every stretch row is met. The settling row holds with 0.57 ns to spare at ss,
+where the falling step ends phi2 0.33 mV from its target (step log, final_err_mv), as the
+outputs end the step at the edge of the 0.25 V room. The tables hold 27 C only, so no
+prediction stands beside the PVT points.
+
+The table sets the signoff run of the first re-size of the same day (M7 0.05 V above its
+VDSAT, CMFB pair at gm/ID 14, common mode read at the end of the step's phi2) beside this one.
+
+| row | first re-size, tt / ss / ff | present sizes, tt / ss / ff |
+|---|---|---|
+| dc_gain (dB) | 76.41 / 76.18 / 76.55 | 75.94 / 75.45 / 76.27 |
+| ugb (MHz) | 218.9 / 216.5 / 222.0 | 213.4 / 211.1 / 216.4 |
+| phase_margin (deg) | 58.08 / 58.64 / 57.46 | 58.69 / 59.21 / 58.09 |
+| settling (ns), up and down | 27.10, 28.51 / 27.87, 29.29 / 26.93, 28.11 | 16.37, 28.39 / 19.25, 29.43 / 21.93, 27.96 |
+| supply_current (mA) | 0.801 / 0.784 / 0.819 | 0.834 / 0.817 / 0.851 |
+| noise_1mhz (nV/sqrt(Hz)) | 9.08 / 9.12 / 9.04 | 8.74 / 8.77 / 8.69 |
+| cmfb_error (mV), up and down | 5.51, 8.81 / 3.47, 16.67 / 13.13, 2.53 | 0.44, 1.00 / 7.46, 7.96 / 5.52, 4.92 |
+| phase_margin_pvt (deg), least | 55.89 / 56.37 / 54.62 | 56.53 / 56.97 / 55.48 |
+| settling_switches (ns), up and down | 28.07, 28.94 / 29.02, 29.76 / 27.61, 28.55 | 18.28, 28.83 / 16.82, 29.81 / 22.24, 28.45 |
 
 ## 6. Predicted against simulated
 
 `bin/lubgm prove --config signoff/fc_ota_sg13g2.toml` runs the ac and noise testbenches at tt
 through `signoff sim` and sets the predictions of sizes.tcl beside them. The swing is not
 compared, as the SG13G2 specification has no swing row and its configuration no swing
-testbench. The table gives its run of 2026-12-23 on the sizes of 2026-12-23 (layout units and
-wiring allowance), and the errors of its run of 2026-12-22 on the sizes of commit 5f32c19,
-which predicted no noise.
+testbench. The table gives its run of 2026-12-23 on the present sizes, and the errors of its
+run of the same day on the sizes of the first re-size.
 
-| figure | predicted | ngspice | error | error on 5f32c19 | tolerance |
+| figure | predicted | ngspice | error | error on the first re-size | tolerance |
 |---|---|---|---|---|---|
-| DC gain | 76.61 dB | 76.41 dB | +0.20 dB | +0.28 dB | 3 dB |
-| UGB | 188.7 MHz | 218.86 MHz | -13.8 % | -3.2 % | 25 % |
-| phase margin | 58.6 deg | 58.08 deg | +0.9 % | -4.9 % | 25 % |
-| supply current | 0.8011 mA | 0.8013 mA | -0.0 % | -0.3 % | 25 % |
-| noise at 1 MHz | 9.27 nV/sqrt(Hz) | 9.08 nV/sqrt(Hz) | +2.1 % | | 25 % |
+| DC gain | 76.46 dB | 75.94 dB | +0.52 dB | +0.20 dB | 3 dB |
+| UGB | 187.2 MHz | 213.43 MHz | -12.3 % | -13.8 % | 25 % |
+| phase margin | 57.4 deg | 58.69 deg | -2.2 % | +0.9 % | 25 % |
+| supply current | 0.8335 mA | 0.8343 mA | -0.1 % | -0.0 % | 25 % |
+| noise at 1 MHz | 9.16 nV/sqrt(Hz) | 8.74 nV/sqrt(Hz) | +4.9 % | +2.1 % | 25 % |
 
-No figure misses. At ss and ff the predictions lie 0.25 and 0.22 dB, 0.5 and 0.5 deg and 2.1
-and 1.9 % above section 5 in gain, phase margin and noise, and 13.6 and 14.1 % below it in UGB.
-The UGB error grew from -3.2 to -13.8 % at tt. The prediction holds the wiring allowance, which
-the schematic netlist does not contain, but the 57.9 fF on each output is 4 % of the 1.45 pF of
-C_out (section 4.2), and the rest of the error has not been separated. The phase margin, which
-was predicted 3.0 deg low on the earlier sizes, is now predicted 0.5 deg high.
+No figure misses. At ss and ff the predictions lie 0.65 and 0.42 dB above section 5 in gain,
+1.4 and 1.3 deg below it in phase margin, 4.7 and 4.8 % above it in noise, and 11.8 and 12.5 %
+below it in UGB. The prediction holds the wiring allowance, which the schematic netlist does not
+contain, but the 77.2 fF on each output is 5 % of the 1.58 pF of C_out (section 4.2), and the
+rest of the UGB error has not been separated.
 
 ## 7. Testbenches
 
@@ -252,11 +277,12 @@ no warning besides the failed gmin stepping of the operating point of the ac tes
 
 | testbench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| step | err_30ns_mv, step up and down | 0.41, 0.42 | 0.44, 0.46 | 0.39, 0.40 |
-| step | vcm_warmup_mv, step up and down (at most 50) | 7.4, 21.3 | 1.9, 28.3 | 14.8, 16.6 |
-| offset | vos_mv of the 40 samples | -1.31 to +1.07, mean -0.07 | | |
-| cmfb | cmfb_gain_db | 72.03 | 72.02 | 71.04 |
-| cmfb | cmfb_ugb_mhz | 35.83 | 36.86 | 34.54 |
+| step | err_30ns_mv, step up and down | 0.42, 0.43 | 0.42, 0.47 | 0.40, 0.41 |
+| step | vcm_warmup_mv, step up and down (at most 50) | 11.1, 23.5 | 2.8, 28.9 | 17.7, 20.4 |
+| step | final_err_mv, step up and down | 0.31, 0.31 | 0.32, 0.33 | 0.30, 0.30 |
+| offset | vos_mv of the 40 samples | -1.25 to +1.05 | | |
+| cmfb | cmfb_gain_db | 72.45 | 72.23 | 71.48 |
+| cmfb | cmfb_ugb_mhz | 32.55 | 33.72 | 31.15 |
 
 ### 7.7 kT/C (benches/ktc.sp)
 
@@ -270,18 +296,18 @@ An earlier form of that deck closed its DC feedback through 1 T-ohm, across whic
 current of the SG13G2 input pair lifted both inputs to 0.82 V, and it read 87.7 uV at a
 closed-loop bandwidth of 42.2 MHz at tt and 120.7 uV at 17.2 MHz at ss. With 1 G-ohm the inputs
 sit 26 mV above VCM_IN (0.166 V at ss, from a `.op` of the same deck on the earlier sizes).
-The table gives `signoff run signoff/fc_ota_sg13g2.toml` of 2026-12-23 on the sizes with
-layout units and wiring allowance (27 C, 1.2 V, schematic netlist).
+The table gives `signoff run signoff/fc_ota_sg13g2.toml` of 2026-12-23 on the present sizes
+(27 C, 1.2 V, schematic netlist).
 
 | figure (uV rms unless given) | tt | ss | ff |
 |---|---|---|---|
 | ktc_noise_uv, phi1 kT/C on Cs | 91.0 | 91.0 | 91.0 |
 | ktc_phi2_uv, phi2 kT/C | 91.0 | 91.0 | 91.0 |
-| ktc_amp_uv, amplifier | 79.3 | 79.2 | 79.3 |
-| ktc_amp_onepole_uv | 80.0 | 80.0 | 79.9 |
-| ktc_amp_f3db_mhz (MHz) | 64.0 | 63.5 | 64.7 |
-| ktc_total_uv | 151.2 | 151.1 | 151.2 |
-| ktc_ratio, ktc_out_ratio | 0.912, 0.901 | 0.994, 1.004 | 1.000, 1.024 |
+| ktc_amp_uv, amplifier | 79.7 | 79.5 | 79.8 |
+| ktc_amp_onepole_uv | 77.4 | 77.4 | 77.2 |
+| ktc_amp_f3db_mhz (MHz) | 64.4 | 64.0 | 65.2 |
+| ktc_total_uv | 151.4 | 151.3 | 151.4 |
+| ktc_ratio, ktc_out_ratio | 0.952, 0.940 | 1.023, 1.001 | 1.001, 0.993 |
 
 ### 7.8 Step with the kit's switches (benches/step_switches.sp)
 
@@ -300,22 +326,23 @@ PDK. The table gives them from `bin/lubgm switch --kit ihp-sg13g2` of 2026-12-23
 | S4 | right plate to the amplifier input | 8.4 (2) | 8.4 (2) | 0.14 | 94.2 / 101.4 / 89.9 |
 
 The table gives the figures at tt, ss and ff (27 C, 1.2 V) from `signoff run
-signoff/fc_ota_sg13g2.toml` of 2026-12-23 on the sizes with layout units and wiring allowance,
-whose stretch row settling_switches reads settle_ns. The switch sizes and the study of the
+signoff/fc_ota_sg13g2.toml` of 2026-12-23 on the present sizes, whose stretch row
+settling_switches reads settle_ns. The switch sizes and the study of the
 switch arrangement (`tclsh tests/cases/review/switches/study.tcl sg13g2`) come from the earlier
 sizes of the same day, on which the step settled in 22.17 to 29.09 ns.
 
 | figure, up and down | tt | ss | ff |
 |---|---|---|---|
-| settle_ns (at most 30) | 28.07, 28.94 | 29.02, 29.76 | 27.61, 28.55 |
-| settle_own_ns | 23.50, 25.77 | 23.90, 26.60 | 23.58, 25.36 |
-| end_error_mv | -0.296, -0.307 | -0.302, -0.315 | -0.294, -0.304 |
-| err_30ns_mv | 0.43, 0.44 | 0.46, 0.48 | 0.41, 0.42 |
-| vcm_warmup_mv | 4.2, 24.2 | 4.1, 30.4 | 11.1, 20.0 |
-| vcm_err_mv | 4.0, 10.1 | 4.7, 17.9 | 11.7, 3.9 |
+| settle_ns (at most 30) | 18.28, 28.83 | 16.82, 29.81 | 22.24, 28.45 |
+| settle_own_ns | 17.17, 24.88 | 15.97, 25.75 | 19.66, 24.47 |
+| end_error_mv | -0.308, -0.319 | -0.320, -0.330 | -0.302, -0.312 |
+| err_30ns_mv | 0.42, 0.44 | 0.44, 0.49 | 0.41, 0.43 |
+| vcm_warmup_mv | 7.8, 26.4 | 0.6, 31.0 | 13.9, 23.8 |
+| vcm_err_mv | 6.3, 10.8 | 1.3, 17.2 | 12.9, 6.0 |
 
-Every step settles inside 30 ns, the falling step at ss with 0.24 ns to spare, and ends at
-least 0.18 mV inside the 0.5 mV band. On the earlier sizes the end error at tt lay within
+Every step settles inside 30 ns, the falling step at ss with 0.19 ns to spare, and ends at
+least 0.17 mV inside the 0.5 mV band. This testbench reads vcm_err_mv at the end of the step's
+phi2, before the displacement has settled, and no row reads it. On the earlier sizes the end error at tt lay within
 0.01 mV of that of ideal switches in the same testbench (-0.276 and -0.285 mV), which the
 amplifier's finite gain sets. The end error takes 0.30 mV of the 0.5 mV band, so settle_ns
 lies 3 to 5 ns past settle_own_ns (*fc_ota on SG13G2: studies*, section 11).
@@ -331,39 +358,44 @@ beside the predictions of `bin/lubgm size --kit ihp-sg13g2 --topology fc` of the
 
 | fault | row aimed at | predicted tt / ss / ff | simulated tt / ss / ff | caught |
 |---|---|---|---|---|
-| gain_enhancement_removed | dc_gain (dB) | 52.14 / 51.75 / 52.50 | 50.83 / 50.58 / 51.31 | yes |
-| input_pair_w_halved | ugb (MHz) | 158.0 / 156.0 / 160.4 | 175.8 / 173.4 / 178.7 | no, listed |
-| input_pair_w_halved_settling | settling (ns) | | 28.01 to 30.00 | no, listed |
-| load_doubled | settling (ns) | | 39.04 to 40.65 | yes |
-| step_one_sign_off | settling (ns) | | 1088 falling at each corner, rising as without the fault (least 26.93) | yes |
+| gain_enhancement_removed | dc_gain (dB) | 52.08 / 51.67 / 52.44 | 50.74 / 50.45 / 51.25 | yes |
+| input_pair_w_halved | ugb (MHz) | 156.4 / 154.8 / 159.0 | 173.9 / 171.5 / 176.7 | no, listed |
+| input_pair_w_halved_settling | settling (ns) | | 25.61 to 30.02 | yes |
+| load_doubled | settling (ns) | | 37.19 to 39.48 | yes |
+| step_one_sign_off | settling (ns) | | 1088 falling at each corner, rising as without the fault (least 16.37) | yes |
 
 Halving the pair's width at the same tail current lowers gm1, and the UGB with it, by about a
 fifth in simulation (a sixth predicted), as the pair sits in moderate inversion. The settling
-row, which catches this fault on SKY130, holds here at 30.00 ns for the falling step at ss, at
-the row itself, and no row of the SG13G2 specification catches it. Without the boosters the gain
-falls by 25.2 to 25.6 dB.
+row catches the halved pair by its falling step at ss (30.02 ns), 0.02 ns past the row, where
+the first re-size held it at 30.00 ns. The margin is that small, so a later re-size may lose
+the catch again. Without the boosters the gain falls by 25.0 to 25.2 dB.
 
 ## 9. Crossings
 
 The ac and step testbenches ran once at each crossing that the specification's ranges allow,
 outside CI, by `signoff sim tests/cases/crossings/fc_ota_sg13g2_crossings.toml BENCH --corner
-NAME`, a configuration with five more corners, on the sizes of 2026-12-23 with layout units and
-wiring allowance (run of 2026-12-23). Passives at wcs are the high-capacitance corner.
+NAME`, a configuration with five more corners, on the sizes of the first re-size of 2026-12-23
+(run of the same day). On the present sizes only the step testbench ran again at the two
+low-supply crossings (last two columns of the second and third rows). Passives at wcs are the
+high-capacitance corner.
 
 | crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma | settle_ns | final_err_mv |
 |---|---|---|---|---|---|---|
 | ss, -40 C, 1.2 V, passives wcs | 77.36 | 262.4 | 56.72 | 0.766 | | |
-| ss, -40 C, 1.08 V, passives wcs | 74.63 | 259.3 | 57.17 | 0.760 | 1088, 1088 | 0.58, 0.79 |
-| ff, 85 C, 1.08 V, passives bcs | 69.82 | 186.9 | 56.04 | 0.825 | 1088, 1088 | 1.59, 2.23 |
+| ss, -40 C, 1.08 V, passives wcs | 74.63 | 259.3 | 57.17 | 0.760 | 53.01, 1088 | 0.48, 0.66 |
+| ff, 85 C, 1.08 V, passives bcs | 69.82 | 186.9 | 56.04 | 0.825 | 1088, 1088 | 1.39, 2.23 |
 | ss devices, passives bcs, 27 C | 76.18 | 218.8 | 58.15 | 0.784 | | |
 | ff devices, passives wcs, 27 C | 76.55 | 219.6 | 57.96 | 0.819 | | |
 
 All crossings meet the ac rows. The tightest is the phase margin at ff, 85 C and 1.08 V,
 1.04 deg above the row, and the gain there, 3.8 dB above it, so no crossing is kept as a
-corner. The step testbench does not settle at the two low-supply crossings. At ss and -40 C
-both step signs end phi2 0.58 to 0.79 mV from the value they must reach, and at ff and 85 C
-1.59 to 2.23 mV, as the room above VCM drops by about 0.12 V with the supply and the outputs
-end where M9 leaves saturation. The specification holds settling at 1.2 V only, so both cases
+corner. The step testbench does not settle at the two low-supply crossings. On the present
+sizes, at ss and -40 C the step signs end phi2 0.48 and 0.66 mV from the value they must reach
+(0.58 and 0.79 mV on the first re-size), and at ff and 85 C 1.39 and 2.23 mV (1.59 and 2.23
+mV). At ff, 85 C and 1.08 V the saturation voltages of M3, M5, M9 and M7 and the 0.5 V of the
+step add up to 1.09 V (*fc_ota on SG13G2: studies*, section 13.1), so no sizing of this
+arrangement settles there. The common-mode error at ss, -40 C and 1.08 V read 10.2 and 10.7 mV,
+past the 10 mV that the stretch row asks at 27 C and 1.2 V. The specification holds settling at 1.2 V only, so both cases
 are listed in signoff/pending.
 
 ## 10. Open items
@@ -372,11 +404,8 @@ The items below stand in signoff/pending for this design.
 
 - The SG13G2 layout is not drawn (lubgm:layout:fc_ota_sg13g2), so the six binding rows are met
   on the schematic only (fc_ota_sg13g2:spec:ROW).
-- No row catches the halved input pair (fc_ota_sg13g2:faults:input_pair_w_halved and
-  fc_ota_sg13g2:faults:input_pair_w_halved_settling).
-- The common-mode error misses its stretch row (lubgm:stretch:sg13g2:cmfb_error).
-- The phase margin at ff, 85 C and 1.32 V misses its PVT stretch row
-  (lubgm:stretch:sg13g2:phase_margin_pvt, section 5).
+- The UGB row does not catch the halved input pair (fc_ota_sg13g2:faults:input_pair_w_halved);
+  the settling row does (section 8).
 - The step does not settle at 1.08 V (lubgm:crossing:sg13g2:step_low_supply).
 - Tables at -40 and 85 C for predictions at the PVT points (lubgm:char:temperature).
 - Cdd of sg13_lv_nmos at L = 2 um, gm/ID 14 and VDS 0.175 V is 14 % lower in a fresh operating
@@ -391,4 +420,6 @@ of which only those with one boosted side keep 0.25 V of room. Sections 6 to 8 g
 arrangement, an operating point of its core and the roles proposed, section 9 the lengths tried
 in ngspice that set the 2 um sinks and the 76 dB gain target, section 10 the changes made to
 `lubgm size` for this design, section 11 the transmission gates of the step testbench, and
-section 12 the layout units, the wiring allowance and the re-size of 2026-12-23.
+section 12 the layout units, the wiring allowance and the re-size of 2026-12-23, section 13
+the step at 1.08 V, section 14 the output common-mode error and section 15 the second re-size
+of 2026-12-23, which the present sizes carry.

@@ -659,3 +659,44 @@ four times wider) is not recommended on SG13G2, as it costs the settling row. Th
 offset and PVT testbenches should be run on the re-size before it is committed. A tail MC0 whose
 current does not follow V(CS) (a longer MC0, or a cascode) would remove the mechanism itself and
 was not run.
+
+The patched testbench was adopted as benches/step.sp. The gm/ID of the pair was chosen with the
+margin of M7 in section 15, which carries 16.
+
+## 15. Second re-size of 2026-12-23
+
+This section chose the two inputs of `lubgm size` that the present sizes carry: the margin of
+M7 above its VDSAT (sat_margin of kit_parts in lib/lubgm/size.tcl) and the gm/ID of the CMFB
+pair (cpair of kit_roles). Each option was sized by `make size COMMIT=1` with the wiring loop
+of section 12, emitted, netlisted and run in a whole `signoff run signoff/fc_ota_sg13g2.toml`
+of 2026-12-23 with benches/step.sp reading the common mode after settling (section 14.2),
+options other than the committed ones in git worktrees outside the tree. The table gives the
+worst of tt, ss and ff and both step signs (27 C, 1.2 V), and the least phase margin of the
+PVT points.
+
+| sat_margin (V), cpair gm/ID | PMOS L (um) | settling (ns) | settling_switches (ns) | cmfb_error (mV) | phase_margin_pvt (deg) | cmfb phase margin (deg) | noise (nV/sqrt(Hz)) |
+|---|---|---|---|---|---|---|---|
+| 0.05, 14 | 1.5 / 0.75 | 29.29 | 29.76 | 9.91 | 54.62 | 51.92 | 9.12 |
+| 0.05, 16 | 1.5 / 0.75 | 29.55 | 30.01 | 9.45 | 54.64 | 55.23 | 9.12 |
+| 0.05, 17.5 | 1.5 / 0.75 | 29.75 | 30.14 | 7.31 | 54.63 | 57.65 | 9.12 |
+| 0.02, 14 | 2 / 1 | 29.24 | 29.67 | 11.24 | 55.48 | 50.84 | 8.77 |
+| 0.02, 16 (carried) | 2 / 1 | 29.43 | 29.81 | 7.96 | 55.48 | 53.46 | 8.77 |
+| 0.02, 17.5 | 2 / 1 | 29.68 | 30.11 | 8.83 | 55.49 | 56.81 | 8.77 |
+| 0.03, 16 | 1.5 / 1 | 29.57 | 29.91 | 7.13 | 55.09 | 52.85 | 8.80 |
+
+A wider CMFB pair slows the common-mode loop (its gate capacitance loads VCMS), and the falling
+step at ss, which ends at the edge of the output room, lengthens by 0.2 to 0.5 ns. With M7 at
+0.05 V no pair width meets both the common-mode row with margin and settling_switches, and the
+phase margin at ff, 85 C and 1.32 V stays under 55 deg. A margin of 0.02 V keeps M9 and M10
+saturated at the step's ends and meets every row at gm/ID 16, with the most settling margin of
+the options that meet the common-mode row (0.57 ns) and the halved input pair caught by the
+settling row (30.02 ns, section 8 of *fc_ota on SG13G2*). Its cost is area: the lower VDS of M7
+takes gain, so `lubgm size` reaches the 76 dB target only with 2 um sources under 1 um
+cascodes, and the gate area grows from 9386.4 to 16839.4 um2. At 0.03 V the search stops at
+1.5 um over 1 um (11097.1 um2) and meets every row with 0.43 ns of settling margin, 0.09 ns on
+settling_switches and 0.09 deg of PVT phase margin. The common-mode error is not monotonic in
+the pair's gm/ID, as MC5 is matched again at each re-size. The present sizes carry 0.02 V and
+gm/ID 16. The layout of SG13G2, which comes later, will show whether the area of 0.02 V or the
+margins of 0.03 V matter more, and the choice should be run again on its extracted netlist.
+The offset, noise and PVT testbenches ran in each signoff run. The crossings ran only on the
+carried option (*fc_ota on SG13G2*, section 9).

@@ -758,3 +758,15 @@ on the committed sizes the level at tt lies within 0.1 mV of the middle of ss an
 against 4.23 mV). The swing, noise, offset and PVT testbenches should be run on the re-size
 before it is committed. The switched-capacitor form is worth a later study for the 0.3 mA it
 would free, with a replica matched to M3 and the top current, but not for this release.
+
+### 13.6 Carried
+
+The third re-size of 2026-12-23 carries both: benches/step.sp reads vcm_err_mv at 24.185 us as
+the patched testbench of section 13.2 does, and cpair takes gm/ID 18 in kit_roles. It was made on
+the sizes of the second re-size (section 12, s_comb_e), not on those of this section's runs, and
+`lubgm size` gave MC1 and MC2 140 um with every other width kept. The signoff run of the same day
+on it read the output common mode 1.41 to 6.05 mV from VCM over tt, ss, ff and both signs (1.1
+to 17.0 mV in the run of the second re-size, read at 13.185 us), with 54.11 to 58.60 deg of CMFB
+phase margin (47.07 to 48.43 deg), settling of 21.96 to 22.49 ns (21.98 to 22.52 ns) and 1.075
+to 1.078 mA (1.071 to 1.074 mA). The swing, noise and offset rows ran in that run; the figures
+stand in *fc_ota on SKY130*, section 5.
