@@ -4,6 +4,7 @@
 
 SHELL     := /bin/bash
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS     := fc_inpair fc_ota
 CORNERS   := tt ss ff
 
@@ -12,7 +13,7 @@ KITS      := sky130 ihp-sg13g2
 XSCHEMRC_sky130     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEMRC_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all size schematic netlist layout ac lut check-lut chart test signoff pending clean
+.PHONY: all size schematic netlist layout ring-rule ac lut check-lut chart test signoff pending clean
 
 # main job: netlists, then the ac testbench
 all: netlist ac
@@ -75,9 +76,17 @@ chart:
 	done
 
 # layout of the cells drawn so far
+# Magic exits 0 after an error in its script, so the old outputs go first, run.tcl
+# turns an error of fc_inpair.tcl into exit 1, and fc_ota.tcl catches its own.
 layout:
+	rm -rf build/sky130/layout build/sky130/gds
 	@mkdir -p build/sky130/layout build/sky130/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_inpair.tcl < /dev/null
+	LAYOUT_SCRIPT=layout/fc_inpair.tcl magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_ota.tcl < /dev/null
+
+# guard ring of the input pair, on its bulk net
+ring-rule: layout
+	$(PYTHON_EXE) layout/ring_rule.py build/sky130/gds/fc_inpair.gds --net TAIL
 
 # ac testbench at each kit and corner
 ac: netlist

@@ -5,7 +5,7 @@ Design review table
 The table below holds one row for each finding of the first design review (rows O, L and B,
 one round of three passes) and for each case of the second review (rows Case 1 and Case 2),
 one row for a finding of the project's own check of its tables (Case 3), and rows for
-findings N1 and N3 of the second review round. Each row names
+findings N1, N2 and N3 of the second review round. Each row names
 the test or run of this project that covers it, or the step that will.
 
 Severity is high where the failing case would let a wrong figure or a dead circuit pass
@@ -239,3 +239,19 @@ pending, with the row of signoff/pending in parentheses.
        ``units-refused-run``, ``pair-pattern-odd``, ``pair-w-halved``, ``units-sizes-sky130``
        and ``units-sizes-ihp-sg13g2`` (tests/size.test). Both designs were sized again with
        units (run of 2026-12-23).
+   * - N2
+     - A sizing fault never reached the layout: fault builds ran only ``make netlist`` and kept
+       the clean build/, and a generator error (nf 3) left Magic exiting 0 with the clean .mag
+       in place, as Magic returns 0 after a Tcl error in its script.
+     - high
+     - ``make layout`` deletes build/sky130/layout and build/sky130/gds first. layout/run.tcl
+       runs fc_inpair.tcl inside ``catch`` and calls ``exit 1`` on its error, and fc_ota.tcl
+       catches its own, so either error fails the target. The generator refuses a unit count
+       that its mirrored pattern cannot place. The three sizing faults of the SKY130
+       configuration build with ``make netlist layout COMMIT=1``. Each generator prints the
+       centroid of every matched device from its placed units. The whole block is not drawn
+       yet, so no extracted netlist shows a fault (pending, lubgm:layout:fc_ota_sky130).
+     - Tests ``refuses-sink_pair_m4_short``, ``refuses-sink_pair_m3_short``,
+       ``refuses-tail_source_even``, ``refuses-mirror_end_odd``, ``refuses-cascode_missing``,
+       ``refuses-source_unit_garbled``, ``refuses-inpair-units-odd``, ``layout-runs`` and the
+       ``centroid-`` and ``axis-`` cases (tests/layout_groups.test).

@@ -44,6 +44,7 @@ set plan {
     unit_gap     0.5
     ring_w       0.41
     ring_in      0.12
+    ring_stop    0.61
     ring_gap     0.6
     nwell_over   0.18
     bar_h        0.29
@@ -58,7 +59,10 @@ set plan {
 # unit_gap      diffusion to diffusion between neighbouring devices in a row (rule 0.27)
 # ring_w        width of the ring: n-tap, and metal1 over it
 # ring_in       tap around the ring's 0.17 contact row, each side (rule 0.12)
-# ring_gap      from the ring's tap to the nearest device diffusion or poly (rule 0.27)
+# ring_stop     contact rows stop this far from each end of a ring side (mcon.2 0.19 and
+#               licon.2 0.17 between the corner contacts of two sides)
+# ring_gap      from the ring's tap to the nearest device diffusion (difftap.3, 0.27; poly
+#               to tap, poly.5, is 0.055)
 # nwell_over    n-well beyond the ring's tap (rule 0.18)
 # bar_h         height of the metal1 bar over a device's gate contacts (covers the 0.23 pads)
 # stub_w        width of a metal1 stub from a gate bar to its gate track
@@ -181,7 +185,7 @@ set height [layout::grid [expr {$y_top + $ring_gap + $ring_w}]]
 # guard ring and n-well on TAIL
 # ----------------------------------------------------------------------------
 
-layout::ntap_ring 0 0 $width $height $ring_w $ring_in
+layout::tap_ring 0 0 $width $height $ring_w $ring_in $ring_stop n
 layout::rect nwell -$nwell_over -$nwell_over \
     [expr {$width + $nwell_over}] [expr {$height + $nwell_over}]
 
@@ -329,8 +333,9 @@ select top cell
 flatten fc_inpair
 load fc_inpair
 units microns
-save [file join $root build sky130 layout fc_inpair.mag]
+# GDS before .mag: save renames the cell to the path it is given
 gds write [file join $root build sky130 gds fc_inpair.gds]
+save [file join $root build sky130 layout fc_inpair.mag]
 
 select top cell
 lassign [box values] bx0 by0 bx1 by1

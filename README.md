@@ -46,7 +46,12 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
   on-resistance at the worst input level and corner and writes their subcircuits, and
   `bin/lubgm ktc --work DIR` runs the kT/C testbench and fails when its samples stray from
   `.noise` or `.noise` from the hand kT/C.
-- The first laid-out cell, the input pair `fc_inpair` (layout/fc_inpair.tcl, Magic).
+- The matched groups of the SKY130 block laid out from sizes.tcl in Magic, each DRC-clean
+  alone: the input pair `fc_inpair` (layout/fc_inpair.tcl) and the PMOS sources, NMOS sinks,
+  PMOS cascodes and NMOS cascodes with boosters (layout/fc_ota.tcl). The block is not placed
+  or wired yet.
+- The project's guard-ring rule for the input pair (layout/ring_rule.py, KLayout), run by
+  `make ring-rule`.
 - Kit descriptions kits/sky130.tcl and kits/ihp-sg13g2.tcl; an unknown kit is an error.
 
 ## Commands
@@ -58,6 +63,7 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
     make check-lut  # stored lookups against a fresh .op, every kit and corner
     make chart      # gm/ID charts of every committed table, into build/KIT/chart/
     make layout     # Magic layout of the cells drawn so far, into build/sky130/
+    make ring-rule  # the guard-ring rule on the input pair's GDS
     make signoff    # netlists, layout, then `signoff run` on fc_ota_sky130 and fc_ota_sg13g2
     bin/lubgm kits  # the known kits; `bin/lubgm` alone prints every command
 
@@ -70,7 +76,8 @@ Everything built goes under build/KIT/ (git ignores build/).
   `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means every failing item stands in
   signoff/pending, and is not a sign-off.
 - ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, tclsh 8.6 with tcltest, GNU make,
-  gnuplot (Debian's gnuplot-nox, for the charts).
+  gnuplot (Debian's gnuplot-nox, for the charts), and a Python 3 with the klayout module
+  for the ring rule ($PYTHON_EXE, /opt/eda/bin/python3 unless set).
 - The PDKs under $PDK_ROOT: sky130A and ihp-sg13g2.
 
 ## What is not done

@@ -72,11 +72,49 @@ gates, as an nfet_01v8 switch at VCM has about 0.8 V of gate drive against a thr
 twelve times MN0, carries 230.9 uA at tt, 3.6 % under twelve times the 20.0 uA of MN0, as its
 own VDS differs from that of the diode.
 
-`make layout` draws M1 and M2 in the cell fc_inpair as four units each of six 4.5 um fingers in
-the rows D A B B A D over D B A A B D (D a dummy on TAIL), ringed by n-tap on TAIL. It passes
-DRC and LVS in the signoff run of section 5 and takes 387.57 um2 with 135.5 fF of wiring.
-Magic's own full-rule count of the lone cell, which the script prints, read 8 in `make layout`
-of 2026-12-22 and was not looked into.
+`make layout` draws the matched groups of the block as separate cells from sizes.tcl, with
+the PDK's device generators (layout/fc_inpair.tcl and layout/fc_ota.tcl over
+layout/common.tcl). The block itself is not placed or wired yet. M1 and M2 form the cell
+fc_inpair, four units each of six 4.5 um fingers in the rows D A B B A D over D B A A B D (D a
+dummy on TAIL), ringed by n-tap on TAIL. It passes signoff's DRC and LVS in the signoff run of
+section 5 with 135.5 fF of wiring. The other groups are rows of units, each row mirrored about
+the group's centre with the two devices of a pair swapped on the right side, a dummy at each
+row end and a tap ring round the group (n-tap on VDD, p-tap on VSS). A device with an odd
+count takes the centre slot of each row, and the counts are shared over the rows
+symmetrically about the middle row. The table gives each cell from `make layout` of
+2026-12-23 (sky130A, Magic 8.3.629), with Magic's full-rule DRC count of the lone cell.
+
+| cell | devices, units (fingers x width, L) | rows | size (um, with well) | area (um2) | Magic DRC |
+|---|---|---|---|---|---|
+| fc_inpair | M1, M2 4 each (6 x 4.5 um, 0.5 um) | 2 | 27.16 x 14.27 | 387.6 | 0 |
+| fc_psource | M7, M8 33 each, MT1 65, MB0, MB1, MB2 4 each, MGL5, MGL6 2 each (2 x 3.6 um, 1 um) | 5 | 113.09 x 33.73 | 3814.0 | 0 |
+| fc_nsink | M3, M4 5 each, MC5 2 (2 x 3.4 um, 1 um) | 1 | 52.07 x 7.64 | 397.8 | 0 |
+| fc_pcascode | M9, M10 29 each, MT2 59 (2 x 5 um, 0.75 um) | 3 | 119.55 x 24.18 | 2890.1 | 0 |
+| fc_ncascode | M5, M6 11 each (2 x 4.75 um, 0.5 um), MG5, MG6 3 each (2 x 3.75 um, 1 um) | 2 | 60.77 x 16.36 | 994.2 | 0 |
+
+The five cells add up to 8483.7 um2. In every cell the centroids of the two devices of each
+pair coincide, and those of MT1, MT2 and MC5 lie on the axis, as the generator prints them
+from the placed units (tests/layout_groups.test). fc_psource holds tap bars after its second
+and third rows, which keep every diffusion within 15 um of a tap (LU.3). fc_inpair's corners
+read 8 Magic errors (mcon.2 and licon.2 between the contact rows of two sides) until its ring
+took the corner stop of the other groups (0.61 um) on 2026-12-23. The cascodes M9, M10, MT2
+and the cascode group M5, M6, MG5, MG6 have no unit in sizes.tcl and are drawn in units of
+two fingers at W/nf, so their finger counts must stay even and, for the centre slot of
+fc_ncascode, their unit counts odd.
+
+The input pair's ring is checked by the project's rule layout/ring_rule.py (KLayout, `make
+ring-rule`) on the GDS of fc_inpair: one closed n-tap loop, licon and mcon rows and metal1
+along every side, every diffusion and poly of the pair and its dummies enclosed with at
+least 0.27 um (difftap.3), and the ring's net, traced from the tap up through the metals,
+named TAIL and nothing else. A contact row may leave at most one contact pitch free (0.34 um
+for licon, 0.36 um for mcon), and 0.2 um more at a corner, where the rows of two sides stop
+short of each other. The rule reads the intact cell as a 26.80 x 13.91 um ring with a 25.98 x
+13.09 um opening and a least enclosure of 0.600 um. tests/ring_rule.test fails it on a 5 nm
+gap, a side without contacts, a contact row 0.43 um open in a side, a corner 0.665 um open,
+a 5 nm cut in a side's metal1, the labels TAIL and D1 swapped, a dummy outside the ring, the
+ring 0.265 um from the pair (0.27 um passes), no ring, and a missing, empty, truncated or
+non-GDS file. The [[fault]] ring_gap of signoff/fc_ota_sky130.toml opens 0.3 um of the
+ring's bottom side, and the rule must print its gap.
 
 ## 3. Levels and ranges
 
