@@ -77,12 +77,15 @@ chart:
 
 # layout of the cells drawn so far
 # Magic exits 0 after an error in its script, so the old outputs go first, run.tcl
-# turns an error of fc_inpair.tcl into exit 1, and fc_ota.tcl catches its own.
+# turns an error of fc_inpair.tcl into exit 1, and the other generators catch their own.
+# fc_top.tcl places the cells of the others in the top cell fc_ota.
 layout:
 	rm -rf build/sky130/layout build/sky130/gds
 	@mkdir -p build/sky130/layout build/sky130/gds
 	LAYOUT_SCRIPT=layout/fc_inpair.tcl magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl < /dev/null
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_ota.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_cmfbsc.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_top.tcl < /dev/null
 
 # guard ring of the input pair, on its bulk net
 ring-rule: layout

@@ -177,7 +177,7 @@ proc layout::spread {count rows nextvar what} {
 }
 
 # left halves of a block's rows, padded with dummies (D) to one length
-#   block   rows R, pair {A B}, centre (a device, D or empty), inner, spread, ends
+#   block   rows R, pair {A B} or none, centre (a device, D or empty), inner, spread, ends
 #   counts  units of each device
 # Inner devices sit next to the axis, spread devices among the pair slots, end devices at
 # the outer ends.
@@ -187,14 +187,19 @@ proc layout::halves {block counts} {
     }
     set rows   [dict get $block rows]
     set centre [dict get $block centre]
-    lassign [dict get $block pair] a b
-    set na [dict get $counts $a]
-    set nb [dict get $counts $b]
-    if {$na != $nb} {
-        error "$a has $na units and $b has $nb: a mirrored pair needs equal counts"
+    set pair {}
+    if {[dict exists $block pair]} { set pair [dict get $block pair] }
+    set na 0
+    if {$pair ne ""} {
+        lassign $pair a b
+        set na [dict get $counts $a]
+        set nb [dict get $counts $b]
+        if {$na != $nb} {
+            error "$a has $na units and $b has $nb: a mirrored pair needs equal counts"
+        }
     }
     set next 0
-    set per [dict create P [spread $na $rows next "$a/$b"]]
+    set per [dict create P [spread $na $rows next [join $pair /]]]
     set listed [concat [dict get $block inner] [dict get $block spread] [dict get $block ends]]
     if {$centre ni [list "" D] && $centre ni $listed} {
         if {[dict get $counts $centre] != $rows} {
@@ -601,13 +606,16 @@ proc layout::draw_rows {blocks nets rail pairs type plan} {
     }
 
     # spines: the nets of each pair side by side at the same depth, left and right
+    # A net met again (a diode's gate after its drain, a booster's nets) keeps the spine it
+    # has, so that no net gets two.
     set sides {}
     foreach pair $pairs {
         lassign $pair a b
         foreach pin {d s g} {
             set na [dict get $nets $a $pin]
             set nb [dict get $nets $b $pin]
-            if {$na ne $rail && $nb ne $rail && $na ne $nb} { lappend sides $na $nb }
+            if {$na eq $rail || $nb eq $rail || $na eq $nb} { continue }
+            if {$na ni $sides && $nb ni $sides} { lappend sides $na $nb }
         }
     }
     foreach track $tracks {

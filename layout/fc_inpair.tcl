@@ -63,7 +63,7 @@ set plan {
 #               licon.2 0.17 between the corner contacts of two sides)
 # ring_gap      from the ring's tap to the nearest device diffusion (difftap.3, 0.27; poly
 #               to tap, poly.5, is 0.055)
-# nwell_over    n-well beyond the ring's tap (rule 0.18)
+# nwell_over    n-well beyond the ring's tap (diff/tap.10, 0.18)
 # bar_h         height of the metal1 bar over a device's gate contacts (covers the 0.23 pads)
 # stub_w        width of a metal1 stub from a gate bar to its gate track
 # chan_gap      metal1/metal2 space in the gate channel, between bars and tracks (rule 0.14)

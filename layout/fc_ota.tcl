@@ -39,6 +39,10 @@ set plan {
         fc_pcascode {{rows 3 pair {M9 M10} centre MT2 spread MT2 unit_nf 2}}
         fc_ncascode {{rows 1 pair {M5 M6} centre D unit_nf 2}
                      {rows 1 pair {MG5 MG6} centre D unit_nf 2}}
+        fc_cmfbn    {{rows 2 pair {MC1 MC2} centre {} unit_nf 2}
+                     {rows 1 centre MN0 inner MNC ends MC0}}
+        fc_cmfbp    {{rows 1 pair {MC3 MC4} centre MC6 spread MC6 unit_nf 2}
+                     {rows 1 centre MPC}}
     }
 }
 # unit_gap         diffusion to diffusion between neighbouring units in a row (difftap.3, 0.27)
@@ -47,7 +51,7 @@ set plan {
 # ring_stop        contact rows stop this far from each end of a ring side (mcon.2 0.19 and
 #                  licon.2 0.17 between the corner contacts of two sides)
 # ring_gap         from the ring's tap to the nearest device diffusion or poly (difftap.3, 0.27)
-# nwell_over       n-well beyond the ring's n-tap (nwell.5a, 0.18)
+# nwell_over       n-well beyond the ring's n-tap (diff/tap.10, 0.18)
 # bar_h            metal1 bar over a unit's gate contacts, as high as the kit's 0.23 pads
 #                  (met1.2, 0.14, to the strips of an nfet unit 0.16 below the pads)
 # stub_w           metal1 stub from a gate bar to its gate track (holds a 0.26 via1)
@@ -61,18 +65,30 @@ set plan {
 # spine_gap        between spines (met3.2, 0.3)
 # spine_edge       from the ring's outer edge to the first spine
 # dummies_per_end  dummy units at each end of every row
-# groups           per group cell, its blocks from bottom to top: rows, the mirrored pair,
-#                  the device or dummy (D) on the centre slot, devices next to the axis
-#                  (inner), among the pair (spread) and at the row ends (ends), the
-#                  fingers of a unit (unit_nf) where sizes.tcl gives none, and the rows
+# groups           per group cell, its blocks from bottom to top: rows, the mirrored pair
+#                  (none in a block of self-symmetric devices), the device or dummy (D) on
+#                  the centre slot, devices next to the axis (inner), among the pair
+#                  (spread) and at the row ends (ends), the fingers of a unit (unit_nf)
+#                  where sizes.tcl gives none or its unit is cut smaller, and the rows
 #                  followed by a tap bar (taps_after), which keep every diffusion within
 #                  15 um of a tap (LU.3) and stand symmetric about the middle row
+# fc_cmfbp cuts the single 10-finger units of MC3, MC4 and MC6 into 2-finger units,
+# since one unit each leaves the pair no common centroid.
 
 # ----------------------------------------------------------------------------
 # units from sizes.tcl
 # ----------------------------------------------------------------------------
 
-# unit of one device: the unit of sizes.tcl, else unit_nf fingers of w/nf
+# mirrored pair of a block, empty for a block of self-symmetric devices only
+proc fc_ota::pair_of {group block} {
+    if {![dict exists $block pair]} { return {} }
+    set pair [dict get $block pair]
+    if {[llength $pair] != 2} { error "$group: pair {$pair} does not name two devices" }
+    return $pair
+}
+
+# unit of one device: the unit of sizes.tcl, cut into units of unit_nf fingers where the
+# plan gives unit_nf, else unit_nf fingers of w/nf
 proc fc_ota::unit {name device unit_nf} {
     foreach key {model w l nf} {
         if {![dict exists $device $key]} { error "$name: no $key in sizes.tcl" }
@@ -81,8 +97,22 @@ proc fc_ota::unit {name device unit_nf} {
     set nf [dict get $device nf]
     if {[dict exists $device unit]} {
         set finger_w [dict get $device unit finger_w]
-        set unit_nf  [dict get $device unit nf]
         set units    [dict get $device units]
+        set given    [dict get $device unit nf]
+        if {$unit_nf ne "" && $unit_nf ne $given} {
+            foreach {key value} [list units $units "unit nf" $given unit_nf $unit_nf] {
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "$name: $key = $value is not a positive whole number"
+                }
+            }
+            if {$given % $unit_nf != 0} {
+                error "$name: a unit of $given fingers in sizes.tcl does not split into\
+                       units of $unit_nf fingers"
+            }
+            set units [expr {$units * $given / $unit_nf}]
+        } else {
+            set unit_nf $given
+        }
     } else {
         if {$unit_nf eq ""} { error "$name: no unit in sizes.tcl and no unit_nf in the plan" }
         if {$nf % $unit_nf != 0} {
@@ -114,8 +144,8 @@ proc fc_ota::unit {name device unit_nf} {
 }
 
 # devices of a block, with the unit they share
-proc fc_ota::block_devices {block} {
-    set names [dict get $block pair]
+proc fc_ota::block_devices {group block} {
+    set names [pair_of $group $block]
     foreach key {centre inner spread ends} {
         if {[dict exists $block $key]} {
             foreach name [dict get $block $key] {
@@ -140,7 +170,7 @@ proc fc_ota::pattern {group blocks devices dummies} {
         set unit_nf [expr {[dict exists $block unit_nf] ? [dict get $block unit_nf] : ""}]
         set counts [dict create]
         set shared {}
-        foreach name [block_devices $block] {
+        foreach name [block_devices $group $block] {
             if {![dict exists $devices $name]} { error "$group: $name is not in sizes.tcl" }
             set device [dict get $devices $name]
             set unit [unit $name $device $unit_nf]
@@ -161,13 +191,14 @@ proc fc_ota::pattern {group blocks devices dummies} {
         }
         set centre [dict get $block centre]
         set movable [expr {[dict exists $block spread] ? [dict get $block spread] : {}}]
+        set pair [pair_of $group $block]
         set halves [layout::halves $block $counts]
         set halves [layout::balance $halves [expr {$centre ne ""}] $movable \
-            "$group: [join [dict get $block pair] /]"]
+            "$group: [join $pair /]"]
         set taps_after {}
         if {[dict exists $block taps_after]} { set taps_after [dict get $block taps_after] }
-        lappend shaped [dict create unit $shared counts $counts pair [dict get $block pair] \
-            rows [layout::mirror_rows $halves [dict get $block pair] $centre $dummies] \
+        lappend shaped [dict create unit $shared counts $counts pair $pair \
+            rows [layout::mirror_rows $halves $pair $centre $dummies] \
             taps_after $taps_after]
     }
     set rails [lsort -unique $rails]
@@ -220,7 +251,9 @@ proc fc_ota::draw {group shape geometry root} {
     snap internal
     units microns
     set pairs {}
-    foreach block [dict get $shape blocks] { lappend pairs [dict get $block pair] }
+    foreach block [dict get $shape blocks] {
+        if {[dict get $block pair] ne ""} { lappend pairs [dict get $block pair] }
+    }
     set drawn [layout::draw_rows [dict get $shape blocks] [dict get $shape nets] \
         [dict get $shape rail] $pairs [dict get $shape type] $geometry]
 
@@ -235,11 +268,13 @@ proc fc_ota::draw {group shape geometry root} {
         puts [format "%s: centroid %s = %.4f %.4f" $group $name {*}$xy]
     }
     foreach block [dict get $shape blocks] {
-        lassign [dict get $block pair] a b
-        lassign [dict get $found $a] ax ay
-        lassign [dict get $found $b] bx by
-        if {abs($ax - $bx) > 1e-6 || abs($ay - $by) > 1e-6} {
-            error "$group: centroids of $a and $b differ"
+        if {[dict get $block pair] ne ""} {
+            lassign [dict get $block pair] a b
+            lassign [dict get $found $a] ax ay
+            lassign [dict get $found $b] bx by
+            if {abs($ax - $bx) > 1e-6 || abs($ay - $by) > 1e-6} {
+                error "$group: centroids of $a and $b differ"
+            }
         }
         foreach name [dict keys [dict get $block counts]] {
             if {abs([lindex [dict get $found $name] 0] - $axis) > 1e-6} {

@@ -10,7 +10,7 @@ set work [file join $root build tests layout_groups]
 file delete -force $work
 file mkdir $work
 
-set groups {fc_psource fc_nsink fc_pcascode fc_ncascode}
+set groups {fc_psource fc_nsink fc_pcascode fc_ncascode fc_cmfbn fc_cmfbp}
 
 # copy of the files make layout reads, in a folder of its own
 proc copy_tree {name} {
@@ -84,6 +84,11 @@ proc apart {p q} {
     return [expr {max(abs($px - $qx), abs($py - $qy))}]
 }
 
+# distance in x alone, um
+proc apart_x {p q} {
+    return [expr {abs([lindex $p 0] - [lindex $q 0])}]
+}
+
 # ----------------------------------------------------------------------------
 # the committed sizes
 # ----------------------------------------------------------------------------
@@ -116,6 +121,11 @@ foreach {group a b} {
     fc_pcascode M9  M10
     fc_ncascode M5  M6
     fc_ncascode MG5 MG6
+    fc_cmfbn    MC1 MC2
+    fc_cmfbp    MC3 MC4
+    fc_cmfbp    MC4 MC6
+    fc_cmfbn    MC0 MN0
+    fc_cmfbn    MC0 MNC
 } {
     test centroid-$a-$b "centroids of $a and $b coincide in $group" -body {
         expr {[apart [centroid $good_out $group $a] [centroid $good_out $group $b]] <= 0.0001}
@@ -132,6 +142,34 @@ foreach {group name} {
         expr {[apart [centroid $good_out $group $name] [axis $good_out $group]] <= 0.0001}
     } -result 1
 }
+
+# devices of groups with several blocks, whose centroid lies on the axis but not on the
+# middle line of all rows
+foreach {group name} {
+    fc_cmfbn    MC0
+    fc_cmfbn    MN0
+    fc_cmfbn    MNC
+    fc_cmfbn    MC1
+    fc_cmfbp    MC6
+    fc_cmfbp    MPC
+} {
+    test axis-x-$name "centroid of $name in $group is on the group's vertical axis" -body {
+        expr {[apart_x [centroid $good_out $group $name] [axis $good_out $group]] <= 0.0001}
+    } -result 1
+}
+
+test apart-past "points 0.2 nm apart in y are farther apart than the 0.1 nm allowed" -body {
+    expr {[apart {10 5} {10 5.0002}] <= 0.0001}
+} -result 0
+
+test apart-x-past "a point 0.2 nm off the axis in x is off it, either side" -body {
+    list [expr {[apart_x {10.0002 5} {10 1}] <= 0.0001}] \
+         [expr {[apart_x {9.9998 1} {10 5}] <= 0.0001}]
+} -result {0 0}
+
+test apart-x-y "a point off the middle line in y alone is on the vertical axis" -body {
+    expr {[apart_x {10 5} {10 1}] <= 0.0001}
+} -result 1
 
 test centroid-missing "a device the group lacks has no centroid, which fails" -body {
     centroid $good_out fc_nsink M7
@@ -151,12 +189,20 @@ test drc-missing "a group without a DRC line fails" -body {
 
 # patch and the refusal it must bring
 set refusals {
-    sink_pair_m4_short   "M3 has 5 units and M4 has 4: a mirrored pair needs equal counts"
-    sink_pair_m3_short   "M3 has 4 units and M4 has 5: a mirrored pair needs equal counts"
-    tail_source_even     "MT1: 59 units beside the axis cannot be mirrored"
-    mirror_end_odd       "MB0: 3 units beside the axis cannot be mirrored"
-    cascode_missing      "fc_pcascode: M10 is not in sizes.tcl"
-    source_unit_garbled  "M7: unit_nf = two is not a positive whole number"
+    sink_pair_m4_short      "M3 has 5 units and M4 has 4: a mirrored pair needs equal counts"
+    sink_pair_m3_short      "M3 has 4 units and M4 has 5: a mirrored pair needs equal counts"
+    tail_source_even        "MT1: 59 units beside the axis cannot be mirrored"
+    mirror_end_odd          "MB0: 3 units beside the axis cannot be mirrored"
+    cascode_missing         "fc_pcascode: M10 is not in sizes.tcl"
+    source_unit_garbled     "M7: unit_nf = two is not a positive whole number"
+    cmfb_pair_mc2_short     "MC1 has 14 units and MC2 has 13: a mirrored pair needs equal counts"
+    cmfb_pair_mc1_short     "MC1 has 13 units and MC2 has 14: a mirrored pair needs equal counts"
+    cmfb_load_unit_odd      "MC4: a unit of 5 fingers in sizes.tcl does not split into units of 2"
+    cmfb_load_unit_garbled  "MC3: unit nf = ten is not a positive whole number"
+    cmfb_mirror_odd         "MC6: 9 units beside the axis cannot be mirrored"
+    bias_diode_two_units    "MN0: 2 units, but it only fills the centre slot of 1 rows"
+    cmfb_bias_missing       "fc_cmfbp: MPC is not in sizes.tcl"
+    cmfb_plan_pair_single   "fc_cmfbp: pair {MC3} does not name two devices"
 }
 
 foreach {name message} $refusals {

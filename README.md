@@ -46,10 +46,11 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
   on-resistance at the worst input level and corner and writes their subcircuits, and
   `bin/lubgm ktc --work DIR` runs the kT/C testbench and fails when its samples stray from
   `.noise` or `.noise` from the hand kT/C.
-- The matched groups of the SKY130 block laid out from sizes.tcl in Magic, each DRC-clean
-  alone: the input pair `fc_inpair` (layout/fc_inpair.tcl) and the PMOS sources, NMOS sinks,
-  PMOS cascodes and NMOS cascodes with boosters (layout/fc_ota.tcl). The block is not placed
-  or wired yet.
+- Every device of the SKY130 block laid out from sizes.tcl in Magic, in eight cells that are
+  each DRC-clean alone: the input pair `fc_inpair` (layout/fc_inpair.tcl), the PMOS sources,
+  NMOS sinks, PMOS cascodes, NMOS cascodes with boosters and the CMFB pair, loads and bias
+  (layout/fc_ota.tcl), and the CMFB capacitors, switches and clock inverters
+  (layout/fc_cmfbsc.tcl). The block is not placed or wired yet.
 - The project's guard-ring rule for the input pair (layout/ring_rule.py, KLayout), run by
   `make ring-rule`.
 - Kit descriptions kits/sky130.tcl and kits/ihp-sg13g2.tcl; an unknown kit is an error.

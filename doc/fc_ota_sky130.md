@@ -72,9 +72,9 @@ gates, as an nfet_01v8 switch at VCM has about 0.8 V of gate drive against a thr
 twelve times MN0, carries 230.9 uA at tt, 3.6 % under twelve times the 20.0 uA of MN0, as its
 own VDS differs from that of the diode.
 
-`make layout` draws the matched groups of the block as separate cells from sizes.tcl, with
-the PDK's device generators (layout/fc_inpair.tcl and layout/fc_ota.tcl over
-layout/common.tcl). The block itself is not placed or wired yet. M1 and M2 form the cell
+`make layout` draws the block as separate cells from sizes.tcl, with the PDK's device
+generators (layout/fc_inpair.tcl, layout/fc_ota.tcl and layout/fc_cmfbsc.tcl over
+layout/common.tcl). The cells are not placed or wired into one block yet. M1 and M2 form the cell
 fc_inpair, four units each of six 4.5 um fingers in the rows D A B B A D over D B A A B D (D a
 dummy on TAIL), ringed by n-tap on TAIL. It passes signoff's DRC and LVS in the signoff run of
 section 5 with 135.5 fF of wiring. The other groups are rows of units, each row mirrored about
@@ -91,16 +91,49 @@ symmetrically about the middle row. The table gives each cell from `make layout`
 | fc_nsink | M3, M4 5 each, MC5 2 (2 x 3.4 um, 1 um) | 1 | 52.07 x 7.64 | 397.8 | 0 |
 | fc_pcascode | M9, M10 29 each, MT2 59 (2 x 5 um, 0.75 um) | 3 | 119.55 x 24.18 | 2890.1 | 0 |
 | fc_ncascode | M5, M6 11 each (2 x 4.75 um, 0.5 um), MG5, MG6 3 each (2 x 3.75 um, 1 um) | 2 | 60.77 x 16.36 | 994.2 | 0 |
+| fc_cmfbn | MC1, MC2 14 each (2 x 5 um, 1 um), MC0 12, MNC 2, MN0 1 (2 x 2.25 um, 1 um) | 3 | 58.81 x 22.33 | 1313.2 | 0 |
+| fc_cmfbp | MC3, MC4, MC6 5 each (2 x 4.48 um, 0.5 um), MPC 1 (2 x 1.94 um, 1 um) | 2 | 42.17 x 14.03 | 591.6 | 0 |
+| fc_cmfbsc | C1A, C1B, C2A, C2B (cap_mim_m3_1, 7 x 7 um), MS1N to MS8P, MI1N to MI2P | 1 + 1 + capacitors | 39.64 x 31.34 | 1242.1 | 0 |
 
-The five cells add up to 8483.7 um2. In every cell the centroids of the two devices of each
-pair coincide, and those of MT1, MT2 and MC5 lie on the axis, as the generator prints them
-from the placed units (tests/layout_groups.test). fc_psource holds tap bars after its second
+The eight cells add up to 11630.6 um2 and hold every device of fc_ota. In every cell the centroids of the two devices of each pair
+coincide, and those of MT1, MT2, MC5, MC0, MN0, MNC, MC6 and MPC lie on the axis, as the
+generator prints them from the placed units (tests/layout_groups.test). The single
+10-finger units of MC3, MC4 and MC6 are cut into five units of two fingers, as one unit each
+would leave the pair MC3, MC4 no common centroid. fc_psource holds tap bars after its second
 and third rows, which keep every diffusion within 15 um of a tap (LU.3). fc_inpair's corners
 read 8 Magic errors (mcon.2 and licon.2 between the contact rows of two sides) until its ring
 took the corner stop of the other groups (0.61 um) on 2026-12-23. The cascodes M9, M10, MT2
 and the cascode group M5, M6, MG5, MG6 have no unit in sizes.tcl and are drawn in units of
 two fingers at W/nf, so their finger counts must stay even and, for the centre slot of
 fc_ncascode, their unit counts odd.
+
+fc_cmfbsc holds the switched-capacitor part of the common-mode loop. Its capacitors stand
+in one row, C2A C1A and C1B C2B mirrored about the cell's axis (centres at -16.12, -5.66,
++5.66 and +16.12 um), with metal4 on the top plates and nothing else over them. The
+transmission gates and the two clock inverters stand in an NMOS row in a p-tap ring on VSS
+and a PMOS row in an n-tap ring on VDD, the A side mirrored to the B side, and every net
+that leaves the cell ends in a labelled metal3 stub on its bottom edge. The first terminal
+c0 of each capacitor is its top plate, as Magic extracts it, so VCMS, T2A and T2B sit on
+the bottom plates. The bottom plate's capacitance to the substrate therefore loads VCMS, and
+a swap of c0 and c1 in the sizing, which would put it on the outputs, has not been made.
+Magic's extraction of the cell gives the 24 devices and 8 ports of sizes.tcl
+(tests/layout_cmfbsc.test), which is not an LVS.
+
+layout/fc_top.tcl builds the top cell fc_ota from the placed cells, as far as it goes today
+(`make layout` of 2026-12-23). The block is 187.05 x 120.69 um (22575.1 um2). fc_psource
+and fc_pcascode share the n-well at the top, fc_inpair stands under them, and fc_ncascode
+and fc_nsink below, each centred on one vertical axis (x = 123.475 um), with the CMFB cells
+in slots on the left. Routes run in metal3 vertically and metal2 horizontally, the reverse
+of the plan, as the cells' metal2 tracks span their rings and their spines are vertical
+metal3. X1, Y1, G5 and VOUTN are drawn on the left and mirrored to X2, Y2, G6 and VOUTP
+(38.25, 10.83, 97.53 and 67.36 um each). VINP and VINN have equal lengths (53.08 um) but
+are not mirror images. VDD and VSS run as rails along the rows with a metal3 mesh, and the
+substrate is the one net VSS. The twelve ports are labelled on metal3 at the outline in pin
+order. Magic's full DRC of the top cell reads 0. The three CMFB cells are not yet placed in
+their slots, whose stubs and sizes are estimates, and the VOUTP stub to the slot of
+fc_cmfbsc runs about 60 um longer than the VOUTN stub, which would load the outputs
+unequally. Magic's extraction of the top cell finds the 21 drawn devices on their nets of
+sizes.tcl with no net merged or open (tests/layout_top.test), which is not an LVS.
 
 The input pair's ring is checked by the project's rule layout/ring_rule.py (KLayout, `make
 ring-rule`) on the GDS of fc_inpair: one closed n-tap loop, licon and mcon rows and metal1
