@@ -13,7 +13,7 @@ KITS      := sky130 ihp-sg13g2
 XSCHEMRC_sky130     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEMRC_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all size schematic netlist layout ring-rule ac lut check-lut chart test signoff pending clean
+.PHONY: all size schematic netlist layout-cells layout ring-rule ac lut check-lut chart test signoff pending clean
 
 # main job: netlists, then the ac testbench
 all: netlist ac
@@ -75,16 +75,18 @@ chart:
 	  bin/lubgm chart --kit $$4 --corner $$5 --device $$d || exit 1; \
 	done
 
-# layout of the cells drawn so far
+# layout of the cells drawn so far, then the top cell
 # Magic exits 0 after an error in its script, so the old outputs go first, run.tcl
 # turns an error of fc_inpair.tcl into exit 1, and the other generators catch their own.
-# fc_top.tcl places the cells of the others in the top cell fc_ota.
-layout:
+layout-cells:
 	rm -rf build/sky130/layout build/sky130/gds
 	@mkdir -p build/sky130/layout build/sky130/gds
 	LAYOUT_SCRIPT=layout/fc_inpair.tcl magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl < /dev/null
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_ota.tcl < /dev/null
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_cmfbsc.tcl < /dev/null
+
+# fc_top.tcl places the cells in the top cell fc_ota and routes the nominal nets
+layout: layout-cells
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fc_top.tcl < /dev/null
 
 # guard ring of the input pair, on its bulk net

@@ -248,7 +248,8 @@ pending, with the row of signoff/pending in parentheses.
        runs fc_inpair.tcl inside ``catch`` and calls ``exit 1`` on its error, and fc_ota.tcl
        catches its own, so either error fails the target. The generator refuses a unit count
        that its mirrored pattern cannot place. The three sizing faults of the SKY130
-       configuration build with ``make netlist layout COMMIT=1``. Each generator prints the
+       configuration build with ``make netlist layout-cells COMMIT=1``, as the top cell's hand
+       routes cannot yet draw the netlist without gain enhancement. Each generator prints the
        centroid of every matched device from its placed units. The whole block is not drawn
        yet, so no extracted netlist shows a fault (pending, lubgm:layout:fc_ota_sky130).
      - Tests ``refuses-sink_pair_m4_short``, ``refuses-sink_pair_m3_short``,

@@ -63,7 +63,8 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
     make size       # sizes.tcl of fc_ota per kit into build/ (COMMIT=1 rewrites the committed ones)
     make check-lut  # stored lookups against a fresh .op, every kit and corner
     make chart      # gm/ID charts of every committed table, into build/KIT/chart/
-    make layout     # Magic layout of the cells drawn so far, into build/sky130/
+    make layout-cells  # Magic layout of the cells drawn so far, into build/sky130/
+    make layout     # the cells, then the top cell fc_ota placed from them
     make ring-rule  # the guard-ring rule on the input pair's GDS
     make signoff    # netlists, layout, then `signoff run` on fc_ota_sky130 and fc_ota_sg13g2
     bin/lubgm kits  # the known kits; `bin/lubgm` alone prints every command
