@@ -248,11 +248,12 @@ pending, with the row of signoff/pending in parentheses.
        runs fc_inpair.tcl inside ``catch`` and calls ``exit 1`` on its error, and fc_ota.tcl
        catches its own, so either error fails the target. The generator refuses a unit count
        that its mirrored pattern cannot place. The three sizing faults of the SKY130
-       configuration build with ``make netlist layout-cells COMMIT=1``, as the top cell's hand
-       routes cannot yet draw the netlist without gain enhancement. Each generator prints the
+       configuration build with ``make netlist layout COMMIT=1``, and the top cell leaves out
+       the route of a net that a fault removes (G6 without gain enhancement). Each generator prints the
        centroid of every matched device from its placed units. The whole block is not drawn
        yet, so no extracted netlist shows a fault (pending, lubgm:layout:fc_ota_sky130).
      - Tests ``refuses-sink_pair_m4_short``, ``refuses-sink_pair_m3_short``,
        ``refuses-tail_source_even``, ``refuses-mirror_end_odd``, ``refuses-cascode_missing``,
        ``refuses-source_unit_garbled``, ``refuses-inpair-units-odd``, ``layout-runs`` and the
-       ``centroid-`` and ``axis-`` cases (tests/layout_groups.test).
+       ``centroid-`` and ``axis-`` cases (tests/layout_groups.test), and
+       ``draws-gain-enhancement-removed`` (tests/layout_top.test).

@@ -9,7 +9,6 @@ if {[info script] ne ""} {
 
 namespace eval fc_top {
     variable shapes {}
-    variable labels {}
 }
 
 # ----------------------------------------------------------------------------
@@ -34,40 +33,36 @@ set plan {
     edge_margin   1.0
     tail_gap      1.5
     twist_gap     2.5
-    slot_gap      2.0
-    stub_in       0.5
-    stub_pitch    0.9
     column_gap    2.0
-    margin_w      3.5
-    phi_in        5.0
+    margin_w      4.5
     stack {fc_nsink fc_ncascode fc_inpair fc_pcascode fc_psource}
     wells {fc_nsink p fc_ncascode p fc_inpair TAIL fc_pcascode VDD fc_psource VDD}
     gaps {
-        E {{row NS} {rail VSS}}
+        E {{row {VOUTN VOUTP}} {row VDD} {row VCM} {row VCMS} {row PHI2} {row PHI1} {row NS}
+           {rail VSS}}
         D {{rail VSS} {row {X1 X2}} {rail VSS}}
         C {{rail VSS} {row {X1 X2}} {row {G5 G6}} {row {VOUTN VOUTP}}}
-        B {{row TAIL} {row VOUTN} {row VSS} {row VOUTP} {rail VDD}}
+        B {{row TAIL} {row VSS} {rail VDD}}
         A {{rail VDD} {row TS} {row PC} {row NB} {row {Y1 Y2}} {row {G5 G6}} {row IBIAS}
            {rail VDD}}
         T {{rail VDD}}
     }
     trunks {
-        left  {G5 PC NB NS CA CB VDD VSS}
+        left  {G5 PC NB NS VDD}
         right {G6 VSS}
     }
     straps {
         VDD {cells {fc_psource fc_pcascode} from B to T top 1}
         VSS {cells {fc_ncascode fc_nsink} from E to C top 0}
     }
-    column {fc_cmfbn fc_cmfbp fc_cmfbsc}
-    slots {
-        fc_cmfbn  {w 40 h 15 right {PC NB CA CB VSS} left {VCM VCMC}}
-        fc_cmfbp  {w 30 h 15 right {PC NS CA CB VDD}}
-        fc_cmfbsc {w 50 h 30 right {VDD VSS} left {VCM VCMS} top {PHI1 PHI2}}
-    }
-    margin {VCM VCMS}
+    base   fc_cmfbsc
+    column {fc_cmfbn fc_cmfbp}
+    column_rows {{row {CA CB}} {row VCM} {row PC} {row VCMS} {row NB} {row VCMC} {row NS}
+                 {rail VDD}}
+    margin {PHI1 PHI2 VCMS VCM}
     inpair_spines {D1 X1 D2 X2}
     mirrored {X1 X2 Y1 Y2 G5 G6 VOUTN VOUTP}
+    column_mirrored {CA CB}
     ports {
         left   {VCM VCMS VCMC IBIAS}
         top    {PHI1 PHI2 VDD}
@@ -88,14 +83,11 @@ set plan {
 # strap_pitch   between straps; strap_keep keeps them this far inside the ring edges,
 #               clear of the spines
 # pad_w         port pad on metal3, pad_h its length along a top or bottom edge
-# edge_margin   from the outermost trunk or slot to the block's edge
+# edge_margin   from the outermost trunk or cell to the block's edge
 # tail_gap      from fc_inpair's ring to the TAIL vertical at its right
 # twist_gap     from fc_inpair's ring to the VINN vertical of the input twist
-# slot_gap      between CMFB slots, and from the bottom rail to the first slot
-# stub_in       first slot stub below the slot's top; stub_pitch between stubs
 # column_gap    between the CMFB column and the left channel
-# margin_w      between the block's left edge and the column (pads and two verticals)
-# phi_in        clock verticals this far right of the cmfbsc slot's left edge
+# margin_w      between the block's left edge and the column (pads and four verticals)
 # stack         group cells from bottom to top, each centred on the axis
 # wells         the net of each cell's n-well, p for a cell without one
 # gaps          rows of each gap from bottom to top: a rail abutting the cell beside it,
@@ -103,7 +95,13 @@ set plan {
 # trunks        metal3 verticals of the side channels, from the core outwards
 # straps        mesh straps over the given cells, from the rail of one gap to the rail of
 #               another; top runs the middle strap on to the top edge as the port
-# column        CMFB slots from bottom to top; slots their sizes and stubs
+# base          cell on the axis under the stack, turned by 180 degrees so that its pins
+#               face gap E and its capacitors the bottom edge
+# column        CMFB cells left of the channel from bottom to top, centred on one column
+#               axis; column_rows the rows between them (gap G), bottom up, with a row between
+#               any two that end in left pads (met3.2 between the pads)
+# margin        metal3 verticals between the left pads and the column, from the edge inwards
+# column_mirrored  pairs mirrored about the column axis
 # ports         labels on each edge, in the order of a clockwise walk round the outline
 #               (left edge upwards, top rightwards, right downwards, bottom leftwards)
 
@@ -157,6 +155,42 @@ proc fc_top::cell_info {cell dir} {
     return [dict create w $w h $h spines $spines pins $pins m3 $m3]
 }
 
+# box of a cell turned by 180 degrees about its origin, the origin moved to (x, y)
+proc fc_top::turned {x y box} {
+    lassign $box x0 y0 x1 y1
+    list [layout::grid [expr {$x - $x1}]] [layout::grid [expr {$y - $y1}]] \
+        [layout::grid [expr {$x - $x0}]] [layout::grid [expr {$y - $y0}]]
+}
+
+# pins {x0 x1 y0}, outline and capacitor box of the base cell, turned as fc_top::turned
+# Its pins are the metal3 labels on its bottom edge (y = 0) before the turn.
+proc fc_top::base_info {cell dir x y} {
+    set mag [read_mag [file join $dir $cell.mag]]
+    set pins [dict create]
+    foreach label [dict get $mag labels] {
+        lassign $label name layer a b c d
+        if {$layer eq "metal3" && abs($b) < 1e-6} {
+            lassign [turned $x $y [list $a $b $c $d]] x0 y0 x1 -
+            dict set pins $name [list $x0 $x1 $y0]
+        }
+    }
+    set boxes [dict create]
+    foreach {key layers} {outline {} caps {mimcap metal4}} {
+        set all {}
+        dict for {layer rects} [dict get $mag rects] {
+            if {$layers eq "" || $layer in $layers} { lappend all {*}$rects }
+        }
+        if {$all eq ""} { error "$cell.mag has no shape for its $key box" }
+        set x0 [tcl::mathfunc::min {*}[lmap r $all { lindex $r 0 }]]
+        set y0 [tcl::mathfunc::min {*}[lmap r $all { lindex $r 1 }]]
+        set x1 [tcl::mathfunc::max {*}[lmap r $all { lindex $r 2 }]]
+        set y1 [tcl::mathfunc::max {*}[lmap r $all { lindex $r 3 }]]
+        dict set boxes $key [turned $x $y [list $x0 $y0 $x1 $y1]]
+    }
+    if {[dict size $pins] == 0} { error "$cell.mag has no metal3 pin on its bottom edge" }
+    return [dict create pins $pins box [dict get $boxes outline] caps [dict get $boxes caps]]
+}
+
 # metal3 columns of fc_inpair's drain spines, left then right
 proc fc_top::inpair_columns {info} {
     set half [expr {[dict get $info w] / 2.0}]
@@ -203,30 +237,24 @@ proc fc_top::vertical {net column y_from row {group core}} {
     }
 }
 
-# label of a slot stub on metal3
-proc fc_top::label {net x0 y0 x1 y1} {
-    variable labels
-    lappend labels [list $net $x0 $y0 $x1 $y1]
-}
-
-# mirror image about the axis of every core shape of one net, given to another
-proc fc_top::mirror {from to axis} {
+# mirror image about an axis of every shape of one net and group, given to another
+proc fc_top::mirror {from to axis {group core}} {
     variable shapes
     foreach s $shapes {
-        lassign $s layer net x0 y0 x1 y1 group
-        if {$net ne $from || $group ne "core"} { continue }
+        lassign $s layer net x0 y0 x1 y1 g
+        if {$net ne $from || $g ne $group} { continue }
         lappend shapes [list $layer $to [layout::grid [expr {2 * $axis - $x1}]] $y0 \
-            [layout::grid [expr {2 * $axis - $x0}]] $y1 core]
+            [layout::grid [expr {2 * $axis - $x0}]] $y1 $group]
     }
 }
 
-# total length of one net's core shapes along their long sides, um
-proc fc_top::route_length {net} {
+# total length of one net's shapes of a group along their long sides, um
+proc fc_top::route_length {net {group core}} {
     variable shapes
     set length 0.0
     foreach s $shapes {
-        lassign $s layer n x0 y0 x1 y1 group
-        if {$n ne $net || $group ne "core"} { continue }
+        lassign $s layer n x0 y0 x1 y1 g
+        if {$n ne $net || $g ne $group} { continue }
         set length [expr {$length + max($x1 - $x0, $y1 - $y0)}]
     }
     return $length
@@ -280,6 +308,28 @@ proc fc_top::conflicts {} {
     return $found
 }
 
+# shapes that overlap a box, such as the capacitors of the base cell
+proc fc_top::over {box} {
+    variable shapes
+    lassign $box bx0 by0 bx1 by1
+    set found {}
+    foreach s $shapes {
+        lassign $s layer net x0 y0 x1 y1
+        if {$x0 < $bx1 && $bx0 < $x1 && $y0 < $by1 && $by0 < $y1} { lappend found $s }
+    }
+    return $found
+}
+
+# the placed instance of a cell against the box it was planned in
+proc fc_top::placed {cell box} {
+    lassign [select bbox] x0 y0 x1 y1
+    foreach got [list $x0 $y0 $x1 $y1] want $box {
+        if {abs($got - $want) > 0.001} {
+            error "$cell is placed at {$x0 $y0 $x1 $y1}, not at the planned {$box}"
+        }
+    }
+}
+
 # via2 wherever a metal2 and a metal3 shape of one net cross
 proc fc_top::vias {} {
     variable shapes
@@ -328,14 +378,14 @@ proc fc_top::gap_rows {rows y0 plan} {
     return [list $placed [layout::grid [expr {$y - $y0}]]]
 }
 
-# cells and gaps stacked from y = 0, each cell centred on the axis
-proc fc_top::stack {infos axis plan} {
+# cells and gaps stacked from y0 upwards, each cell centred on the axis
+proc fc_top::stack {infos axis plan y0} {
     dict with plan {}
     set gap_names [dict keys $gaps]
     if {[llength $gap_names] != [llength $stack] + 1} {
         error "the plan needs one gap more than the [llength $stack] cells of its stack"
     }
-    set y 0.0
+    set y $y0
     set rows [dict create]
     set places [dict create]
     for {set i 0} {$i <= [llength $stack]} {incr i} {
@@ -399,12 +449,20 @@ proc fc_top::trunk {side net core plan} {
 }
 
 # stub from a cell's spine into a row: from the cell's edge facing the row
-proc fc_top::stub {infos places cell net row} {
+proc fc_top::stub {infos places cell net row {group core}} {
     set column [spine $infos $places $cell $net]
     lassign [dict get $places $cell] - cy0 - cy1
     set from [expr {[lindex $row 0] > $cy1 ? $cy1 : $cy0}]
-    vertical $net $column $from $row
+    vertical $net $column $from $row $group
     return $column
+}
+
+# metal3 from a base cell's pin up into a row
+proc fc_top::base_pin {base_cell net row {group core}} {
+    if {![dict exists $base_cell pins $net]} { error "the base cell has no pin $net" }
+    lassign [dict get $base_cell pins $net] x0 x1 y0
+    vertical $net [list $x0 $x1] $y0 $row $group
+    return [list $x0 $x1]
 }
 
 # track across the x ranges of its ends
@@ -446,8 +504,9 @@ proc fc_top::drc_count {flat} {
 # extraction against sizes.tcl (a net comparison, not LVS)
 # ----------------------------------------------------------------------------
 
-# devices of a flat SPICE deck from ext2spice: {model gate {source drain} body}, with
-# the full node names
+# devices of a flat SPICE deck from ext2spice, with the full node names: a MOS as
+# {model gate {source drain} body}, a capacitor as {model {c0 c1}}
+# A device card that fits neither form fails the check rather than being skipped.
 proc fc_top::spice_devices {path} {
     set f [open $path]
     set text [read $f]
@@ -455,12 +514,16 @@ proc fc_top::spice_devices {path} {
     regsub -all {\n\+} $text " " text
     set devices {}
     foreach line [split $text \n] {
-        if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)} $line \
+        if {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(cap_\S+)} $line -> c0 c1 model]} {
+            lappend devices [list $model [list $c0 $c1]]
+        } elseif {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)} $line \
                 -> d g s b model]} {
-            continue
+            lappend devices [list $model $g [list $d $s] $b]
+        } elseif {[regexp {^[XMCRDQ]} $line]} {
+            error "$path: unparsed device card: $line"
         }
-        lappend devices [list $model $g [list $d $s] $b]
     }
+    if {[llength $devices] == 0} { error "$path holds no device" }
     return $devices
 }
 
@@ -479,8 +542,7 @@ proc fc_top::base_name {node} {
 proc fc_top::opens {devices} {
     set pieces [dict create]
     foreach device $devices {
-        lassign $device - g sd b
-        foreach node [concat $g $sd $b] {
+        foreach node [concat {*}[lrange $device 1 end]] {
             set base [base_name $node]
             if {![dict exists $pieces $base] || $node ni [dict get $pieces $base]} {
                 dict lappend pieces $base $node
@@ -507,31 +569,44 @@ proc fc_top::expected {sizes} {
         dict set want $name [list [dict get $device model] $g [lsort [list $d $s]] $b]
     }
     dict for {name device} [dict get $sizes cells fc_ota devices] {
-        if {![dict exists $device g]} { continue }
-        dict set want $name [list [dict get $device model] [dict get $device g] \
-            [lsort [list [dict get $device d] [dict get $device s]]] [dict get $device b]]
+        if {[dict exists $device c0]} {
+            dict set want $name [list [dict get $device model] \
+                [list [dict get $device c0] [dict get $device c1]]]
+        } elseif {[dict exists $device g]} {
+            dict set want $name [list [dict get $device model] [dict get $device g] \
+                [lsort [list [dict get $device d] [dict get $device s]]] [dict get $device b]]
+        } elseif {![dict exists $device cell]} {
+            error "$name in sizes.tcl is neither a MOS, a capacitor nor a cell"
+        }
     }
     return $want
 }
 
 # mismatches: extracted devices matching no device or dummy, devices never found, and
 # nets in pieces
-proc fc_top::compare {devices want present} {
+proc fc_top::compare {devices want} {
     set problems {}
     set found [dict create]
     set unmatched [dict create]
     foreach device $devices {
-        lassign $device model g sd b
-        set device [list $model [base_name $g] \
-            [lsort [lmap n $sd { base_name $n }]] [base_name $b]]
-        lassign $device - g sd b
+        if {[llength $device] == 2} {
+            lassign $device model plates
+            set device [list $model [lmap n $plates { base_name $n }]]
+            set dummy 0
+        } else {
+            lassign $device model g sd b
+            set device [list $model [base_name $g] \
+                [lsort [lmap n $sd { base_name $n }]] [base_name $b]]
+            lassign $device - g sd b
+            set dummy [expr {$g eq $b && [lindex $sd 0] eq $b && [lindex $sd 1] eq $b}]
+        }
         set hit ""
         dict for {name tuple} $want {
             if {$tuple eq $device} { set hit $name; break }
         }
         if {$hit ne ""} {
             dict incr found $hit
-        } elseif {$g eq $b && [lindex $sd 0] eq $b && [lindex $sd 1] eq $b} {
+        } elseif {$dummy} {
             dict incr found dummy
         } else {
             dict incr unmatched $device
@@ -540,9 +615,12 @@ proc fc_top::compare {devices want present} {
     dict for {device count} $unmatched {
         lappend problems "merged or open: $count x {$device} match no device of sizes.tcl"
     }
+    # devices on the same nets are parallel, so one found stands for all of them
+    set found_tuples [lmap name [dict keys $found] {
+        expr {[dict exists $want $name] ? [dict get $want $name] : ""}
+    }]
     dict for {name tuple} $want {
-        if {$name ni $present} { continue }
-        if {![dict exists $found $name]} {
+        if {![dict exists $found $name] && $tuple ni $found_tuples} {
             lappend problems "$name {$tuple} not found in the extraction"
         }
     }
@@ -560,6 +638,21 @@ if {[catch {
     source [file join $root layout common.tcl]
     source [file join $root design sky130 fc sizes.tcl]
     set layout_dir [file join $root build sky130 layout]
+
+    # nets of sizes.tcl
+    # A net that a sizing fault removes (G6 without gain enhancement) has no route; the
+    # extraction check against sizes.tcl then holds the rest.
+    set nets {}
+    dict for {name device} [dict get $sizes cells fc_ota devices] {
+        foreach key {d g s b c0 c1} {
+            if {[dict exists $device $key]} { lappend nets [dict get $device $key] }
+        }
+        if {[dict exists $device pins]} { lappend nets {*}[dict get $device pins] }
+    }
+    set nets [lsort -unique $nets]
+    foreach net {X1 X2 Y1 Y2 G5 VOUTN VOUTP} {
+        if {$net ni $nets} { error "sizes.tcl has no net $net" }
+    }
     set gds_dir    [file join $root build sky130 gds]
     dict with plan {}
 
@@ -568,11 +661,11 @@ if {[catch {
 
     # group cells as make layout left them
     set infos [dict create]
-    foreach cell $stack {
+    foreach cell [concat $stack $column $base] {
         if {![file exists [file join $layout_dir $cell.mag]]} {
             error "$cell.mag is missing from $layout_dir (run make layout first)"
         }
-        dict set infos $cell [fc_top::cell_info $cell $layout_dir]
+        if {$cell ne $base} { dict set infos $cell [fc_top::cell_info $cell $layout_dir] }
     }
     set columns [fc_top::inpair_columns [dict get $infos fc_inpair]]
     foreach {pin net} $inpair_spines side {left right} {
@@ -585,7 +678,7 @@ if {[catch {
     foreach cell $stack { set widest [expr {max($widest, [dict get $infos $cell w])}] }
     set pitch     [expr {$vertical_w + $vertical_gap}]
     set column_w  0
-    foreach slot $column { set column_w [expr {max($column_w, [dict get $slots $slot w])}] }
+    foreach cell $column { set column_w [expr {max($column_w, [dict get $infos $cell w])}] }
     set left_w    [expr {$nwell_over + $channel_gap + [llength [dict get $trunks left]] * $pitch}]
     set right_w   [expr {$nwell_over + $channel_gap + [llength [dict get $trunks right]] * $pitch}]
     set column_x0 $margin_w
@@ -594,7 +687,17 @@ if {[catch {
     set core      [list [expr {$axis - $widest / 2.0}] [expr {$axis + $widest / 2.0}]]
     set block_x1  [layout::grid [expr {$axis + $widest / 2.0 + $right_w + $edge_margin}]]
 
-    lassign [fc_top::stack $infos $axis $plan] rows places height
+    # base cell on the axis with its outline edge_margin above the bottom edge, its
+    # pin edge facing the stack
+    lassign [dict get [fc_top::base_info $base $layout_dir 0 0] box] - by0 - by1
+    set base_top [layout::grid [expr {$edge_margin + $by1 - $by0}]]
+    set base_cell [fc_top::base_info $base $layout_dir $axis $base_top]
+    lassign [dict get $base_cell box] bx0 - bx1 -
+    if {abs($bx0 + $bx1 - 2 * $axis) > 1e-6} { error "$base is not centred on its origin" }
+    set places [dict create $base [dict get $base_cell box]]
+
+    lassign [fc_top::stack $infos $axis $plan $base_top] rows stacked height
+    set places [dict merge $places $stacked]
     set block_y1 [layout::grid [expr {$height + $edge_margin}]]
 
     # ------------------------------------------------------------------
@@ -608,7 +711,8 @@ if {[catch {
         foreach r [dict get $rows $name] {
             lassign $r kind net y0 y1
             if {$kind eq "rail"} {
-                # the top and bottom rails span the block, so that the CMFB slots reach them
+                # the top and bottom rails span the block, so that the CMFB column sits on
+                # the bottom one and the VDD trunk meets the top one
                 if {$i == 0 || $i == [llength $gap_names] - 1} {
                     set x0 0
                     set x1 $block_x1
@@ -665,22 +769,38 @@ if {[catch {
     set vn [fc_top::spine $infos $places fc_ncascode VOUTN]
     lassign [dict get $places fc_ncascode] - ny0 - -
     fc_top::add m3 VOUTN [lindex $vn 0] 0 [lindex $vn 1] $ny0
+    set re [fc_top::row_of E VOUTN]
+    fc_top::join_row VOUTN $re [list $vn [fc_top::base_pin $base_cell VOUTN $re]]
 
-    foreach {a b} $mirrored { fc_top::mirror $a $b $axis }
+    foreach {a b} $mirrored {
+        if {$b ni $nets} {
+            puts "fc_ota: $b is no net of sizes.tcl, so $a is not mirrored onto it"
+            continue
+        }
+        fc_top::mirror $a $b $axis
+    }
 
     # mirrored shapes must land on the right half's spines
     foreach {cell a b} {fc_psource Y1 Y2 fc_pcascode Y1 Y2 fc_psource G5 G6 fc_ncascode G5 G6
                         fc_ncascode X1 X2 fc_nsink X1 X2 fc_pcascode VOUTN VOUTP
                         fc_ncascode VOUTN VOUTP} {
+        if {$b ni $nets} { continue }
         lassign [fc_top::spine $infos $places $cell $a] ax0 ax1
         lassign [fc_top::spine $infos $places $cell $b] bx0 bx1
         if {abs($ax0 + $bx1 - 2 * $axis) > 1e-6} {
             error "$cell: spines $a and $b are not mirror images about the axis"
         }
     }
-    set g6 [fc_top::trunk right G6 $core $plan]
-    if {abs([lindex $g5 0] + [lindex $g6 1] - 2 * $axis) > 1e-6} {
-        error "trunks G5 and G6 are not mirror images about the axis"
+    lassign [dict get $base_cell pins VOUTN] ax0 ax1
+    lassign [dict get $base_cell pins VOUTP] bx0 bx1
+    if {abs($ax0 + $bx1 - 2 * $axis) > 1e-6} {
+        error "$base: pins VOUTN and VOUTP are not mirror images about the axis"
+    }
+    if {"G6" in $nets} {
+        set g6 [fc_top::trunk right G6 $core $plan]
+        if {abs([lindex $g5 0] + [lindex $g6 1] - 2 * $axis) > 1e-6} {
+            error "trunks G5 and G6 are not mirror images about the axis"
+        }
     }
 
     # ------------------------------------------------------------------
@@ -692,13 +812,13 @@ if {[catch {
     fc_top::join_row TS $r [list [fc_top::stub $infos $places fc_psource TS $r] \
         [fc_top::stub $infos $places fc_pcascode TS $r]] single
 
-    # PC: MB2 drain to the cascode gates, on to the CMFB slots
+    # PC: MB2 drain to the cascode gates and the PC trunk
     set r  [fc_top::row_of A PC]
     set pc [{*}$left_trunk PC $core $plan]
     fc_top::join_row PC $r [list [fc_top::stub $infos $places fc_psource PC $r] \
         [fc_top::stub $infos $places fc_pcascode PC $r] $pc] single
 
-    # NB: MB1 drain to the CMFB slot
+    # NB: MB1 drain to the NB trunk
     set r  [fc_top::row_of A NB]
     set nb [{*}$left_trunk NB $core $plan]
     fc_top::join_row NB $r [list [fc_top::stub $infos $places fc_psource NB $r] $nb] single
@@ -782,136 +902,118 @@ if {[catch {
     }
 
     # ------------------------------------------------------------------
-    # CMFB slots and their stubs
+    # CMFB column: lower cell on the bottom rail, rows, upper cell on its rail
     # ------------------------------------------------------------------
-    set slot_boxes [dict create]
-    set y [expr {[lindex $bottom_rail 1] + $slot_gap}]
-    foreach slot $column {
-        set w [dict get $slots $slot w]
-        set h [dict get $slots $slot h]
-        set box [list [layout::grid [expr {$column_x1 - $w}]] [layout::grid $y] \
-            $column_x1 [layout::grid [expr {$y + $h}]]]
-        dict set slot_boxes $slot $box
-        puts [format "fc_ota: slot %s = %.3f %.3f %.3f %.3f" $slot {*}$box]
-        set y [expr {$y + $h + $slot_gap}]
-    }
-    if {$y > [lindex [fc_top::row_of A IBIAS] 0]} {
-        error "the CMFB column reaches y = $y um, above the IBIAS row of gap A"
-    }
-
-    # stub on a slot's edge: a metal2 track from its vertical and a labelled metal3 pad
-    proc ::fc_top::slot_stub {net box side k through plan} {
-        dict with plan {}
-        lassign $box x0 y0 x1 y1
-        set ty1 [expr {$y1 - $stub_in - $k * $stub_pitch}]
-        set r [list [layout::grid [expr {$ty1 - $track_h}]] [layout::grid $ty1]]
-        if {$side eq "right"} {
-            set pad [list $x1 [expr {$x1 + $vertical_w}]]
-        } else {
-            set pad [list [expr {$x0 - $vertical_w}] $x0]
+    if {[llength $column] != 2} { error "the CMFB column must hold two cells, not {$column}" }
+    lassign $column lower upper
+    set column_axis [layout::grid [expr {$column_x0 + $column_w / 2.0}]]
+    set y [lindex $bottom_rail 1]
+    foreach cell $column {
+        set half [expr {[dict get $infos $cell w] / 2.0}]
+        if {abs($half / 0.005 - round($half / 0.005)) > 1e-6} {
+            error "$cell: half its width, $half um, is off the 5 nm grid"
         }
-        fc_top::join_row $net $r [list $pad $through] cmfb
-        fc_top::add m3 $net [lindex $pad 0] [expr {[lindex $r 0] - 0.05}] [lindex $pad 1] \
-            [expr {[lindex $r 1] + 0.05}] cmfb
-        fc_top::label $net [lindex $pad 0] [expr {[lindex $r 0] - 0.05}] [lindex $pad 1] \
-            [expr {[lindex $r 1] + 0.05}]
-        return $r
-    }
-
-    # right-edge stubs from the left channel's trunks
-    set spans [dict create]
-    dict for {slot spec} $slots {
-        set box [dict get $slot_boxes $slot]
-        set k 0
-        foreach net [dict get $spec right] {
-            set trunk_x [{*}$left_trunk $net $core $plan]
-            set r [fc_top::slot_stub $net $box right $k $trunk_x $plan]
-            dict lappend spans $net {*}$r
-            incr k
+        set x0 [layout::grid [expr {$column_axis - $half}]]
+        set y1 [layout::grid [expr {$y + [dict get $infos $cell h]}]]
+        set x1 [layout::grid [expr {$column_axis + $half}]]
+        dict set places $cell [list $x0 [layout::grid $y] $x1 $y1]
+        if {$cell eq $lower} {
+            lassign [fc_top::gap_rows $column_rows $y1 $plan] placed h
+            dict set rows G $placed
+            set y [expr {$y1 + $h}]
         }
     }
-    foreach rail $rails {
-        lassign $rail net x0 y0 x1 y1
-        if {$x0 == 0 && [dict exists $spans $net]} { dict lappend spans $net $y0 $y1 }
+    lassign [dict get $places $upper] ux0 uy0 - uy1
+    if {$uy1 + $nwell_over + $row_gap > [lindex [fc_top::row_of A IBIAS] 0]} {
+        error "the CMFB column reaches y = $uy1 um, above the IBIAS row of gap A"
     }
-    foreach {net rowspec} {PC {A PC} NB {A NB} NS {E NS}} {
-        dict lappend spans $net {*}[fc_top::row_of {*}$rowspec]
-    }
-    dict for {net ys} $spans {
-        set trunk_x [{*}$left_trunk $net $core $plan]
-        fc_top::add m3 $net [lindex $trunk_x 0] [expr {[tcl::mathfunc::min {*}$ys] - 0.05}] \
-            [lindex $trunk_x 1] [expr {[tcl::mathfunc::max {*}$ys] + 0.05}] cmfb
-    }
-
-    # VOUTN and VOUTP into the cmfbsc slot along their rows of gap B
-    set sc [dict get $slot_boxes fc_cmfbsc]
-    set pad [list [lindex $sc 2] [expr {[lindex $sc 2] + $vertical_w}]]
-    foreach net {VOUTN VOUTP} {
-        set r [fc_top::row_of B $net]
-        if {[lindex $r 0] < [lindex $sc 1] || [lindex $r 1] > [lindex $sc 3]} {
-            error "the $net row of gap B lies outside the fc_cmfbsc slot"
+    foreach {a b} $column_mirrored {
+        foreach cell $column {
+            lassign [fc_top::spine $infos $places $cell $a] ax0 ax1
+            lassign [fc_top::spine $infos $places $cell $b] bx0 bx1
+            if {abs($ax0 + $bx1 - 2 * $column_axis) > 1e-6} {
+                error "$cell: spines $a and $b are not mirror images about the column axis"
+            }
         }
-        fc_top::join_row $net $r [list $pad \
-            [fc_top::spine $infos $places fc_pcascode $net]] cmfb
-        fc_top::add m3 $net [lindex $pad 0] [expr {[lindex $r 0] - 0.05}] [lindex $pad 1] \
-            [expr {[lindex $r 1] + 0.05}] cmfb
-        fc_top::label $net [lindex $pad 0] [expr {[lindex $r 0] - 0.05}] [lindex $pad 1] \
-            [expr {[lindex $r 1] + 0.05}]
     }
 
-    # left-edge ports below IBIAS: pads at the level of fc_cmfbn, bottom up in port order
-    set cmfbn [dict get $slot_boxes fc_cmfbn]
-    set k 0
-    foreach net [dict get $ports left] {
-        if {$net eq "IBIAS"} { continue }
-        set ty0 [expr {[lindex $cmfbn 1] + $stub_in + $k * $stub_pitch}]
-        set r [list [layout::grid $ty0] [layout::grid [expr {$ty0 + $track_h}]]]
-        dict set port_rows $net $r
-        fc_top::add m3 $net 0 [expr {[lindex $r 0] - 0.05}] $pad_w [expr {[lindex $r 1] + 0.05}] cmfb
-        incr k
-    }
-    dict set port_rows IBIAS [fc_top::row_of A IBIAS]
+    # VDD rail under the upper cell, on to its trunk
+    set vdd [{*}$left_trunk VDD $core $plan]
+    lassign [fc_top::row $rows G VDD rail] ry0 ry1
+    lappend rails [list VDD $ux0 $ry0 [lindex $vdd 1] $ry1]
+    fc_top::add m2 VDD $ux0 $ry0 [lindex $vdd 1] $ry1 rail
 
+    # CA between the cells, mirrored as CB about the column axis
+    set r [fc_top::row_of G CA]
+    fc_top::join_row CA $r [list [fc_top::stub $infos $places $lower CA $r column] \
+        [fc_top::stub $infos $places $upper CA $r column]] column
+    foreach {a b} $column_mirrored { fc_top::mirror $a $b $column_axis column }
+
+    # PC, NB and NS to their trunks
+    set r [fc_top::row_of G PC]
+    fc_top::join_row PC $r [list [fc_top::stub $infos $places $lower PC $r cmfb] \
+        [fc_top::stub $infos $places $upper PC $r cmfb] $pc] cmfb
+    set r [fc_top::row_of G NB]
+    fc_top::join_row NB $r [list [fc_top::stub $infos $places $lower NB $r cmfb] $nb] cmfb
+    set r [fc_top::row_of G NS]
+    fc_top::join_row NS $r [list [fc_top::stub $infos $places $upper NS $r cmfb] $ns] cmfb
+
+    # margin verticals, from the edge inwards
+    set margin_columns [dict create]
     set m 0
     foreach net $margin {
         set x0 [expr {$pad_w + $vertical_gap + $m * $pitch}]
-        dict set margin_columns $net [list $x0 [expr {$x0 + $vertical_w}]]
+        dict set margin_columns $net [list [layout::grid $x0] [layout::grid [expr {$x0 + $vertical_w}]]]
         incr m
     }
-    dict for {slot spec} $slots {
-        if {![dict exists $spec left]} { continue }
-        set box [dict get $slot_boxes $slot]
-        set k 0
-        foreach net [dict get $spec left] {
-            set r [dict get $port_rows $net]
-            if {[lindex $r 0] >= [lindex $box 1] && [lindex $r 1] <= [lindex $box 3]} {
-                # the pad's row meets this slot: straight in from the pad
-                set pad [list [expr {[lindex $box 0] - $vertical_w}] [lindex $box 0]]
-                fc_top::join_row $net $r [list [list 0 $pad_w] $pad] cmfb
-                fc_top::add m3 $net {*}[lindex $pad 0] [expr {[lindex $r 0] - 0.05}] \
-                    [lindex $pad 1] [expr {[lindex $r 1] + 0.05}] cmfb
-                fc_top::label $net [lindex $pad 0] [expr {[lindex $r 0] - 0.05}] \
-                    [lindex $pad 1] [expr {[lindex $r 1] + 0.05}]
-            } else {
-                # up a margin vertical to a stub on this slot's left edge
-                set trunk_x [dict get $margin_columns $net]
-                fc_top::join_row $net $r [list [list 0 $pad_w] $trunk_x] cmfb
-                set s [fc_top::slot_stub $net $box left $k $trunk_x $plan]
-                fc_top::add m3 $net [lindex $trunk_x 0] [expr {[lindex $r 0] - 0.05}] \
-                    [lindex $trunk_x 1] [expr {[lindex $s 1] + 0.05}] cmfb
-            }
-            incr k
-        }
+    if {[lindex [dict get $margin_columns [lindex $margin end]] 1] + $vertical_gap > $column_x0} {
+        error "the margin verticals reach the CMFB column at x = $column_x0 um"
     }
 
-    # clock ports on the top edge, down to the top of the cmfbsc slot
-    set k 0
-    foreach net [dict get $slots fc_cmfbsc top] {
-        set x0 [expr {[lindex $sc 0] + $phi_in + $k * $pitch}]
-        fc_top::add m3 $net $x0 [lindex $sc 3] [expr {$x0 + $vertical_w}] $block_y1 cmfb
-        fc_top::label $net $x0 [lindex $sc 3] [expr {$x0 + $vertical_w}] \
-            [expr {[lindex $sc 3] + $pad_h}]
-        incr k
+    # left pads on the column's rows: VCM and VCMC reach the lower cell, VCM and VCMS
+    # the margin verticals from the base cell
+    set pad [list 0 $pad_w]
+    foreach net {VCM VCMS VCMC} {
+        set r [fc_top::row_of G $net]
+        set ends [list $pad]
+        if {$net in {VCM VCMS}} { lappend ends [dict get $margin_columns $net] }
+        if {$net in {VCM VCMC}} { lappend ends [fc_top::stub $infos $places $lower $net $r cmfb] }
+        fc_top::join_row $net $r $ends cmfb
+        fc_top::add m3 $net 0 [expr {[lindex $r 0] - 0.05}] $pad_w [expr {[lindex $r 1] + 0.05}] cmfb
+        dict set port_rows $net $r
+    }
+    dict set port_rows IBIAS [fc_top::row_of A IBIAS]
+
+    # ------------------------------------------------------------------
+    # base cell: its pins along gap E
+    # ------------------------------------------------------------------
+    fc_top::base_pin $base_cell VSS $bottom_rail cmfb
+    set r [fc_top::row_of E VDD]
+    fc_top::join_row VDD $r [list [fc_top::base_pin $base_cell VDD $r cmfb] $vdd] cmfb
+    foreach net {VCM VCMS PHI1 PHI2} {
+        set r [fc_top::row_of E $net]
+        set c [dict get $margin_columns $net]
+        fc_top::join_row $net $r [list [fc_top::base_pin $base_cell $net $r cmfb] $c] cmfb
+        if {$net in {VCM VCMS}} {
+            set top [expr {[lindex [fc_top::row_of G $net] 1] + 0.05}]
+        } else {
+            set top $block_y1
+        }
+        fc_top::add m3 $net [lindex $c 0] [expr {[lindex $r 0] - 0.05}] [lindex $c 1] $top cmfb
+    }
+
+    # ------------------------------------------------------------------
+    # trunks of the left channel over the rows they join
+    # ------------------------------------------------------------------
+    set top_rail [fc_top::row $rows T VDD rail]
+    foreach {net ends} [list PC [list [fc_top::row_of A PC] [fc_top::row_of G PC]] \
+                             NB [list [fc_top::row_of A NB] [fc_top::row_of G NB]] \
+                             NS [list [fc_top::row_of E NS] [fc_top::row_of G NS]] \
+                             VDD [list [fc_top::row_of E VDD] $top_rail]] {
+        set ys [concat {*}$ends]
+        set trunk_x [{*}$left_trunk $net $core $plan]
+        fc_top::add m3 $net [lindex $trunk_x 0] [expr {[tcl::mathfunc::min {*}$ys] - 0.05}] \
+            [lindex $trunk_x 1] [expr {[tcl::mathfunc::max {*}$ys] + 0.05}] cmfb
     }
 
     # ------------------------------------------------------------------
@@ -923,6 +1025,11 @@ if {[catch {
         error "routes too close on one layer:\n  [join [lrange $found 0 19] "\n  "]"
     }
     set cuts [fc_top::vias]
+    set over_caps [fc_top::over [dict get $base_cell caps]]
+    puts "fc_ota: routes over capacitors = [llength $over_caps]"
+    if {[llength $over_caps]} {
+        error "routes over the capacitors of $base:\n  [join [lrange $over_caps 0 19] "\n  "]"
+    }
 
     cellname create fc_ota
     load fc_ota
@@ -934,7 +1041,16 @@ if {[catch {
         layout::place $cell $x0 $y0
         puts [format "fc_ota: place %s = %.3f %.3f %.3f %.3f" $cell {*}[dict get $places $cell]]
     }
+    layout::place $base $axis $base_top 180
+    fc_top::placed $base [dict get $places $base]
+    puts [format "fc_ota: place %s = %.3f %.3f %.3f %.3f" $base {*}[dict get $places $base]]
     puts [format "fc_ota: axis = %.3f" $axis]
+    foreach cell $column {
+        lassign [dict get $places $cell] x0 y0
+        layout::place $cell $x0 $y0
+        puts [format "fc_ota: column %s = %.3f %.3f %.3f %.3f" $cell {*}[dict get $places $cell]]
+    }
+    puts [format "fc_ota: column axis = %.3f" $column_axis]
 
     # rails: metal1 and via1 under the metal2 band
     foreach rail $rails {
@@ -961,12 +1077,7 @@ if {[catch {
     }
     fc_top::paint_all $cuts
 
-    # labels: stubs, then ports in pin order
-    foreach l $fc_top::labels {
-        lassign $l net x0 y0 x1 y1
-        box values [layout::grid $x0]um [layout::grid $y0]um [layout::grid $x1]um [layout::grid $y1]um
-        label $net c m3
-    }
+    # ports in pin order
     set pin_order [dict get $sizes cells fc_ota ports]
     set edges [dict create]
     foreach net [dict get $ports left] {
@@ -978,11 +1089,9 @@ if {[catch {
         dict set edges $net [list [expr {$block_x1 - $pad_w}] [expr {$y0 - 0.05}] $block_x1 \
             [expr {$y1 + 0.05}]]
     }
-    set k 0
-    foreach net [dict get $slots fc_cmfbsc top] {
-        set x0 [expr {[lindex $sc 0] + $phi_in + $k * $pitch}]
-        dict set edges $net [list $x0 [expr {$block_y1 - $pad_h}] [expr {$x0 + $vertical_w}] $block_y1]
-        incr k
+    foreach net {PHI1 PHI2} {
+        lassign [dict get $margin_columns $net] x0 x1
+        dict set edges $net [list $x0 [expr {$block_y1 - $pad_h}] $x1 $block_y1]
     }
     dict set edges VDD [list [expr {$axis - $strap_w / 2.0}] [expr {$block_y1 - $pad_h}] \
         [expr {$axis + $strap_w / 2.0}] $block_y1]
@@ -1028,6 +1137,10 @@ if {[catch {
     }
     puts [format "fc_ota: route VINP VINN = %.3f %.3f um" \
         [dict get $input_length VINP] [dict get $input_length VINN]]
+    foreach {a b} $column_mirrored {
+        puts [format "fc_ota: route %s %s = %.3f %.3f um" $a $b \
+            [fc_top::route_length $a column] [fc_top::route_length $b column]]
+    }
 
     load [file join $layout_dir fc_ota]
     select top cell
@@ -1045,14 +1158,13 @@ if {[catch {
     ext2spice -o fc_ota_flat.spice
     cd $here
     set devices [fc_top::spice_devices [file join $ext_dir fc_ota_flat.spice]]
-    set present {M1 M2 M7 M8 MT1 MB0 MB1 MB2 MGL5 MGL6 M3 M4 MC5 M9 M10 MT2 M5 M6 MG5 MG6}
     set want [fc_top::expected $sizes]
-    lassign [fc_top::compare $devices $want $present] problems found
-    dict for {name count} $found { puts "fc_ota: extracted $name = $count units" }
+    lassign [fc_top::compare $devices $want] problems found
+    puts "fc_ota: expected devices = [dict size $want]"
+    foreach name [lsort -dictionary [dict keys $found]] {
+        puts "fc_ota: extracted $name = [dict get $found $name] units"
+    }
     foreach problem $problems { puts "fc_ota: extract: $problem" }
-    set absent [lsort [lsearch -all -inline -not -regexp [dict keys $want] \
-        "^([join $present |])$"]]
-    puts "fc_ota: not drawn (CMFB slots) = $absent"
     puts "fc_ota: extract_mismatches = [llength $problems]"
     file delete -force $ext_dir
 } message]} {

@@ -11,7 +11,7 @@ file delete -force $work
 file mkdir $work
 
 set pin_order {VINP VINN VOUTP VOUTN VCM VCMS VCMC IBIAS PHI1 PHI2 VDD VSS}
-set mirrored  {X1 X2 Y1 Y2 G5 G6 VOUTN VOUTP VINP VINN}
+set mirrored  {X1 X2 Y1 Y2 G5 G6 VOUTN VOUTP VINP VINN CA CB}
 
 # copy of the files make layout and the generator read, in a folder of its own
 proc copy_tree {name} {
@@ -57,6 +57,37 @@ proc drc_count {out} {
     return $n
 }
 
+# a count line "fc_ota: WHAT = N", N a whole number
+proc count_line {out what} {
+    if {![regexp -line "^fc_ota: $what = (.*)\$" $out -> n]} {
+        error "fc_ota prints no $what line"
+    }
+    if {![string is integer -strict $n]} { error "fc_ota: $what '$n' is not a number" }
+    return $n
+}
+
+# devices found by the extraction check: name -> units, dummies left out
+proc extracted {out} {
+    set found [dict create]
+    foreach {- name n} [regexp -all -inline -line {^fc_ota: extracted (\S+) = (.*) units$} $out] {
+        if {![string is integer -strict $n] || $n < 1} {
+            error "fc_ota: extracted $name '$n' is not a positive number"
+        }
+        if {$name ne "dummy"} { dict set found $name $n }
+    }
+    return $found
+}
+
+# devices of sizes.tcl that the top cell holds: the input pair's, and the rest of fc_ota's
+proc sizes_devices {path} {
+    source $path
+    set names [dict keys [dict get $sizes cells fc_inpair devices]]
+    dict for {name device} [dict get $sizes cells fc_ota devices] {
+        if {![dict exists $device cell]} { lappend names $name }
+    }
+    return [lsort $names]
+}
+
 proc mismatches {out} {
     if {![regexp -line {^fc_ota: extract_mismatches = (.*)$} $out -> n]} {
         error "fc_ota prints no extract_mismatches line"
@@ -84,6 +115,20 @@ proc placement {out} {
         dict set boxes $cell [list $x0 $y0 $x1 $y1]
     }
     if {[dict size $boxes] == 0} { error "fc_ota prints no placed cell" }
+    return [list $axis $boxes]
+}
+
+# CMFB column axis and each column cell's box
+proc column_placement {out} {
+    if {![regexp -line {^fc_ota: column axis = (\S+)$} $out -> axis]} {
+        error "fc_ota prints no column axis"
+    }
+    set boxes [dict create]
+    foreach {- cell x0 y0 x1 y1} [regexp -all -inline -line \
+            {^fc_ota: column (\S+) = (\S+) (\S+) (\S+) (\S+)$} $out] {
+        dict set boxes $cell [list $x0 $y0 $x1 $y1]
+    }
+    if {[dict size $boxes] == 0} { error "fc_ota prints no column cell" }
     return [list $axis $boxes]
 }
 
@@ -227,10 +272,19 @@ test top-ports "every port is labelled on metal3 at the outline, in pin order ro
     port_problems [mag_ports $mag] [outline $good_out] $pin_order
 } -result {}
 
-test top-mirror "every group cell is centred on the axis" -body {
+test top-mirror "the five group cells and fc_cmfbsc are centred on the axis" -body {
     lassign [placement $good_out] axis boxes
-    list [dict size $boxes] [unmirrored $axis $boxes]
-} -result {5 {}}
+    list [lsort [dict keys $boxes]] [unmirrored $axis $boxes]
+} -result {{fc_cmfbsc fc_inpair fc_ncascode fc_nsink fc_pcascode fc_psource} {}}
+
+test top-column "fc_cmfbn and fc_cmfbp are centred on the column axis" -body {
+    lassign [column_placement $good_out] axis boxes
+    list [lsort [dict keys $boxes]] [unmirrored $axis $boxes]
+} -result {{fc_cmfbn fc_cmfbp} {}}
+
+test top-caps "no route of the top cell lies over the capacitors" -body {
+    count_line $good_out "routes over capacitors"
+} -result 0
 
 test top-lengths "mirrored routes and the input routes have equal lengths" -body {
     set pairs {}
@@ -241,6 +295,12 @@ test top-lengths "mirrored routes and the input routes have equal lengths" -body
 test top-extract "extraction finds every drawn device on its nets of sizes.tcl" -body {
     mismatches $good_out
 } -result 0
+
+test top-extract-all "every device of sizes.tcl is expected and extracted" -body {
+    set want [sizes_devices [file join $good design sky130 fc sizes.tcl]]
+    list [expr {[count_line $good_out "expected devices"] == [llength $want]}] \
+        [expr {[lsort [dict keys [extracted $good_out]]] eq $want}]
+} -result {1 1}
 
 # ----------------------------------------------------------------------------
 # the checks themselves
@@ -257,6 +317,30 @@ test drc-missing "output without a DRC line fails" -body {
 test extract-missing "output without the extraction line fails" -body {
     mismatches "fc_ota: magic_drc_errors = 0"
 } -returnCodes error -result "fc_ota prints no extract_mismatches line"
+
+test count-garbled "a count line without a number fails" -body {
+    count_line "fc_ota: routes over capacitors = some" "routes over capacitors"
+} -returnCodes error -result "fc_ota: routes over capacitors 'some' is not a number"
+
+test count-missing "output without the count line fails" -body {
+    count_line "fc_ota: magic_drc_errors = 0" "routes over capacitors"
+} -returnCodes error -result "fc_ota prints no routes over capacitors line"
+
+test extracted-garbled "an extracted line without a unit count fails" -body {
+    extracted "fc_ota: extracted MC1 = many units"
+} -returnCodes error -result "fc_ota: extracted MC1 'many' is not a positive number"
+
+test extracted-zero "an extracted line of no units fails" -body {
+    extracted "fc_ota: extracted MC1 = 0 units"
+} -returnCodes error -result "fc_ota: extracted MC1 '0' is not a positive number"
+
+test extracted-dummy "dummies are not counted as devices" -body {
+    extracted "fc_ota: extracted MC1 = 28 units\nfc_ota: extracted dummy = 90 units"
+} -result {MC1 28}
+
+test column-missing "output without a column axis fails" -body {
+    column_placement "fc_ota: column fc_cmfbn = 0 0 1 1"
+} -returnCodes error -result "fc_ota prints no column axis"
 
 test outline-garbled "a garbled outline fails" -body {
     outline "fc_ota: outline = 0 0 wide 120"
@@ -361,5 +445,34 @@ test finds-top-x1-open "the extraction check reports X1 and X2 open without thei
         [regexp -line {^fc_ota: extract: open: X1 } $out] \
         [regexp -line {^fc_ota: extract: open: X2 } $out]
 } -result {0 1 1 1}
+
+set patch [file join $root tests cases layout top_cb_open.patch]
+
+test says-deliberate-top-cb-open "top_cb_open.patch says it is a deliberate test bug" -body {
+    set f [open $patch]
+    set first [gets $f]
+    close $f
+    string match "Deliberate test bug:*" $first
+} -result 1
+
+test finds-top-cb-open "the extraction check reports CB open without its column route" -body {
+    set dest [copy_built top_cb_open]
+    lassign [run $dest patch -p1 --silent -i $patch] patched out
+    if {$patched} { error "top_cb_open.patch does not apply: $out" }
+    lassign [top_cell $dest] code out
+    list $code [expr {[mismatches $out] > 0}] [regexp -line {^fc_ota: extract: open: CB } $out] \
+        [regexp -line {^fc_ota: extract: open: CA } $out]
+} -result {0 1 1 0}
+
+# the fault without gain enhancement: no net G6, and MGL6 parallel to MGL5
+test draws-gain-enhancement-removed "the top cell follows the netlist of the fault gain_enhancement_removed" -body {
+    set dest [copy_tree gain_removed]
+    set fault [file join $root tests faults gain_enhancement_removed.patch]
+    lassign [run $dest patch -p1 --silent -i $fault] patched out
+    if {$patched} { error "gain_enhancement_removed.patch does not apply: $out" }
+    lassign [run $dest make layout] code out
+    list $code [drc_count $out] [mismatches $out] \
+        [regexp -line {^fc_ota: G6 is no net of sizes.tcl} $out]
+} -result {0 0 0 1}
 
 cleanupTests

@@ -119,21 +119,35 @@ a swap of c0 and c1 in the sizing, which would put it on the outputs, has not be
 Magic's extraction of the cell gives the 24 devices and 8 ports of sizes.tcl
 (tests/layout_cmfbsc.test), which is not an LVS.
 
-layout/fc_top.tcl builds the top cell fc_ota from the placed cells, as far as it goes today
-(`make layout` of 2026-12-23). The block is 187.05 x 120.69 um (22575.1 um2). fc_psource
-and fc_pcascode share the n-well at the top, fc_inpair stands under them, and fc_ncascode
-and fc_nsink below, each centred on one vertical axis (x = 123.475 um), with the CMFB cells
-in slots on the left. Routes run in metal3 vertically and metal2 horizontally, the reverse
-of the plan, as the cells' metal2 tracks span their rings and their spines are vertical
-metal3. X1, Y1, G5 and VOUTN are drawn on the left and mirrored to X2, Y2, G6 and VOUTP
-(38.25, 10.83, 97.53 and 67.36 um each). VINP and VINN have equal lengths (53.08 um) but
-are not mirror images. VDD and VSS run as rails along the rows with a metal3 mesh, and the
-substrate is the one net VSS. The twelve ports are labelled on metal3 at the outline in pin
-order. Magic's full DRC of the top cell reads 0. The three CMFB cells are not yet placed in
-their slots, whose stubs and sizes are estimates, and the VOUTP stub to the slot of
-fc_cmfbsc runs about 60 um longer than the VOUTN stub, which would load the outputs
-unequally. Magic's extraction of the top cell finds the 21 drawn devices on their nets of
-sizes.tcl with no net merged or open (tests/layout_top.test), which is not an LVS.
+layout/fc_top.tcl builds the top cell fc_ota from the eight cells (`make layout` of
+2026-12-23). The block is 194.16 x 155.83 um (30255.0 um2). fc_psource and fc_pcascode share
+the n-well at the top, fc_inpair stands under them, fc_ncascode and fc_nsink below, and
+fc_cmfbsc at the bottom, each centred on one vertical axis (x = 130.585 um). fc_cmfbsc is
+turned by 180 deg, so that its VOUTP and VOUTN pins mirror each other and the two outputs
+take routes of one shape (130.88 um each); the plan put the CMFB at one side, but equal
+output loads come first. fc_cmfbn and fc_cmfbp form a column on the left, CA and CB mirrored
+about its axis (16.40 um each). Routes run in metal3 vertically and metal2 horizontally, the
+reverse of the plan, as the cells' metal2 tracks span their rings and their spines are
+vertical metal3. X1, Y1, G5 and VOUTN are drawn on the left and mirrored to X2, Y2, G6 and
+VOUTP. VINP and VINN have equal lengths but are not mirror images, and PHI1 and PHI2 are not
+routed as a pair. No top-level shape lies over a capacitor, which the generator checks. VDD
+and VSS run as rails along the rows with a metal3 mesh, and the substrate is the one net VSS.
+The twelve ports are labelled on metal3 at the outline in pin order. About 8500 um2 at the
+left of fc_cmfbsc and above the column is unused, as the floor plan was not compacted.
+
+Magic's full DRC of the top cell reads 0, and Magic's extraction of it finds the 53 devices
+of sizes.tcl on their nets with no net merged or open, parallel devices counted once
+(tests/layout_top.test, which is not an LVS). A development run of `signoff run
+signoff/fc_ota_sky130.toml --only drc,lvs` on a copy of the configuration with layout set to
+build/sky130/layout/fc_ota.mag (2026-12-23) passed signoff's DRC (Magic full rules and the
+KLayout deck, 0 items; density and antenna rules not run) and its LVS (53 devices and 12
+ports match, netgen 65 devices and 32 nets on each side). The layout of the configuration
+stays empty for now, as the whole run on the extracted netlist, one device per finger, took
+7.5 min per corner for the step testbench and over 15 min for swing in that copy (run beside
+another CI run on the same eight cores), which with
+the faults does not fit the CI run (signoff/pending). The top cell follows the netlist of
+the planted fault without gain enhancement, where it leaves out the route of G6 and prints
+so (test draws-gain-enhancement-removed).
 
 The input pair's ring is checked by the project's rule layout/ring_rule.py (KLayout, `make
 ring-rule`) on the GDS of fc_inpair: one closed n-tap loop, licon and mcon rows and metal1
