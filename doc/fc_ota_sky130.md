@@ -141,11 +141,32 @@ of sizes.tcl on their nets with no net merged or open, parallel devices counted 
 signoff/fc_ota_sky130.toml --only drc,lvs` on a copy of the configuration with layout set to
 build/sky130/layout/fc_ota.mag (2026-12-23) passed signoff's DRC (Magic full rules and the
 KLayout deck, 0 items; density and antenna rules not run) and its LVS (53 devices and 12
-ports match, netgen 65 devices and 32 nets on each side). The layout of the configuration
-stays empty for now, as the whole run on the extracted netlist, one device per finger, took
-7.5 min per corner for the step testbench and over 15 min for swing in that copy (run beside
-another CI run on the same eight cores), which with
-the faults does not fit the CI run (signoff/pending). The top cell follows the netlist of
+ports match, netgen 65 devices and 32 nets on each side). The same copy ran the spec rows on the
+extracted netlist (one device per finger, capacitance only) in 1273 s on eight cores shared
+with a CI run, the step testbench 7.5 min and swing 18 min per corner, before its faults
+check was stopped. The table gives those figures beside the schematic ones of section 5.
+
+| row | schematic, tt / ss / ff | extracted, tt / ss / ff |
+|---|---|---|
+| dc_gain (dB) | 79.35 / 80.13 / 78.45 | 79.29 / 79.91 / 78.56 |
+| ugb (MHz) | 198.8 / 202.9 / 193.4 | 159.4 / 162.5 / 155.3 |
+| phase_margin (deg) | 72.27 / 71.80 / 72.77 | 71.85 / 71.29 / 72.50 |
+| settling (ns), both signs | 21.96 to 22.49 | 1088 at every corner (warm-up failed) |
+| offset_sigma (mV) | 1.81 | 2.38 |
+| supply_current (mA) | 1.077 / 1.078 / 1.075 | 1.076 / 1.075 / 1.078 |
+| noise_1mhz (nV/sqrt(Hz)) | 21.23 / 20.60 / 22.01 | 21.26 / 20.61 / 22.06 |
+| swing (V) | 1.572 / 1.515 / 1.618 | 1.573 / 1.516 / 1.618 |
+| cmfb_error (mV), both signs | 1.4, 2.0 / 5.5, 6.0 / 2.7, 2.0 | 2.2, 2.9 / 8.0, 8.6 / 3.6, 2.6 |
+| cmfb_phase_margin (deg) | 56.26 / 54.11 / 58.60 | 54.90 / 52.94 / 57.09 |
+
+The UGB falls by a fifth, as the extracted wiring on the outputs exceeds the 42.2 fF of the
+wiring allowance, and the settling row fails on the warm-up rule: the output common mode
+ends the five warm-up periods 90 to 152 mV from VCM against the 50 mV allowed, while the
+step itself ends phi2 0.18 to 0.21 mV from its target. The refresh then converges more
+slowly than C2/C1 = 1 gives, likely through the parasitic capacitance at VCMS, where the
+bottom plates of C1A and C1B and the route to the VCMS port sit; the cause has not been
+separated. The layout of the configuration therefore stays empty: its spec run does not fit
+the budget of 60 min on two cores, and its settling row would fail (signoff/pending). The top cell follows the netlist of
 the planted fault without gain enhancement, where it leaves out the route of G6 and prints
 so (test draws-gain-enhancement-removed).
 
