@@ -88,6 +88,36 @@ proc layout::place {cell x y {flip ""}} {
     }
 }
 
+# Magic's full DRC count of the cell in the window
+proc layout::drc_count {} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    return [drc list count total]
+}
+
+# flat copy of a drawn cell, written as GDS and .mag, with its size, area and DRC count
+# Flatten, so that the .mag and the GDS stand alone, and write the GDS first: save
+# renames the cell to the path it is given.
+proc layout::write_flat {draw cell root} {
+    load $draw
+    select top cell
+    flatten $cell
+    load $cell
+    units microns
+    gds write [file join $root build sky130 gds $cell.gds]
+    save [file join $root build sky130 layout $cell.mag]
+
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    set w [expr {$bx1 - $bx0}]
+    set h [expr {$by1 - $by0}]
+    puts [format "%s: size = %.3f x %.3f um" $cell $w $h]
+    puts [format "%s: area = %.1f um2" $cell [expr {$w * $h}]]
+    puts "$cell: magic_drc_errors = [drc_count]"
+}
+
 # via1 with metal1 0.03 um beyond it at top and bottom
 # Magic's via1 area holds the 0.055 um enclosure on all sides, and via.5a wants 0.085 um
 # on one pair of opposite sides.

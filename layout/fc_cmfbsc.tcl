@@ -456,15 +456,6 @@ proc fc_cmfbsc::bar_via {net riser bar} {
 # drawing
 # ----------------------------------------------------------------------------
 
-# Magic's full DRC count of the loaded cell
-proc fc_cmfbsc::drc_count {} {
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    return [drc list count total]
-}
-
 # the cell, its checks, the flattened .mag and GDS, and its DRC
 proc fc_cmfbsc::draw {devices kinds caps outer ports plan root} {
     dict with plan {}
@@ -782,23 +773,7 @@ proc fc_cmfbsc::draw {devices kinds caps outer ports plan root} {
         }
     }
 
-    # Flatten, so that the .mag and the GDS stand alone.
-    load ${cell}_draw
-    select top cell
-    flatten $cell
-    load $cell
-    units microns
-    # GDS before .mag: save renames the cell to the path it is given
-    gds write [file join $root build sky130 gds $cell.gds]
-    save [file join $root build sky130 layout $cell.mag]
-
-    select top cell
-    lassign [box values] bx0 by0 bx1 by1
-    set w [expr {$bx1 - $bx0}]
-    set h [expr {$by1 - $by0}]
-    puts [format "%s: size = %.3f x %.3f um" $cell $w $h]
-    puts [format "%s: area = %.1f um2" $cell [expr {$w * $h}]]
-    puts "$cell: magic_drc_errors = [drc_count]"
+    layout::write_flat ${cell}_draw $cell $root
 }
 
 # ----------------------------------------------------------------------------

@@ -233,15 +233,6 @@ proc fc_ota::centroids {units} {
     return $result
 }
 
-# Magic's full DRC count of the loaded cell
-proc fc_ota::drc_count {} {
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    return [drc list count total]
-}
-
 # one group: rows, centroid check, flattened cell and its DRC
 proc fc_ota::draw {group shape geometry root} {
     cellname create ${group}_draw
@@ -283,23 +274,7 @@ proc fc_ota::draw {group shape geometry root} {
         }
     }
 
-    # Flatten, so that the .mag and the GDS stand alone.
-    load ${group}_draw
-    select top cell
-    flatten $group
-    load $group
-    units microns
-    # GDS before .mag: save renames the cell to the path it is given
-    gds write [file join $root build sky130 gds $group.gds]
-    save [file join $root build sky130 layout $group.mag]
-
-    select top cell
-    lassign [box values] bx0 by0 bx1 by1
-    set w [expr {$bx1 - $bx0}]
-    set h [expr {$by1 - $by0}]
-    puts [format "%s: size = %.3f x %.3f um" $group $w $h]
-    puts [format "%s: area = %.1f um2" $group [expr {$w * $h}]]
-    puts "$group: magic_drc_errors = [drc_count]"
+    layout::write_flat ${group}_draw $group $root
 }
 
 # ----------------------------------------------------------------------------

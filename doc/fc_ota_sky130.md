@@ -159,8 +159,10 @@ check was stopped. The table gives those figures beside the schematic ones of se
 | cmfb_error (mV), both signs | 1.4, 2.0 / 5.5, 6.0 / 2.7, 2.0 | 2.2, 2.9 / 8.0, 8.6 / 3.6, 2.6 |
 | cmfb_phase_margin (deg) | 56.26 / 54.11 / 58.60 | 54.90 / 52.94 / 57.09 |
 
-The UGB falls by a fifth, as the extracted wiring on the outputs exceeds the 42.2 fF of the
-wiring allowance, and the settling row fails on the warm-up rule: the output common mode
+The extracted netlist of that run holds 228.5 fF of wiring capacitance on VOUTP and 230.4
+fF on VOUTN (summed over its capacitor cards, by a one-off script), against the 42.2 fF of
+the wiring allowance, and 56.4 fF on VCMS and 67.1 fF on VCMC. The UGB falls by a fifth with
+the output load, and the settling row fails on the warm-up rule: the output common mode
 ends the five warm-up periods 90 to 152 mV from VCM against the 50 mV allowed, while the
 step itself ends phi2 0.18 to 0.21 mV from its target. The refresh then converges more
 slowly than C2/C1 = 1 gives, likely through the parasitic capacitance at VCMS, where the
