@@ -118,6 +118,28 @@ proc layout::write_flat {draw cell root} {
     puts "$cell: magic_drc_errors = [drc_count]"
 }
 
+# shapes of two nets on one layer that touch or come nearer than its spacing
+# Magic's DRC does not see two nets drawn onto each other, so a generator records its
+# wires as {layer net x0 y0 x1 y1 ...} and compares every pair on one layer.
+proc layout::net_conflicts {shapes space} {
+    set found {}
+    set n [llength $shapes]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $shapes $i] la na ax0 ay0 ax1 ay1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $shapes $j] lb nb bx0 by0 bx1 by1
+            if {$la ne $lb || $na eq $nb} { continue }
+            set s [dict get $space $la]
+            set dx [expr {max($ax0 - $bx1, $bx0 - $ax1)}]
+            set dy [expr {max($ay0 - $by1, $by0 - $ay1)}]
+            if {$dx < $s - 1e-6 && $dy < $s - 1e-6} {
+                lappend found "$la $na {$ax0 $ay0 $ax1 $ay1} and $nb {$bx0 $by0 $bx1 $by1}"
+            }
+        }
+    }
+    return $found
+}
+
 # via1 with metal1 0.03 um beyond it at top and bottom
 # Magic's via1 area holds the 0.055 um enclosure on all sides, and via.5a wants 0.085 um
 # on one pair of opposite sides.

@@ -233,27 +233,8 @@ proc fc_cmfbsc::via3 {net x0 y0 x1 y1} {
 }
 
 # shapes of two nets that touch or come nearer than their layer's spacing
-# Magic's DRC does not see two nets drawn onto each other, so compare every pair of
-# recorded shapes on one layer.
 proc fc_cmfbsc::shorts {} {
-    set space {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
-    set found {}
-    set shapes $::fc_cmfbsc::shapes
-    set n [llength $shapes]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $shapes $i] la na ax0 ay0 ax1 ay1
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $shapes $j] lb nb bx0 by0 bx1 by1
-            if {$la ne $lb || $na eq $nb} { continue }
-            set s [dict get $space $la]
-            set dx [expr {max($ax0 - $bx1, $bx0 - $ax1)}]
-            set dy [expr {max($ay0 - $by1, $by0 - $ay1)}]
-            if {$dx < $s - 1e-6 && $dy < $s - 1e-6} {
-                lappend found "$la $na {$ax0 $ay0 $ax1 $ay1} and $nb {$bx0 $by0 $bx1 $by1}"
-            }
-        }
-    }
-    return $found
+    return [layout::net_conflicts $::fc_cmfbsc::shapes {m1 0.14 m2 0.14 m3 0.3 m4 0.3}]
 }
 
 # ----------------------------------------------------------------------------

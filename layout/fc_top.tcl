@@ -290,22 +290,7 @@ proc fc_top::bridge {} {
 # shapes of different nets on one layer closer than its spacing rule
 proc fc_top::conflicts {} {
     variable shapes
-    set space {m2 0.14 m3 0.3}
-    set found {}
-    set n [llength $shapes]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $shapes $i] la na ax0 ay0 ax1 ay1
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $shapes $j] lb nb bx0 by0 bx1 by1
-            if {$la ne $lb || $na eq $nb} { continue }
-            set s [dict get $space $la]
-            if {$ax0 < $bx1 + $s - 1e-6 && $bx0 < $ax1 + $s - 1e-6 &&
-                $ay0 < $by1 + $s - 1e-6 && $by0 < $ay1 + $s - 1e-6} {
-                lappend found "$la $na {$ax0 $ay0 $ax1 $ay1} and $nb {$bx0 $by0 $bx1 $by1}"
-            }
-        }
-    }
-    return $found
+    return [layout::net_conflicts $shapes {m2 0.14 m3 0.3}]
 }
 
 # shapes that overlap a box, such as the capacitors of the base cell
