@@ -164,10 +164,24 @@ fF on VOUTN (summed over its capacitor cards, by a one-off script), against the 
 the wiring allowance, and 56.4 fF on VCMS and 67.1 fF on VCMC. The UGB falls by a fifth with
 the output load, and the settling row fails on the warm-up rule: the output common mode
 ends the five warm-up periods 90 to 152 mV from VCM against the 50 mV allowed, while the
-step itself ends phi2 0.18 to 0.21 mV from its target. The refresh then converges more
-slowly than C2/C1 = 1 gives, likely through the parasitic capacitance at VCMS, where the
-bottom plates of C1A and C1B and the route to the VCMS port sit; the cause has not been
-separated. The layout of the configuration therefore stays empty: its spec run does not fit
+step itself ends phi2 0.18 to 0.21 mV from its target. The cause is the clock coupling
+into the sense node. The extracted netlist holds 13.6 fF between PHI2 and VCMS, where the
+PHI2 route climbs the margin beside the VCMS route, and five more coupling capacitors
+between the clocks and VCMS or VCMC, 2.9 fF together. The step testbench at tt was run once
+more (ngspice on copies of signoff's run folder, 2026-12-23) with coupling capacitors of the
+extracted netlist left out.
+
+| extracted netlist at tt | vcm_warmup_mv, both signs | settle_ns, both signs | vcm_err_mv |
+|---|---|---|---|
+| as extracted (signoff sim step --corner tt) | 95.4, 140.2 | 1088, 1088 | 2.24, 2.91 |
+| without the 6 couplings of the clocks to VCMS and VCMC | 16.3, 27.4 | 25.90, 26.09 | 1.00, 1.66 |
+| without the 31 couplings of VCMS and VCMC | 11.9, 22.8 | 25.83, 25.97 | 1.14, 1.46 |
+| without all 250 coupling capacitors | 14.5, 24.6 | 21.87, 22.00 | 1.25, 1.84 |
+
+With the clock couplings gone the warm-up passes and the step settles in 26 ns. The other
+couplings, mostly the wiring on the outputs, cost about 4 ns. The PHI1 and PHI2 routes of
+the top cell therefore need to keep clear of VCMS and VCMC, or be shielded, before the
+layout enters the configuration; that change was not made here. The layout of the configuration therefore stays empty: its spec run does not fit
 the budget of 60 min on two cores, and its settling row would fail (signoff/pending). The top cell follows the netlist of
 the planted fault without gain enhancement, where it leaves out the route of G6 and prints
 so (test draws-gain-enhancement-removed).
