@@ -245,6 +245,13 @@ proc fc_cmfbsc::shorts {} {
 #   kinds   device -> measured kit cell, y_core bottom of the cores
 # Returns per device: centre, strips {{x net} ...}, gate pad {x0 x1 y net}, the y of the
 # strips and of the core.
+# top edge of the devices of a placed row
+proc fc_cmfbsc::row_top {row} {
+    set top 0
+    dict for {name p} $row { set top [expr {max($top, [lindex [dict get $p core] 3])}] }
+    return $top
+}
+
 proc fc_cmfbsc::place_row {names kinds devices y_core unit_gap} {
     set n [llength $names]
     if {$n % 2} { error "row {$names}: an odd number of devices has no mirror image" }
@@ -493,10 +500,7 @@ proc fc_cmfbsc::draw {devices kinds caps outer ports plan root} {
     dict set nsd ys [level_y $nmos_sd_levels $nsd_top -1 $track_h $track_gap]
     set y_core [layout::grid [expr {$nsd_top + $row_gap}]]
     set nrow [place_row $nmos_row $kinds $devices $y_core $unit_gap]
-    set core_top 0
-    dict for {name p} $nrow {
-        set core_top [expr {max($core_top, [lindex [dict get $p core] 3])}]
-    }
+    set core_top [row_top $nrow]
     set ng [dict create name "NMOS gate" levels $nmos_g_levels dir 1]
     dict set ng ys [level_y $nmos_g_levels [expr {$core_top + $row_gap}] 1 $track_h $track_gap]
     set n_top [layout::grid [expr {[channel_end $ng] + $bar_gap + $ring_w}]]
@@ -516,10 +520,7 @@ proc fc_cmfbsc::draw {devices kinds caps outer ports plan root} {
     dict set pg ys [level_y $pmos_g_levels $pg_top -1 $track_h $track_gap]
     set y_core [layout::grid [expr {$pg_top + $row_gap}]]
     set prow [place_row $pmos_row $kinds $devices $y_core $unit_gap]
-    set core_top 0
-    dict for {name p} $prow {
-        set core_top [expr {max($core_top, [lindex [dict get $p core] 3])}]
-    }
+    set core_top [row_top $prow]
     set psd [dict create name "PMOS source/drain" levels $pmos_sd_levels dir 1]
     dict set psd ys [level_y $pmos_sd_levels [expr {$core_top + $row_gap}] 1 $track_h $track_gap]
     set p_top [layout::grid [expr {[channel_end $psd] + $bar_gap + $ring_w}]]
