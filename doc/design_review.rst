@@ -5,7 +5,7 @@ Design review table
 The table below holds one row for each finding of the first design review (rows O, L and B,
 one round of three passes) and for each case of the second review (rows Case 1 and Case 2),
 one row for a finding of the project's own check of its tables (Case 3), and rows for
-findings N1, N2 and N3 of the second review round. Each row names
+findings N1 to N4 of later review rounds. Each row names
 the test or run of this project that covers it, or the step that will.
 
 Severity is high where the failing case would let a wrong figure or a dead circuit pass
@@ -55,8 +55,10 @@ pending, with the row of signoff/pending in parentheses.
      - medium
      - Separate pins VCMS and VCMC. Every bench but ``cmfb`` wires them together.
      - Tests ``subckt-*`` (pin table) and ``ac-bench-ties``. benches/cmfb.sp probes between
-       the two pins and prints pm_deg at every corner (52 deg at tt in the ``signoff run``
-       of 2026-12-22, *fc_ota on SKY130*, sections 5 and 7.4). tests/cmfb_hand.test checks it
+       the two pins with PHI1 closed and prints pm_deg at every corner (56.26 deg at tt in
+       the ``signoff run`` of 2026-12-23, *fc_ota on SKY130*, sections 5 and 7.4). With PHI2
+       closed the margin is under the 45 deg stretch row, a phase the bench does not run
+       (pending, lubgm:stretch:sky130:cmfb_phase_margin). tests/cmfb_hand.test checks it
        against a hand estimate and a loop of known gain.
    * - O5
      - The models' own drain capacitance is near zero, so the predicted second pole and
@@ -249,11 +251,17 @@ pending, with the row of signoff/pending in parentheses.
        catches its own, so either error fails the target. The generator refuses a unit count
        that its mirrored pattern cannot place. The three sizing faults of the SKY130
        configuration build with ``make netlist layout COMMIT=1``, and the top cell leaves out
-       the route of a net that a fault removes (G6 without gain enhancement). Each generator prints the
-       centroid of every matched device from its placed units. The whole block is not drawn
-       yet, so no extracted netlist shows a fault (pending, lubgm:layout:fc_ota_sky130).
+       the route of a net that a fault removes (G6 without gain enhancement). Each generator
+       prints the centroid of every matched device from its placed units. The configuration's
+       layout is empty, so no extracted netlist shows a fault (pending,
+       lubgm:layout:fc_ota_sky130).
      - Tests ``refuses-sink_pair_m4_short``, ``refuses-sink_pair_m3_short``,
        ``refuses-tail_source_even``, ``refuses-mirror_end_odd``, ``refuses-cascode_missing``,
        ``refuses-source_unit_garbled``, ``refuses-inpair-units-odd``, ``layout-runs`` and the
        ``centroid-`` and ``axis-`` cases (tests/layout_groups.test), and
        ``draws-gain-enhancement-removed`` (tests/layout_top.test).
+   * - N4
+     - The CMFB margin and cmfb_error were given as met where each holds in one clock phase.
+     - low
+     - The design note and pending name the phase; no circuit change.
+     - Pending rows lubgm:stretch:sky130:cmfb_phase_margin and cmfb_error_phi1.

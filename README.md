@@ -50,7 +50,9 @@ signoff/pending lists everything that is not built or not met yet. Built so far:
   each DRC-clean alone: the input pair `fc_inpair` (layout/fc_inpair.tcl), the PMOS sources,
   NMOS sinks, PMOS cascodes, NMOS cascodes with boosters and the CMFB pair, loads and bias
   (layout/fc_ota.tcl), and the CMFB capacitors, switches and clock inverters
-  (layout/fc_cmfbsc.tcl). The block is not placed or wired yet.
+  (layout/fc_cmfbsc.tcl). layout/fc_top.tcl places and wires them into the top cell
+  fc_ota, which passed signoff's DRC and LVS in a development run; the sign-off
+  configuration's layout stays empty (signoff/pending, lubgm:layout:fc_ota_sky130).
 - The project's guard-ring rule for the input pair (layout/ring_rule.py, KLayout), run by
   `make ring-rule`.
 - Kit descriptions kits/sky130.tcl and kits/ihp-sg13g2.tcl; an unknown kit is an error.

@@ -14,9 +14,10 @@ signoff/fc_ota_sky130.toml hold equal to the committed ones. The sizes given her
 the second re-size of 2026-12-23, which set the roles of `lubgm size` and the output level for
 the swing stretch row (section 4.1, *fc_ota on SKY130: studies*, section 12), with the CMFB
 pair MC1, MC2 at gm/ID 18 from the third re-size of the same day (*fc_ota on SKY130:
-studies*, section 13). Only the
-input-pair cell is laid out, so the rows of the specification
-(signoff/fc_ota_sky130.limits.toml) are met on the schematic only.
+studies*, section 13). The whole block is laid out and passed signoff's DRC and LVS in a
+development run (section 2), but the layout of the sign-off configuration stays empty, so the
+rows of the specification (signoff/fc_ota_sky130.limits.toml) are judged on the schematic
+only.
 
 ## 2. Circuit
 
@@ -74,7 +75,8 @@ own VDS differs from that of the diode.
 
 `make layout` draws the block as separate cells from sizes.tcl, with the PDK's device
 generators (layout/fc_inpair.tcl, layout/fc_ota.tcl and layout/fc_cmfbsc.tcl over
-layout/common.tcl). The cells are not placed or wired into one block yet. M1 and M2 form the cell
+layout/common.tcl), and layout/fc_top.tcl places and wires them into the top cell fc_ota
+(below). M1 and M2 form the cell
 fc_inpair, four units each of six 4.5 um fingers in the rows D A B B A D over D B A A B D (D a
 dummy on TAIL), ringed by n-tap on TAIL. It passes signoff's DRC and LVS in the signoff run of
 section 5 with 135.5 fF of wiring. The other groups are rows of units, each row mirrored about
@@ -95,17 +97,17 @@ symmetrically about the middle row. The table gives each cell from `make layout`
 | fc_cmfbp | MC3, MC4, MC6 5 each (2 x 4.48 um, 0.5 um), MPC 1 (2 x 1.94 um, 1 um) | 2 | 42.17 x 14.03 | 591.6 | 0 |
 | fc_cmfbsc | C1A, C1B, C2A, C2B (cap_mim_m3_1, 7 x 7 um), MS1N to MS8P, MI1N to MI2P | 1 + 1 + capacitors | 39.64 x 31.34 | 1242.1 | 0 |
 
-The eight cells add up to 11630.6 um2 and hold every device of fc_ota. In every cell the centroids of the two devices of each pair
-coincide, and those of MT1, MT2, MC5, MC0, MN0, MNC, MC6 and MPC lie on the axis, as the
-generator prints them from the placed units (tests/layout_groups.test). The single
-10-finger units of MC3, MC4 and MC6 are cut into five units of two fingers, as one unit each
-would leave the pair MC3, MC4 no common centroid. fc_psource holds tap bars after its second
-and third rows, which keep every diffusion within 15 um of a tap (LU.3). fc_inpair's corners
-read 8 Magic errors (mcon.2 and licon.2 between the contact rows of two sides) until its ring
-took the corner stop of the other groups (0.61 um) on 2026-12-23. The cascodes M9, M10, MT2
-and the cascode group M5, M6, MG5, MG6 have no unit in sizes.tcl and are drawn in units of
-two fingers at W/nf, so their finger counts must stay even and, for the centre slot of
-fc_ncascode, their unit counts odd.
+The eight cells add up to 11630.6 um2 and hold every device of fc_ota. In every cell the
+centroids of the two devices of each pair coincide, and those of MT1, MT2, MC5, MC0, MN0, MNC,
+MC6 and MPC lie on the axis, as the generator prints them from the placed units
+(tests/layout_groups.test). The single 10-finger units of MC3, MC4 and MC6 are cut into five
+units of two fingers, as one unit each would leave the pair MC3, MC4 no common centroid.
+fc_psource holds tap bars after its second and third rows, which keep every diffusion within 15
+um of a tap (LU.3). fc_inpair's corners read 8 Magic errors (mcon.2 and licon.2 between the
+contact rows of two sides) until its ring took the corner stop of the other groups (0.61 um) on
+2026-12-23. The cascodes M9, M10, MT2 and the cascode group M5, M6, MG5, MG6 have no unit in
+sizes.tcl and are drawn in units of two fingers at W/nf, so their finger counts must stay even
+and, for the centre slot of fc_ncascode, their unit counts odd.
 
 fc_cmfbsc holds the switched-capacitor part of the common-mode loop. Its capacitors stand
 in one row, C2A C1A and C1B C2B mirrored about the cell's axis (centres at -16.12, -5.66,
@@ -151,25 +153,31 @@ check was stopped. The table gives those figures beside the schematic ones of se
 | dc_gain (dB) | 79.35 / 80.13 / 78.45 | 79.29 / 79.91 / 78.56 |
 | ugb (MHz) | 198.8 / 202.9 / 193.4 | 159.4 / 162.5 / 155.3 |
 | phase_margin (deg) | 72.27 / 71.80 / 72.77 | 71.85 / 71.29 / 72.50 |
-| settling (ns), both signs | 21.96 to 22.49 | 1088 at every corner (warm-up failed) |
+| settling (ns), both signs | 21.96 to 22.49 | 1088 at every corner (warm-up rule, read at the end of phi1) |
 | offset_sigma (mV) | 1.81 | 2.38 |
 | supply_current (mA) | 1.077 / 1.078 / 1.075 | 1.076 / 1.075 / 1.078 |
 | noise_1mhz (nV/sqrt(Hz)) | 21.23 / 20.60 / 22.01 | 21.26 / 20.61 / 22.06 |
 | swing (V) | 1.572 / 1.515 / 1.618 | 1.573 / 1.516 / 1.618 |
-| cmfb_error (mV), both signs | 1.4, 2.0 / 5.5, 6.0 / 2.7, 2.0 | 2.2, 2.9 / 8.0, 8.6 / 3.6, 2.6 |
-| cmfb_phase_margin (deg) | 56.26 / 54.11 / 58.60 | 54.90 / 52.94 / 57.09 |
+| cmfb_error (mV), both signs, end of phi2 | 1.4, 2.0 / 5.5, 6.0 / 2.7, 2.0 | 2.2, 2.9 / 8.0, 8.6 / 3.6, 2.6 |
+| vcm_warmup_mv (mV), both signs, end of phi1 | 14.0, 24.8 / 6.9, 28.0 / 22.5, 21.0 | 95.4, 140.2 at tt; 90 to 152 over the three |
+| cmfb_phase_margin (deg), PHI1 closed | 56.26 / 54.11 / 58.60 | 54.90 / 52.94 / 57.09 |
 
-The extracted netlist of that run holds 228.5 fF of wiring capacitance on VOUTP and 230.4
-fF on VOUTN (summed over its capacitor cards, by a one-off script), against the 42.2 fF of
-the wiring allowance, and 56.4 fF on VCMS and 67.1 fF on VCMC. The UGB falls by a fifth with
-the output load, and the settling row fails on the warm-up rule: the output common mode
-ends the five warm-up periods 90 to 152 mV from VCM against the 50 mV allowed, while the
-step itself ends phi2 0.18 to 0.21 mV from its target. The cause is the clock coupling
-into the sense node. The extracted netlist holds 13.6 fF between PHI2 and VCMS, where the
-PHI2 route climbs the margin beside the VCMS route, and five more coupling capacitors
-between the clocks and VCMS or VCMC, 2.9 fF together. The step testbench at tt was run once
-more (ngspice on copies of signoff's run folder, 2026-12-23) with coupling capacitors of the
-extracted netlist left out.
+The extracted netlist of that run holds 228.5 fF of wiring capacitance on VOUTP and 230.4 fF on
+VOUTN (summed over its capacitor cards, by a one-off script), against the 42.2 fF of the wiring
+allowance, and 56.4 fF on VCMS and 67.1 fF on VCMC. The UGB falls by a fifth with the output
+load. The settling row fails on the testbench's warm-up rule, which reads the output common
+mode at the end of the fifth phi1 (12.09 us, vcm_warmup_mv): on the extracted netlist it stands
+90 to 152 mV from VCM there, against the 50 mV allowed, while the step itself ends phi2 0.18 to
+0.21 mV from its target. The extracted block's output common mode stands this far from VCM at
+the end of every phi1, and at the end of phi2 it is within 2.2 to 8.6 mV of it (vcm_err_mv), so
+the cmfb_error stretch row is met at the end of phi2 and missed at the end of phi1 on the
+extracted netlist. The cause is the clock coupling into the sense node. The extracted netlist
+holds 13.6 fF between PHI2 and VCMS, where the PHI2 route climbs the margin beside the VCMS
+route, and five more coupling capacitors between the clocks and VCMS or VCMC, 2.9 fF together.
+Each fall of PHI2 takes charge from VCMS through the 13.6 fF; in phi1 the loop restores VCMS by
+moving the outputs until C1A and C1B return that charge, and in phi2 C2A and C2B rejoin and the
+refresh cancels it. The step testbench at tt was run once more (ngspice on copies of signoff's
+run folder, 2026-12-23) with coupling capacitors of the extracted netlist left out.
 
 | extracted netlist at tt | vcm_warmup_mv, both signs | settle_ns, both signs | vcm_err_mv |
 |---|---|---|---|
@@ -178,13 +186,14 @@ extracted netlist left out.
 | without the 31 couplings of VCMS and VCMC | 11.9, 22.8 | 25.83, 25.97 | 1.14, 1.46 |
 | without all 250 coupling capacitors | 14.5, 24.6 | 21.87, 22.00 | 1.25, 1.84 |
 
-With the clock couplings gone the warm-up passes and the step settles in 26 ns. The other
-couplings, mostly the wiring on the outputs, cost about 4 ns. The PHI1 and PHI2 routes of
-the top cell therefore need to keep clear of VCMS and VCMC, or be shielded, before the
-layout enters the configuration; that change was not made here. The layout of the configuration therefore stays empty: its spec run does not fit
-the budget of 60 min on two cores, and its settling row would fail (signoff/pending). The top cell follows the netlist of
-the planted fault without gain enhancement, where it leaves out the route of G6 and prints
-so (test draws-gain-enhancement-removed).
+With the clock couplings gone the phi1 reading falls under 50 mV and the step settles in 26 ns.
+The other couplings, mostly the wiring on the outputs, cost about 4 ns. The PHI1 and PHI2
+routes of the top cell therefore need to keep clear of VCMS and VCMC, or be shielded, before
+the layout enters the configuration; that change was not made here. The layout of the
+configuration therefore stays empty: its spec run does not fit the budget of 60 min on two
+cores, and its settling row would fail (signoff/pending). The top cell follows the netlist of
+the planted fault without gain enhancement, where it leaves out the route of G6 and prints so
+(test draws-gain-enhancement-removed).
 
 The input pair's ring is checked by the project's rule layout/ring_rule.py (KLayout, `make
 ring-rule`) on the GDS of fc_inpair: one closed n-tap loop, licon and mcon rows and metal1
@@ -385,8 +394,8 @@ stand in *fc_ota on SKY130: studies*, section 10.2.
 | supply_current (mA) | <= 1.2 | 1.077 | 1.078 | 1.075 | met |
 | noise_1mhz (nV/sqrt(Hz)), stretch | <= 10 | 21.23 | 20.60 | 22.01 | missed |
 | swing (V), stretch | >= 1.2 | 1.572 | 1.515 | 1.618 | met |
-| cmfb_error (mV), two step signs, stretch | <= 10 | 1.4, 2.0 | 5.5, 6.0 | 2.7, 2.0 | met |
-| cmfb_phase_margin (deg), stretch | >= 45 | 56.26 | 54.11 | 58.60 | met |
+| cmfb_error (mV), two step signs, end of phi2, stretch | <= 10 | 1.4, 2.0 | 5.5, 6.0 | 2.7, 2.0 | met |
+| cmfb_phase_margin (deg), PHI1 closed, stretch | >= 45 | 56.26 | 54.11 | 58.60 | met with PHI1 closed, missed with PHI2 closed |
 | dc_gain_pvt (dB), stretch | >= 66 | 74.51 | 75.01 | 73.88 | met |
 | ugb_pvt (MHz), stretch | >= 100 | 174.1 | 178.2 | 168.4 | met |
 | phase_margin_pvt (deg), stretch | >= 55 | 71.26 | 70.67 | 71.95 | met |
@@ -399,6 +408,8 @@ earlier sizes (section 2) missed (1.064 to 1.180 V, and 65.86 dB at ss, 85 C and
 met. The least PVT gain is 73.88 dB at ff, 85 C and 1.62 V. Against the earlier sizes the phase
 margin fell by 6.6 to 7.6 deg (section 4.2), the UGB rose by 3 to 4 %, the settling time fell
 by 1.5 to 2.0 ns and the supply current rose by 0.05 to 0.06 mA. The noise row stays missed.
+Section 7.4 gives the clock phases of the cmfb_phase_margin row, and section 7.1 the times at
+which the testbench reads the output common mode.
 
 The third re-size and the step testbench's reading after settling (section 7.1) meet the
 cmfb_error stretch row. The table sets the signoff run of the second re-size (same day, CMFB
@@ -445,19 +456,20 @@ it to VCMS through 1 G-ohm (*Design review table*, O3). Its table comes from sec
 
 The first integrator of Figure 5-3 (Cs = Ci = 1 pF, 2.2 us period) starts in feedback with the
 ties, and both open by 50 ns. VCMS is then pulled 0.2 V up (first run) or down (second run),
-and five clocked warm-up periods must bring the output common mode within 50 mV of VCM
-(*Design review table*, Case 1). The sixth phi2 gives a 0.5 V differential step. settle_ns is
-the time from that phi2 edge to the last entry of the output into the 0.5 mV band about the
-held output plus 0.5 V (the same table, L1). Both signs print settle_ns in every run. A sign
-that fails its warm-up, or ends phi2 outside the band, prints the phi2 length of 1088 ns, so
-the settling row fails on it (the same table, N3). final_err_mv is the distance from the
-target at the end of phi2. The input returns to zero after the step's phi2, so the later
-periods integrate nothing, and the run goes on to 24.19 us. vcm_err_mv, the output common mode
-less VCM, is read after the common-mode loop has settled, at the end of the eleventh phi2 after
-the displacement (24.185 us). C2 enters each phi2 empty and shares the charge of C1 with it, so
-C2/C1 = 1 leaves half of the displacement's residue per refresh (a measured ratio of 0.498 to
-0.500 a period, *fc_ota on SKY130: studies*, section 13.1), and eleven refreshes leave under
-0.3 mV of it. Read at the end of the step's phi2, the sixth refresh, about 5 mV of it was left.
+and five clocked warm-up periods must bring the output common mode within 50 mV of VCM (*Design
+review table*, Case 1). The sixth phi2 gives a 0.5 V differential step. settle_ns is the time
+from that phi2 edge to the last entry of the output into the 0.5 mV band about the held output
+plus 0.5 V (the same table, L1). Both signs print settle_ns in every run. A sign that fails its
+warm-up, or ends phi2 outside the band, prints the phi2 length of 1088 ns, so the settling row
+fails on it (the same table, N3). final_err_mv is the distance from the target at the end of
+phi2. The input returns to zero after the step's phi2, so the later periods integrate nothing,
+and the run goes on to 24.19 us. vcm_err_mv, the output common mode less VCM, is read after the
+common-mode loop has settled, at the end of the eleventh phi2 after the displacement (24.185
+us), so it is a reading at the end of phi2, while vcm_warmup_mv is read at the end of the fifth
+phi1 (12.09 us). C2 enters each phi2 empty and shares the charge of C1 with it, so C2/C1 = 1
+leaves half of the displacement's residue per refresh (a measured ratio of 0.498 to 0.500 a
+period, *fc_ota on SKY130: studies*, section 13.1), and eleven refreshes leave under 0.3 mV of
+it. Read at the end of the step's phi2, the sixth refresh, about 5 mV of it was left.
 
 | figure, up and down | tt | ss | ff |
 |---|---|---|---|
@@ -471,11 +483,14 @@ tests/step_hand.test sets settle_ns beside a single-pole estimate. On the earlie
 tests/step_tail.test checks that a slow doublet in a behavioural amplifier fails the measure,
 and that an amplifier clipped 0.6 mV short of the rising target prints 1088 ns for that sign.
 The fault step_one_sign_off (section 8) makes one sign end about 1 mV off in the signoff run
-itself. The output common mode settles 1.4 to 6.0 mV from VCM (section 5), within the 10 mV stretch
-row. What is left is the offset of the CMFB pair: MC6 copies MC4 at a larger VSD, and the pair
-must move the difference of the two currents over gm of MC2 (*fc_ota on SKY130: studies*,
-section 13.3). A 0.2 V displacement of VCMS at the start and a step of 24.19 us make each run
-about twice as long as before (46 against 23 s in the study).
+itself. At the end of phi2 the output common mode of the schematic stands 1.4 to 6.0 mV from
+VCM (section 5), within the 10 mV stretch row. What is left is the offset of the CMFB pair: MC6
+copies MC4 at a larger VSD, and the pair must move the difference of the two currents over gm
+of MC2 (*fc_ota on SKY130: studies*, section 13.3). On the extracted netlist of the development
+run it stands 2.2 to 8.6 mV from VCM at the end of phi2 and 90 to 152 mV at the end of phi1,
+where the coupling of PHI2 into VCMS moves it in every period (section 2). A 0.2 V displacement
+of VCMS at the start and a step of 24.19 us make each run about twice as long as before (46
+against 23 s in the study).
 
 ### 7.2 Offset (benches/offset.sp)
 
@@ -506,14 +521,20 @@ therefore not carried, and the noise row stays listed (section 10).
 ### 7.4 Common-mode loop (benches/cmfb.sp)
 
 The loop is broken between VCMS and VCMC, which the other testbenches wire together, and
-measured by Middlebrook's double injection. tests/cmfb_hand.test sets its crossing beside a
-hand estimate and checks its arithmetic on a loop of known gain.
+measured by Middlebrook's double injection. The testbench holds PHI1 at VDD and PHI2 at 0, so
+C2A and C2B stand apart from C1A and C1B, and every figure below is one of PHI1 closed. With
+PHI2 closed, C2 across C1, the phase in which each integrator step settles, the loop's phase
+margin is under the 45 deg of the cmfb_phase_margin stretch row, on the schematic at tt and on
+the extracted netlist at tt, ss and ff. That was found with the two clock levels of the
+testbench swapped, a case the committed testbench does not run; the loop stays stable and the
+differential step is not hurt (signoff/pending). tests/cmfb_hand.test sets its crossing beside
+a hand estimate and checks its arithmetic on a loop of known gain.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cmfb_ugb_mhz | 89.7 | 96.2 | 82.7 |
 | cmfb_gain_db | 83.93 | 84.27 | 83.56 |
-| cmfb_phase_margin (deg) | 56.26 | 54.11 | 58.60 |
+| cmfb_phase_margin (deg), PHI1 closed | 56.26 | 54.11 | 58.60 |
 
 The wider CMFB pair of the third re-size lowered the crossing from 120.6 to 127.7 MHz (second
 re-size) to 82.7 to 96.2 MHz, and raised the phase margin from 47.07 to 48.43 deg to 54.11 to
@@ -700,14 +721,14 @@ patch applies to the tree.
 
 ## 9. Crossings
 
-The ac and step testbenches ran once at each crossing the ranges allow, outside CI, by
-`signoff sim tests/cases/crossings/fc_ota_sky130_crossings.toml BENCH --corner NAME`, a
-configuration with four more corners, on the sizes of the second re-size (run of 2026-12-23).
-The step testbench ran once more at the two crossings of the first two rows on the present
-sizes (same day), and the table gives those runs. The ac
-testbench also runs the specification's PVT stretch points (-40 and 85 C, 1.62 and 1.98 V) at
-each of them, and the table gives the crossing itself. Settling and the final error are given
-as the range over both step signs.
+The ac and step testbenches ran once at each crossing the ranges allow (schematic netlist),
+outside CI, by `signoff sim tests/cases/crossings/fc_ota_sky130_crossings.toml BENCH --corner
+NAME`, a configuration with four more corners, on the sizes of the second re-size (run of
+2026-12-23). The step testbench ran once more at the two crossings of the first two rows on the
+present sizes (same day), and the table gives those runs. The ac testbench also runs the
+specification's PVT stretch points (-40 and 85 C, 1.62 and 1.98 V) at each of them, and the
+table gives the crossing itself. Settling and the final error are given as the range over both
+step signs.
 
 | crossing | dc_gain_db | ugb_mhz | pm_deg | idd_ma | settle_ns | final_err_mv |
 |---|---|---|---|---|---|---|
@@ -722,15 +743,22 @@ inside 30 ns and end phi2 0.29 to 0.33 mV from the value the step must reach. On
 sizes (section 2) neither sign settled there (2.09 to 2.49 mV at the end of phi2), as the
 supply 10 % low took the room above VCM (*fc_ota on SKY130: studies*, sections 8 and 12). The
 specification holds the settling row at 1.8 V only, and at this crossing the present sizes
-leave 1.59 ns to its 30 ns. The output common mode settles 1.9 to 2.6 mV from VCM there and 7.4
-to 7.9 mV at ss and -40 C.
+leave 1.59 ns to its 30 ns. At the end of phi2 the output common mode stands 1.9 to 2.6 mV from
+VCM there and 7.4 to 7.9 mV at ss and -40 C.
 
 ## 10. Open items
 
 signoff/pending lists the following items of fc_ota on SKY130.
 
-- fc_ota_sky130:spec, six rows met on the schematic with no extracted netlist yet.
-- lubgm:layout:fc_ota_sky130, lubgm:layout:ring_rule and lubgm:fault:ring_gap, not built.
+- fc_ota_sky130:spec, six rows met on the schematic with no extracted netlist in the
+  configuration; the settling row fails on the extracted netlist of the development run
+  (section 2).
+- lubgm:layout:fc_ota_sky130, the whole block drawn and through signoff's DRC and LVS in a
+  development run, with the layout of the configuration still empty (section 2).
+- lubgm:stretch:sky130:cmfb_phase_margin, met with PHI1 closed and missed with PHI2 closed
+  (section 7.4).
+- lubgm:stretch:sky130:cmfb_error_phi1, met at the end of phi2 and missed at the end of phi1 on
+  the extracted netlist (section 2).
 - lubgm:stretch:sky130:noise_1mhz, missed (sections 5 and 7.3). `lubgm size` predicts the
   noise (section 4.2) but does not size for it, and the roles of the noise study were not
   carried (section 7.3).
@@ -740,8 +768,9 @@ signoff/pending lists the following items of fc_ota on SKY130.
 - lubgm:char:temperature and the views (lubgm:views:lef, lubgm:views:verilog_a and
   lubgm:views:datasheet), not built.
 
-The stretch rows swing, dc_gain_pvt and cmfb_error are met on the present sizes and no longer
-listed, and the step settles at ff, 85 C and 1.62 V (section 9).
+The stretch rows swing and dc_gain_pvt are met on the present sizes and no longer listed,
+cmfb_error is met on the schematic at the end of phi2, and the step settles at ff, 85 C and
+1.62 V (section 9).
 
 ## 11. Studies
 
